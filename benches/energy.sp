@@ -1,0 +1,36 @@
+* energy: read energy per access, coupling mode, 5 MHz, from the macro's supply charge
+* Two words written, then eight reads alternating between them (every Q bit
+* toggles). The charge drawn by all four blocks over the eight read cycles,
+* less their leakage over the same time (taken with the clock stopped at the
+* end), times the rail, over eight: e_read_pj, and each block's share. The
+* clock, registers and control of each read cycle are counted. Inputs from
+* kit flip-flops launched at CLK rise (their own supply is not counted); each
+* Q loaded by a kit flip-flop's D and 10 fF.
+.param vdd=1.2 vddn=1.8
+.csparam rail={vdd}
+.include macro.spice
+.include stim/energy.spice
+XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0 SRSTB eggtwin_bench_io
+.save v(clk) v(q0) v(q1) v(q2) v(q3) i(v.xb.vma) i(v.xb.vmd) i(v.xb.vmc) i(v.xb.vms)
+.tran 10n {tstop}
+.control
+run
+let span = t_read_end - t_read_first
+let tail = t_tail_to - 200e-9
+meas tran q_array integ i(v.xb.vma) from=$&t_read_first to=$&t_read_end
+meas tran q_decoder integ i(v.xb.vmd) from=$&t_read_first to=$&t_read_end
+meas tran q_control integ i(v.xb.vmc) from=$&t_read_first to=$&t_read_end
+meas tran q_slices integ i(v.xb.vms) from=$&t_read_first to=$&t_read_end
+meas tran l_array avg i(v.xb.vma) from=$&tail to=$&t_tail_to
+meas tran l_decoder avg i(v.xb.vmd) from=$&tail to=$&t_tail_to
+meas tran l_control avg i(v.xb.vmc) from=$&tail to=$&t_tail_to
+meas tran l_slices avg i(v.xb.vms) from=$&tail to=$&t_tail_to
+let e_array_pj = (q_array - l_array * span) * rail / n_reads * 1e12
+let e_decoder_pj = (q_decoder - l_decoder * span) * rail / n_reads * 1e12
+let e_control_pj = (q_control - l_control * span) * rail / n_reads * 1e12
+let e_slices_pj = (q_slices - l_slices * span) * rail / n_reads * 1e12
+let e_read_pj = e_array_pj + e_decoder_pj + e_control_pj + e_slices_pj
+print e_read_pj e_array_pj e_decoder_pj e_control_pj e_slices_pj
+wrdata words.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+.endc
+.end

@@ -1,0 +1,221 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {eggtwin_ctrl: input registers, decode-ready replica, phase logic,
+read-done latch, sense-enable gating and the CL buffer. Kit cells
+(sky130_fd_sc_hd), whose PMOS are high-threshold: little standby current.} -200 -130 0 0 0.35 0.35 {}
+T {Kit cells: VGND = VSS, VNB = VSS, VPB = VDD, VPWR = VDD} -200 -40 0 0 0.3 0.3 {}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=CLK}
+C {ipin.sym} 0 40 0 0 {name=p2 lab=CE}
+C {ipin.sym} 0 80 0 0 {name=p3 lab=WE}
+C {ipin.sym} 0 120 0 0 {name=p4 lab=CL}
+C {ipin.sym} 0 160 0 0 {name=p5 lab=A5}
+C {ipin.sym} 0 200 0 0 {name=p6 lab=A4}
+C {ipin.sym} 0 240 0 0 {name=p7 lab=A3}
+C {ipin.sym} 0 280 0 0 {name=p8 lab=A2}
+C {ipin.sym} 0 320 0 0 {name=p9 lab=A1}
+C {ipin.sym} 0 360 0 0 {name=p10 lab=A0}
+C {ipin.sym} 0 400 0 0 {name=p11 lab=D3}
+C {ipin.sym} 0 440 0 0 {name=p12 lab=D2}
+C {ipin.sym} 0 480 0 0 {name=p13 lab=D1}
+C {ipin.sym} 0 520 0 0 {name=p14 lab=D0}
+C {ipin.sym} 0 560 0 0 {name=p15 lab=WLD}
+C {ipin.sym} 0 600 0 0 {name=p16 lab=CHN}
+C {opin.sym} 0 640 0 0 {name=p17 lab=RA5}
+C {opin.sym} 0 680 0 0 {name=p18 lab=RA4}
+C {opin.sym} 0 720 0 0 {name=p19 lab=RA3}
+C {opin.sym} 0 760 0 0 {name=p20 lab=RA2}
+C {opin.sym} 0 800 0 0 {name=p21 lab=RA1}
+C {opin.sym} 0 840 0 0 {name=p22 lab=RA0}
+C {opin.sym} 0 880 0 0 {name=p23 lab=RWE}
+C {opin.sym} 0 920 0 0 {name=p24 lab=RD3}
+C {opin.sym} 0 960 0 0 {name=p25 lab=RD2}
+C {opin.sym} 0 1000 0 0 {name=p26 lab=RD1}
+C {opin.sym} 0 1040 0 0 {name=p27 lab=RD0}
+C {opin.sym} 0 1080 0 0 {name=p28 lab=CLI}
+C {opin.sym} 0 1120 0 0 {name=p29 lab=WLEN}
+C {opin.sym} 0 1160 0 0 {name=p30 lab=WEN}
+C {opin.sym} 0 1200 0 0 {name=p31 lab=PREB}
+C {opin.sym} 0 1240 0 0 {name=p32 lab=SAE}
+C {iopin.sym} 0 1280 0 0 {name=p33 lab=VDD}
+C {iopin.sym} 0 1320 0 0 {name=p34 lab=VSS}
+C {sky130_stdcells/clkbuf_4.sym} 350 40 0 0 {name=XCK VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 40 0 0 {name=l1 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 390 40 0 1 {name=l2 sig_type=std_logic lab=CKI}
+T {clock buffer: fourteen flip-flops, the latch and the phase gates} 510 10 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 1390 40 0 0 {name=XRCE VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1300 30 0 0 {name=l3 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1300 50 0 0 {name=l4 sig_type=std_logic lab=CE}
+C {lab_pin.sym} 1480 30 0 1 {name=l5 sig_type=std_logic lab=RCE}
+T {input registers at CLK rise: nothing downstream sees the pins during an access
+register CE: a kit flip-flop, the same kind as the launch flip-flops} 1550 10 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 2450 40 0 0 {name=XRWE VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2360 30 0 0 {name=l6 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2360 50 0 0 {name=l7 sig_type=std_logic lab=WE}
+C {lab_pin.sym} 2540 30 0 1 {name=l8 sig_type=std_logic lab=RWE}
+T {register WE} 2610 10 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 3450 40 0 0 {name=XRA0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3360 30 0 0 {name=l9 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3360 50 0 0 {name=l10 sig_type=std_logic lab=A0}
+C {lab_pin.sym} 3540 30 0 1 {name=l11 sig_type=std_logic lab=RA0}
+T {register A0} 3610 10 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 350 160 0 0 {name=XRA1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 150 0 0 {name=l12 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 440 150 0 1 {name=l14 sig_type=std_logic lab=RA1}
+T {register A1} 510 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 1390 160 0 0 {name=XRA2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1300 150 0 0 {name=l15 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1300 170 0 0 {name=l16 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 1480 150 0 1 {name=l17 sig_type=std_logic lab=RA2}
+T {register A2} 1550 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 2450 160 0 0 {name=XRA3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2360 150 0 0 {name=l18 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2360 170 0 0 {name=l19 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 2540 150 0 1 {name=l20 sig_type=std_logic lab=RA3}
+T {register A3} 2610 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 3450 160 0 0 {name=XRA4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3360 150 0 0 {name=l21 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3360 170 0 0 {name=l22 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 3540 150 0 1 {name=l23 sig_type=std_logic lab=RA4}
+T {register A4} 3610 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 350 260 0 0 {name=XRA5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 250 0 0 {name=l24 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 260 270 0 0 {name=l25 sig_type=std_logic lab=A5}
+C {lab_pin.sym} 440 250 0 1 {name=l26 sig_type=std_logic lab=RA5}
+T {register A5} 510 230 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 1390 260 0 0 {name=XRD0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1300 250 0 0 {name=l27 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1300 270 0 0 {name=l28 sig_type=std_logic lab=D0}
+C {lab_pin.sym} 1480 250 0 1 {name=l29 sig_type=std_logic lab=RD0}
+T {register D0} 1550 230 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 2450 260 0 0 {name=XRD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2360 250 0 0 {name=l30 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2360 270 0 0 {name=l31 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2540 250 0 1 {name=l32 sig_type=std_logic lab=RD1}
+T {register D1} 2610 230 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 3450 260 0 0 {name=XRD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3360 250 0 0 {name=l33 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3360 270 0 0 {name=l34 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 3540 250 0 1 {name=l35 sig_type=std_logic lab=RD2}
+T {register D2} 3610 230 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 350 360 0 0 {name=XRD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 350 0 0 {name=l36 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 260 370 0 0 {name=l37 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 440 350 0 1 {name=l38 sig_type=std_logic lab=RD3}
+T {register D3} 510 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfxtp_1.sym} 1390 360 0 0 {name=XTF VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1300 350 0 0 {name=l39 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1300 370 0 0 {name=l40 sig_type=std_logic lab=TQN}
+C {lab_pin.sym} 1480 350 0 1 {name=l41 sig_type=std_logic lab=TQ}
+T {decode-ready replica. A toggle register of the same kind as the address
+registers changes state at every CLK rise; the latch, transparent while CLK
+is low, keeps the old state through the high phase; their XOR rises one
+clock-to-Q after CLK rise (like an address register's output through the
+predecoder's inverter) and falls when CLK falls. A NOR2 and a NAND3 follow,
+the decoder's own gate kinds, so that DRDY rises after RWLB has settled; WLEN
+then adds two gates and the word select one more before any segment rises.
+toggle register: the same cell as the address registers, so its clock-to-Q is
+theirs} 1550 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 2450 360 0 0 {name=XTI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2410 360 0 0 {name=l42 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 2490 360 0 1 {name=l43 sig_type=std_logic lab=TQN}
+T {toggle feedback} 2610 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlxtn_1.sym} 3450 360 0 0 {name=XTL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3360 350 0 0 {name=l44 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 3360 370 0 0 {name=l45 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3540 350 0 1 {name=l46 sig_type=std_logic lab=TS}
+T {latch of the old toggle state, transparent while CLK is low} 3610 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 290 630 0 0 {name=l48 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 410 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
+T {XOR: high from the toggle's clock-to-Q until CLK falls (stands for the address
+inverter)} 510 510 0 0 0.25 0.25 {}
+C {sky130_stdcells/nor2_1.sym} 1390 610 0 0 {name=XDR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1330 590 0 0 {name=l50 sig_type=std_logic lab=DR0}
+C {lab_pin.sym} 1330 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1450 610 0 1 {name=l52 sig_type=std_logic lab=DR1}
+T {replica of the predecoder NOR2} 1550 510 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand3_1.sym} 2450 610 0 0 {name=XDR2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2390 570 0 0 {name=l53 sig_type=std_logic lab=DR1}
+C {lab_pin.sym} 2390 610 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2390 650 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2510 610 0 1 {name=l56 sig_type=std_logic lab=DRDY}
+T {replica of the row NAND3: DRDY} 2610 510 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand4_1.sym} 3450 610 0 0 {name=XWE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3390 550 0 0 {name=l57 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3390 590 0 0 {name=l58 sig_type=std_logic lab=DRDY}
+C {lab_pin.sym} 3390 630 0 0 {name=l59 sig_type=std_logic lab=RCE}
+C {lab_pin.sym} 3390 670 0 0 {name=l60 sig_type=std_logic lab=RDB}
+C {lab_pin.sym} 3510 610 0 1 {name=l61 sig_type=std_logic lab=WLENB}
+T {WLEN: clock high, decode ready, enabled, and no read done yet (RDB high)} 3610 510 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_4.sym} 350 810 0 0 {name=XWE2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 810 0 0 {name=l62 sig_type=std_logic lab=WLENB}
+C {lab_pin.sym} 390 810 0 1 {name=l63 sig_type=std_logic lab=WLEN}
+T {WLEN driver: five NAND2 inputs of 3 um of gate each and 40 um of wire} 510 765 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 1390 810 0 0 {name=XWB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1350 810 0 0 {name=l64 sig_type=std_logic lab=RWE}
+C {lab_pin.sym} 1430 810 0 1 {name=l65 sig_type=std_logic lab=RWEB}
+T {read qualifier: enabled and not a write, static through the cycle} 1550 765 0 0 0.25 0.25 {}
+C {sky130_stdcells/and2_1.sym} 2450 810 0 0 {name=XRQ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2390 790 0 0 {name=l66 sig_type=std_logic lab=RCE}
+C {lab_pin.sym} 2390 830 0 0 {name=l67 sig_type=std_logic lab=RWEB}
+C {lab_pin.sym} 2510 810 0 1 {name=l68 sig_type=std_logic lab=RDQ}
+T {read qualifier RD = CE and !WE} 2610 765 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 3450 810 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3390 790 0 0 {name=l69 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 3390 830 0 0 {name=l70 sig_type=std_logic lab=RDQ}
+C {lab_pin.sym} 3510 810 0 1 {name=l71 sig_type=std_logic lab=SETB}
+T {set of the read-done latch, active low: the chain's output in a read} 3610 765 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_4.sym} 350 990 0 0 {name=XRL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 290 970 0 0 {name=l72 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} 290 1010 0 0 {name=l73 sig_type=std_logic lab=RDB}
+C {lab_pin.sym} 410 990 0 1 {name=l74 sig_type=std_logic lab=SAE}
+T {read-done latch, NAND set-reset: RDONE rises with SETB low; RDB (cleared by
+CLK low) holds it until CLK falls. It cuts WLEN and holds SAE, which breaks
+the loop WLEN, chain, SAE. RDONE is SAE itself: a 4x NAND drives the four
+sense amplifiers' tails and resets (15 um of gate) and 42 um of wire} 510 890 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 1390 990 0 0 {name=XRL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1330 970 0 0 {name=l75 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1330 1010 0 0 {name=l76 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1450 990 0 1 {name=l77 sig_type=std_logic lab=RDB}
+T {read-done latch, second NAND: RDB low while done and CLK high} 1550 890 0 0 0.25 0.25 {}
+C {sky130_stdcells/or2_1.sym} 2450 990 0 0 {name=XWN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2390 970 0 0 {name=l78 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 2390 1010 0 0 {name=l79 sig_type=std_logic lab=WLD}
+C {lab_pin.sym} 2510 990 0 1 {name=l80 sig_type=std_logic lab=WOR}
+T {WEN: in a write, from WLEN rise until the dummy segment's far end is low} 2610 890 0 0 0.25 0.25 {}
+C {sky130_stdcells/and3_1.sym} 3450 990 0 0 {name=XWN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3390 950 0 0 {name=l81 sig_type=std_logic lab=RCE}
+C {lab_pin.sym} 3390 990 0 0 {name=l82 sig_type=std_logic lab=RWE}
+C {lab_pin.sym} 3390 1030 0 0 {name=l83 sig_type=std_logic lab=WOR}
+C {lab_pin.sym} 3510 990 0 1 {name=l84 sig_type=std_logic lab=WENI}
+T {WEN only in an enabled write} 3610 890 0 0 0.25 0.25 {}
+C {sky130_stdcells/buf_4.sym} 350 1250 0 0 {name=XWN3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 1250 0 0 {name=l85 sig_type=std_logic lab=WENI}
+C {lab_pin.sym} 390 1250 0 1 {name=l86 sig_type=std_logic lab=WEN}
+T {WEN driver: four write drivers (8 um of gate) and 42 um of wire} 510 1150 0 0 0.25 0.25 {}
+C {sky130_stdcells/a21o_1.sym} 1390 1250 0 0 {name=XPB1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1310 1210 0 0 {name=l87 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1310 1250 0 0 {name=l88 sig_type=std_logic lab=RCE}
+C {lab_pin.sym} 1310 1290 0 0 {name=l89 sig_type=std_logic lab=WLD}
+C {lab_pin.sym} 1470 1250 0 1 {name=l90 sig_type=std_logic lab=PA}
+T {precharge off while CLK is high in an enabled cycle, or while the dummy segment
+is high} 1550 1150 0 0 0.25 0.25 {}
+C {sky130_stdcells/or2_1.sym} 2450 1250 0 0 {name=XPB2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2390 1230 0 0 {name=l91 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 2390 1270 0 0 {name=l92 sig_type=std_logic lab=WEN}
+C {lab_pin.sym} 2510 1250 0 1 {name=l93 sig_type=std_logic lab=PBI}
+T {or while WEN is high} 2610 1150 0 0 0.25 0.25 {}
+C {sky130_stdcells/buf_8.sym} 3450 1250 0 0 {name=XPB3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3410 1250 0 0 {name=l94 sig_type=std_logic lab=PBI}
+C {lab_pin.sym} 3490 1250 0 1 {name=l95 sig_type=std_logic lab=PREB}
+T {PREB driver: 16 precharges and 4 data-line precharges (42 um of PMOS gate)} 3610 1150 0 0 0.25 0.25 {}
+C {sky130_stdcells/buf_4.sym} 350 1430 0 0 {name=XCL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 1430 0 0 {name=l96 sig_type=std_logic lab=CL}
+C {lab_pin.sym} 390 1430 0 1 {name=l97 sig_type=std_logic lab=CLI}
+T {CL buffer: 256 link gates, a static load} 510 1405 0 0 0.25 0.25 {}

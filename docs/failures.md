@@ -1,0 +1,54 @@
+# Design failures
+
+Each failure met while building the macro, with its cause and its fix. Figures
+name their run; all are schematic simulations.
+
+## Read margin ratio 1.14 with the planned cell
+- Seen: rsnm at tt, 1.2 V (`signoff sim signoff/eggtwin.toml rsnm`), cell
+  ratio 1.5 (pull-down 0.64 um, access 0.42 um), link 1.5 um, pull-up
+  0.42/0.25 um: coupled 291 mV, normal 254 mV, ratio 1.145 (limit 1.2).
+- Cause: the read disturb of this cell is small (the '0' node rises to 0.11 V
+  at 1.2 V), so the read margin sits near its ceiling and a larger pull-down
+  ratio hardly moves it; widening the pull-down or the link changed the ratio
+  by under 0.01 (pull-down 0.42 to 0.64 um, link 1.5 to 3.0 um). The margin is
+  set by the access device and the pull-up against the pull-down in the
+  inverter's transition.
+- Fix: a weak pull-up (0.42/1.5 um) and an access device wider than the
+  pull-down (1.0 um against 0.84 um). The pair then has two inverters against
+  one access device where the single cell has one: ratio 1.254 at tt, 1.2 V.
+
+## Coupled read margin at sf, 0 C below 50 mV with mismatch
+- Seen: rsnm_coupled with 50 samples, cell 0.6 um access and 0.42 um
+  pull-down: mean - 3 sigma 46.9 mV at sf_cold, 1.14 V (sigma 24 mV).
+- Cause: minimum-area access and pull-down devices; their threshold mismatch
+  dominates the spread.
+- Fix: twice the area for both (access 1.0 um, pull-down 0.84 um, the same
+  ratio): 110.7 mV at sf_cold, the worst corner.
+
+## Launch flip-flops' power-up state written into the macro
+- Seen: first func_tt debug run: the macro's registers took CE = 1, WE = 1,
+  A = 63 at the first clock edge, before any access was launched.
+- Cause: the bench's launch flip-flops start from the operating point, where
+  their slave latches can hold 1; the macro captured that at the first edge.
+- Fix: two idle cycles at the start of every macro bench (benches/stimulus.py).
+
+## High-side data line left at a threshold below the rail in a write
+- Seen: func_tt debug run at tt, 1.8 V: writing a 1 into a cell that held 0,
+  BL and DL settled at 1.0 V for the rest of the high phase.
+- Cause: the write driver only pulled the low side; the high side floated
+  (precharge off), the cell's '0' discharged it before flipping, and the
+  access device can lift it back only to a threshold below the rail.
+- Fix: the write driver is two tri-state inverters: both data lines driven.
+
+## Bench cost: the time step held at 0.1 ns
+- Seen: func_tt with `.tran 0.1n`: 4 GB of memory and about 45 s a cycle.
+- Cause: ngspice takes the print step as its largest time step, and the deck
+  saved every node.
+- Fix: `.tran 2n`, `.save` of the needed vectors only, and KLU (signoff's
+  spice options): about 6 s a 50 ns cycle at tt (func_tt, 70 cycles, 7.5 min).
+
+## Supply currents not found under ngspice's hsa behaviour
+- Seen: energy bench: `no such vector as 'i(xb.vma)'`.
+- Cause: with `ngbehavior=hsa` (signoff's start-up file) a source inside a
+  subcircuit is named v.xb.vma.
+- Fix: the decks measure i(v.xb.vma) and its siblings.
