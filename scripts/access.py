@@ -49,10 +49,14 @@ value).
 
 import argparse
 import math
+import os
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402  (the shared reader beside this script)
 
 #: Data bits, and the columns of the file (time and value for CLK and each bit).
 BITS = 4
@@ -66,7 +70,6 @@ SWING_FRAC = 0.1
 #: The window may end past the last sample by this fraction of a sample step.
 END_SLACK = 1e-6
 
-_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
@@ -75,41 +78,11 @@ class AccessError(ValueError):
 
 
 def read_wrdata(path, ncols):
-    """Read an ngspice wrdata file of exactly ``ncols`` numeric columns.
-
-    Returns an array of shape (rows, ncols). Blank lines are allowed only
-    before and after the data (a blank line inside marks a second sweep).
-    """
+    """An ngspice wrdata file of ncols columns (see wrdata.read_wrdata)."""
     try:
-        with open(path, "r", encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as exc:
-        raise AccessError(f"cannot read {path}: {exc.strerror or exc}") from None
-    except UnicodeDecodeError:
-        raise AccessError(f"{path} is not a text file") from None
-    numbered = [(i + 1, line.split()) for i, line in enumerate(lines)]
-    while numbered and not numbered[-1][1]:
-        numbered.pop()
-    while numbered and not numbered[0][1]:
-        numbered.pop(0)
-    if not numbered:
-        raise AccessError(f"{path} holds no data")
-    rows = []
-    for lineno, fields in numbered:
-        if not fields:
-            raise AccessError(f"{path}:{lineno}: blank line inside the data "
-                              "(more than one sweep in the file)")
-        if len(fields) != ncols:
-            raise AccessError(f"{path}:{lineno}: {len(fields)} columns, "
-                              f"expected {ncols}")
-        for field in fields:
-            if not _NUMBER.fullmatch(field):
-                raise AccessError(f"{path}:{lineno}: not a number: {field!r}")
-        rows.append([float(field) for field in fields])
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise AccessError(f"{path}: a value overflows a double")
-    return data
+        return wrdata.read_wrdata(path, ncols)
+    except wrdata.WrdataError as exc:
+        raise AccessError(str(exc)) from None
 
 
 def _crossing(t, v, i, level):

@@ -82,10 +82,14 @@ cycles (the select check cannot be made).
 
 import argparse
 import math
+import os
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402  (the shared reader beside this script)
 
 ROWS = 16
 GROUPS = 4
@@ -106,7 +110,6 @@ ADDRESSES = 64
 WORDS = 16
 RAILS = ("vdd", "vddn")
 
-_NUMBER_RE = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NAME_RE = re.compile(r"[a-z][a-z0-9_]*")
 _BIT_RE = re.compile(r"[01]")
 _UINT_RE = re.compile(r"\d+")
@@ -151,53 +154,11 @@ class Cycle:
 
 
 def read_wrdata(path, ncols=COLUMNS):
-    """Read an ngspice wrdata file of exactly ``ncols`` numeric columns.
-
-    Returns an array of shape (rows, ncols). Blank lines are allowed only
-    before and after the data (a blank line inside marks a second sweep).
-    Every field must be a finite decimal number.
-    """
+    """The wave file, COLUMNS columns (see wrdata.read_wrdata)."""
     try:
-        with open(path, "r", encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as exc:
-        raise SegmentError(f"cannot read {path}: {exc.strerror or exc}") from None
-    except UnicodeDecodeError:
-        raise SegmentError(f"{path} is not a text file") from None
-    filled = [i for i, line in enumerate(lines) if line.strip()]
-    if not filled:
-        raise SegmentError(f"{path} holds no data")
-    first, last = filled[0], filled[-1]
-    if len(filled) != last - first + 1:
-        lineno = next(i for i in range(first, last + 1)
-                      if not lines[i].strip()) + 1
-        raise SegmentError(f"{path}:{lineno}: blank line inside the data "
-                           "(more than one sweep in the file)")
-    body = lines[first:last + 1]
-    try:
-        data = np.loadtxt(body, dtype=float, comments=None, ndmin=2)
-    except ValueError as exc:
-        data = None
-        reason = str(exc)
-    if data is not None and data.shape[1] == ncols:
-        bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
-        if bad.size == 0:
-            return data
-        reason = "a value that is not a finite number"
-        body, first = body[bad[0]:], first + int(bad[0])
-    # Name the first line at fault.
-    for offset, line in enumerate(body):
-        fields = line.split()
-        where = f"{path}:{first + offset + 1}"
-        if len(fields) != ncols:
-            raise SegmentError(f"{where}: {len(fields)} columns, expected "
-                               f"{ncols}")
-        for field in fields:
-            if not _NUMBER_RE.fullmatch(field):
-                raise SegmentError(f"{where}: not a number: {field!r}")
-            if not math.isfinite(float(field)):
-                raise SegmentError(f"{where}: {field!r} overflows a double")
-    raise SegmentError(f"{path}: {reason}")
+        return wrdata.read_wrdata(path, ncols)
+    except wrdata.WrdataError as exc:
+        raise SegmentError(str(exc)) from None
 
 
 def read_access(path, rails):
@@ -219,7 +180,7 @@ def read_access(path, rails):
         if len(fields) != 7:
             raise SegmentError(f"{where}: {len(fields)} fields, expected {form}")
         rise, rail_name, cl, ce, we, addr, data = fields
-        if not _NUMBER_RE.fullmatch(rise):
+        if not wrdata.NUMBER.fullmatch(rise):
             raise SegmentError(f"{where}: rise_ns {rise!r} is not a number")
         rise_ns = float(rise)
         if not math.isfinite(rise_ns):

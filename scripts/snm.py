@@ -60,10 +60,14 @@ As a module: ``snm(x1, y1, x2, y2) -> (lobe1, lobe2)`` in volts, raising
 
 import argparse
 import math
+import os
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402  (the shared reader beside this script)
 
 #: Fewest samples a curve may have.
 MIN_POINTS = 5
@@ -77,7 +81,6 @@ RISE_FRAC = 1e-3
 #: Curves closer than this fraction of the span touch (d counts as zero).
 TOUCH_FRAC = 1e-5
 
-_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 STABLE = "stable"
@@ -89,41 +92,11 @@ class SnmError(ValueError):
 
 
 def read_wrdata(path, ncols):
-    """Read an ngspice wrdata file of exactly ``ncols`` numeric columns.
-
-    Returns an array of shape (rows, ncols). Blank lines are allowed only
-    before and after the data (a blank line inside marks a second sweep).
-    """
+    """An ngspice wrdata file of ncols columns (see wrdata.read_wrdata)."""
     try:
-        with open(path, "r", encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as exc:
-        raise SnmError(f"cannot read {path}: {exc.strerror or exc}") from None
-    except UnicodeDecodeError:
-        raise SnmError(f"{path} is not a text file") from None
-    numbered = [(i + 1, line.split()) for i, line in enumerate(lines)]
-    while numbered and not numbered[-1][1]:
-        numbered.pop()
-    while numbered and not numbered[0][1]:
-        numbered.pop(0)
-    if not numbered:
-        raise SnmError(f"{path} holds no data")
-    rows = []
-    for lineno, fields in numbered:
-        if not fields:
-            raise SnmError(f"{path}:{lineno}: blank line inside the data "
-                           "(more than one sweep in the file)")
-        if len(fields) != ncols:
-            raise SnmError(f"{path}:{lineno}: {len(fields)} columns, "
-                           f"expected {ncols}")
-        for field in fields:
-            if not _NUMBER.fullmatch(field):
-                raise SnmError(f"{path}:{lineno}: not a number: {field!r}")
-        rows.append([float(field) for field in fields])
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise SnmError(f"{path}: a value overflows a double")
-    return data
+        return wrdata.read_wrdata(path, ncols)
+    except wrdata.WrdataError as exc:
+        raise SnmError(str(exc)) from None
 
 
 def _as_curve(sweep, out, name):

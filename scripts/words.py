@@ -13,9 +13,13 @@ negative when a bit lies outside it).
 """
 
 import argparse
+import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402  (the shared reader beside this script)
 
 
 def fail(message):
@@ -25,11 +29,11 @@ def fail(message):
 
 def read_waves(path):
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        fail(f"{path}: {error}")
-    if data.shape[1] != 10 or data.shape[0] < 2:
-        fail(f"{path}: expected 10 columns (time, value for clk and q0..q3) and at least 2 rows, found {data.shape}")
+        data = wrdata.read_wrdata(path, 10)
+    except wrdata.WrdataError as error:
+        fail(f"{error} (expected the time and value of clk and q0..q3)")
+    if data.shape[0] < 2:
+        fail(f"{path}: at least 2 rows are needed, found {data.shape[0]}")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         fail(f"{path}: time runs backwards")
