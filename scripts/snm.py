@@ -142,9 +142,9 @@ def _diagonal_map(c, x, name):
 def _sign_runs(d, tol):
     """Split d into runs of one sign; zeros (|d| <= tol) separate or pad them.
 
-    Returns (runs, lead, trail): runs as [sign, first, last] index triples of
+    Returns (runs, leading, trailing): runs as [sign, first, last] index triples of
     the nonzero samples (a run goes on across zeros between equal signs, which
-    is a touch, not a crossing); lead and trail are True when d is zero at the
+    is a touch, not a crossing); leading and trailing are True when d is zero at the
     start or end of the range (the curves meet at a curve end).
     """
     sign = np.where(np.abs(d) <= tol, 0, np.sign(d)).astype(int)
@@ -194,7 +194,7 @@ def snm(x1, y1, x2, y2):
     cs = np.union1d(cs[(cs > c_lo) & (cs < c_hi)], [c_lo, c_hi])
     d = np.interp(cs, c1, g1) - np.interp(cs, c2, g2)
 
-    runs, lead, trail = _sign_runs(d, TOUCH_FRAC * span)
+    runs, leading, trailing = _sign_runs(d, TOUCH_FRAC * span)
     if not runs:
         return 0.0, 0.0                      # the curves coincide: no gain
     # Kind of each crossing, from the sign change walking up in c. A crossing
@@ -204,11 +204,11 @@ def snm(x1, y1, x2, y2):
     for k in range(1, len(runs)):
         kind = STABLE if runs[k - 1][0] > 0 else METASTABLE
         right[k - 1] = left[k] = kind
-    if lead:
+    if leading:
         left[0] = STABLE if runs[0][0] < 0 else METASTABLE
-    if trail:
+    if trailing:
         right[-1] = STABLE if runs[-1][0] > 0 else METASTABLE
-    if len(runs) == 1 and not (lead or trail):
+    if len(runs) == 1 and not (leading or trailing):
         raise SnmError("the curves do not cross: not a butterfly")
 
     lobes = {1: 0.0, -1: 0.0}

@@ -44,8 +44,47 @@ name their run; all are schematic simulations.
 - Seen: func_tt with `.tran 0.1n`: 4 GB of memory and about 45 s a cycle.
 - Cause: ngspice takes the print step as its largest time step, and the deck
   saved every node.
-- Fix: `.tran 2n`, `.save` of the needed vectors only, and KLU (signoff's
-  spice options): about 6 s a 50 ns cycle at tt (func_tt, 70 cycles, 7.5 min).
+- Fix: `.tran 10n` (the sources' corners are breakpoints, so every edge is
+  still resolved; the access time moved by 0.002 ns from 2 ns to 10 ns at tt),
+  `.save` of the needed vectors only, and KLU (signoff's spice options):
+  func_tt, 72 cycles of 50 ns at tt, in 429 s on one core.
+
+## Operating point of the macro at ss, 0 C, 1.14 V
+- Seen: the sign-off run's access and rw_coupled at ss_cold, 1.14 V took 24
+  and 28 minutes, against under 2 and 5 at the other corners.
+- Cause: ngspice's operating point failed there and fell back to dynamic gmin
+  stepping, slow with 3,500 devices.
+- Fix: every macro bench ramps its supply from 0 V in the first 4 ns, so the
+  operating point is the trivial one; the cells' initial data stay in .ic.
+  access at ss_cold: 105 s.
+
+## Dummy segment's cells drew a read current every cycle
+- Seen: energy bench, tt, 1.2 V: 2.5 pJ a read (limit 2), 1.3 pJ of it from
+  the array's supply; the array supply drew 0.2 mA for the whole dummy pulse.
+- Cause: the four cells that load the dummy segment had their bitlines tied
+  to the rail, so each pulse drew a read current through them.
+- Fix: the dummy cells' bitlines are their own nets. With the shorter timing
+  paths below: 0.986 pJ.
+
+## Access time close to its limit at ss, 0 C, 1.14 V
+- Seen: access bench at ss_cold, 1.14 V: 18.9 ns (limit 20, target 10); the
+  data line had fallen to 0 V long before SAE.
+- Cause: long logic paths: four replica gates after the decode-ready XOR,
+  WLEN through an AND4 and a buffer, SAE through an AND3, a NOR latch and a
+  buffer; and a three-stage slow chain.
+- Fix: replica of the decoder's own gates only (NOR2, NAND3), WLEN from a
+  NAND4 and one inverter, a NAND set-reset latch that drives SAE itself, a
+  two-stage slow chain: 14.0 ns, with the data-line split at SAE still the
+  whole rail (1140 mV).
+
+## The margin ratio's script stopped a run on a one-lobe cell
+- Seen: the planted halved pull-down: one of 250 rsnm runs at sf_cold gave
+  a normal-mode margin of 0 (a monostable cell), and the ratio's script
+  exited with an error, so the run had no figures and the fault's row could
+  not fail by its value.
+- Cause: scripts/snm.py treated a zero denominator as bad input.
+- Fix: the ratio is printed as inf (not a finite number), so a row that
+  reads it fails while the run's other figures stand.
 
 ## Supply currents not found under ngspice's hsa behaviour
 - Seen: energy bench: `no such vector as 'i(xb.vma)'`.

@@ -1,7 +1,7 @@
 # Design review: each finding's test or run
 
-The findings DR1 to DR10 are those of the design review of the plan (*Eggtwin
-design review of the plan*, serious findings). Each row names the test or run
+The findings DR1 to DR10 are those of *Design review of the plan*, section
+"Serious findings"; the last list is its section "Lesser findings". Each row names the test or run
 that shows the fix, where it lives, and its result, or the stage that will
 show it. Unless a row says otherwise the figures come from the sign-off run
 `signoff run signoff/eggtwin.toml` (schematic: leaf cells from xschem,
