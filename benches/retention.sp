@@ -1,7 +1,9 @@
 * retention: a coupled pair held at 0.7 V keeps its data and reads back at vdd
 * The critical column (16 cells, precharge, mux leg, write driver, sense
 * amplifier) in coupling mode. Pair 0 is written with 1 and pair 1 with 0 at
-* vdd; the rail ramps to 0.7 V in 100 ns, holds 1 us, ramps back; then pair
+* vdd (the rail first ramps up from 0 V in 4 ns, so that the operating point
+* is the trivial one); the rail ramps to 0.7 V in 100 ns, holds 1 us, ramps
+* back; then pair
 * 0 and pair 1 are read (one wordline each) through the sense amplifier.
 * read_ok = 1 when both reads give the written data. The column's controls
 * come from kit buffers on the same rail, fed by sources with 0.2 ns edges.
@@ -17,8 +19,8 @@
 .include ../build/xschem/eggtwin_sense.spice
 .include ../netlist/eggtwin_col.spice
 .include ../netlist/eggtwin_colio.spice
-VDD VDD 0 PWL(0 {vdd} 100n {vdd} 200n {vhold} 1200n {vhold} 1300n {vdd})
-VCL SCL 0 {vdd}
+VDD VDD 0 PWL(0 0 4n {vdd} 100n {vdd} 200n {vhold} 1200n {vhold} 1300n {vdd})
+VCL SCL 0 PWL(0 0 4n {vdd})
 * controls: level {vdd}, edges 0.2 ns; each through a kit buffer on the rail
 VPREB SPREB 0 PWL(0 0 20n 0 20.2n {vdd} 40n {vdd} 40.2n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 1400n 0 1400.2n {vdd} 1420n {vdd} 1420.2n 0 1450n 0 1450.2n {vdd} 1470n {vdd} 1470.2n 0)
 VWEN SWEN 0 PWL(0 0 21n 0 21.2n {vdd} 35n {vdd} 35.2n 0 51n 0 51.2n {vdd} 65n {vdd} 65.2n 0)
@@ -61,11 +63,11 @@ meas tran vmin min v(vdd) from=300n to=1100n
 let read_ok = (qa gt 0.9*vr) and (qb lt 0.1*vr)
 print read_ok
 set vh = $&vmin
-dc vsw 0 $vh 1m
+dc vsw 0 $vh 5m
 alterparam rfa=1T
 alterparam rfb=1m
 reset
-dc vsw 0 $vh 1m
+dc vsw 0 $vh 5m
 wrdata hold.txt dc1.v(hqbe) v(hqe)
 .endc
 .end
