@@ -56,18 +56,19 @@ BL-side nodes and the other the two BLB-side nodes.
 ## Results
 
 All figures are schematic simulations (leaf cells netlisted from xschem,
-estimated wire loads; no layout is drawn yet), from the sign-off run named in
-each row: `signoff run signoff/eggtwin.toml`, report in
-`build/signoff/eggtwin/report.json`.
+estimated wire loads; no layout is drawn yet) from one run: `.ci/run` on a
+clean clone of commit 16a2670, which ran `signoff run signoff/eggtwin.toml`
+(report in `build/signoff/eggtwin/report.json`, table in
+`build/signoff/eggtwin/spec/table.md`).
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
 | func_tt: words written and read back, 16 normal (1.8 V) + 16 coupling (1.2 V) | at least 32 | 32 | tt | schematic |
 | rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | all five corners | schematic (the extracted column comes with the layout) |
-| access_ns: coupling-mode read, CLK to last Q within 10% of its rail | at most 20 ns | 14.0 ns | ss_cold, 1.14 V | schematic (extracted: later) |
+| access_ns: coupling-mode read, CLK to last Q within 10% of its rail | at most 20 ns | 14.0 ns (data-line split at SAE 1140 mV) | ss_cold, 1.14 V | schematic (extracted: later) |
 | rsnm_coupled: coupled-pair read SNM, mean - 3 sigma, 50 samples | at least 50 mV | 110.7 mV | sf_cold, 1.14 V (worst corner) | schematic, mismatch |
 | margin_ratio: coupled over normal-mode read SNM | at least 1.2 | 1.254 (205.7 / 164.0 mV) | tt, 1.2 V | schematic |
-| retention_0v7: pair held at 0.7 V reads back at 1.14 V, 20 samples | every sample | 20 of 20 at every corner; lowest hold margin at 0.7 V 119.3 mV | all five corners | schematic, mismatch |
+| retention_0v7: pair held at 0.7 V reads back at 1.14 V, 20 samples | every sample | 20 of 20 at every corner; lowest hold margin at 0.7 V 119.4 mV | all five corners | schematic, mismatch |
 | standby_ua: coupling mode, clock stopped | at most 1 uA | 0.241 uA (array 0.007, decoder 0.186, control 0.004, slices 0.043) | ff_hot, 1.26 V, 70 C | schematic |
 | read_energy_pj: per read, eight reads at 5 MHz | at most 2 pJ | 0.986 pJ (array 0.013, decoder 0.306, control 0.448, slices 0.219) | tt, 1.2 V | schematic (extracted: later) |
 | read_1v0 (stretch): coupling-mode read at 1.0 V | a correct read | correct, 44.3 ns access | ss_cold, 1.0 V | schematic |
@@ -78,10 +79,12 @@ each row: `signoff run signoff/eggtwin.toml`, report in
 | select_quiet_coupled (project row): highest segment when PREB or CSEL changes | at most 114 mV | 25.5 mV | ss_cold, 1.14 V | schematic |
 | cell_area, model_access_agree, logic and flow rows | | not built yet | | signoff/pending |
 
-Block figures beside the rows (same run): access at tt, 1.14 V is 7.9 ns
-(`signoff sim signoff/eggtwin.toml access --corner tt`, schematic). One macro
-cycle costs about 6 s on one core at 50 ns a cycle (func_tt: 72 cycles in
-429 s) and 8 to 9.5 s at 200 ns (rw_coupled).
+Beside the rows: access at tt, 1.14 V is 7.9 ns (`signoff sim
+signoff/eggtwin.toml access --corner tt`, schematic, an earlier run of the
+same circuit). Simulation cost, from the same CI run: one macro cycle costs
+about 6 s on one core at 50 ns a cycle (func_tt: 72 cycles in 419 s) and 7.5
+to 9.5 s at 200 ns (rw_coupled: 35 cycles in 261 to 329 s); the whole CI,
+tests, sign-off and its two planted faults, took 1086 s on 8 cores.
 
 ## Sign-off
 

@@ -3,24 +3,24 @@
 The findings DR1 to DR10 are those of *Design review of the plan*, section
 "Serious findings"; the last list is its section "Lesser findings". Each row names the test or run
 that shows the fix, where it lives, and its result, or the stage that will
-show it. Unless a row says otherwise the figures come from the sign-off run
-`signoff run signoff/eggtwin.toml` (schematic: leaf cells from xschem,
-estimated wire loads, no layout yet), whose table is
-`build/signoff/eggtwin/spec/table.md`. The cases of the second review of the
+show it. Unless a row says otherwise the figures come from `.ci/run` on a
+clean clone of commit 16a2670, which ran `signoff run signoff/eggtwin.toml`
+(schematic: leaf cells from xschem, estimated wire loads, no layout yet);
+its table is `build/signoff/eggtwin/spec/table.md`. The cases of the second review of the
 plan are in `doc/design_review.rst`, and their rows are R2.1 and R2.2 below.
 
 | finding | test or run | where | result |
 |---|---|---|---|
-| DR1 both links of a pair on one node | (a) operating point of a coupled pair at CL = 1 in both states; (b) both lobes of every butterfly, the worse taken; (c) macro reads of 1111 and 0000 in coupling mode; (d) planted fault: odd row mirrored | (a) `make review` (scripts/review_runs.py pair-op); (b) benches/rsnm.sp with scripts/snm.py; (c) benches/access.sp, benches/func_tt.sp; (d) tests/faults/odd_row_mirrored.patch, `[[fault]]` on func_tt | (a) tt, 1.2 V, schematic: storing 1, QE = QBO = 1.2000 V and QBE = QO = 0.0000 V; storing 0, the reverse: the BL-side nodes agree and the BLB-side nodes agree. (b) lobes printed as snm_coupled_lobe1_mv and _lobe2_mv; tt, 1.2 V: 205.68 and 205.68 mV. (c) access reads 1111 then 0000 at ss_cold, both correct (read_ok = 1); func_tt 32 of 32 words. (d) func_tt fails with the odd row mirrored (see faults in the sign-off run) |
+| DR1 both links of a pair on one node | (a) operating point of a coupled pair at CL = 1 in both states; (b) both lobes of every butterfly, the worse taken; (c) macro reads of 1111 and 0000 in coupling mode; (d) planted fault: odd row mirrored | (a) `make review` (scripts/review_runs.py pair-op); (b) benches/rsnm.sp with scripts/snm.py; (c) benches/access.sp, benches/func_tt.sp; (d) tests/faults/odd_row_mirrored.patch, `[[fault]]` on func_tt | (a) tt, 1.2 V, schematic: storing 1, QE = QBO = 1.2000 V and QBE = QO = 0.0000 V; storing 0, the reverse: the BL-side nodes agree and the BLB-side nodes agree. (b) lobes printed as snm_coupled_lobe1_mv and _lobe2_mv; tt, 1.2 V: 205.68 and 205.68 mV. (c) access reads 1111 then 0000 at ss_cold, both correct (read_ok = 1); func_tt 32 of 32 words. (d) the fault is caught: func_tt fails with the odd row mirrored (faults 2 of 2 in the same run) |
 | DR2 half-selected pairs in coupling writes | divided wordlines (four segments a row); rw_coupled writes each pair's two word groups back to back with opposite data and reads every word at the end; scripts/segments.py reports the highest unaddressed segment of every cycle | benches/rw_coupled.sp, benches/rw_normal.sp, benches/func_tt.sp; rows segments_isolated_coupled, segments_isolated_normal | rw_coupled 16 of 16 words at every corner (1.14 V); highest unaddressed segment 0.011 of the rail (fs_hot, coupling) and 0.016 (tt, normal), limit 0.1 |
 | DR3 inputs and column select move while the wordline is high | edge-triggered input registers at CLK rise; bench inputs launched by kit flip-flops on CLK rise; segments.py: the highest segment when PREB or a CSEL crosses 50%; sequences: write-write (every bench), write then read of the same pair's other word and of another pair (rw_coupled's first reads), read-read | benches/bench_io.spice, benches/stimulus.py; row select_quiet_coupled | highest segment at a PREB or CSEL change 25.5 mV at ss_cold, 1.14 V (limit 114 mV, 0.1 of the rail); rw_coupled and rw_normal read every word correctly at every corner |
 | DR4 self-timed wordline loop without memory | read-done latch (NAND set-reset, set by the chain in a read only, cleared while CLK is low) that cuts WLEN and holds SAE; segments.py counts segment and SAE pulses per read and write, and Q moves in a write | xschem/eggtwin_ctrl.sch; rows pulses_coupled, pulses_coupled_write, pulses_normal, pulses_normal_write; benches/energy.sp at 5 MHz | 0 bad reads and 0 bad writes at every corner, both modes; read energy 0.986 pJ at tt, 1.2 V (limit 2) |
 | DR5 standby leakage of short PMOS | cell pull-up 0.42/1.5 um; the standby bench prints each block's current beside the total | benches/standby.sp (eggtwin_macro's supply pins VDDA, VDDD, VDDC, VDDS) | ff_hot, 1.26 V, 70 C: total 0.241 uA (limit 1, stretch 0.3); array 0.0074, decoder and timing chain 0.186, control 0.0040, slices 0.043 uA |
-| DR6 the inverter chain does not track the cell | chain from the dummy segment's far end, delay set by two long-channel (1 um) NMOS pull-downs | xschem/eggtwin_delay.sch, netlist/eggtwin_core.spice | the split at SAE at every locked corner and at the crossings is not run yet: second stage (signoff/pending: corner_crossings). Seen in one debug run of the access bench at ss_cold, 1.14 V, with the earlier three-stage chain: the selected data line had fallen to 0 V at SAE |
+| DR6 the inverter chain does not track the cell | chain from the dummy segment's far end, delay set by two long-channel (1 um) NMOS pull-downs; the access bench prints the least data-line split at SAE (split_mv) | xschem/eggtwin_delay.sch, netlist/eggtwin_core.spice, benches/access.sp | ss_cold: 1140 mV at 1.14 V and 952 mV at 1.0 V (the whole swing). The split at the other locked corners and at the crossings is not run yet: second stage (signoff/pending: corner_crossings) |
 | DR7 write through the column path at sf_cold | tri-state write driver (both data lines driven), 2 um stacks, 1 um transmission gates; rw_coupled writes at sf_cold | xschem/eggtwin_wdrv.sch, xschem/eggtwin_muxleg.sch; benches/rw_coupled.sp | rw_coupled 16 of 16 words at sf_cold, 1.14 V. The write-trip bench through the write driver and mux leg at sf_cold with mismatch is not built yet: second stage (signoff/pending: write_trip) |
 | DR8 the margin ratio arithmetic | rsnm at tt, 1.2 V with the link 1, 2 and 3 times the pull-down, both lobes, ratio printed | `make review` (scripts/review_runs.py link-sweep) | tt, 1.2 V, schematic, pull-down 0.84 um: k = 1: coupled 201.9 mV, normal 164.0 mV, ratio 1.231; k = 2 (chosen, 1.68 um): 205.7, 164.0, 1.254; k = 3: 206.7, 164.0, 1.260. The link moves the ratio little because the read disturb is small; the ratio was won by a weak pull-up and an access device wider than the pull-down (docs/failures.md) |
 | DR9 the model's access time counted decode twice | the model's access time as the sum of its five stages from block benches | third stage: the model is not built (signoff/pending: model) | not run |
-| DR10 the simulation cost | seconds of one macro cycle on one core; the whole CI's wall time | the sign-off run's logs; .ci/run prints its wall time | func_tt (72 cycles of 50 ns, tt): 429 s on one core, 6.0 s a cycle; rw_coupled (35 cycles of 200 ns): 267 to 332 s, 7.6 to 9.5 s a cycle; the whole sign-off run on 8 cores, with its two faults: CI_TIME |
+| DR10 the simulation cost | seconds of one macro cycle on one core; the whole CI's wall time | the sign-off run's logs; .ci/run prints its wall time | func_tt (72 cycles of 50 ns, tt): 419 s on one core, 5.8 s a cycle; rw_coupled (35 cycles of 200 ns): 261 to 329 s, 7.5 to 9.4 s a cycle; the whole CI on 8 cores (tests, sign-off, its two planted faults): 1086 s |
 | R2.1 WLEN did not wait for the row decoder | decode-ready replica in eggtwin_ctrl; rw_coupled and rw_normal order their writes so that a write reaching the previous pair or row changes a word that is read; segments.py | xschem/eggtwin_ctrl.sch; benches/stimulus.py; rows rw_coupled, rw_normal, segments_isolated_* | rw_coupled and rw_normal 16 of 16 at every corner; highest unaddressed segment as in DR2 |
 | R2.2 normal mode only at typical | rw_normal on the whole macro at each corner's vddn (1.62 to 1.98 V) | benches/rw_normal.sp; rows rw_normal, segments_isolated_normal, pulses_normal, pulses_normal_write | 16 of 16 words at every corner; the crossings at 1.62 and 1.98 V are not run yet (signoff/pending: corner_crossings) |
 
@@ -28,7 +28,7 @@ Lesser findings:
 - Retention: the retention bench ramps to 0.7 V, holds 1 us, ramps back and
   reads both pairs through the sense amplifier; it prints the hold margin at
   0.7 V (DC butterfly of a coupled pair) beside its pass count: 20 of 20
-  samples read back at every corner; the lowest hold margin 119.3 mV
+  samples read back at every corner; the lowest hold margin 119.4 mV
   (sf_cold, 1.14 V, mismatch).
 - Standby: every pair is written in agreement before the clock stops
   (benches/stimulus.py, standby).
