@@ -164,12 +164,9 @@ def read_wrdata(path, ncols=COLUMNS):
 def read_access(path, rails):
     """The cycles of an ACCESS file; rails maps rail names to volts."""
     try:
-        with open(path, "r", encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as exc:
-        raise SegmentError(f"cannot read {path}: {exc.strerror or exc}") from None
-    except UnicodeDecodeError:
-        raise SegmentError(f"{path} is not a text file") from None
+        lines = wrdata.read_lines(path)
+    except wrdata.WrdataError as exc:
+        raise SegmentError(str(exc)) from None
     cycles = []
     form = "'rise_ns rail cl ce we addr data'"
     for lineno, line in enumerate(lines, 1):

@@ -16,6 +16,17 @@ class WrdataError(ValueError):
     """The file is not a wrdata file of the expected shape."""
 
 
+def read_lines(path):
+    """The lines of a text file; WrdataError when it can't be read as text."""
+    try:
+        with open(path, "r", encoding="ascii") as handle:
+            return handle.read().splitlines()
+    except OSError as exc:
+        raise WrdataError(f"cannot read {path}: {exc.strerror or exc}") from None
+    except UnicodeDecodeError:
+        raise WrdataError(f"{path} is not a text file") from None
+
+
 def read_wrdata(path, ncols):
     """Read an ngspice wrdata file of exactly ``ncols`` numeric columns.
 
@@ -24,13 +35,7 @@ def read_wrdata(path, ncols):
     Every field must be a finite decimal number. Raises WrdataError on a
     missing, garbled or misshapen file, naming the first line at fault.
     """
-    try:
-        with open(path, "r", encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as exc:
-        raise WrdataError(f"cannot read {path}: {exc.strerror or exc}") from None
-    except UnicodeDecodeError:
-        raise WrdataError(f"{path} is not a text file") from None
+    lines = read_lines(path)
     filled = [i for i, line in enumerate(lines) if line.strip()]
     if not filled:
         raise WrdataError(f"{path} holds no data")
