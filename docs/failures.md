@@ -47,7 +47,8 @@ name their run; all are schematic simulations.
 - Fix: `.tran 10n` (the sources' corners are breakpoints, so every edge is
   still resolved; the access time moved by 0.002 ns from 2 ns to 10 ns at tt),
   `.save` of the needed vectors only, and KLU (signoff's spice options):
-  func_tt, 72 cycles of 50 ns at tt, in 429 s on one core.
+  func_tt, 72 cycles of 50 ns at tt, in 419 s on one core (the clean-clone
+  CI run of commit 16a2670).
 
 ## Operating point of the macro at ss, 0 C, 1.14 V
 - Seen: the sign-off run's access and rw_coupled at ss_cold, 1.14 V took 24

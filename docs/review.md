@@ -11,7 +11,7 @@ plan are in `doc/design_review.rst`, and their rows are R2.1 and R2.2 below.
 
 | finding | test or run | where | result |
 |---|---|---|---|
-| DR1 both links of a pair on one node | (a) operating point of a coupled pair at CL = 1 in both states; (b) both lobes of every butterfly, the worse taken; (c) macro reads of 1111 and 0000 in coupling mode; (d) planted fault: odd row mirrored | (a) `make review` (scripts/review_runs.py pair-op); (b) benches/rsnm.sp with scripts/snm.py; (c) benches/access.sp, benches/func_tt.sp; (d) tests/faults/odd_row_mirrored.patch, `[[fault]]` on func_tt | (a) tt, 1.2 V, schematic: storing 1, QE = QBO = 1.2000 V and QBE = QO = 0.0000 V; storing 0, the reverse: the BL-side nodes agree and the BLB-side nodes agree. (b) lobes printed as snm_coupled_lobe1_mv and _lobe2_mv; tt, 1.2 V: 205.68 and 205.68 mV. (c) access reads 1111 then 0000 at ss_cold, both correct (read_ok = 1); func_tt 32 of 32 words. (d) the fault is caught: func_tt fails with the odd row mirrored (faults 2 of 2 in the same run) |
+| DR1 both links of a pair on one node | (a) operating point of a coupled pair at CL = 1 in both states; (b) both lobes of every butterfly, the worse taken; (c) macro reads of 1111 and 0000 in coupling mode; (d) planted fault: odd row mirrored | (a) `make review` (scripts/review_runs.py pair-op); (b) benches/rsnm.sp with scripts/snm.py; (c) benches/access.sp, benches/func_tt.sp; (d) tests/faults/odd_row_mirrored.patch, `[[fault]]` on func_tt | (a) tt, 1.2 V, schematic: storing 1, QE = QBO = 1.2000 V and QBE = QO = 0.0000 V; storing 0, the reverse: the BL-side nodes agree and the BLB-side nodes agree. (b) lobes printed as snm_coupled_lobe1_mv and _lobe2_mv; tt, 1.2 V: 205.68 and 205.68 mV. (c) access, ss_cold: the timed read of 0000, after a read of 1111, is correct (read_ok = 1; the first read is not judged); func_tt 32 of 32 words, data and complement in both modes. (d) the fault is caught: func_tt fails with the odd row mirrored (faults 2 of 2 in the same run) |
 | DR2 half-selected pairs in coupling writes | divided wordlines (four segments a row); rw_coupled writes each pair's two word groups back to back with opposite data and reads every word at the end; scripts/segments.py reports the highest unaddressed segment of every cycle | benches/rw_coupled.sp, benches/rw_normal.sp, benches/func_tt.sp; rows segments_isolated_coupled, segments_isolated_normal | rw_coupled 16 of 16 words at every corner (1.14 V); highest unaddressed segment 0.011 of the rail (fs_hot, coupling) and 0.016 (tt, normal), limit 0.1 |
 | DR3 inputs and column select move while the wordline is high | edge-triggered input registers at CLK rise; bench inputs launched by kit flip-flops on CLK rise; segments.py: the highest segment when PREB or a CSEL crosses 50%; sequences: write-write (every bench), write then read of the same pair's other word and of another pair (rw_coupled's first reads), read-read | benches/bench_io.spice, benches/stimulus.py; row select_quiet_coupled | highest segment at a PREB or CSEL change 25.5 mV at ss_cold, 1.14 V (limit 114 mV, 0.1 of the rail); rw_coupled and rw_normal read every word correctly at every corner |
 | DR4 self-timed wordline loop without memory | read-done latch (NAND set-reset, set by the chain in a read only, cleared while CLK is low) that cuts WLEN and holds SAE; segments.py counts segment and SAE pulses per read and write, and Q moves in a write | xschem/eggtwin_ctrl.sch; rows pulses_coupled, pulses_coupled_write, pulses_normal, pulses_normal_write; benches/energy.sp at 5 MHz | 0 bad reads and 0 bad writes at every corner, both modes; read energy 0.986 pJ at tt, 1.2 V (limit 2) |
