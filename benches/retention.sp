@@ -17,7 +17,6 @@
 .include ../build/xschem/eggtwin_muxleg.spice
 .include ../build/xschem/eggtwin_wdrv.spice
 .include ../build/xschem/eggtwin_sense.spice
-.include ../netlist/eggtwin_col.spice
 .include ../netlist/eggtwin_colio.spice
 VDD VDD 0 PWL(0 0 4n {vdd} 100n {vdd} 200n {vhold} 1200n {vhold} 1300n {vdd})
 VCL SCL 0 PWL(0 0 4n {vdd})
@@ -53,7 +52,7 @@ RFA1 HQE SW {rfa}
 RFA2 HQBO SW {rfa}
 RFB1 HQBE SW {rfb}
 RFB2 HQO SW {rfb}
-.ic v(xio.xcol.q0)=0 v(xio.xcol.qb0)={vdd} v(xio.xcol.q1)={vdd} v(xio.xcol.qb1)=0 v(xio.xcol.q2)=0 v(xio.xcol.qb2)={vdd} v(xio.xcol.q3)={vdd} v(xio.xcol.qb3)=0
+.ic v(xio.q0)=0 v(xio.qb0)={vdd} v(xio.q1)={vdd} v(xio.qb1)=0 v(xio.q2)=0 v(xio.qb2)={vdd} v(xio.q3)={vdd} v(xio.qb3)=0
 .control
 tran 5n 1500n
 meas tran vr find v(vdd) at=1415n

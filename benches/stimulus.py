@@ -222,7 +222,7 @@ def build(name, segments):
     # that the BL-side nodes of each pair agree
     lines.append("* initial data, so that no cell starts at its metastable point")
     for j in range(16):
-        col = "xb.xdut.xio0.xcol" if j == 0 else f"xb.xdut.xcol{j}"
+        col = "xb.xdut.xio0" if j == 0 else f"xb.xdut.xcol{j}"
         ics = []
         for r in range(16):
             q = "0" if r % 2 == 0 else "{" + first_rail + "}"

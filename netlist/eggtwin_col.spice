@@ -1,5 +1,6 @@
 * eggtwin_col: one column of the array: 16 cells, precharge, one mux leg and
-* the estimated wire load of its bitlines.
+* the estimated wire load of its bitlines (the fifteen columns that are not
+* drawn; the drawn column eggtwin_colio holds the same devices, no load).
 * Rows 2p and 2p+1 form pair p. The odd row is the leaf turned by 180 degrees:
 * its BL and BLB pins swap, so its Q is the BLB-side node. X of row 2p goes to
 * QB of row 2p+1 (the BL-side node), X of row 2p+1 to QB of row 2p (the

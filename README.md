@@ -120,5 +120,4 @@ FAIL.
 | `scripts/` | measurement scripts: margin extractor `snm.py`, access time `access.py`, read-back count `words.py`, wordline and pulse checks `segments.py`, review runs `review_runs.py` |
 | `tests/` | pytest tests of the scripts and stimulus; `faults/` the planted faults |
 | `signoff/` | `eggtwin.toml` (configuration), `eggtwin.limits.toml` (locked), `pending` |
-| `docs/` | `review.md` (design review: each finding's test or run), `failures.md` (design failures) |
-| `doc/` | `design_review.rst` (the second review's cases) |
+| `docs/` | `review.md` (design review: each finding's test or run), `design_review.rst` (the second review's cases), `failures.md` (design failures) |

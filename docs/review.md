@@ -7,7 +7,7 @@ show it. Unless a row says otherwise the figures come from `.ci/run` on a
 clean clone of commit 16a2670, which ran `signoff run signoff/eggtwin.toml`
 (schematic: leaf cells from xschem, estimated wire loads, no layout yet);
 its table is `build/signoff/eggtwin/spec/table.md`. The cases of the second review of the
-plan are in `doc/design_review.rst`, and their rows are R2.1 and R2.2 below.
+plan are in `docs/design_review.rst`, and their rows are R2.1 and R2.2 below.
 
 | finding | test or run | where | result |
 |---|---|---|---|
