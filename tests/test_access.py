@@ -199,12 +199,13 @@ def test_prefix(base):
                    "access_cl_read_ok": 1}
 
 
-def test_outputs_that_never_move_fail(tmp_path):
-    # The outputs already hold 1010 at the edge and keep it: no access time.
+def test_outputs_that_never_move_are_no_read(tmp_path):
+    # The outputs already hold 1010 at the edge and keep it: nothing shows
+    # that the read took place, so it is not a good read (a result, exit 0).
     held = {3: [(0, VDD), (END, VDD)], 2: [(0, 0), (END, 0)],
             1: [(0, VDD), (END, VDD)], 0: [(0, 0), (END, 0)]}
     path = write_wrdata(tmp_path / "held.txt", bits=held)
-    assert_fails(run(path, "--vdd", VDD, "--edge", 1, "--expect", "1010"))
+    assert measure(path, 1, "1010") == {"read_ok": 0}
 
 
 def test_module_interface():
@@ -214,6 +215,7 @@ def test_module_interface():
     read_ok, t_access = access_mod.access(t, clk, q, 1.2, 1, "1111")
     assert read_ok and t_access == pytest.approx(1.8e-9, abs=1e-15)
     assert access_mod.access(t, clk, q, 1.2, 1, "1110") == (False, None)
+    assert access_mod.access(t, clk, q, 1.2, 1, "0000") == (False, None)   # no bit moves
     with pytest.raises(access_mod.AccessError):
         access_mod.access(t, clk, q, 1.2, 2, "1111")
 
@@ -258,3 +260,183 @@ def _garble(path, change):
 def test_garbled_file_fails(base, change):
     assert_fails(run(_garble(base, change), "--vdd", VDD, "--edge", 1,
                      "--expect", "1010"))
+
+
+# Several reads and the data-line split at SAE.
+#
+# The split file (wrdata of v(sae) v(dl0) v(dlb0) ... v(dl3) v(dlb3)) holds,
+# for each read, SAE rising over 1.0-1.4 ns after the read's CLK edge (0.6 V,
+# half the rail, at edge + 1.2 ns; 90% of the rail at edge + 1.36 ns) and
+# falling 4 ns later; each slice's data line on the side that the word reads
+# (DL for a 0, DLB for a 1) falls linearly from the rail at the edge, so that
+# at edge + 1.2 ns it lies the slice's split below the other, which stays at
+# the rail; it falls on to 0.2 V at edge + 3 ns and is precharged back at
+# edge + 40 ns. With the splits below, a level other than half the rail, the
+# falling SAE edge, the other side's line or a swapped DL and DLB give other
+# numbers.
+
+EDGES = (10.2, 110.2)
+SAE_AT = 1.2                  # ns after the edge
+
+
+def write_split(path, splits, words=("1010", "0011"), sae=(True, True),
+                end=END):
+    """splits[k][b] (V): slice b's split at SAE in read k; words[k] the word
+    (Q3..Q0) whose side falls; sae[k] False: no SAE pulse in read k."""
+    sae_wave = [(0, 0)]
+    for edge, pulse in zip(EDGES, sae):
+        if pulse:
+            sae_wave += [(edge + 1.0, 0), (edge + 1.4, VDD), (edge + 5.0, VDD),
+                         (edge + 5.4, 0)]
+    sae_wave.append((end, 0))
+    waves = [sae_wave]
+    for bit in range(4):
+        dl, dlb = [(0, VDD)], [(0, VDD)]
+        for edge, word, split in zip(EDGES, words, splits):
+            falls = dlb if word[3 - bit] == "1" else dl
+            slope = split[bit] / SAE_AT
+            falls += [(edge, VDD), (edge + SAE_AT, VDD - split[bit]),
+                      (edge + 3.0, 0.2), (edge + 40, 0.2), (edge + 41, VDD)]
+            if falls is dl:
+                dlb += [(edge, VDD)]
+            else:
+                dl += [(edge, VDD)]
+            assert slope > 0
+        dl.append((end, VDD))
+        dlb.append((end, VDD))
+        waves += [dl, dlb]
+    times = set(np.arange(0.0, end + 0.5, 1.0))
+    for wave in waves:
+        times |= {t for t, _ in wave}
+    t = np.array(sorted(times))
+    columns = []
+    for wave in waves:
+        wt, wv = zip(*wave)
+        columns += [t * 1e-9, np.interp(t, wt, wv)]
+    path.write_text("".join(" ".join(f"{v: .9e}" for v in row) + "\n"
+                            for row in np.column_stack(columns)))
+    return path
+
+
+SPLITS = ((0.30, 0.25, 0.40, 0.35), (0.50, 0.45, 0.20, 0.60))
+
+
+def both(base, split, *more):
+    return figures(run(base, "--vdd", VDD, "--edge", 1, "--expect", "1010",
+                       "--edge", 2, "--expect", "0011", "--split", split,
+                       *more))
+
+
+def test_split_of_one_read(base, tmp_path):
+    split = write_split(tmp_path / "split.txt", SPLITS)
+    got = measure(base, 1, "1010", "--split", split)
+    assert list(got) == ["t_access_ns", "read_ok", "split_mv"]
+    assert got["split_mv"] == pytest.approx(250.0, abs=0.01)   # slice 1
+    got = measure(base, 2, "0011", "--split", split)
+    assert got["split_mv"] == pytest.approx(200.0, abs=0.01)   # slice 2
+
+
+def test_two_reads_worst_time_and_least_split(base, tmp_path):
+    split = write_split(tmp_path / "split.txt", SPLITS)
+    got = both(base, split)
+    assert got == {
+        "edge1_t_access_ns": pytest.approx(READ1, abs=1e-4), "edge1_read_ok": 1,
+        "edge1_split_mv": pytest.approx(250.0, abs=0.01),
+        "edge2_t_access_ns": pytest.approx(READ2, abs=1e-4), "edge2_read_ok": 1,
+        "edge2_split_mv": pytest.approx(200.0, abs=0.01),
+        "t_access_ns": pytest.approx(READ1, abs=1e-4), "read_ok": 1,
+        "split_mv": pytest.approx(200.0, abs=0.01)}
+
+
+def test_worst_in_the_other_order(tmp_path):
+    # Read 2 now the slower (Q0 rises 117-119 ns: 1.08 V at 118.8 ns, access
+    # 8.6 ns against read 1's 6.6 ns) and read 1 the smaller split (slice 0
+    # at 150 mV against read 2's least, 200 mV).
+    q0 = [(0, VDD), (12, VDD), (14, 0), (117, 0), (119, VDD), (END, VDD)]
+    base = write_wrdata(tmp_path / "late.txt", bits={0: q0})
+    split = write_split(tmp_path / "split.txt",
+                        ((0.15, 0.25, 0.40, 0.35), SPLITS[1]))
+    got = both(base, split)
+    assert got["edge2_t_access_ns"] == pytest.approx(118.8 - 110.2, abs=1e-4)
+    assert got["t_access_ns"] == pytest.approx(118.8 - 110.2, abs=1e-4)
+    assert got["split_mv"] == pytest.approx(150.0, abs=0.01)
+    assert got["edge1_split_mv"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_edge_order_on_the_command_line_does_not_matter(base, tmp_path):
+    split = write_split(tmp_path / "split.txt", SPLITS)
+    got = figures(run(base, "--vdd", VDD, "--edge", 2, "--expect", "0011",
+                      "--edge", 1, "--expect", "1010", "--split", split))
+    assert got["t_access_ns"] == pytest.approx(READ1, abs=1e-4)
+    assert got["split_mv"] == pytest.approx(200.0, abs=0.01)
+
+
+def test_failed_read_still_prints_read_ok_and_split(base, tmp_path):
+    # Read 2 expects 1100 where 0011 was read: the read is bad; its split
+    # is taken on the side that 1100 reads, so every slice lies the wrong
+    # way by its split (0.50, 0.45, 0.20, 0.60 V): the least is -600 mV
+    # (slice 3).
+    split = write_split(tmp_path / "split.txt", SPLITS)
+    got = figures(run(base, "--vdd", VDD, "--edge", 1, "--expect", "1010",
+                      "--edge", 2, "--expect", "1100", "--split", split))
+    assert got["edge1_read_ok"] == 1 and got["edge2_read_ok"] == 0
+    assert "edge2_t_access_ns" not in got and "t_access_ns" not in got
+    assert got["read_ok"] == 0
+    assert got["split_mv"] == pytest.approx(-600.0, abs=0.01)
+
+
+def test_no_sae_pulse_gives_no_split(base, tmp_path):
+    split = write_split(tmp_path / "split.txt", SPLITS, sae=(True, False))
+    got = both(base, split)
+    assert got["read_ok"] == 1 and got["edge1_split_mv"] == pytest.approx(250.0, abs=0.01)
+    assert "edge2_split_mv" not in got and "split_mv" not in got
+
+
+def test_split_module_interface():
+    # SAE crosses 0.6 V rising at 2.5 ns and falling at 6.5 ns. DL of slice 0
+    # falls from 1.2 V at 2 ns to 0.2 V at 3 ns: 0.7 V at 2.5 ns, 0.5 V below
+    # its DLB; slices 1 to 3 hold DL 0.9 V against DLB 1.2 V: 0.3 V.
+    t = np.array([0, 2, 2.5, 3, 6, 7, 10]) * 1e-9
+    sae = np.array([0, 0, 0.6, 1.2, 1.2, 0, 0])
+    dl = [np.array([1.2, 1.2, 0.7, 0.2, 0.2, 0.2, 0.2])] + [np.full(7, 0.9)] * 3
+    dlb = [np.full(7, 1.2)] * 4
+    got = access_mod.split_at_sae(t, sae, dl, dlb, 1e-9, 10e-9, 1.2, "0000")
+    assert got == pytest.approx(0.3, abs=1e-12)                 # slices 1-3
+    got = access_mod.split_at_sae(t, sae, dl, dlb, 1e-9, 10e-9, 1.2, "1110")
+    assert got == pytest.approx(-0.3, abs=1e-12)                # read as 1
+    dlb = [np.full(7, 1.2)] + [np.full(7, 0.6)] * 3             # slices 1-3 read 1
+    got = access_mod.split_at_sae(t, sae, dl, dlb, 1e-9, 10e-9, 1.2, "1110")
+    assert got == pytest.approx(0.3, abs=1e-12)
+    got = access_mod.split_at_sae(t, sae, [dl[0]] * 4, [dlb[0]] * 4, 1e-9, 10e-9, 1.2, "0000")
+    assert got == pytest.approx(0.5, abs=1e-12)
+    # the window starts after the rising crossing: only the fall is left
+    assert access_mod.split_at_sae(t, sae, dl, dlb, 3e-9, 10e-9, 1.2, "0000") is None
+
+
+@pytest.mark.parametrize("change", [
+    lambda ls: ls[:30] + [ls[30].replace("e-", "e_", 1)] + ls[31:],
+    lambda ls: [" ".join(l.split()[:-2]) + "\n" for l in ls],
+    lambda ls: [" ".join(l.split()[:2] + ["1e-3"] + l.split()[3:]) + "\n"
+                for l in ls],
+    lambda ls: ls[:30] + ["\n"] + ls[30:],
+    lambda ls: ls[:100],                                  # ends before read 2
+], ids=["bad-number", "sixteen-columns", "time-mismatch", "blank-line",
+        "short"])
+def test_garbled_split_file_fails(base, tmp_path, change):
+    split = _garble(write_split(tmp_path / "split.txt", SPLITS), change)
+    assert_fails(run(base, "--vdd", VDD, "--edge", 1, "--expect", "1010",
+                     "--edge", 2, "--expect", "0011", "--split", split))
+
+
+def test_missing_split_file_fails(base, tmp_path):
+    assert_fails(run(base, "--vdd", VDD, "--edge", 1, "--expect", "1010",
+                     "--split", tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("args", [
+    ["--edge", 1, "--expect", "1010", "--edge", 2],
+    ["--edge", 1, "--expect", "1010", "--expect", "0011"],
+    ["--edge", 1, "--expect", "1010", "--edge", 1, "--expect", "1010"],
+], ids=["edge-without-word", "word-without-edge", "edge-twice"])
+def test_unpaired_reads_fail(base, args):
+    assert_fails(run(base, "--vdd", VDD, *args))
