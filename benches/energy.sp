@@ -1,6 +1,8 @@
 * energy: read energy per access, coupling mode, 5 MHz, from the macro's supply charge
-* Two words written, then eight reads alternating between them (every Q bit
-* toggles). The charge drawn by all four blocks over the eight read cycles,
+* Two words of word group 0 written (pair 7's and pair 0's: the reads go
+* through the drawn column), then eight reads alternating between them (every
+* Q bit toggles at every read). Every cell starts at the complement of its
+* first write. The charge drawn by all four blocks over the eight read cycles,
 * less their leakage over the same time (taken with the clock stopped at the
 * end), times the rail, over eight: e_read_pj, and each block's share. The
 * clock, registers and control of each read cycle are counted. Inputs from

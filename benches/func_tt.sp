@@ -2,7 +2,11 @@
 * Normal mode (CL = 0) at vddn: every row, every word group, data and its
 * complement. Then, with the clock stopped, CL rises and the rail moves to vdd;
 * coupling mode: every pair twice, every word group four times, each pair's two
-* words complementary. 20 MHz. Inputs from kit flip-flops launched at CLK rise;
+* words complementary. 20 MHz. Every cell starts at the complement of its first
+* write, and a coupling-mode word that lies on a normal-mode word is written
+* with its complement, so that every write flips its cells (0 over 1 and 1 over
+* 0); in each mode the reads alternate between complementary words, so that
+* every read changes every output (benches/stimulus.py). Inputs from kit flip-flops launched at CLK rise;
 * each Q loaded by a kit flip-flop's D and 10 fF. scripts/words.py counts the
 * words read back correctly from the waves written below, and scripts/segments.py
 * judges the wordline segments, SAE, PREB and CSEL of every cycle.

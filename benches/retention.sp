@@ -52,7 +52,12 @@ RFA1 HQE SW {rfa}
 RFA2 HQBO SW {rfa}
 RFB1 HQBE SW {rfb}
 RFB2 HQO SW {rfb}
-.ic v(xio.q0)=0 v(xio.qb0)={vdd} v(xio.q1)={vdd} v(xio.qb1)=0 v(xio.q2)=0 v(xio.qb2)={vdd} v(xio.q3)={vdd} v(xio.qb3)=0
+* initial data: each pair at the complement of what it is written with (pair 0
+* holds 0 and is written 1, pair 1 holds 1 and is written 0), so that both
+* writes flip their cells; the pairs not written hold 0; the two cells of a
+* pair alike (BL-side node: Q of the even row, QB of the odd row)
+.ic v(xio.q0)=0 v(xio.qb0)={vdd} v(xio.q1)={vdd} v(xio.qb1)=0 v(xio.q2)={vdd} v(xio.qb2)=0 v(xio.q3)=0 v(xio.qb3)={vdd}
+.ic v(xio.q4)=0 v(xio.qb4)={vdd} v(xio.q5)={vdd} v(xio.qb5)=0 v(xio.q6)=0 v(xio.qb6)={vdd} v(xio.q7)={vdd} v(xio.qb7)=0 v(xio.q8)=0 v(xio.qb8)={vdd} v(xio.q9)={vdd} v(xio.qb9)=0 v(xio.q10)=0 v(xio.qb10)={vdd} v(xio.q11)={vdd} v(xio.qb11)=0 v(xio.q12)=0 v(xio.qb12)={vdd} v(xio.q13)={vdd} v(xio.qb13)=0 v(xio.q14)=0 v(xio.qb14)={vdd} v(xio.q15)={vdd} v(xio.qb15)=0
 .control
 tran 5n 1500n
 meas tran vr find v(vdd) at=1415n

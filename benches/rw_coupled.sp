@@ -1,11 +1,16 @@
-* rw_coupled: coupling mode at 1.14 V and 5 MHz, 16 words written and read back, on the whole macro
+* rw_coupled: coupling mode at 5 MHz (1.14 V, and the corner's own vdd at tt and ff_hot), 16 words written and read back, on the whole macro
 * The two word groups of each pair written back to back with opposite data,
 * successive pairs in one word group with opposite data (so that a write that
 * also hit the previous pair's word would be seen), then every written word
-* read at the end. Every pair, every word group. Inputs from kit flip-flops launched at CLK rise;
-* each Q loaded by a kit flip-flop's D and 10 fF. scripts/words.py counts the
-* words read back correctly from the waves written below, and scripts/segments.py
-* judges the wordline segments, SAE, PREB and CSEL of every cycle.
+* read at the end, in an order that alternates 0101 and 1010 (every read
+* changes every output). Every pair, every word group. Every cell starts at
+* the complement of its first write, so that every write flips its cells (0
+* over 1 as well as 1 over 0). Pair 1 is written with A2 = 1 and read with
+* A2 = 0, pair 5 the reverse: A2 is no part of a coupling-mode address.
+* Inputs from kit flip-flops launched at CLK rise; each Q loaded by a kit
+* flip-flop's D and 10 fF. scripts/words.py counts the words read back
+* correctly from the waves written below, and scripts/segments.py judges the
+* wordline segments, SAE, PREB and CSEL of every cycle.
 .param vdd=1.2 vddn=1.8
 .include macro.spice
 .include stim/rw_coupled.spice

@@ -1,7 +1,10 @@
 * rw_normal: normal mode at vddn and 20 MHz, 16 words written and read back, on the whole macro
 * One word in every row, rows 2k and 2k+1 in one word group with opposite
 * data (so that a write that also reached the previous row would be seen),
-* every word group four times; every word read at the end. Inputs from kit flip-flops launched at CLK rise;
+* every word group four times; every word read at the end, in an order that
+* alternates 0110 and 1001 (every read changes every output). Every cell
+* starts at the complement of its first write, so that every write flips its
+* cells (0 over 1 as well as 1 over 0). Inputs from kit flip-flops launched at CLK rise;
 * each Q loaded by a kit flip-flop's D and 10 fF. scripts/words.py counts the
 * words read back correctly from the waves written below, and scripts/segments.py
 * judges the wordline segments, SAE, PREB and CSEL of every cycle.

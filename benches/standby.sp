@@ -1,6 +1,7 @@
 * standby: macro standby current in coupling mode, clock stopped, wordlines low, bitlines precharged
-* Every pair written in agreement (32 words) and one read, then CE low and the
-* clock stopped low for 1 us. The current of each block (array, decoder and
+* Every pair written in agreement (32 words; every cell starts at the
+* complement of its write, so that every write flips its cells) and one
+* read, then CE low and the clock stopped low for 1 us. The current of each block (array, decoder and
 * timing chain, control, slices) is averaged over the last 200 ns; their sum
 * is i_standby_ua. The launch flip-flops' supply is not counted (the March C-
 * controller is not part of this bench).

@@ -12,6 +12,14 @@ clocked on CLK (in the decks); the sources written here drive those flip-flops'
 D through 1 kohm with 0.2 ns edges, one cycle ahead. CLK comes from a source
 with 0.2 ns edges through 50 ohm. Supply and clock levels are the parameters
 vdd (coupling mode) and vddn (normal mode) of the corner.
+
+Initial data (.ic): every cell starts at the complement of the first bit
+written to it, so that every write changes its cells, 0 over 1 as well as 1
+over 0 (follow() runs the array through the accesses for that). In coupling
+mode the two cells of a pair hold one value on their BL-side nodes (Q of the
+even row, QB of the odd row). Every read's expected word is the one the array
+holds there, and differs from the word of the read before it in every bit
+(tests/test_stimulus.py checks both).
 """
 
 import dataclasses
@@ -58,24 +66,57 @@ def word(pair_or_row, group, coupling):
     return (pair_or_row << 3 | group) if coupling else (pair_or_row << 2 | group)
 
 
-def read_write(addresses, datas):
-    return [Access(1, 1, a, d) for a, d in zip(addresses, datas)] + [Access(1, 0, a, d) for a, d in zip(addresses, datas)]
+def writes(addresses, datas):
+    return [Access(1, 1, a, d) for a, d in zip(addresses, datas)]
+
+
+def reads(words):
+    return [Access(1, 0, a, d) for a, d in words]
+
+
+def alternating(words, last=None):
+    """The words [(address, data)] in the order in which each one's data differs
+    from the one before it (the first from last): each time the first word left
+    that differs."""
+    left, order = list(words), []
+    while left:
+        k = next((i for i, (_, d) in enumerate(left) if d != last), None)
+        if k is None:
+            raise StimulusError(f"no order of the words {order + left} changes the word at every read")
+        order.append(left.pop(k))
+        last = order[-1][1]
+    return order
 
 
 def func_tt():
-    """16 words in normal mode at vddn (every row, every group, data and its
+    """16 words in normal mode at vddn (every row, every word group, data and its
     complement), then 16 in coupling mode at vdd (every pair twice, every group
-    four times, each pair's two words with complementary data)."""
+    four times, each pair's two words with complementary data). One of each
+    pair's two coupling-mode words lies where a row of the pair was written in
+    normal mode; it is written with the complement of that row's word, so that
+    it flips the cells written in normal mode as well as their partners (which
+    start at the same bit, so that the pair enters coupling mode holding one
+    value). In each mode the reads alternate between the two words of data,
+    so that every read changes every output."""
     rows = list(range(16))
     normal = [word(r, r % 4, False) for r in rows]
     ndata = [0b0101 if r % 2 == 0 else 0b1010 for r in rows]
     ndata = [d ^ (0b1111 if r % 4 >= 2 else 0) for d, r in zip(ndata, rows)]
+    held = {(r, r % 4): d for r, d in zip(rows, ndata)}
     coupled, cdata = [], []
     for p in range(8):
-        for k, c in enumerate((p % 4, (p + 2) % 4)):
+        groups = (p % 4, (p + 2) % 4)
+        over = [c for c in groups if (2 * p, c) in held or (2 * p + 1, c) in held]
+        if len(over) != 1:
+            raise StimulusError(f"pair {p}: {len(over)} of its words lie on normal-mode words")
+        d = 0b1111 ^ held.get((2 * p, over[0]), held.get((2 * p + 1, over[0])))
+        for c in groups:
             coupled.append(word(p, c, True))
-            cdata.append(0b0011 ^ (0b1111 * (k ^ p & 1)))
-    return [Segment("vddn", 0, read_write(normal, ndata), 50.0), Segment("vdd", 1, read_write(coupled, cdata), 50.0)]
+            cdata.append(d if c == over[0] else d ^ 0b1111)
+    nreads = alternating(zip(normal, ndata))
+    creads = alternating(zip(coupled, cdata), nreads[-1][1])
+    return [Segment("vddn", 0, writes(normal, ndata) + reads(nreads), 50.0),
+            Segment("vdd", 1, writes(coupled, cdata) + reads(creads), 50.0)]
 
 
 def rw_coupled():
@@ -85,43 +126,79 @@ def rw_coupled():
     a write that also reached the previous pair (its wordlines not yet low, or
     raised before the decoder settled) changes a word that is read. Every word
     is read at the end, the first read in the pair last written (the other
-    word), so that the sequence holds a write then a read of the same pair."""
+    word), so that the sequence holds a write then a read of the same pair;
+    then the pairs' words two by two, the 1010 word first, so that the reads
+    alternate 0101 and 1010 and every read changes every output.
+    A2 is not part of a coupling-mode address (pair p = A[5:3]): pair 1's two
+    words are written with A2 = 1 and read with A2 = 0, pair 5's written with
+    A2 = 0 and read with A2 = 1. That they read back (scripts/words.py judges
+    the word, whatever the address) and that no segment outside the addressed
+    word rises in those cycles (scripts/segments.py: a write raises both rows
+    of the pair, a read the even row alone) shows that A2 is ignored in
+    coupling mode: a macro that took A2 as the row bit would write or read one
+    row alone, and raise an unaddressed segment."""
     addresses, datas = [], []
     for p in range(8):
         for c, d in ((p % 4, 0b0101), ((p + 1) % 4, 0b1010)):
             addresses.append(word(p, c, True))
             datas.append(d)
-    order = [14] + list(range(14)) + [15]
-    writes = [Access(1, 1, a, d) for a, d in zip(addresses, datas)]
-    reads = [Access(1, 0, addresses[k], datas[k]) for k in order]
-    return [Segment("vdd", 1, writes + reads, 200.0)]
+    order = [14] + [k ^ 1 for k in range(14)] + [15]
+    written = [a | (0b100 if a >> 3 == 1 else 0) for a in addresses]
+    read = [a | (0b100 if a >> 3 == 5 else 0) for a in addresses]
+    return [Segment("vdd", 1, writes(written, datas) + reads((read[k], datas[k]) for k in order), 200.0)]
 
 
 def rw_normal():
     """Normal mode at vddn, 20 MHz: 16 words, one in every row, rows 2k and
     2k+1 in word group k % 4 (every group four times) with opposite data, so
     that a write that also reached the previous row changes a word that is
-    read. Every word is read at the end."""
+    read. Every word is read at the end, in an order in which the reads
+    alternate 0110 and 1001 (every read changes every output)."""
     addresses = [word(r, (r // 2) % 4, False) for r in range(16)]
     datas = [0b0110 if r % 2 == 0 else 0b1001 for r in range(16)]
     datas = [d ^ (0b1111 if r % 4 >= 2 else 0) for d, r in zip(datas, range(16))]
-    return [Segment("vddn", 0, read_write(addresses, datas), 50.0)]
+    return [Segment("vddn", 0, writes(addresses, datas) + reads(alternating(zip(addresses, datas))), 50.0)]
+
+
+#: The worst address of the drawn column (word group 0, column 0 = bit 0): pair
+#: 7, rows 14 and 15, the far end of the bitlines from the periphery at row 0.
+#: In normal mode row 15, the last row.
+WORST_COUPLED = word(7, 0, True)
+WORST_NORMAL = word(15, 0, False)
+#: The CLK edges (counted from 1, the two idle cycles first) of the access
+#: benches' timed reads: every Q rising, then every Q falling.
+ACCESS_EDGES = (6, 8)
+
+
+def timed_reads(worst, near):
+    """worst written 1111 and near (word group 0 of the first pair or row)
+    0000; near read, then worst: every Q rises (edge 6); worst written 0000
+    and read: every Q falls (edge 8)."""
+    return [Access(1, 1, worst, 0b1111), Access(1, 1, near, 0b0000), Access(1, 0, near, 0b0000),
+            Access(1, 0, worst, 0b1111), Access(1, 1, worst, 0b0000), Access(1, 0, worst, 0b0000)]
 
 
 def access():
-    """Coupling mode, 5 MHz: write 1111 and 0000 to two words, read the first,
-    then the second: every bit of Q falls in the timed read."""
-    a, b = word(0, 0, True), word(7, 3, True)
-    return [Segment("vdd", 1, [Access(1, 1, a, 0b1111), Access(1, 1, b, 0b0000), Access(1, 0, a, 0b1111),
-                               Access(1, 0, b, 0b0000)], 200.0)]
+    """Coupling mode, 5 MHz, through the drawn column at its worst address 56
+    (pair 7, word group 0): a read where every Q rises after a read of the
+    complement, and one where every Q falls (after a write of 0000 over 1111)."""
+    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 200.0)]
+
+
+def access_normal():
+    """Normal mode at vddn, 20 MHz, through the drawn column at its worst row
+    15 (address 60, word group 0): every Q rising after a read of the
+    complement, then every Q falling, as in access."""
+    return [Segment("vddn", 0, timed_reads(WORST_NORMAL, word(0, 0, False)), 50.0)]
 
 
 def energy():
-    """Coupling mode, 5 MHz: write two words, then eight reads alternating
-    between them (every Q bit toggles), for the charge per read."""
-    a, b = word(2, 1, True), word(5, 2, True)
-    reads = [Access(1, 0, a if k % 2 == 0 else b, 0b1010 if k % 2 == 0 else 0b0101) for k in range(8)]
-    return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads], 200.0, 400.0)]
+    """Coupling mode, 5 MHz: write two words of word group 0 (through the drawn
+    column), pair 7's and pair 0's, then eight reads alternating between them
+    (every Q bit toggles at every read), for the charge per read."""
+    a, b = word(7, 0, True), word(0, 0, True)
+    reads_ = [Access(1, 0, a if k % 2 == 0 else b, 0b1010 if k % 2 == 0 else 0b0101) for k in range(8)]
+    return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads_], 200.0, 400.0)]
 
 
 def standby():
@@ -129,11 +206,74 @@ def standby():
     stopped low with CE low. The standby current is taken from the end of the run."""
     addresses = [word(p, c, True) for p in range(8) for c in range(4)]
     datas = [(0b0110 if (p + c) % 2 else 0b1001) for p in range(8) for c in range(4)]
-    return [Segment("vdd", 1, [Access(1, 1, a, d) for a, d in zip(addresses, datas)] + [Access(1, 0, addresses[0], datas[0])],
-                    50.0, 1000.0)]
+    return [Segment("vdd", 1, writes(addresses, datas) + [Access(1, 0, addresses[0], datas[0])], 50.0, 1000.0)]
 
 
-BENCHES = {"func_tt": func_tt, "rw_coupled": rw_coupled, "rw_normal": rw_normal, "access": access, "energy": energy, "standby": standby}
+ROWS = 16
+COLUMNS = 16
+BITS = 4
+
+
+class StimulusError(ValueError):
+    """A bench's accesses break a rule of the stimulus."""
+
+
+def cells(acc, cl):
+    """The cells (row, column, data bit) that an access reaches: bit b of word
+    group c sits in column 4c + b; a coupling-mode write reaches both rows of
+    the pair, a read the even row (the two hold one value)."""
+    group = acc.addr & 3
+    if not cl:
+        rows = [acc.addr >> 2]
+    else:
+        rows = [2 * (acc.addr >> 3)] + ([2 * (acc.addr >> 3) + 1] if acc.we else [])
+    return [(r, 4 * group + b, acc.data >> b & 1) for r in rows for b in range(BITS)]
+
+
+def follow(segments):
+    """Follows the array through the accesses. Returns (start, held): start
+    {(row, column): bit} is every cell's initial bit (the BL-side node's level),
+    the complement of the first bit written to it; held [(access, word)] gives
+    every read with the word that the array holds there. A pair entering
+    coupling mode holds one value: a cell not yet written takes its partner's
+    bit; a cell never written starts with its partner (0 when neither is
+    written). Raises StimulusError when a pair enters coupling mode holding
+    two values, when a cell's first write would not change it, or when a read
+    reaches a cell never written."""
+    start, now, written, held = {}, {}, set(), []
+    for seg in segments:
+        if seg.cl:
+            for p in range(ROWS // 2):
+                for col in range(COLUMNS):
+                    even, odd = (2 * p, col), (2 * p + 1, col)
+                    if even in now and odd in now and now[even] != now[odd]:
+                        raise StimulusError(f"pair {p}, column {col} enters coupling mode holding two values")
+                    for cell, other in ((even, odd), (odd, even)):
+                        if cell not in now and other in now:
+                            start[cell] = now[cell] = now[other]
+        for acc in seg.accesses:
+            if not acc.ce:
+                continue
+            if acc.we:
+                for r, col, bit in cells(acc, seg.cl):
+                    if (r, col) not in written and start.setdefault((r, col), 1 - bit) == bit:
+                        raise StimulusError(f"row {r}, column {col} starts at {bit}, the bit first written to it")
+                    now[(r, col)] = bit
+                    written.add((r, col))
+            else:
+                bits = cells(acc, seg.cl)
+                if any((r, col) not in written for r, col, _ in bits):
+                    raise StimulusError(f"address {acc.addr} is read before it is written")
+                held.append((acc, sum(now[(r, col)] << b for b, (r, col, _) in enumerate(bits))))
+    for r in range(ROWS):
+        for col in range(COLUMNS):
+            if (r, col) not in start:
+                start[(r, col)] = start.get((r ^ 1, col), 0)
+    return start, held
+
+
+BENCHES = {"func_tt": func_tt, "rw_coupled": rw_coupled, "rw_normal": rw_normal, "access": access,
+           "access_normal": access_normal, "energy": energy, "standby": standby}
 PINS = ["CE", "WE", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
 
 
@@ -218,16 +358,20 @@ def build(name, segments):
     windows_text = " ".join(f"{key}={value:.3f}n" if key[0] == "t" else f"{key}={value}" for key, value in windows.items())
     lines.append(".param " + windows_text)
     lines.append(".csparam " + windows_text)
-    # consistent pair data at the start: Q = 0 in even rows, Q = 1 in odd rows, so
-    # that the BL-side nodes of each pair agree
-    lines.append("* initial data, so that no cell starts at its metastable point")
-    for j in range(16):
+    # initial data (see follow): every cell at the complement of the first bit
+    # written to it; the BL-side node is Q in an even row, QB in an odd row
+    lines.append("* initial data: every cell at the complement of the first bit written to it,")
+    lines.append("* the two cells of a pair alike in coupling mode (BL-side node: Q of an even row,")
+    lines.append("* QB of an odd row); also keeps every cell off its metastable point")
+    start, _ = follow(segments)
+    high = "{" + first_rail + "}"
+    for j in range(COLUMNS):
         col = "xb.xdut.xio0" if j == 0 else f"xb.xdut.xcol{j}"
         ics = []
-        for r in range(16):
-            q = "0" if r % 2 == 0 else "{" + first_rail + "}"
-            qb = "{" + first_rail + "}" if r % 2 == 0 else "0"
-            ics.append(f"v({col}.q{r})={q} v({col}.qb{r})={qb}")
+        for r in range(ROWS):
+            bl_side = start[(r, j)]
+            q = bl_side if r % 2 == 0 else 1 - bl_side
+            ics.append(f"v({col}.q{r})={high if q else '0'} v({col}.qb{r})={'0' if q else high}")
         lines.append(".ic " + " ".join(ics))
     expect_text = f"# Reads of bench {name}: generated by benches/stimulus.py; do not edit.\n" \
                   "# sample time (ns), rail, expected Q3..Q0, address\n" + "\n".join(expect) + "\n"

@@ -1,24 +1,144 @@
 """The benches' stimulus: the committed files equal what the generator writes,
-and the access lists cover what the bench descriptions say."""
+every cell starts at the complement of its first write, every read changes
+every output, and the access lists cover what the bench descriptions say.
+
+The array is followed here from the committed .ic lines and .access files,
+apart from the generator's own bookkeeping (stimulus.follow): bit b of word
+group c sits in column 4c + b (column 0 is xio0, the drawn column); a cell's
+bit is the level of its BL-side node, Q in an even row and QB in an odd row;
+in coupling mode (cl = 1) a write reaches both rows of pair A[5:3], a read
+the even row."""
 
 import importlib.util
+import re
+import shlex
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+STIM = ROOT / "benches" / "stim"
 _spec = importlib.util.spec_from_file_location("stimulus", ROOT / "benches" / "stimulus.py")
 stimulus = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(stimulus)
+NAMES = sorted(stimulus.BENCHES)
 
 
-@pytest.mark.parametrize("name", sorted(stimulus.BENCHES))
+@pytest.mark.parametrize("name", NAMES)
 def test_committed_stimulus_is_current(name):
     spice, expect, cycles, _ = stimulus.build(name, stimulus.BENCHES[name]())
-    folder = ROOT / "benches" / "stim"
-    assert (folder / f"{name}.spice").read_text() == spice
-    assert (folder / f"{name}.expect").read_text() == expect
-    assert (folder / f"{name}.access").read_text() == cycles
+    assert (STIM / f"{name}.spice").read_text() == spice
+    assert (STIM / f"{name}.expect").read_text() == expect
+    assert (STIM / f"{name}.access").read_text() == cycles
+
+
+def initial_cells(name):
+    """{(row, column): bit} from the committed .ic lines, each cell's Q and QB
+    opposite, both at 0 V or at the rail."""
+    nodes = {}
+    for line in (STIM / f"{name}.spice").read_text().splitlines():
+        if line.startswith(".ic "):
+            for col, node, row, value in re.findall(r"v\(xb\.xdut\.x(io0|col\d+)\.(qb?)(\d+)\)=(\S+)", line):
+                column = 0 if col == "io0" else int(col[3:])
+                assert value in ("0", "{vdd}", "{vddn}")
+                nodes[(int(row), column, node)] = value != "0"
+    cells = {}
+    for row in range(16):
+        for column in range(16):
+            q, qb = nodes[(row, column, "q")], nodes[(row, column, "qb")]
+            assert q != qb, (name, row, column)
+            cells[(row, column)] = int(q if row % 2 == 0 else qb)
+    return cells
+
+
+def cycles(name):
+    """[(rail, cl, ce, we, address, data)] from the committed .access file."""
+    out = []
+    for line in (STIM / f"{name}.access").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            _, rail, cl, ce, we, addr, data = line.split()
+            out.append((rail, int(cl), int(ce), int(we), int(addr), int(data)))
+    return out
+
+
+def reached(cl, we, addr):
+    group = addr & 3
+    if not cl:
+        rows = [addr >> 2]
+    else:
+        rows = [2 * (addr >> 3)] + ([2 * (addr >> 3) + 1] if we else [])
+    return [[(r, 4 * group + b) for r in rows] for b in range(4)]
+
+
+def run_array(name):
+    """Follows the array; returns the reads [(address, expected, held)] and
+    asserts that every cell's first write changes it and that pairs agree
+    whenever coupling mode holds."""
+    now, written, read = initial_cells(name), set(), []
+    for rail, cl, ce, we, addr, data in cycles(name):
+        if cl:
+            for p in range(8):
+                for column in range(16):
+                    assert now[(2 * p, column)] == now[(2 * p + 1, column)], (name, p, column)
+        if not ce:
+            continue
+        bits = reached(cl, we, addr)
+        if we:
+            for b, cells in enumerate(bits):
+                for cell in cells:
+                    if cell not in written:
+                        assert now[cell] != data >> b & 1, f"{name}: cell {cell} starts at its first write"
+                    now[cell] = data >> b & 1
+                    written.add(cell)
+        else:
+            assert all(cells[0] in written for cells in bits), f"{name}: address {addr} read before written"
+            read.append((addr, data, sum(now[cells[0]] << b for b, cells in enumerate(bits))))
+    return read
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_no_cell_starts_at_its_first_write_and_reads_expect_the_array(name):
+    reads = run_array(name)
+    assert reads
+    for addr, expected, held in reads:
+        assert expected == held, f"{name}: read of {addr} expects {expected:04b}, the array holds {held:04b}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_read_changes_every_output(name):
+    words = [data for _, data, _ in run_array(name)]
+    for before, after in zip(words, words[1:]):
+        assert before ^ after == 0b1111, f"{name}: {before:04b} then {after:04b}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_slice_is_written_both_ways(name):
+    # some cell of each slice goes 0 -> 1 and some 1 -> 0 at a write
+    now, seen = initial_cells(name), set()
+    for rail, cl, ce, we, addr, data in cycles(name):
+        if ce and we:
+            for b, cells in enumerate(reached(cl, we, addr)):
+                for cell in cells:
+                    if now[cell] != data >> b & 1:
+                        seen.add((b, now[cell]))
+                    now[cell] = data >> b & 1
+    assert seen == {(b, v) for b in range(4) for v in (0, 1)}
+
+
+def test_follow_refuses_a_write_that_does_not_change_a_cell():
+    # func_tt's coupling-mode word on a normal-mode word written with the same data
+    seg = [stimulus.Segment("vddn", 0, [stimulus.Access(1, 1, 0, 0b0101)]),
+           stimulus.Segment("vdd", 1, [stimulus.Access(1, 1, 0, 0b0101)])]
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.follow(seg)
+    seg[1].accesses[0].data = 0b1010
+    start, _ = stimulus.follow(seg)
+    assert start[(0, 0)] == 0 and start[(1, 0)] == 1    # row 1 starts as row 0 then holds
+    seg = [stimulus.Segment("vddn", 0, [stimulus.Access(1, 1, 0, 0b0101), stimulus.Access(1, 1, 4, 0b1010)]),
+           stimulus.Segment("vdd", 1, [])]
+    with pytest.raises(stimulus.StimulusError):      # pair 0 enters coupling mode split
+        stimulus.follow(seg)
 
 
 def words(name, coupling):
@@ -42,13 +162,26 @@ def test_rw_coupled_writes_each_pair_twice_with_opposite_data_then_reads_all():
     accesses = words("rw_coupled", 1)
     writes = [a for a in accesses if a.we]
     reads = [a for a in accesses if not a.we]
-    assert len(writes) == 16 and sorted((a.addr, a.data) for a in reads) == sorted((a.addr, a.data) for a in writes)
+    word = ~0b100 & 63                                   # A2 is no part of the word
+    assert len(writes) == 16 and len(reads) == 16
+    assert sorted((a.addr & word, a.data) for a in reads) == sorted((a.addr & word, a.data) for a in writes)
     for first, second in zip(writes[::2], writes[1::2]):
         assert first.addr >> 3 == second.addr >> 3 and first.data ^ second.data == 0b1111
     for before, after in zip(writes[1::2], writes[2::2]):
         # the next pair's first write goes to the group just written, with the opposite data
         assert before.addr & 3 == after.addr & 3 and before.data ^ after.data == 0b1111
     assert {a.addr & 3 for a in writes} == set(range(4))
+    # the first read is in the pair last written
+    assert reads[0].addr >> 3 == writes[-1].addr >> 3 and reads[0].addr != writes[-1].addr
+
+
+def test_rw_coupled_drives_a2_both_ways():
+    accesses = words("rw_coupled", 1)
+    writes = {a.addr & ~0b100: a.addr for a in accesses if a.we}
+    reads = {a.addr & ~0b100: a.addr for a in accesses if not a.we}
+    high_low = [w for w in writes if writes[w] & 4 and not reads[w] & 4]
+    low_high = [w for w in writes if not writes[w] & 4 and reads[w] & 4]
+    assert len(high_low) >= 2 and len(low_high) >= 2
 
 
 def test_rw_normal_writes_every_row_neighbours_in_one_group_opposite():
@@ -56,3 +189,33 @@ def test_rw_normal_writes_every_row_neighbours_in_one_group_opposite():
     assert {a.addr >> 2 for a in writes} == set(range(16))
     for even, odd in zip(writes[::2], writes[1::2]):
         assert even.addr & 3 == odd.addr & 3 and even.data ^ odd.data == 0b1111
+
+
+def access_post(bench):
+    config = tomllib.loads((ROOT / "signoff" / "eggtwin.toml").read_text())
+    post = next(b["post"] for b in config["bench"] if b["name"] == bench)
+    args = shlex.split(post)
+    return [int(args[k + 1]) for k, a in enumerate(args) if a == "--edge"], \
+           [args[k + 1] for k, a in enumerate(args) if a == "--expect"]
+
+
+@pytest.mark.parametrize("name, worst, cl", [("access", 56, 1), ("access_normal", 60, 0)])
+def test_access_times_both_polarities_at_the_worst_address_of_the_drawn_column(name, worst, cl):
+    lines = cycles(name)
+    edges, expects = access_post(name)
+    assert tuple(edges) == stimulus.ACCESS_EDGES and expects == ["1111", "0000"]
+    assert worst & 3 == 0                                # word group 0: column 0 is bit 0
+    assert worst == (stimulus.WORST_COUPLED if cl else stimulus.WORST_NORMAL)
+    assert (worst >> 3 if cl else worst >> 2) == (7 if cl else 15)
+    reads = [k for k, c in enumerate(lines) if c[2] and not c[3]]
+    for edge, word in zip(edges, expects):
+        rail, c_l, ce, we, addr, data = lines[edge - 1]
+        assert (c_l, ce, we, addr, f"{data:04b}") == (cl, 1, 0, worst, word)
+        before = lines[max(k for k in reads if k < edge - 1)]
+        assert before[5] ^ data == 0b1111                # the read before holds the complement
+
+
+def test_energy_reads_alternate_through_the_drawn_column():
+    reads = [a for a in words("energy", 1) if not a.we]
+    assert len(reads) == 8 and all(a.addr & 3 == 0 for a in reads)
+    assert all(a.data ^ b.data == 0b1111 for a, b in zip(reads, reads[1:]))

@@ -1,0 +1,24 @@
+* access_normal: normal-mode read access (CL low, vddn), clock edge to valid output, 20 MHz
+* Through the drawn column (word group 0: column 0 is bit 0) at its worst
+* row, row 15 (the far end of the bitlines from the periphery): address 60.
+* 60 is written 1111 and address 0 (row 0, word group 0) 0000; 0 is read,
+* then 60, whose every Q bit rises (CLK edge 6); 60 is written 0000 and read
+* again: every Q bit falls (edge 8). Every cell starts at the complement of
+* its first write (stim/access_normal.spice). scripts/access.py times both
+* reads (t_access_ns, the worse), says whether both words were read
+* correctly (read_ok), and gives the least data-line split of the four
+* slices at SAE over both reads (split_mv), as in access. Inputs from kit
+* flip-flops launched at CLK rise; each Q loaded by a kit flip-flop's D and
+* 10 fF.
+.param vdd=1.2 vddn=1.8
+.include macro.spice
+.include stim/access_normal.spice
+XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0 SRSTB eggtwin_bench_io
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xb.xdut.sae) v(xb.xdut.dl0) v(xb.xdut.dlb0) v(xb.xdut.dl1) v(xb.xdut.dlb1) v(xb.xdut.dl2) v(xb.xdut.dlb2) v(xb.xdut.dl3) v(xb.xdut.dlb3)
+.tran 10n {tstop}
+.control
+run
+wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+wrdata split.txt v(xb.xdut.sae) v(xb.xdut.dl0) v(xb.xdut.dlb0) v(xb.xdut.dl1) v(xb.xdut.dlb1) v(xb.xdut.dl2) v(xb.xdut.dlb2) v(xb.xdut.dl3) v(xb.xdut.dlb3)
+.endc
+.end
