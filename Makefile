@@ -5,6 +5,7 @@
 #   make test      the project's own tests (pytest)
 #   make stim      rewrites the benches' generated stimulus (benches/stim/)
 #   make review    the design-review runs made outside the sign-off (DR1, DR8)
+#   make layout    draws the critical column and the bitcell (build/layout/*.gds)
 
 PDK    ?= sky130A
 XSCHEM ?= xschem
@@ -17,7 +18,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist clean deps test signoff stim review
+.PHONY: all netlist clean deps test signoff stim review layout
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -40,10 +41,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps netlist
+test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 stim:
@@ -53,5 +54,18 @@ review: netlist
 	$(PYTHON) scripts/review_runs.py pair-op
 	$(PYTHON) scripts/review_runs.py link-sweep
 
+# The drawn column (layout/eggtwin_colio.tcl): Magic headless, from the root.
+# The script writes both GDS files last, so a script that stops leaves none.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := build/layout/eggtwin_colio.gds build/layout/eggtwin_bitcell.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/eggtwin_colio.tcl
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/eggtwin_colio.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log >&2; exit 1; }
+	@for f in $(LAYOUTS); do test -s $$f || { cat build/layout/magic.log >&2; echo "$$f not written" >&2; exit 1; }; done
+
 clean:
-	rm -rf build/xschem build/review
+	rm -rf build/xschem build/review build/layout
