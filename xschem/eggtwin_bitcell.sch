@@ -22,23 +22,30 @@ C {lab_pin.sym} 250 10 0 1 {name=l1 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 210 40 0 0 {name=l2 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 250 70 0 1 {name=l3 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 250 40 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {access: 1.0 um, wider than the pull-down (cell ratio 0.84), so that the
-single cell's read margin lies where the ratio still moves it and the
-coupled pair (two inverters against one access device) gains 1.25 x at tt,
-1.2 V. Twice the minimum area of access and pull-down halves the variance
-of the coupled margin at sf, 0 C, 1.14 V, the worst corner} 390 5 0 0 0.25 0.25 {}
+T {access: 1.0 um; with the 1.12 um pull-down a cell ratio of 1.12. The
+access device is kept wide against the pull-down, so that the single
+cell's read margin lies where the ratio still moves it and the coupled pair
+(two inverters against one access device) gains over 1.2 x at tt, 1.2 V.
+Twice the minimum area of access and pull-down halves the variance of the
+coupled margin at sf, 0 C, 1.14 V, the worst corner} 390 5 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 230 160 0 0 {name=MA2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 130 0 1 {name=l5 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 210 160 0 0 {name=l6 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 250 190 0 1 {name=l7 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 250 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 230 280 0 0 {name=MD1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 230 280 0 0 {name=MD1 L=0.15 W=1.12 nf=1 mult=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 250 0 1 {name=l9 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 210 280 0 0 {name=l10 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 250 310 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 250 280 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {pull-down: 0.84 um (see the access device)} 390 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 230 400 0 0 {name=MD2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pull-down: 1.12 um, the balance of two rows at the two rails (access
+1.0 um, pull-up 0.42/1.5 um; rsnm and rsnm_normal, 50 mismatch samples):
+normal-mode read SNM at ff, 70 C, 1.98 V (mean - 3 sigma, floor 50 mV)
+against the margin ratio at tt, 1.2 V (floor 1.2 x). 0.84 um: 20.2 mV;
+1.0 um: 71.6 mV, 1.239 x; 1.12 um: 100.6 mV, 1.229 x; 1.26 um: 129.2 mV,
+1.218 x. 1.12 um keeps both rows clear of their floors by a like share
+(coupled pair at sf, 0 C, 1.14 V: 135.9 mV)} 390 245 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 230 400 0 0 {name=MD2 L=0.15 W=1.12 nf=1 mult=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 370 0 1 {name=l13 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 210 400 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 250 430 0 1 {name=l15 sig_type=std_logic lab=VSS}

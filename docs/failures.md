@@ -92,3 +92,24 @@ name their run; all are schematic simulations.
 - Cause: with `ngbehavior=hsa` (signoff's start-up file) a source inside a
   subcircuit is named v.xb.vma.
 - Fix: the decks measure i(v.xb.vma) and its siblings.
+
+## Normal-mode read margin at 1.98 V below 50 mV with mismatch
+- Seen: rsnm_normal (one cell, CL low, at vddn) with 50 samples, cell
+  ratio 0.84 (access 1.0 um, pull-down 0.84 um): mean - 3 sigma 20.2 mV at
+  ff_hot, 1.98 V (`signoff sim signoff/eggtwin.toml rsnm_normal --corner
+  ff_hot --at vddn=1.98`).
+- Cause: the access device wider than the pull-down, chosen for the margin
+  ratio at 1.2 V; at the top of the normal-mode rail, with fast NMOS and
+  hot, the read disturb of the single cell eats its margin.
+- Fix: pull-down 1.12 um (cell ratio 1.12): 100.6 mV at ff_hot, 1.98 V, the
+  worst of the five corners at 1.62 and 1.98 V; margin_ratio 1.229 at tt,
+  1.2 V; rsnm_coupled 135.9 mV at sf_cold (`signoff sim
+  signoff/eggtwin.toml rsnm rsnm_normal`, schematic, 50 samples).
+
+## The planted halved pull-down no longer failed rsnm_coupled
+- Seen: the cell with 0.56 um pull-downs (half of 1.12 um): rsnm_coupled
+  62.6 mV at sf_cold (mean - 3 sigma, 50 samples), above its 50 mV floor.
+- Cause: the coupled pair has two pull-downs against one access device, so
+  half of the re-sized pull-down still holds it.
+- Fix: the fault is aimed at rsnm_normal, which it fails at 9 of the 20
+  corner and rail points (worst -50.7 mV at sf_cold, 1.98 V).
