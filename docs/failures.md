@@ -113,3 +113,19 @@ name their run; all are schematic simulations.
   half of the re-sized pull-down still holds it.
 - Fix: the fault is aimed at rsnm_normal, which it fails at 9 of the 20
   corner and rail points (worst -50.7 mV at sf_cold, 1.98 V).
+
+## The read-back benches passed with a driver that cannot write 0
+- Seen: tests/faults/write_one_only.patch (a write driver whose D = 0 drives
+  neither data line) applied to a copy of commit cf3aae8's tree: rw_coupled
+  reads back 0 of 16 at tt (1.14 V and 1.2 V) and rw_normal 0 of 16 at tt,
+  every word read as 1111; the same copy without the patch reads 16 of 16 in
+  both (schematic, `signoff sim signoff/eggtwin.toml rw_coupled --corner tt`
+  and `... rw_normal --corner tt`). Before the fix every cell started with
+  0 on its BL-side node and each address was written once, so no bit went
+  from 1 to 0 and such a driver read back 16 of 16.
+- Cause: the stimulus' initial data was the same in every bench and every
+  cell, and no address was written twice.
+- Fix: benches/stimulus.py follows the array through each bench and starts
+  every cell at the complement of its first write (pairs alike in coupling
+  mode); retention's two pairs likewise; every read's word differs from the
+  one before it in every bit (tests/test_stimulus.py checks both).
