@@ -27,7 +27,7 @@ array set S {
   wd_w {2.0 0.15}    wd_d {2.0 0.15}    wd_u {2.0 0.15}    wd_v {2.0 0.15}
   sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {1.5 0.3}
   sa_n {1.0 0.15}    sa_p {0.84 0.15}   sa_r {0.42 0.15}
-  sa_lp {0.42 0.15}  sa_ln {0.84 0.15}
+  sa_ivp {0.42 0.15} sa_ivn {0.42 0.15} sa_lp {0.84 0.15}  sa_ln {0.42 0.15}
   sa_o1p {0.84 0.15} sa_o1n {0.42 0.15} sa_o2p {2.0 0.15}  sa_o2n {1.0 0.15}
 }
 
@@ -416,12 +416,15 @@ set rowD {
   {n sa_n VSS VSS VSS} {n sa_n SA_A SA_ON2 SA_ON1} {n sa_n SA_ON2 SA_ON1 SA_B} {n sa_n VSS VSS VSS}
   {ptap VSS}
 }
-# output latch (NAND pair set by the amplifier's outputs) and output buffer
+# the amplifier's output buffers, the NOR set-reset latch that they set,
+# and the output buffer
 set rowE {
   {ntap VDDS}
-  {p sa_lp VDDS SA_ON1 SA_L1} {p sa_lp SA_L1 SA_L2 VDDS} {p sa_lp VDDS SA_L1 SA_L2} {p sa_lp SA_L2 SA_ON2 VDDS}
+  {p sa_ivp VDDS SA_ON1 SA_O1} {p sa_ivp SA_O2 SA_ON2 VDDS}
+  {p sa_lp VDDS SA_O2 SA_LA} {p sa_lp SA_LA SA_L2 SA_L1} {p sa_lp VDDS SA_O1 SA_LB} {p sa_lp SA_LB SA_L1 SA_L2}
   {p sa_o1p VDDS SA_L1 SA_QI} {p sa_o2p VDDS SA_QI Q}
-  {n sa_ln SA_L1 SA_ON1 SA_LA} {n sa_ln SA_LA SA_L2 VSS} {n sa_ln VSS SA_L1 SA_LB} {n sa_ln SA_LB SA_ON2 SA_L2}
+  {n sa_ivn VSS SA_ON1 SA_O1} {n sa_ivn SA_O2 SA_ON2 VSS}
+  {n sa_ln VSS SA_O2 SA_L1} {n sa_ln SA_L1 SA_L2 VSS} {n sa_ln VSS SA_O1 SA_L2} {n sa_ln SA_L2 SA_L1 VSS}
   {n sa_o1n VSS SA_L1 SA_QI} {n sa_o2n VSS SA_QI Q}
   {ptap VSS}
 }
@@ -437,7 +440,7 @@ set orders [dict create \
   B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL DLB WD_N0 WD_N1 VSS} \
   C {VDDS PREB DL DLB SAE SA_A SA_ON1 SA_ON2 SA_B} \
   D {VSS SA_T DL DLB SA_A SA_B SAE SA_ON1 SA_ON2} \
-  E {VDDS SA_ON1 SA_L1 SA_L2 SA_QI Q SA_LA SA_LB SA_ON2 VSS}]
+  E {VDDS SA_ON1 SA_O1 SA_ON2 SA_O2 SA_LA SA_LB SA_L1 SA_L2 SA_QI Q VSS}]
 set yr -2.5
 # ports labelled on the first track of their net
 set ports {PREB CSEL CSELB DL DLB D WEN SAE Q VDDA VDDS VSS}
