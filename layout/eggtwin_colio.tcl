@@ -25,8 +25,8 @@ array set S {
   mux_n {1.0 0.15}   mux_p {1.0 0.15}
   wd_ip {0.84 0.15}  wd_in {0.42 0.15}  wd_ep {0.84 0.15}  wd_en {0.42 0.15}
   wd_w {2.0 0.15}    wd_d {2.0 0.15}    wd_u {2.0 0.15}    wd_v {2.0 0.15}
-  sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {1.5 0.3}
-  sa_n {1.0 0.15}    sa_p {0.84 0.15}   sa_r {0.42 0.15}
+  sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {3.0 0.3}
+  sa_n {2.0 0.3}     sa_p {1.68 0.3}    sa_r {0.42 0.15}
   sa_ivp {0.42 0.15} sa_ivn {0.42 0.15} sa_lp {0.84 0.15}  sa_ln {0.42 0.15}
   sa_o1p {0.84 0.15} sa_o1n {0.42 0.15} sa_o2p {2.0 0.15}  sa_o2n {1.0 0.15}
 }
@@ -279,6 +279,7 @@ foreach x [list $xBL $xBLB] { P m2 [expr {$x - 0.13}] -0.6 [expr {$x + 0.13}] 0 
 # device is drawn with gate contacts below its diffusion.
 # =====================================================================
 set sd 0.48   ;# contact to edge: 0.06 + 0.17 + 0.25 to the gate
+set tp 0.42   ;# track pitch: 0.28 wide, 0.14 apart
 proc mos {type x yr w l nets} {
   global sd
   set df [expr {$type eq "n" ? "ndiff" : "pdiff"}]
@@ -349,10 +350,11 @@ proc row {x yr items} {
 # The channel under a row: one metal-2 track a net, in the order listed;
 # each pin drops to its track on metal 1. Returns {net ytrack} pairs.
 proc channel {yr pins order reach} {
+  global tp
   set tracks {}
   set k 0
   foreach net $order {
-    set yt [expr {$yr - 0.6 - 0.42 * $k}]
+    set yt [expr {$yr - 0.6 - $tp * $k}]
     set xs {}
     foreach pin $pins {
       lassign $pin n x ytop
@@ -365,6 +367,7 @@ proc channel {yr pins order reach} {
     if {[llength $xs] == 0} { error "net $net has no pin in this row" }
     set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     P m2 $xa [expr {$yt - 0.14}] $xb [expr {$yt + 0.14}]
+    puts "track $net [g $xa] [g $xb] [g $yt]"
     global ports
     if {$net in $ports} {
       L $net m2 [expr {$xa + 0.1}] [expr {$yt - 0.1}] [expr {$xa + 0.3}] [expr {$yt + 0.1}]
@@ -407,67 +410,83 @@ set rowC {
   {p sa_r SA_ON2 SAE VDDS} {p sa_r SA_B SAE VDDS}
   {ntap VDDS}
 }
-# sense amplifier, NMOS: input pair MI1 | MI2 and latch pair MN1 | MN2, each
-# mirrored with dummies on both outer sides; the tail between them
+# sense amplifier, NMOS: the tail, then MN1 MI1 | MI2 MN2 mirrored about the
+# middle of the pairs (each latch device beside its input device, on the
+# shared node A or B), with a dummy at each outer end
 set rowD {
   {ptap VSS}
-  {n sa_i VSS VSS VSS} {n sa_i SA_T DL SA_A} {n sa_i SA_B DLB SA_T} {n sa_i VSS VSS VSS}
   {n sa_t VSS SAE SA_T}
-  {n sa_n VSS VSS VSS} {n sa_n SA_A SA_ON2 SA_ON1} {n sa_n SA_ON2 SA_ON1 SA_B} {n sa_n VSS VSS VSS}
+  {n sa_n VSS VSS VSS} {n sa_n SA_ON1 SA_ON2 SA_A} {n sa_i SA_A DL SA_T}
+  {n sa_i SA_T DLB SA_B} {n sa_n SA_B SA_ON1 SA_ON2} {n sa_n VSS VSS VSS}
   {ptap VSS}
 }
 # the amplifier's output buffers, the NOR set-reset latch that they set,
-# and the output buffer
-set rowE {
+# and the output buffer: PMOS in row E1 and NMOS in row E2, each device
+# above its counterpart, so that the nets between them drop straight down
+set rowE1 {
   {ntap VDDS}
   {p sa_ivp VDDS SA_ON1 SA_O1} {p sa_ivp SA_O2 SA_ON2 VDDS}
-  {p sa_lp VDDS SA_O2 SA_LA} {p sa_lp SA_LA SA_L2 SA_L1} {p sa_lp VDDS SA_O1 SA_LB} {p sa_lp SA_LB SA_L1 SA_L2}
+  {p sa_lp VDDS SA_O2 SA_LA} {p sa_lp SA_LA SA_L2 SA_L1} {p sa_lp SA_L2 SA_L1 SA_LB} {p sa_lp SA_LB SA_O1 VDDS}
   {p sa_o1p VDDS SA_L1 SA_QI} {p sa_o2p VDDS SA_QI Q}
-  {n sa_ivn VSS SA_ON1 SA_O1} {n sa_ivn SA_O2 SA_ON2 VSS}
-  {n sa_ln VSS SA_O2 SA_L1} {n sa_ln SA_L1 SA_L2 VSS} {n sa_ln VSS SA_O1 SA_L2} {n sa_ln SA_L2 SA_L1 VSS}
-  {n sa_o1n VSS SA_L1 SA_QI} {n sa_o2n VSS SA_QI Q}
+}
+set rowE2 {
   {ptap VSS}
+  {n sa_ivn VSS SA_ON1 SA_O1} {n sa_ivn SA_O2 SA_ON2 VSS}
+  {n sa_ln VSS SA_O2 SA_L1} {n sa_ln SA_L1 SA_L2 VSS} {n sa_ln VSS SA_L1 SA_L2} {n sa_ln SA_L2 SA_O1 VSS}
+  {n sa_o1n VSS SA_L1 SA_QI} {n sa_o2n VSS SA_QI Q}
 }
-# metal-3 drops: x of each net shared by channels (and the array's)
-set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB]
-set i 0
-foreach n {VDDS DL DLB PREB SAE SA_ON1 SA_ON2 SA_A SA_B} {
-  dict set spine $n [expr {$W + 1.05 + 0.7 * $i}]
-  incr i
-}
+# rows start at x 0 but E1 and E2 at xe, under the amplifier's latch
+set xe 8.0
+set rowx [dict create A 0 B 0 C 0 D 0 E1 $xe E2 $xe]
+# metal-3 drops: x of each net shared by channels (and the array's); the
+# output stage's at a gate or drain of its own (device k at xe + 0.71 + 1.41 k)
+proc xk {k off} { global xe; return [expr {$xe + 0.71 + 1.41 * $k + $off}] }
+set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB \
+  VDDS 5.75 DL 6.45 DLB 7.15 PREB 7.85 SAE 8.55 \
+  SA_ON1 [xk 0 0.555] SA_A 9.95 SA_ON2 [xk 1 0.555] SA_B 11.375 \
+  SA_O2 [xk 2 0.555] SA_L2 [xk 3 0.555] SA_L1 [xk 4 0.555] SA_O1 [xk 5 0.555] \
+  SA_QI [xk 6 0.965] Q [xk 7 0.965]]
+# track orders: no two nets that swing apart (ON1 and ON2, L1 and L2, a net
+# and its inverse) on neighbouring tracks of the amplifier's channels
 set orders [dict create \
   A {BL BLB VDDA PREB CSELB DL DLB CSEL VSS} \
   B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL DLB WD_N0 WD_N1 VSS} \
-  C {VDDS PREB DL DLB SAE SA_A SA_ON1 SA_ON2 SA_B} \
-  D {VSS SA_T DL DLB SA_A SA_B SAE SA_ON1 SA_ON2} \
-  E {VDDS SA_ON1 SA_O1 SA_ON2 SA_O2 SA_LA SA_LB SA_L1 SA_L2 SA_QI Q VSS}]
+  C {PREB DL DLB SAE SA_A SA_ON1 VDDS SA_ON2 SA_B} \
+  D {SA_T DL DLB SAE SA_A SA_ON1 VSS SA_ON2 SA_B} \
+  E1 {VDDS SA_O1 SA_ON2 SA_L1 SA_LA SA_ON1 SA_O2 SA_LB SA_L2 SA_QI Q} \
+  E2 {SA_O1 SA_ON2 SA_L1 SA_ON1 SA_O2 VSS SA_L2 SA_QI Q}]
 set yr -2.5
 # ports labelled on the first track of their net
 set ports {PREB CSEL CSELB DL DLB D WEN SAE Q VDDA VDDS VSS}
 set drops {}
-foreach name {A B C D E} {
+foreach name {A B C D E1 E2} {
   set items [set row$name]
   set wmax 0.41
   foreach it $items { if {[lindex $it 0] in {p n}} { set wmax [expr {max($wmax, [lindex $S([lindex $it 1]) 0])}] } }
   if {$name ne "A"} { set yr [expr {min($ylast - 0.6, $yrprev - 0.75 - $wmax)}] }
-  set pins [row 0 $yr $items]
+  set pins [row [dict get $rowx $name] $yr $items]
   set order [dict get $orders $name]
   set reach {}
   foreach n $order { if {[dict exists $spine $n]} { dict set reach $n [dict get $spine $n] } }
   set tr [channel $yr $pins $order $reach]
   foreach {n yt} $tr { if {[dict exists $spine $n]} { dict lappend drops $n $yt } }
   set T$name $tr
-  set ylast [expr {$yr - 0.6 - 0.42 * ([llength $order] - 1) - 0.14}]
+  set ylast [expr {$yr - 0.6 - $tp * ([llength $order] - 1) - 0.14}]
   set yrprev $yr
 }
 dict lappend drops VSS -0.45
 dict lappend drops VDDA -0.45
 dict lappend drops BL -0.45
 dict lappend drops BLB -0.45
+set spans {}
 dict for {n ys} $drops {
   set x [dict get $spine $n]
   if {[llength $ys] < 2} { error "net $n drops to one channel only" }
   set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+  foreach {m xm ma mb} $spans {
+    if {abs($x - $xm) < 0.63 && $ya < $mb + 0.63 && $yb > $ma - 0.63} { error "drops $n and $m meet" }
+  }
+  lappend spans $n $x $ya $yb
   P m3 [expr {$x - 0.165}] [expr {$ya - 0.165}] [expr {$x + 0.165}] [expr {$yb + 0.165}]
   foreach y $ys {
     P m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
