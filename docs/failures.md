@@ -129,3 +129,42 @@ name their run; all are schematic simulations.
   every cell at the complement of its first write (pairs alike in coupling
   mode); retention's two pairs likewise; every read's word differs from the
   one before it in every bit (tests/test_stimulus.py checks both).
+
+## The drawn column's ports were labelled off their tracks
+- Seen: the first LVS of eggtwin_colio (`signoff run signoff/column.toml
+  --only drc,lvs,pex`): port PREB lacked its 6 pfet_01v8 gates, CSEL,
+  CSELB, DL and DLB likewise; 88 nets in the layout, 79 in the schematic.
+- Cause: the script put every port label at one fixed x, left of where most
+  of the periphery's metal-2 tracks begin, so the labels lay on no metal.
+- Fix: each port is labelled at the left end of the first track of its net,
+  and the script stops if a port has no track; LVS matches.
+
+## The re-sized pull-down broke the drawn bitcell's DRC
+- Seen: with the pull-down at 1.12 um (from 0.84), `signoff run
+  signoff/column.toml --only drc,lvs,pex`: li.3 (KLayout and Magic) at the
+  VSS contact and poly.4 at both access gates, in the bitcell and 32 times
+  in the column.
+- Cause: the pull-down diffusion, now taller than the access devices', came
+  within 0.055 um of the access gates above their diffusion, and the VSS
+  contact's li reached up towards the cross-coupling pad of MD2.
+- Fix: above the access devices' height the pull-down diffusion keeps only
+  the gates' 0.25 um overhang; the VSS contact's li takes its enclosure
+  along x. DRC clean, LVS match; the drawing follows the sizes at the top
+  of layout/eggtwin_colio.tcl.
+
+## Access at ss_cold missed 20 ns with the drawn column
+- Seen: `signoff sim signoff/eggtwin.toml access --corner ss_cold` with the
+  extracted column: 20.63 ns (rising Q0, the drawn slice; the three
+  schematic slices' Q at 14.8 ns after CLK, SAE at 11.6 ns). Extracted wire
+  capacitance of the sense amplifier's output stage: ON1 and ON2 12 fF, L1
+  9 fF, O1 6 fF, QI 7 fF.
+- Cause: the output buffers, NOR latch and output buffer lay in one 24 um
+  row, so their tracks ran 12 to 17 um, with ON1 beside ON2 and L1 beside
+  L2 (nets that swing apart) on neighbouring tracks; L1 rises through two
+  0.84 um PMOS in series at ss.
+- Fix: the output stage in two rows (PMOS over NMOS, each device above its
+  counterpart) under the latch, each shared net dropping at one of its own
+  gates; the latch NMOS beside the input pair on A and B; no complementary
+  nets on neighbouring tracks. With the sheet's current sense amplifier
+  (input pair 3.0/0.3 um): ON1 and ON2 10.8 and 11.1 fF, L1 6.0 fF; access
+  18.30 ns at ss_cold, 1.14 V (extracted column, same command).
