@@ -16,7 +16,9 @@
 * A read counts in words_ok when Q after it is the word written (within 10%
 * of the rail) and Q before it was the other level: every read changes Q.
 * Beside it: split_min_mv, the smallest data-line split at SAE of the four
-* reads, and the four cells' levels after the last write.
+* reads; q_before_mv, Q after the c0 read; pair0_after_mv, the higher of
+* pair 0's two BL-side nodes after its write of 0, and pair7_after_mv, the
+* lower of pair 7's after its write of 1.
 * Controls come from kit buffers on the rail, fed by sources with 0.2 ns
 * edges; Q drives a kit flip-flop's D and 10 fF.
 .param vdd=1.14
