@@ -166,11 +166,12 @@ C {lab_pin.sym} 2390 790 0 0 {name=l66 sig_type=std_logic lab=RCE}
 C {lab_pin.sym} 2390 830 0 0 {name=l67 sig_type=std_logic lab=RWEB}
 C {lab_pin.sym} 2510 810 0 1 {name=l68 sig_type=std_logic lab=RDQ}
 T {read qualifier RD = CE and !WE} 2610 765 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3450 810 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_2.sym} 3450 810 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 3390 790 0 0 {name=l69 sig_type=std_logic lab=CHN}
 C {lab_pin.sym} 3390 830 0 0 {name=l70 sig_type=std_logic lab=RDQ}
 C {lab_pin.sym} 3510 810 0 1 {name=l71 sig_type=std_logic lab=SETB}
-T {set of the read-done latch, active low: the chain's output in a read} 3610 765 0 0 0.25 0.25 {}
+T {set of the read-done latch, active low: the chain's output in a read;
+nand2_2, since it drives the nand2_4 that drives SAE} 3610 765 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_4.sym} 350 990 0 0 {name=XRL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 290 970 0 0 {name=l72 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 290 1010 0 0 {name=l73 sig_type=std_logic lab=RDB}

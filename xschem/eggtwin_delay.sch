@@ -4,61 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {eggtwin_delay: sense-enable delay chain. The rising edge at IN propagates
-through the slow falling edges of stages 1 and 3, each pulled down by a long
-NMOS (L = 1 um) whose current follows the cell's NMOS read current over
-process and temperature; stages 2 and 4 are fast. With a read current that
-empties the selected bitline within about 1 ns at tt, two slow stages give
-the split at SAE with margin at ss, 0 C, 1.14 V.} -200 -180 0 0 0.35 0.35 {}
+T {eggtwin_delay: sense-enable delay from the dummy segment's far end. The
+rising edge at IN propagates through the slow falling edge of stage 1,
+pulled down by a long NMOS (L = 0.5 um) whose current follows the cell's
+NMOS read current over process and temperature; stage 2 is fast. One slow
+stage, not two: at ss, 0 C, 1.14 V the two kit gates that turn the chain's
+end into SAE (eggtwin_ctrl) already take about 1.2 ns, while the cell splits
+the data lines by 300 mV within 0.8 ns of its wordline (access bench). Its
+PMOS are kit high-threshold devices: MP2 is off in standby.} -200 -180 0 0 0.35 0.35 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
 C {opin.sym} 0 40 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 230 40 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 230 40 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 250 70 0 1 {name=l1 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 210 40 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 250 10 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 40 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {fast reset} 390 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 590 40 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 590 40 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 610 10 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 570 40 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 610 70 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 610 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {long pull-down: the delay} 750 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 230 160 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 250 190 0 1 {name=l9 sig_type=std_logic lab=N2}
+T {long pull-down (0.42/0.5 um): the delay} 750 5 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 230 160 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 250 190 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 210 160 0 0 {name=l10 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 250 130 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 160 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {fast} 390 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 590 160 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 610 130 0 1 {name=l13 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 590 160 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 610 130 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 570 160 0 0 {name=l14 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 610 190 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 610 160 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {fast} 750 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 230 280 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 250 310 0 1 {name=l17 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 210 280 0 0 {name=l18 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 250 250 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 250 280 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {fast reset} 390 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 590 280 0 0 {name=MN3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 610 250 0 1 {name=l21 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 570 280 0 0 {name=l22 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 610 310 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 610 280 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {long pull-down: the delay} 750 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 230 400 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 250 430 0 1 {name=l25 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 210 400 0 0 {name=l26 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 250 370 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 250 400 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {output} 390 365 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 590 400 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 610 370 0 1 {name=l29 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 570 400 0 0 {name=l30 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 610 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 610 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {output} 750 365 0 0 0.25 0.25 {}

@@ -7,7 +7,10 @@ E {}
 T {eggtwin_wlsel: word-group select. CSEL[c] decodes A[1:0] for the column mux;
 WSELB[c] = NAND(WLEN, CSEL[c]) enables the segments of word group c.
 DSELB is the same NAND with its select tied high: it drives the dummy segment
-that starts the sense-enable chain and times the phase logic.} -200 -150 0 0 0.35 0.35 {}
+that starts the sense-enable chain and times the phase logic.
+Every PMOS is the kit's high-threshold pfet_01v8_hvt: many are off in
+standby with the full rail across them (9.4 pA/um off at ff, 70 C, 1.26 V
+against 7.3 nA/um for pfet_01v8).} -200 -150 0 0 0.35 0.35 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=A1}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=A0}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=WLEN}
@@ -26,7 +29,7 @@ C {opin.sym} 0 560 0 0 {name=p15 lab=CSELB2}
 C {opin.sym} 0 600 0 0 {name=p16 lab=CSELB3}
 C {iopin.sym} 0 640 0 0 {name=p17 lab=VDD}
 C {iopin.sym} 0 680 0 0 {name=p18 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 310 40 0 0 {name=MIA1P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 40 0 0 {name=MIA1P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 70 0 1 {name=l1 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 290 40 0 0 {name=l2 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 330 10 0 1 {name=l3 sig_type=std_logic lab=VDD}
@@ -38,7 +41,7 @@ C {lab_pin.sym} 1170 40 0 0 {name=l6 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1210 70 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {complement} 1350 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1670 40 0 0 {name=MIA0P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1670 40 0 0 {name=MIA0P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1690 70 0 1 {name=l9 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 1650 40 0 0 {name=l10 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 1690 10 0 1 {name=l11 sig_type=std_logic lab=VDD}
@@ -50,14 +53,14 @@ C {lab_pin.sym} 2470 40 0 0 {name=l14 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 2510 70 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 40 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {complement} 2650 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 160 0 0 {name=MD0P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 160 0 0 {name=MD0P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 190 0 1 {name=l17 sig_type=std_logic lab=DN0}
 C {lab_pin.sym} 290 160 0 0 {name=l18 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 330 130 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 160 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {word group 0
 decode NAND2} 470 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 160 0 0 {name=MD0P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 160 0 0 {name=MD0P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 190 0 1 {name=l21 sig_type=std_logic lab=DN0}
 C {lab_pin.sym} 1170 160 0 0 {name=l22 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 1210 130 0 1 {name=l23 sig_type=std_logic lab=VDD}
@@ -75,7 +78,7 @@ C {lab_pin.sym} 2470 160 0 0 {name=l30 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 2510 190 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 160 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {decode NAND2 stack} 2650 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 280 0 0 {name=MC0P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 280 0 0 {name=MC0P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 310 0 1 {name=l33 sig_type=std_logic lab=CSEL0}
 C {lab_pin.sym} 290 280 0 0 {name=l34 sig_type=std_logic lab=DN0}
 C {lab_pin.sym} 330 250 0 1 {name=l35 sig_type=std_logic lab=VDD}
@@ -87,7 +90,7 @@ C {lab_pin.sym} 1170 280 0 0 {name=l38 sig_type=std_logic lab=DN0}
 C {lab_pin.sym} 1210 310 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 280 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {CSEL driver} 1350 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1670 280 0 0 {name=MB0P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1670 280 0 0 {name=MB0P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1690 310 0 1 {name=l41 sig_type=std_logic lab=CSELB0}
 C {lab_pin.sym} 1650 280 0 0 {name=l42 sig_type=std_logic lab=CSEL0}
 C {lab_pin.sym} 1690 250 0 1 {name=l43 sig_type=std_logic lab=VDD}
@@ -99,13 +102,13 @@ C {lab_pin.sym} 2470 280 0 0 {name=l46 sig_type=std_logic lab=CSEL0}
 C {lab_pin.sym} 2510 310 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 280 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {CSELB driver} 2650 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 400 0 0 {name=MS0P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 400 0 0 {name=MS0P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 430 0 1 {name=l49 sig_type=std_logic lab=WSELB0}
 C {lab_pin.sym} 290 400 0 0 {name=l50 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 330 370 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 400 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {WSELB NAND2: sixteen segment NOR2 inputs and 38 um of wire} 470 365 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 400 0 0 {name=MS0P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 400 0 0 {name=MS0P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 430 0 1 {name=l53 sig_type=std_logic lab=WSELB0}
 C {lab_pin.sym} 1170 400 0 0 {name=l54 sig_type=std_logic lab=CSEL0}
 C {lab_pin.sym} 1210 370 0 1 {name=l55 sig_type=std_logic lab=VDD}
@@ -123,14 +126,14 @@ C {lab_pin.sym} 2470 400 0 0 {name=l62 sig_type=std_logic lab=CSEL0}
 C {lab_pin.sym} 2510 430 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {WSELB NAND2 stack} 2650 365 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 520 0 0 {name=MD1P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 520 0 0 {name=MD1P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 550 0 1 {name=l65 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 290 520 0 0 {name=l66 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 330 490 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 520 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {word group 1
 as MD0P1} 470 485 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 520 0 0 {name=MD1P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 520 0 0 {name=MD1P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 550 0 1 {name=l69 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 1170 520 0 0 {name=l70 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 1210 490 0 1 {name=l71 sig_type=std_logic lab=VDD}
@@ -148,7 +151,7 @@ C {lab_pin.sym} 2470 520 0 0 {name=l78 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 2510 550 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 520 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {as MD0N2} 2650 485 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 640 0 0 {name=MC1P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 640 0 0 {name=MC1P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 670 0 1 {name=l81 sig_type=std_logic lab=CSEL1}
 C {lab_pin.sym} 290 640 0 0 {name=l82 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 330 610 0 1 {name=l83 sig_type=std_logic lab=VDD}
@@ -160,7 +163,7 @@ C {lab_pin.sym} 1170 640 0 0 {name=l86 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 1210 670 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 640 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {as MC0N} 1350 605 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1670 640 0 0 {name=MB1P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1670 640 0 0 {name=MB1P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1690 670 0 1 {name=l89 sig_type=std_logic lab=CSELB1}
 C {lab_pin.sym} 1650 640 0 0 {name=l90 sig_type=std_logic lab=CSEL1}
 C {lab_pin.sym} 1690 610 0 1 {name=l91 sig_type=std_logic lab=VDD}
@@ -172,13 +175,13 @@ C {lab_pin.sym} 2470 640 0 0 {name=l94 sig_type=std_logic lab=CSEL1}
 C {lab_pin.sym} 2510 670 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 640 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {as MB0N} 2650 605 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 760 0 0 {name=MS1P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 760 0 0 {name=MS1P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 790 0 1 {name=l97 sig_type=std_logic lab=WSELB1}
 C {lab_pin.sym} 290 760 0 0 {name=l98 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 330 730 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 760 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {as MS0P1} 470 725 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 760 0 0 {name=MS1P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 760 0 0 {name=MS1P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 790 0 1 {name=l101 sig_type=std_logic lab=WSELB1}
 C {lab_pin.sym} 1170 760 0 0 {name=l102 sig_type=std_logic lab=CSEL1}
 C {lab_pin.sym} 1210 730 0 1 {name=l103 sig_type=std_logic lab=VDD}
@@ -196,14 +199,14 @@ C {lab_pin.sym} 2470 760 0 0 {name=l110 sig_type=std_logic lab=CSEL1}
 C {lab_pin.sym} 2510 790 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 760 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {as MS0N2} 2650 725 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 880 0 0 {name=MD2P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 880 0 0 {name=MD2P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 910 0 1 {name=l113 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 290 880 0 0 {name=l114 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 330 850 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 880 0 1 {name=l116 sig_type=std_logic lab=VDD}
 T {word group 2
 as MD0P1} 470 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 880 0 0 {name=MD2P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 880 0 0 {name=MD2P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 910 0 1 {name=l117 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 1170 880 0 0 {name=l118 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 1210 850 0 1 {name=l119 sig_type=std_logic lab=VDD}
@@ -221,7 +224,7 @@ C {lab_pin.sym} 2470 880 0 0 {name=l126 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 2510 910 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 880 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {as MD0N2} 2650 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 1000 0 0 {name=MC2P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1000 0 0 {name=MC2P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1030 0 1 {name=l129 sig_type=std_logic lab=CSEL2}
 C {lab_pin.sym} 290 1000 0 0 {name=l130 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 330 970 0 1 {name=l131 sig_type=std_logic lab=VDD}
@@ -233,7 +236,7 @@ C {lab_pin.sym} 1170 1000 0 0 {name=l134 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 1210 1030 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 1000 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {as MC0N} 1350 965 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1670 1000 0 0 {name=MB2P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1670 1000 0 0 {name=MB2P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1690 1030 0 1 {name=l137 sig_type=std_logic lab=CSELB2}
 C {lab_pin.sym} 1650 1000 0 0 {name=l138 sig_type=std_logic lab=CSEL2}
 C {lab_pin.sym} 1690 970 0 1 {name=l139 sig_type=std_logic lab=VDD}
@@ -245,13 +248,13 @@ C {lab_pin.sym} 2470 1000 0 0 {name=l142 sig_type=std_logic lab=CSEL2}
 C {lab_pin.sym} 2510 1030 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 1000 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {as MB0N} 2650 965 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 1120 0 0 {name=MS2P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1120 0 0 {name=MS2P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1150 0 1 {name=l145 sig_type=std_logic lab=WSELB2}
 C {lab_pin.sym} 290 1120 0 0 {name=l146 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 330 1090 0 1 {name=l147 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 1120 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {as MS0P1} 470 1085 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 1120 0 0 {name=MS2P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 1120 0 0 {name=MS2P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 1150 0 1 {name=l149 sig_type=std_logic lab=WSELB2}
 C {lab_pin.sym} 1170 1120 0 0 {name=l150 sig_type=std_logic lab=CSEL2}
 C {lab_pin.sym} 1210 1090 0 1 {name=l151 sig_type=std_logic lab=VDD}
@@ -269,14 +272,14 @@ C {lab_pin.sym} 2470 1120 0 0 {name=l158 sig_type=std_logic lab=CSEL2}
 C {lab_pin.sym} 2510 1150 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 1120 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {as MS0N2} 2650 1085 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 1240 0 0 {name=MD3P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1240 0 0 {name=MD3P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1270 0 1 {name=l161 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 290 1240 0 0 {name=l162 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 330 1210 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 1240 0 1 {name=l164 sig_type=std_logic lab=VDD}
 T {word group 3
 as MD0P1} 470 1205 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 1240 0 0 {name=MD3P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 1240 0 0 {name=MD3P2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 1270 0 1 {name=l165 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 1170 1240 0 0 {name=l166 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 1210 1210 0 1 {name=l167 sig_type=std_logic lab=VDD}
@@ -294,7 +297,7 @@ C {lab_pin.sym} 2470 1240 0 0 {name=l174 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 2510 1270 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 1240 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {as MD0N2} 2650 1205 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 1360 0 0 {name=MC3P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1360 0 0 {name=MC3P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1390 0 1 {name=l177 sig_type=std_logic lab=CSEL3}
 C {lab_pin.sym} 290 1360 0 0 {name=l178 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 330 1330 0 1 {name=l179 sig_type=std_logic lab=VDD}
@@ -306,7 +309,7 @@ C {lab_pin.sym} 1170 1360 0 0 {name=l182 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 1210 1390 0 1 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 1360 0 1 {name=l184 sig_type=std_logic lab=VSS}
 T {as MC0N} 1350 1325 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1670 1360 0 0 {name=MB3P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1670 1360 0 0 {name=MB3P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1690 1390 0 1 {name=l185 sig_type=std_logic lab=CSELB3}
 C {lab_pin.sym} 1650 1360 0 0 {name=l186 sig_type=std_logic lab=CSEL3}
 C {lab_pin.sym} 1690 1330 0 1 {name=l187 sig_type=std_logic lab=VDD}
@@ -318,13 +321,13 @@ C {lab_pin.sym} 2470 1360 0 0 {name=l190 sig_type=std_logic lab=CSEL3}
 C {lab_pin.sym} 2510 1390 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 1360 0 1 {name=l192 sig_type=std_logic lab=VSS}
 T {as MB0N} 2650 1325 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 1480 0 0 {name=MS3P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1480 0 0 {name=MS3P1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1510 0 1 {name=l193 sig_type=std_logic lab=WSELB3}
 C {lab_pin.sym} 290 1480 0 0 {name=l194 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 330 1450 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 1480 0 1 {name=l196 sig_type=std_logic lab=VDD}
 T {as MS0P1} 470 1445 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 1480 0 0 {name=MS3P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 1480 0 0 {name=MS3P2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 1510 0 1 {name=l197 sig_type=std_logic lab=WSELB3}
 C {lab_pin.sym} 1170 1480 0 0 {name=l198 sig_type=std_logic lab=CSEL3}
 C {lab_pin.sym} 1210 1450 0 1 {name=l199 sig_type=std_logic lab=VDD}
@@ -342,14 +345,14 @@ C {lab_pin.sym} 2470 1480 0 0 {name=l206 sig_type=std_logic lab=CSEL3}
 C {lab_pin.sym} 2510 1510 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2510 1480 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {as MS0N2} 2650 1445 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 310 1600 0 0 {name=MSDP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1600 0 0 {name=MSDP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1630 0 1 {name=l209 sig_type=std_logic lab=DSELB}
 C {lab_pin.sym} 290 1600 0 0 {name=l210 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 330 1570 0 1 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 330 1600 0 1 {name=l212 sig_type=std_logic lab=VDD}
 T {dummy: the WSELB NAND with its select high, the same size and load
 as MS0P1} 470 1565 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1190 1600 0 0 {name=MSDP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1190 1600 0 0 {name=MSDP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1210 1630 0 1 {name=l213 sig_type=std_logic lab=DSELB}
 C {lab_pin.sym} 1170 1600 0 0 {name=l214 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1210 1570 0 1 {name=l215 sig_type=std_logic lab=VDD}

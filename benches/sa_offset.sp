@@ -1,0 +1,162 @@
+* sa_offset: input offset of the sense amplifier with its real data-line loads, with mismatch
+* Slice 0 as in the macro: the critical column eggtwin_colio (16 cells,
+* precharge, mux leg, write driver, sense amplifier; its own wiring comes
+* with it where it is drawn, as in the macro), the estimated wire loads of
+* the data lines (5 fF each, as eggtwin_core), and the three other mux legs
+* of the slice, off, their bitlines at the rail (precharged and floating
+* there in the array). Coupling
+* mode (CL high) at vdd. Controls come from kit buffers on the rail, fed by
+* sources with 0.2 ns edges; the write driver is off (WEN low).
+*
+* One read with a held split: PREB rises at 1 ns; the wordline pulse, from
+* 1.5 ns to 2.7 ns at a level wlamp x vdd (a source behind 200 ohm, 0.2 ns
+* edges), lets the cell discharge one bitline and data line by an amount set
+* by wlamp, and then stops; SAE rises at 3.4 ns, after the pulse has ended,
+* on a split that no longer moves. So the split that the
+* latch sees is the one at SAE (taken when SAE crosses half the rail), and
+* what the latch kicks back into the data lines is in the result. Pair 0
+* stores 0 (a read of row 0 pulls DL down, Q must read 0) and pair 1 stores 1
+* (a read of row 2 pulls DLB down, Q must read 1). The output latch starts at
+* the value opposite to the one read, so a read that leaves Q alone fails.
+*
+* For each polarity: first no wordline pulse (no split); if Q is right
+* there, that value needs no split. Otherwise the full pulse (wlamp = 1) must
+* read right, and a bisection on wlamp (8 steps) finds the lowest pulse
+* that reads right 4.6 ns after SAE starts (a slow resolution is no error
+* here; benches/access.sp times the read); the split at SAE for that pulse
+* (DLB - DL when reading 0, DL - DLB when reading 1) is the split that value
+* needs. Printed per sample (all in mV):
+*   sa_need0_mv, sa_need1_mv  split needed to read 0 and to read 1 (0 where
+*                             no split reads right)
+*   sa_offset_mv              the larger of the two: the input offset with
+*                             its sign dropped (the split that reads both
+*                             values)
+* A sample that reads wrong even with the full pulse prints the split
+* there plus 1000 mV, so that its row fails.
+.param vdd=1.14
+.param wlamp=1 sel=0
+.csparam rail={vdd}
+.include ../build/xschem/eggtwin_bitcell.spice
+.include ../build/xschem/eggtwin_precharge.spice
+.include ../build/xschem/eggtwin_muxleg.spice
+.include ../build/xschem/eggtwin_wdrv.spice
+.include ../build/xschem/eggtwin_sense.spice
+.include ../netlist/eggtwin_colio.spice
+VDD VDD 0 {vdd}
+VCL SCL 0 {vdd}
+VPREB SPREB 0 PWL(0 0 1n 0 1.2n {vdd})
+VWEN SWEN 0 0
+VD SD 0 0
+VCS SCS 0 {vdd}
+VCSB SCSB 0 0
+VWL0 SWL0 0 PWL(0 0 1.5n 0 1.7n {wlamp*vdd*(1-sel)} 2.5n {wlamp*vdd*(1-sel)} 2.7n 0)
+VWL2 SWL2 0 PWL(0 0 1.5n 0 1.7n {wlamp*vdd*sel} 2.5n {wlamp*vdd*sel} 2.7n 0)
+VSAE SSAE 0 PWL(0 0 3.4n 0 3.6n {vdd})
+XB1 SCL 0 0 VDD VDD CL sky130_fd_sc_hd__buf_4
+XB2 SPREB 0 0 VDD VDD PREB sky130_fd_sc_hd__buf_8
+XB3 SWEN 0 0 VDD VDD WEN sky130_fd_sc_hd__buf_2
+XB4 SD 0 0 VDD VDD D sky130_fd_sc_hd__buf_2
+XB5 SCS 0 0 VDD VDD CSEL sky130_fd_sc_hd__buf_2
+XB6 SCSB 0 0 VDD VDD CSELB sky130_fd_sc_hd__buf_2
+* the wordlines straight from their sources behind 200 ohm, so that the
+* pulse level sets the split
+RWL0 SWL0 WL0 200
+RWL2 SWL2 WL2 200
+XB9 SSAE 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_4
+XC WL0 0 WL2 0 0 0 0 0 0 0 0 0 0 0 0 0 CL PREB CSEL CSELB DL DLB D WEN SAE Q VDD VDD 0 eggtwin_colio
+* the slice's three other mux legs, off (CSEL low, CSELB high)
+XM1 VDD VDD DL DLB 0 VDD VDD 0 eggtwin_muxleg
+XM2 VDD VDD DL DLB 0 VDD VDD 0 eggtwin_muxleg
+XM3 VDD VDD DL DLB 0 VDD VDD 0 eggtwin_muxleg
+* estimated wire loads of the data lines
+CWDL DL 0 5f
+CWDLB DLB 0 5f
+* Q loaded as in the macro bench: a kit flip-flop's D and 10 fF
+XQL 0 Q 0 0 VDD VDD QL sky130_fd_sc_hd__dfxtp_1
+CQ Q 0 10f
+* pair 0 stores 0 (BL-side nodes low), pair 1 stores 1; the output latch
+* starts opposite to the value read (sel = 0 reads a 0, sel = 1 reads a 1)
+.ic v(xc.q0)=0 v(xc.qb0)={vdd} v(xc.q1)={vdd} v(xc.qb1)=0
+.ic v(xc.q2)={vdd} v(xc.qb2)=0 v(xc.q3)=0 v(xc.qb3)={vdd}
+.ic v(xc.xsa.l1)={vdd*(1-sel)} v(xc.xsa.l2)={vdd*sel}
+.save v(sae) v(dl) v(dlb) v(q)
+.control
+* Loop state lives in the const plot; each transient's measures are read
+* from its own plot ($pn), which is then destroyed.
+setplot const
+let half = rail / 2
+let need0 = 0
+let need1 = 0
+let pol = 0
+while pol < 2
+  alterparam sel = $&pol
+  * no pulse, no split: the value that the latch gives by its offset
+  alterparam wlamp = 0
+  reset
+  tran 20p 8.1n
+  meas tran qend find v(q) at=8.0n
+  set pn = $curplot
+  setplot const
+  let qhi = {$pn}.qend gt half
+  let best = 0
+  let early = qhi eq pol
+  destroy $pn
+  if early eq 0
+    * the full pulse: a sample that cannot read even there fails its row
+    alterparam wlamp = 1
+    reset
+    tran 20p 8.1n
+    meas tran qend find v(q) at=8.0n
+    meas tran tsae when v(sae)=$&half rise=1
+    let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
+    meas tran splitv find sp at=$&tsae
+    set pn = $curplot
+    setplot const
+    let qhi = {$pn}.qend gt half
+    let best = {$pn}.splitv + 1
+    let late = qhi eq pol
+    destroy $pn
+    if late
+      let best = best - 1
+      let lo = 0
+      let hi = 1
+      let step = 0
+      while step < 8
+        let mid = (lo + hi) / 2
+        alterparam wlamp = $&mid
+        reset
+        tran 20p 8.1n
+        meas tran qend find v(q) at=8.0n
+        meas tran tsae when v(sae)=$&half rise=1
+        let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
+        meas tran splitv find sp at=$&tsae
+        set pn = $curplot
+        setplot const
+        let qhi = {$pn}.qend gt half
+        if qhi eq pol
+          let hi = mid
+          let best = {$pn}.splitv
+        else
+          let lo = mid
+        end
+        destroy $pn
+        let step = step + 1
+      end
+    end
+  end
+  if pol eq 0
+    let need0 = best
+  else
+    let need1 = best
+  end
+  let pol = pol + 1
+end
+let sa_need0_mv = need0 * 1e3
+let sa_need1_mv = need1 * 1e3
+let sa_offset_mv = sa_need0_mv
+if sa_need1_mv gt sa_offset_mv
+  let sa_offset_mv = sa_need1_mv
+end
+print sa_need0_mv sa_need1_mv sa_offset_mv
+.endc
+.end

@@ -168,3 +168,34 @@ name their run; all are schematic simulations.
   nets on neighbouring tracks. With the sheet's current sense amplifier
   (input pair 3.0/0.3 um): ON1 and ON2 10.8 and 11.1 fF, L1 6.0 fF; access
   18.30 ns at ss_cold, 1.14 V (extracted column, same command).
+
+## Sense amplifier read the last value again: 20 mV of history offset
+- Seen: sa_offset at ss_cold, 1.14 V, nominal (`signoff sim
+  signoff/eggtwin.toml sa_offset --corner ss_cold --samples 0`): 20 mV of
+  held split needed for either value, with the output latch starting
+  opposite to it; with the latch starting at the value read, 4.8 mV read
+  right.
+- Cause: the NAND output latch sat on the StrongARM outputs ON1 and ON2,
+  so its state loaded the two sides unequally.
+- Fix: one equal inverter on each StrongARM output, and a NOR set-reset
+  latch behind them: 2.6 and 3.6 mV nominal. With input pair 3/0.3 um and
+  latch pairs 2/0.3 and 1.68/0.3 um: mean + 3 sigma of 50 samples 36.5 mV
+  at sf_cold, the worst corner (schematic).
+
+## Drawn sense amplifier: 92 mV of offset from its wiring
+- Seen: sa_offset at tt, 1.14 V, nominal, with the extracted column (the
+  layout of commit 48ce7f0): 91.9 mV needed to read 1, 0 to read 0; the
+  schematic needs under 4 mV.
+- Cause: unequal wiring inside the drawn amplifier: its nodes A and B carry
+  5.95 and 4.97 fF, O1 and O2 5.24 and 4.05 fF, ON1 and ON2 10.83 and
+  11.09 fF (the extracted netlist).
+- Fix: open: the drawn amplifier's two halves wired alike.
+
+## Decoder and drivers leaked 0.186 uA in standby
+- Seen: standby at ff_hot, 1.26 V, 70 C: decoder 0.186 of 0.241 uA.
+- Cause: minimum-length pfet_01v8 off in standby with the full rail across
+  them (7.3 nA/um off at ff, 70 C, 1.26 V).
+- Fix: every PMOS of the predecoder, word select and delay chain a kit
+  pfet_01v8_hvt (9.4 pA/um); the segment drivers' series pull-ups 2.0/0.18
+  um (0.24 nA/um): decoder 0.0026 uA, total 0.092 uA (schematic, the
+  circuit of this fix with a latch sized 1.26/0.64 um).
