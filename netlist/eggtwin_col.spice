@@ -25,8 +25,9 @@ XC14 BL BLB WL14 CL Q14 QB14 QB15 VDD VSS eggtwin_bitcell
 XC15 BLB BL WL15 CL Q15 QB15 QB14 VDD VSS eggtwin_bitcell
 XPRE BL BLB PREB VDD eggtwin_precharge
 XMUX BL BLB DL DLB CSEL CSELB VDD VSS eggtwin_muxleg
-* estimated wire load: 16 cells of 2.4 um and the periphery, 45 um of metal 1
-* at 0.12 fF/um with its neighbours
-CWBL BL VSS 5.4f
-CWBLB BLB VSS 5.4f
+* estimated wire load, taken from the drawn column (layout/eggtwin_colio.tcl,
+* C-only extraction by signoff run signoff/column.toml): BL 16.7 fF and BLB
+* 17.2 fF of wiring over 16 cells of 4.685 um, the precharge and the mux leg
+CWBL BL VSS 16.7f
+CWBLB BLB VSS 17.2f
 .ends
