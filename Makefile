@@ -18,7 +18,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist clean deps test signoff stim review layout
+.PHONY: all netlist clean deps test signoff stim review crossings layout
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -66,6 +66,11 @@ $(LAYOUTS) &: layout/eggtwin_colio.tcl
 	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/eggtwin_colio.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log >&2; exit 1; }
 	@for f in $(LAYOUTS); do test -s $$f || { cat build/layout/magic.log >&2; echo "$$f not written" >&2; exit 1; }; done
+
+# Each block's shortest bench at the corner crossings, outside CI; writes
+# docs/crossings.md (scripts/crossings.py). Three cores at most.
+crossings: netlist
+	$(PYTHON) scripts/crossings.py -j 3
 
 clean:
 	rm -rf build/xschem build/review build/layout
