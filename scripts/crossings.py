@@ -11,6 +11,7 @@ listed as such. Mismatch benches run with --samples N (default 10), the
 macro benches on the schematic. Run from the project root:
 
     python3 scripts/crossings.py [--samples N] [-j CORES] [--only BENCH,...]
+                                 [--corners ss_cold,...]
 """
 import argparse
 import re
@@ -24,8 +25,10 @@ NORMAL = ["access_normal", "rsnm_normal"]
 OUT = Path("build/crossings")
 
 
-def runs(benches):
+def runs(benches, corners):
     for corner, temp in CROSSINGS:
+        if corner not in corners:
+            continue
         for bench in COUPLED:
             if bench in benches:
                 for vdd in ("1.14", "1.26"):
@@ -41,10 +44,13 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=10)
     ap.add_argument("-j", type=int, default=3)
     ap.add_argument("--only", default=",".join(COUPLED + NORMAL))
+    ap.add_argument("--corners", default=",".join(c for c, _ in CROSSINGS),
+                    help="crossings by their locked corner's name, with commas")
     args = ap.parse_args(argv)
     benches = args.only.split(",")
+    corners = args.corners.split(",")
     rows = []
-    for bench, corner, temp, rail in runs(benches):
+    for bench, corner, temp, rail in runs(benches, corners):
         out = OUT / f"{bench}_{corner}_{temp}_{rail}".replace("=", "")
         cmd = ["signoff", "sim", "signoff/eggtwin.toml", bench, "--schematic",
                "--corner", corner, "--at", temp, "--at", rail,
@@ -59,7 +65,7 @@ def main(argv=None):
         rows.append((" ".join(cmd), figures))
         print(rows[-1][0], "->", figures, flush=True)
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"results_{args.only.replace(',', '_')}.tsv").write_text(
+    (OUT / f"results_{args.only.replace(',', '_')}_{args.corners.replace(',', '_')}.tsv").write_text(
         "".join(f"{c}\t{f}\n" for c, f in rows))
     # the table holds every set of runs made so far (one file a --only set)
     rows = []
