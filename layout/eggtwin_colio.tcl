@@ -447,12 +447,16 @@ set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB \
   SA_O2 [xk 2 0.555] SA_L2 [xk 3 0.555] SA_L1 [xk 4 0.555] SA_O1 [xk 5 0.555] \
   SA_QI [xk 6 0.965] Q [xk 7 0.965]]
 # track orders: no two nets that swing apart (ON1 and ON2, L1 and L2, a net
-# and its inverse) on neighbouring tracks of the amplifier's channels
+# and its inverse) on neighbouring tracks of the amplifier's channels; in
+# the amplifier's own channels (C, D) each half's nets have the same kind of
+# neighbour as the other half's (DL | A | ON1 and ON2 | B | DLB between
+# supply tracks), and SAE lies beside neither half, whose rise would kick
+# one input or one drain node only
 set orders [dict create \
   A {BL BLB VDDA PREB CSELB DL DLB CSEL VSS} \
   B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL DLB WD_N0 WD_N1 VSS} \
-  C {PREB DL DLB SAE SA_A SA_ON1 VDDS SA_ON2 SA_B} \
-  D {SA_T DL DLB SAE SA_A SA_ON1 VSS SA_ON2 SA_B} \
+  C {PREB SAE VDDS DL SA_A SA_ON1 VDDS SA_ON2 SA_B DLB VDDS} \
+  D {SAE SA_T VSS DL SA_A SA_ON1 VSS SA_ON2 SA_B DLB VSS} \
   E1 {VDDS SA_O1 SA_ON2 SA_L1 SA_LA SA_ON1 SA_O2 SA_LB SA_L2 SA_QI Q} \
   E2 {SA_O1 SA_ON2 SA_L1 SA_ON1 SA_O2 VSS SA_L2 SA_QI Q}]
 set yr -2.5
