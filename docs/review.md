@@ -37,3 +37,33 @@ Lesser findings:
 - Normal mode at every corner: rw_normal (R2.2).
 - The normal-mode rail at ff_hot (1.98 V) lies above the stock cell
   libraries' 1.95 V: for the datasheet (third stage).
+
+## Review of the first stage: repairs R1 to R8
+
+The repairs of *Design review of the plan*, section "Review of the first
+stage". Each row names the run that shows it; `signoff sim` runs are single
+benches at one corner, from the project root, with their own `--out`. The
+macro benches simulate the drawn column eggtwin_colio and the drawn bitcell
+from their extracted netlists (C only) wherever this table says extracted;
+the other blocks are schematic.
+
+| repair | what changed | run | result |
+|---|---|---|---|
+| R1 no bench wrote a 0 over a 1 | every cell of every macro bench and of retention starts at the complement of its first write (coupled pairs consistent); every read's word differs from the previous read's in every bit; tests/test_stimulus.py checks both from the committed stimulus. The slip: tests/faults/write_one_only.patch (write driver that cannot drive 0), a recorded run, not applied by CI (it would rerun the macro at every corner) | patch applied to a copy of the project, then `signoff sim signoff/eggtwin.toml rw_coupled --corner tt -j 1` and the same for rw_normal (schematic, bitcell pull-down 0.84 um at the time) | with the slip: rw_coupled 0 of 16 words (every word read 1111, at 1.14 and 1.2 V), rw_normal 0 of 16; the clean copy: 16 of 16 in both |
+| R2 normal-mode read margin at the high rail | pull-down 0.84 -> 1.12 um (access 1.0, pull-up 0.42/1.5 um); project row rsnm_normal (benches/rsnm_normal.sp): normal-mode read SNM at vddn 1.62 and 1.98 V, every corner, 50 samples, mean - 3 sigma, at least 50 mV | `signoff sim signoff/eggtwin.toml rsnm rsnm_normal` at every corner, schematic cell, for pull-down 1.0, 1.12 and 1.26 um | chosen 1.12 um: rsnm_normal 100.6 mV (ff_hot, 1.98 V, the worst), margin_ratio 1.229, rsnm_coupled 135.9 mV (sf_cold); 1.0 um gave 71.6 mV, 1.239, 126.8 mV; 1.26 um 129.2 mV, 1.218, 144.6 mV; the 0.84 um cell 20.2 mV. The planted halved pull-down now fails rsnm_normal (it still passes rsnm_coupled at 62.6 mV), as a slip in both the sheet and the layout's size table |
+| R3 access timed on one polarity, not through the drawn column | access reads address 56 (pair 7, the far end of the drawn column's bitlines; word group 0, column 0) after a read of the complement, once with every Q rising and once falling; t_access_ns is the worse, read_ok needs both; the split at SAE is taken by scripts/access.py from saved waves (a failed read prints read_ok = 0 and no longer voids the run); access_normal does the same in normal mode on row 15; the energy reads alternate between words of word group 0 | `signoff sim signoff/eggtwin.toml access --corner ss_cold -j 1` (extracted column) | 18.08 ns at 1.14 V (rising Q the worse, 16.13 ns falling); read at 1.0 V correct, 66.9 ns |
+| R4 SAE fires on fully discharged data lines | sense amplifier offset bench benches/sa_offset.sp and project row sa_offset (mean + 3 sigma, 50 samples, at most 50 mV); amplifier re-sized (input pair 3/0.3 um, latch 2/0.3 and 1.68/0.3 um) and its NAND output latch replaced by inverters and a NOR latch (the NAND latch gave a history offset); delay chain two stages; project rows split_at_sae_coupled and split_at_sae_normal (at least 100 mV, every corner) | `signoff sim signoff/eggtwin.toml sa_offset` (schematic, 50 samples; extracted, nominal, `--samples 0`); access as in R3 | sa_offset on the schematic 36.5 mV (sf_cold, the worst); on the drawn amplifier 91.9 mV nominal, 56.2 mV after its channels were made symmetric: unmet, in signoff/pending. The split at SAE is still about 1 V (1040.8 mV at ss_cold, extracted): the retune of SAE to the offset is not done (signoff/pending: sense_timing) |
+| R5 coverage | project row rw_coupled_own_vdd (rw_coupled at the corner's own vdd, tt 1.2 V and ff_hot 1.26 V); rw_coupled writes pair 1 with A2 = 1 and reads it with A2 = 0, and pair 5 the reverse; successive reads expect different words | `signoff sim signoff/eggtwin.toml rw_coupled --corner ff_hot` (schematic column at the time) | 16 of 16 at 1.26 and 1.14 V at ff_hot, and at 1.2 and 1.14 V at tt |
+| R6 short PMOS off in standby | every PMOS of the predecoder, word select and delay chain is pfet_01v8_hvt; the segment drivers' series pull-ups 2.0/0.18 um; the standby bench prints each block's current | `signoff sim signoff/eggtwin.toml standby` at ff_hot, 1.26 V, 70 C (schematic) | 0.092 uA (decoder 0.0026, was 0.186; array 0.0088, control 0.0041, slices 0.077). The slices' PMOS and the other model set are still open (signoff/pending: standby_rule) |
+| R7 a figure refused as not printed in mV | rw_coupled's bench lists seg_select_worst_mv in as_printed | the sign-off's rw_coupled runs | select_quiet_coupled is judged at every corner |
+| R8 two folders for documents | doc/design_review.rst moved to docs/ | | one folder, docs/ |
+
+Also built in this stage: the write-trip bench of DR7 (benches/write_trip.sp,
+project row write_trip: the bitline driven low by the write driver and mux
+leg against a coupled pair's two pull-ups, the pair held, at most 100 mV,
+50 samples at every corner): 1.2 to 11.1 mV, worst at fs_hot (schematic;
+`signoff sim signoff/eggtwin.toml write_trip`); a mux-leg NMOS with its gate
+off gives 643.9 mV there, and fails. The drawn column and bitcell
+(layout/eggtwin_colio.tcl, signoff/column.toml): DRC zero, LVS match,
+column_rw 4 of 4 words and bitcell_rsnm at least 171.7 mV (sf_cold) at every
+corner, extracted; the planted layout fault (row 15 not turned) fails LVS.
