@@ -69,7 +69,7 @@ $(LAYOUTS) &: layout/eggtwin_colio.tcl
 
 # Each block's shortest bench at the corner crossings, outside CI; writes
 # docs/crossings.md (scripts/crossings.py). Three cores at most.
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) scripts/crossings.py -j 3
 
 clean:
