@@ -199,3 +199,25 @@ name their run; all are schematic simulations.
   pfet_01v8_hvt (9.4 pA/um); the segment drivers' series pull-ups 2.0/0.18
   um (0.24 nA/um): decoder 0.0026 uA, total 0.092 uA (schematic, the
   circuit of this fix with a latch sized 1.26/0.64 um).
+
+## Drawn sense amplifier: SAE beside one input and one drain node
+- Seen: `signoff sim signoff/eggtwin.toml sa_offset --corner tt --samples 0`
+  with the extracted column: 0 mV of split needed to read 0, 91.9 mV to
+  read 1.
+- Cause (part of it): in the amplifier's two metal-2 channels SAE ran on the
+  track beside node A and beside DLB, and neither B nor DL had such a
+  neighbour; SAE's rise kicked one half only.
+- Fix, attempt 1: the channels' tracks in symmetric order (DL | A | ON1 and
+  ON2 | B | DLB between supply tracks, SAE at the channel's edge): 56.2 mV,
+  same command, still above the 50 mV bound. The unequal track lengths of
+  A/B and O1/O2 are left; the row stays in signoff/pending.
+
+## The planted halved pull-down stopped moving the extracted bitcell
+- Seen: with the bitcell's layout key set, the patch that halves the
+  pull-down in the schematic left rsnm_normal met (105.2 mV at ff_hot, 10
+  samples, `signoff sim signoff/eggtwin.toml rsnm_normal --corner ff_hot
+  --samples 10` on a patched copy).
+- Cause: the benches simulate the bitcell's extracted layout, which the
+  schematic patch does not touch.
+- Fix: the planted slip is made in the layout script's size table too
+  (build = "make netlist layout"); the patched copy then gives -15.4 mV.
