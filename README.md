@@ -9,11 +9,13 @@ mode), where a read sees two pull-downs against one access device. The
 technique is that of *Processor Coupling Architecture for Aggressive Voltage
 Scaling on Multicores*, section 2.1 (Coupling SRAM).
 
-This is the first stage: the whole macro as first-cut transistors (leaf cells
-in xschem, levels in hand-written SPICE), signed off at typical in both modes
-and run at every corner. The drawn critical column, the real-number model, the
-March C- controller and the datasheet are later stages; they stand in
-`signoff/pending`.
+This is the second stage: the whole macro on transistors (leaf cells in
+xschem, levels in hand-written SPICE) with the critical column eggtwin_colio
+drawn in Magic (layout/eggtwin_colio.tcl), clean in DRC and LVS and simulated
+in the macro from its extracted netlist, and the bitcell drawn once, whose
+extracted netlist every other column uses. The real-number model, the March
+C- controller, its flow and the datasheet are the next stage; they stand in
+`signoff/pending` with the rows of this stage still open.
 
 ## Block diagram
 
@@ -55,36 +57,39 @@ BL-side nodes and the other the two BLB-side nodes.
 
 ## Results
 
-All figures are schematic simulations (leaf cells netlisted from xschem,
-estimated wire loads; no layout is drawn yet) from one run: `.ci/run` on a
-clean clone of commit 16a2670, which ran `signoff run signoff/eggtwin.toml`
-(report in `build/signoff/eggtwin/report.json`, table in
-`build/signoff/eggtwin/spec/table.md`).
+Views: "extracted" means the macro simulated with the drawn column
+eggtwin_colio and the drawn bitcell from their extracted netlists (C only;
+every column's cells are the drawn bitcell's) and the other blocks from their
+schematics with estimated wire loads; "schematic" means the drawn cells'
+schematics. Runs: CI is `.ci/run` on a clean clone of commit ead35a4, read
+from its run folders (`build/signoff/eggtwin/spec/`) while it ran; a
+`signoff sim` command names a single bench run from the project root on the
+committed circuit of the day. The first stage's figures are in the history
+of this file.
 
-| row | limit | result | where | view |
+| row | limit | result | where | view, run |
 |---|---|---|---|---|
-| func_tt: words written and read back, 16 normal (1.8 V) + 16 coupling (1.2 V) | at least 32 | 32 | tt | schematic |
-| rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | all five corners | schematic (the extracted column comes with the layout) |
-| access_ns: coupling-mode read, CLK to last Q within 10% of its rail | at most 20 ns | 14.0 ns (data-line split at SAE 1140 mV) | ss_cold, 1.14 V | schematic (extracted: later) |
-| rsnm_coupled: coupled-pair read SNM, mean - 3 sigma, 50 samples | at least 50 mV | 110.7 mV | sf_cold, 1.14 V (worst corner) | schematic, mismatch |
-| margin_ratio: coupled over normal-mode read SNM | at least 1.2 | 1.254 (205.7 / 164.0 mV) | tt, 1.2 V | schematic |
-| retention_0v7: pair held at 0.7 V reads back at 1.14 V, 20 samples | every sample | 20 of 20 at every corner; lowest hold margin at 0.7 V 119.4 mV | all five corners | schematic, mismatch |
-| standby_ua: coupling mode, clock stopped | at most 1 uA | 0.241 uA (array 0.007, decoder 0.186, control 0.004, slices 0.043) | ff_hot, 1.26 V, 70 C | schematic |
-| read_energy_pj: per read, eight reads at 5 MHz | at most 2 pJ | 0.986 pJ (array 0.013, decoder 0.306, control 0.448, slices 0.219) | tt, 1.2 V | schematic (extracted: later) |
-| read_1v0 (stretch): coupling-mode read at 1.0 V | a correct read | correct, 44.3 ns access | ss_cold, 1.0 V | schematic |
-| standby_300na (stretch) | at most 0.3 uA | 0.241 uA | ff_hot | schematic |
-| rw_normal (project row): normal mode at vddn, words of 16 | at least 16 | 16 at every corner | all five corners at 1.62, 1.8 or 1.98 V | schematic |
-| segments_isolated_* (project rows): highest unaddressed segment | at most 0.1 of the rail | 0.011 (coupling, fs_hot), 0.016 (normal, tt) | all corners | schematic |
-| pulses_* (project rows): reads without one segment and one SAE pulse; writes with a wrong pulse or a moving Q | 0 | 0 | all corners, both modes | schematic |
-| select_quiet_coupled (project row): highest segment when PREB or CSEL changes | at most 114 mV | 25.5 mV | ss_cold, 1.14 V | schematic |
-| cell_area, model_access_agree, logic and flow rows | | not built yet | | signoff/pending |
+| rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at tt, ss_cold, sf_cold, fs_hot and ff_hot | every corner | extracted, CI |
+| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 18.08 ns (rising Q; falling 16.13 ns); 10.15 ns at tt, 17.59 ns at sf_cold | ss_cold, 1.14 V | extracted, CI |
+| read_1v0 (stretch) | a correct read | correct, 66.9 ns | ss_cold, 1.0 V | extracted, `signoff sim signoff/eggtwin.toml access --corner ss_cold` |
+| rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 135.9 mV | sf_cold, the worst | schematic cell, `signoff sim ... rsnm` at every corner |
+| margin_ratio | at least 1.2 | 1.229 (221.3 / 180.0 mV) | tt, 1.2 V | extracted bitcell, CI |
+| rsnm_normal (project row): normal-mode read SNM at vddn 1.62 and 1.98 V, mean - 3 sigma, 50 samples | at least 50 mV | 100.6 mV | ff_hot, 1.98 V, the worst | schematic cell, `signoff sim ... rsnm_normal` at every corner |
+| retention_0v7: pair held at 0.7 V, 20 samples | every sample | 20 of 20 at every corner; lowest hold margin at 0.7 V 121.7 mV (sf_cold) | every corner | extracted column and bitcell, with mismatch, CI |
+| standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.092 uA (array 0.0088, decoder 0.0026, control 0.0041, slices 0.077) | ff_hot, 1.26 V, 70 C | schematic, `signoff sim ... standby` |
+| sa_offset (project row): split that the amplifier needs, mean + 3 sigma | at most 50 mV | 36.5 mV on the schematic (sf_cold); the drawn amplifier needs 56.2 mV at tt, nominal: **unmet**, in signoff/pending | every corner | schematic and extracted, `signoff sim ... sa_offset` |
+| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 704.8 mV (coupled, tt) and 638.4 mV (normal, fs_hot), the least seen; SAE still fires late (signoff/pending: sense_timing) | every corner | extracted, CI |
+| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 11.1 mV | fs_hot, the worst | schematic, `signoff sim ... write_trip` |
+| column_rw (column.toml): pairs 0 and 7 written with 1 and 0, read back | at least 4 | 4 at every corner | every corner | extracted, CI (SIGNOFF PASS column) |
+| bitcell_rsnm (column.toml): coupled pair of drawn cells | at least 50 mV | 171.7 mV | sf_cold, the worst | extracted, `signoff run signoff/column.toml` |
+| cell_area | reported | 22.02 um2 (4.70 x 4.685 um); column 2182 um2 | | drawn layout, CI |
+| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.021 of the rail (sf_cold); highest segment at a PREB or CSEL change 53.2 mV (ss_cold, bound 114) | every corner, coupling mode | extracted, CI |
+| model_access_agree, logic and flow rows | | not built yet | | signoff/pending |
 
-Beside the rows: access at tt, 1.14 V is 7.9 ns (`signoff sim
-signoff/eggtwin.toml access --corner tt`, schematic, an earlier run of the
-same circuit). Simulation cost, from the same CI run: one macro cycle costs
-about 6 s on one core at 50 ns a cycle (func_tt: 72 cycles in 419 s) and 7.5
-to 9.5 s at 200 ns (rw_coupled: 35 cycles in 261 to 329 s); the whole CI,
-tests, sign-off and its two planted faults, took 1086 s on 8 cores.
+The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
+in `docs/crossings.md`, with the command of every run. The layout:
+`docs/img/eggtwin_colio.png` and `docs/img/eggtwin_bitcell.png`
+(`docs/img/plot_layout.py`).
 
 ## Sign-off
 
@@ -93,8 +98,11 @@ The project needs `signoff`, the sign-off tool installed on the machine
 locked limits (`signoff/eggtwin.limits.toml`, a copy of the lock) and the
 project's own rows, at the locked corners, with mismatch where a row asks for
 it. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
-Today it ends SIGNOFF OPEN: every row that can be run is met, and the rows and
-parts not built yet stand in `signoff/pending`, which CI prints.
+`signoff run signoff/column.toml` judges the drawn column and bitcell (kind
+analog: DRC, LVS, extraction, the locked rows column_rw and bitcell_rsnm,
+the planted layout fault). The macro's configuration ends SIGNOFF OPEN: the
+rows and parts not met or not built yet stand in `signoff/pending`, which CI
+prints; the column's ends SIGNOFF PASS.
 
 ## Commands
 
@@ -104,20 +112,23 @@ On a fresh machine, two commands do all set-up and work:
     make test        # installs the Python packages, netlists, runs the tests
 
 Other targets: `make netlist` (xschem leaf cells into `build/xschem/`),
+`make layout` (the drawn column and bitcell into `build/layout/`, GDS),
 `make stim` (rewrites the benches' generated stimulus in `benches/stim/`),
-`make review` (the design-review runs made outside the sign-off). CI is
-`.ci/run`: it runs `make test`, then `signoff run` on each configuration in
-`signoff/`, prints `signoff/pending`, and fails on a failed test or SIGNOFF
-FAIL.
+`make review` (the design-review runs made outside the sign-off),
+`make crossings` (each block's shortest bench at the corner crossings,
+outside CI; writes `docs/crossings.md`). CI is `.ci/run`: it runs
+`make test`, then `signoff run` on each configuration in `signoff/`, prints
+`signoff/pending`, and fails on a failed test or SIGNOFF FAIL.
 
 ## Files
 
 | folder | what |
 |---|---|
 | `xschem/` | leaf cells, one schematic a block, with the reason for each size beside the device |
-| `netlist/` | hand-written levels: `eggtwin_col`, `eggtwin_colio`, `eggtwin_core` (and `eggtwin_macro`, the same with a supply pin per block) |
+| `netlist/` | hand-written levels: `eggtwin_col` (a schematic column with its wire load), `eggtwin_colio` (the drawn column's schematic, no wire load), `eggtwin_core` (and `eggtwin_macro`, the same with a supply pin per block) |
+| `layout/` | `eggtwin_colio.tcl`: the Magic script that draws the bitcell and the critical column |
 | `benches/` | ngspice decks, one a bench; `stimulus.py` writes `stim/` (generated, committed) |
-| `scripts/` | measurement scripts: margin extractor `snm.py`, access time `access.py`, read-back count `words.py`, wordline and pulse checks `segments.py`, review runs `review_runs.py` |
+| `scripts/` | measurement scripts: margin extractor `snm.py`, access time `access.py`, read-back count `words.py`, wordline and pulse checks `segments.py`, review runs `review_runs.py`, corner crossings `crossings.py` |
 | `tests/` | pytest tests of the scripts and stimulus; `faults/` the planted faults |
-| `signoff/` | `eggtwin.toml` (configuration), `eggtwin.limits.toml` (locked), `pending` |
-| `docs/` | `review.md` (design review: each finding's test or run), `design_review.rst` (the second review's cases), `failures.md` (design failures) |
+| `signoff/` | `eggtwin.toml` (the macro, kind models), `column.toml` (the drawn column and bitcell, kind analog), `eggtwin.limits.toml` and `column.limits.toml` (locked), `pending` |
+| `docs/` | `review.md` (design review: each finding's test or run), `design_review.rst` (the second review's cases), `failures.md` (design failures), `crossings.md` (the crossings' runs), `img/` (layout pictures and the script that makes them) |
