@@ -23,6 +23,9 @@ from pathlib import Path
 CROSSINGS = [("ss_cold", 70), ("sf_cold", 70), ("ff_hot", 0), ("fs_hot", 0)]
 COUPLED = ["access", "sa_offset", "write_trip", "rsnm", "retention"]
 NORMAL = ["access_normal", "rsnm_normal"]
+# the benches whose rows have mismatch samples; the macro benches run
+# nominal (--samples 0), since a sample of theirs costs minutes
+MISMATCH = {"sa_offset", "write_trip", "rsnm", "retention", "rsnm_normal"}
 OUT = Path("build/crossings")
 
 
@@ -57,7 +60,7 @@ def main(argv=None):
         out = OUT / f"{bench}_{corner}_{temp}_{rail}".replace("=", "")
         cmd = ["signoff", "sim", "signoff/eggtwin.toml", bench,
                *(["--schematic"] if args.schematic else []), "--corner", corner, "--at", temp, "--at", rail,
-               "--samples", str(args.samples), "-j", str(args.j),
+               "--samples", str(args.samples if bench in MISMATCH else 0), "-j", str(args.j),
                "--out", str(out)]
         res = subprocess.run(cmd, capture_output=True, text=True)
         text = res.stdout + res.stderr
