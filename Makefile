@@ -74,3 +74,13 @@ crossings: netlist layout
 
 clean:
 	rm -rf build/xschem build/review build/layout
+
+# The March C- controller (rtl/eggtwin_bist.sv): its Icarus benches around the
+# model (build/logic/) and the kit's stock OpenROAD flow (build/flow/), as the
+# sign-off's command benches logic and flow run them.
+.PHONY: logic flow
+logic:
+	sh benches/logic/run.sh
+
+flow:
+	sh flow/flow.sh

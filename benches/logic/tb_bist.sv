@@ -18,8 +18,9 @@
 // model's array `mem`, after the model's write at each CLK rise; the model and
 // the controller carry no fault switch. In coupling mode a fault is planted
 // in both rows of the pair, whose linked nodes hold one bit.
-// One more case, passthrough, writes and reads a word through the system
-// pins with TM low.
+// One more case, passthrough, writes and reads two words through the system
+// pins with TM low; and one, launch_on_fall, holds that with TM high the
+// macro's inputs change only at CLK fall (design review DR3).
 //
 // Prints every case as PASS or MISS with its expected and seen results, then
 // "bench_failures = N" (cases whose result or first failing address is
@@ -212,6 +213,20 @@ module tb_bist;
     if (planting) plant(w_en, w_a, w_d);
   end
 
+  // ------------------------------------------------------------------ launch edge
+  // Design review DR3: with TM high the macro's inputs change only at CLK
+  // fall, half a cycle away from the rise at which the macro takes them.
+  realtime last_fall = 0.0;
+  int      launch_off_fall = 0;
+  always @(negedge clk) last_fall = $realtime;
+  always @(mce, mwe, ma, md)
+    if (tm === 1'b1 && rstb === 1'b1 && ($realtime != last_fall || clk !== 1'b0)) begin
+      if (launch_off_fall < 5)
+        $display("launch off CLK fall at %0t ns: MCE=%b MWE=%b MA=%0d MD=%b", $realtime, mce,
+                 mwe, ma, md);
+      launch_off_fall++;
+    end
+
   // ------------------------------------------------------------------ cases
   int    failures = 0;
   string missed[$];
@@ -354,9 +369,17 @@ module tb_bist;
     #1;
     for (int i = 0; i < ncases; i++) run_case(i);
     run_passthrough();
+    if (launch_off_fall == 0)
+      $display("PASS %-22s expected %-16s seen none", "launch_on_fall", "no change off CLK fall");
+    else begin
+      $display("MISS %-22s expected %-16s seen %0d", "launch_on_fall", "no change off CLK fall",
+               launch_off_fall);
+      failures++;
+      missed.push_back("launch_on_fall");
+    end
     $display("model: %0d reads, %0d writes, %0d read failures, %0d write failures",
              macro.reads, macro.writes, macro.read_failures, macro.write_failures);
-    $display("cases: %0d, missed: %0d", ncases + 1, failures);
+    $display("cases: %0d, missed: %0d", ncases + 2, failures);
     foreach (missed[i]) $display("missed case: %s", missed[i]);
     $display("bench_failures = %0d", failures);
     $display("logic bench complete");
