@@ -78,9 +78,16 @@ clean:
 # The March C- controller (rtl/eggtwin_bist.sv): its Icarus benches around the
 # model (build/logic/) and the kit's stock OpenROAD flow (build/flow/), as the
 # sign-off's command benches logic and flow run them.
-.PHONY: logic flow
+.PHONY: logic flow logic-gates
 logic:
 	sh benches/logic/run.sh
 
 flow:
 	sh flow/flow.sh
+
+# The logic benches on the flow's routed netlist (after make flow), with the
+# kit's cell models, outside the sign-off; results in build/logic-gates/.
+BIST_NETLIST := build/flow/results/sky130hd/eggtwin_bist/base/6_final.v
+logic-gates:
+	@test -f $(BIST_NETLIST) || { echo "$(BIST_NETLIST) not found: run make flow first" >&2; exit 1; }
+	SIGNOFF_DIR=build/logic-gates BIST_NETLIST=$(BIST_NETLIST) sh benches/logic/run.sh

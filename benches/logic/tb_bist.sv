@@ -214,13 +214,14 @@ module tb_bist;
   end
 
   // ------------------------------------------------------------------ launch edge
-  // Design review DR3: with TM high the macro's inputs change only at CLK
-  // fall, half a cycle away from the rise at which the macro takes them.
+  // Design review DR3: with TM high the macro's inputs change only just after
+  // CLK fall (within 1 ns, CLK still low), half a cycle away from the rise at
+  // which the macro takes them.
   realtime last_fall = 0.0;
   int      launch_off_fall = 0;
   always @(negedge clk) last_fall = $realtime;
   always @(mce, mwe, ma, md)
-    if (tm === 1'b1 && rstb === 1'b1 && ($realtime != last_fall || clk !== 1'b0)) begin
+    if (tm === 1'b1 && rstb === 1'b1 && ($realtime - last_fall > 1.0 || clk !== 1'b0)) begin
       if (launch_off_fall < 5)
         $display("launch off CLK fall at %0t ns: MCE=%b MWE=%b MA=%0d MD=%b", $realtime, mce,
                  mwe, ma, md);
