@@ -34,7 +34,8 @@
 // after reset every output is known (given known inputs; Q is not used):
 // DONE, PASS, FAIL = 0, FADDR = 0; with TM high MCE = MWE = 0, MA = 0,
 // MD = 0; with TM low the pass-through pins follow CE, WE, A, D.
-// A test starts at the second CLK fall after RSTB rises, if TM is high.
+// With TM high, a test starts at the third CLK fall after RSTB rises (two to
+// leave reset, one to start) and launches its first operation at the fourth.
 
 module eggtwin_bist (
   input  logic       CLK,
