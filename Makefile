@@ -18,7 +18,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist clean deps test signoff stim review crossings layout
+.PHONY: all netlist clean deps test signoff stim review crossings layout plots mode-change sheet-pictures
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -72,8 +72,35 @@ $(LAYOUTS) &: layout/eggtwin_colio.tcl
 crossings: netlist layout
 	$(PYTHON) scripts/crossings.py -j 3
 
+# Datasheet plots (docs/img/*.png), outside CI: scripts/plots.py runs each
+# bench with `signoff sim` into build/plots/ (macro runs two at a time at
+# most), then draws the pictures, each naming its run and view.
+plots: deps netlist layout
+	$(PYTHON) scripts/plots.py run
+	$(PYTHON) scripts/plots.py draw
+
+# What a mode change does to stored data (benches/mode_change.sp), outside
+# CI: one macro run at tt from the schematics, judged in groups.
+mode-change: netlist
+	$(PYTHON) scripts/mode_change.py
+
+# Pictures of the redrawn sheets (docs/img/CELL_sheet.png), outside CI:
+# xschem draws each under a virtual X display (xvfb-run, Debian package xvfb).
+SHEET_PICTURES := $(patsubst %,docs/img/%_sheet.png,eggtwin_bitcell eggtwin_sense)
+SHEET_SIZE := 1600 1000
+docs/img/eggtwin_sense_sheet.png: SHEET_SIZE := 2600 1000
+
+sheet-pictures: $(SHEET_PICTURES)
+
+docs/img/%_sheet.png: xschem/%.sch xschem/%.sym
+	@rm -f $@
+	xvfb-run -a -s "-screen 0 1920x1400x24" $(XSCHEM) -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $(abspath $@) $(SHEET_SIZE); exit' $< >/dev/null
+	@test -s $@ || { echo "$@ not written" >&2; exit 1; }
+
 clean:
-	rm -rf build/xschem build/review build/layout
+	rm -rf build/xschem build/review build/layout build/plots build/mode_change
 
 # The March C- controller (rtl/eggtwin_bist.sv): its Icarus benches around the
 # model (build/logic/) and the kit's stock OpenROAD flow (build/flow/), as the

@@ -59,6 +59,7 @@ class Segment:
     accesses: list
     period: float = 200.0  # ns
     tail: float = 0.0  # ns with the clock stopped low after the last cycle
+    mixed: bool = False  # pairs may enter this coupling-mode segment holding two values
 
 
 def word(pair_or_row, group, coupling):
@@ -209,6 +210,35 @@ def standby():
     return [Segment("vdd", 1, writes(addresses, datas) + [Access(1, 0, addresses[0], datas[0])], 50.0, 1000.0)]
 
 
+def mode_change():
+    """Mode changes with data in the array (outside CI: make mode-change).
+    Normal mode at vddn, 20 MHz: pairs 0 and 1 (word group 0) written with
+    both rows alike (0101 and 1010), pairs 2 and 3 with their rows unlike
+    (row 4 0101, row 5 1010; row 6 1010, row 7 0101), and read back. Then
+    with the clock stopped CL rises while the rail ramps down to vdd, and
+    each pair is read once in coupling mode at 5 MHz: pairs 0 and 1 should
+    keep their word; for pairs 2 and 3 the word is undefined, and the
+    expected word is the even row's (the bench counts how many came out
+    so). Then CL falls while the rail ramps back up to vddn, and all eight
+    rows are read in normal mode: both rows of a pair should now hold the
+    word that the pair kept (the expected word is the one read in coupling
+    mode for pairs 0 and 1, the even row's for pairs 2 and 3)."""
+    rows = list(range(8))
+    data = [0b0101, 0b0101, 0b1010, 0b1010, 0b0101, 0b1010, 0b1010, 0b0101]
+    normal = [word(r, 0, False) for r in rows]
+    before = alternating(zip(normal, data))
+    pairs = [(word(p, 0, True), data[2 * p]) for p in range(4)]
+    coupled = alternating(pairs, before[-1][1])
+    after = alternating([(word(r, 0, False), data[r & ~1]) for r in rows], coupled[-1][1])
+    return [Segment("vddn", 0, writes(normal, data) + reads(before), 50.0),
+            Segment("vdd", 1, reads(coupled), 200.0, mixed=True),
+            Segment("vddn", 0, reads(after), 50.0)]
+
+
+#: Stimulus of benches run outside CI (make targets); not in BENCHES, whose
+#: rules tests/test_stimulus.py holds every sign-off bench to.
+OUTSIDE_CI = {"mode_change": mode_change}
+
 ROWS = 16
 COLUMNS = 16
 BITS = 4
@@ -237,8 +267,11 @@ def follow(segments):
     every read with the word that the array holds there. A pair entering
     coupling mode holds one value: a cell not yet written takes its partner's
     bit; a cell never written starts with its partner (0 when neither is
-    written). Raises StimulusError when a pair enters coupling mode holding
-    two values, when a cell's first write would not change it, or when a read
+    written). A pair that enters a segment marked mixed holding two values is
+    left as it was (what it then holds is what the bench measures; a read
+    there is expected to give the even row's word). Raises StimulusError when
+    a pair enters any other coupling-mode segment holding two values, when a
+    cell's first write would not change it, or when a read
     reaches a cell never written."""
     start, now, written, held = {}, {}, set(), []
     for seg in segments:
@@ -246,7 +279,7 @@ def follow(segments):
             for p in range(ROWS // 2):
                 for col in range(COLUMNS):
                     even, odd = (2 * p, col), (2 * p + 1, col)
-                    if even in now and odd in now and now[even] != now[odd]:
+                    if even in now and odd in now and now[even] != now[odd] and not seg.mixed:
                         raise StimulusError(f"pair {p}, column {col} enters coupling mode holding two values")
                     for cell, other in ((even, odd), (odd, even)):
                         if cell not in now and other in now:
@@ -381,8 +414,9 @@ def build(name, segments):
 
 
 def main(names):
-    for name in names or BENCHES:
-        spice, expect, cycles, _ = build(name, BENCHES[name]())
+    every = BENCHES | OUTSIDE_CI
+    for name in names or every:
+        spice, expect, cycles, _ = build(name, every[name]())
         (HERE / "stim" / f"{name}.spice").write_text(spice)
         (HERE / "stim" / f"{name}.expect").write_text(expect)
         (HERE / "stim" / f"{name}.access").write_text(cycles)
