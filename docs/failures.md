@@ -221,3 +221,15 @@ name their run; all are schematic simulations.
   schematic patch does not touch.
 - Fix: the planted slip is made in the layout script's size table too
   (build = "make netlist layout"); the patched copy then gives -15.4 mV.
+
+## A redrawn sheet tied a net to a rail through a body label
+- Seen: after the sense amplifier's sheet was drawn with wires, its netlist
+  compared with the old one (lines sorted) showed MIV2P, MIV2N, MLP1 and MLN1
+  on VSS in place of O2; a net name placed beside its wire had left O2
+  unnamed (net1), and xschem ended with an error.
+- Cause: the wire from the second output buffer to the latch ran through the
+  end of MIV2N's body stub, where the label VSS sits, so O2 joined VSS; the
+  name O2 was 20 units off the wire.
+- Fix: O2 routed clear of the body stubs and its name put on the wire; the
+  netlist is again byte for byte the old one, and the column's LVS matches
+  (`signoff run signoff/column.toml --only lvs`).
