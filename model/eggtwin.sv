@@ -17,49 +17,51 @@
 //     pair's word, X in every bit where the pair's two rows disagree. Q takes
 //     the word at CLK rise + t_access and holds it until the next read
 //     resolves.
-//   * A read fails (Q all X, read_failures counts it) where the data-line
-//     split at SAE is below what the sense amplifier needs, or where VDD is
-//     below the lowest rail at which the pair still reads (read margin).
-//     A write fails (the word becomes X, write_failures counts it) where the
-//     write margin is gone or VDD is below that rail. The whole array becomes
-//     X when VDD falls below the lowest rail at which a pair holds its data.
+//   * A read fails (Q all X at CLK rise + t_access, read_failures counts it)
+//     where the data-line split at SAE is below what the sense amplifier
+//     needs, or where SAE would come after CLK falls (the fall ends the
+//     read: WLEN drops and the precharge starts). Both follow the rail, so a
+//     tester stepping VDD down sees reads fail below the lowest working rail
+//     of the corner (v_read_min(), printed at time 0).
+//   * Unknown CE, WE or CL in a cycle, or an unknown address in a write,
+//     makes every word X; an unknown address in a read gives Q X.
 //
 // Equations (design review DR9: decode, wordline and the bitline split lie
 // inside the delay chain's window and only decide pass or fail):
 //   t_access = t_clk_wlen + t_segment + t_chain + t_sa + t_out
-//   split    = V * (1 - exp(-I_cell * t_window / (C_dl * V)))
-//              with t_window = t_chain - t_sae_gate ... see split_at_sae()
-//   read ok  <=> split >= sa_need and V >= v_read_min
-// Every stage scales with the rail by the alpha-power law of the cell's read
-// current, fitted at the corner (I = k (V - vt)^alpha):
-//   I(V) = i_cell * ((V - vt) / (v_ref - vt))^alpha
-//   t(V) = t(v_ref) * (V / v_ref) * (i_cell / I(V))
+//   t_sae    = t_clk_wlen + t_segment + t_chain
+//   split    = V * (1 - exp(-r * t_window / V)),  r = I_cell / C_dl
+//     (the cell current I_cell discharges the bitline, mux leg and data line
+//     C_dl from the addressed segment's rise to SAE, t_window; the data line
+//     saturates at the rail)
+//   read ok  <=> split >= sa_need and t_sae < CLK high time
+// Over the rail, the discharge rate follows the alpha-power law fitted at
+// the corner, and every delay goes as C V / I with the same law:
+//   r(V) = r * ((V - vt) / (v_ref - vt))^alpha
+//   t(V) = t(v_ref) * (V / v_ref) * (r / r(V))
 //
 // Parameters: a text file named by the plusarg +params=FILE, one "name value"
 // a line ('#' starts a comment), written by scripts/model_params.py from the
-// block benches in benches/model/ at one corner. Every name below must appear
-// exactly once with a finite number; a missing, repeated, unknown or garbled
-// parameter is a $fatal. Without +params the model runs with the functional
-// defaults below (typical-corner figures of the schematic, not from a bench)
-// and says so at time 0; a bench that times or judges reads passes +params.
+// block benches (benches/model/blocks.sp) at one corner. Every name below
+// must appear exactly once with a plain decimal number; a missing, repeated,
+// unknown or garbled parameter is a $fatal, and so is one out of range.
+// Without +params the model runs with the functional defaults below
+// (typical-corner figures of the schematic, not from a bench) and says so
+// at time 0; a bench that times or judges reads passes +params.
 //
-// Which block bench gives each parameter (benches/model/, one corner):
-//   v_ref_v        the corner's rail at which the block benches ran
-//   t_clk_wlen_ns  ctrl.sp      CLK at half rail to WLEN at half rail
-//   t_segment_ns   segment.sp   WLEN to the dummy segment's far end (chain input)
-//   t_chain_ns     chain.sp     chain input to SAE, both at half rail
-//   t_sa_ns        sense.sp     SAE at half rail to the amplifier's output latch at half rail
-//   t_out_ns       sense.sp     output at half rail to within 10 % of its rail, into the pin load
-//   t_window_ns    segment.sp, chain.sp   addressed segment's cells at half rail to SAE
-//   i_cell_ua      cell.sp      read current of the addressed cell (pair 7, coupling mode)
-//   c_dl_ff        cell.sp      capacitance that the cell discharges: bitline, mux leg, data line
-//   vt_v, alpha    cell.sp      alpha-power fit of the read current over the rail
-//   sa_need_mv     sense.sp     least split that the amplifier reads correctly in both polarities
-//   v_read_min_v   cell.sp      lowest rail at which the coupled pair's read margin stays positive
-//   v_hold_min_v   cell.sp      lowest rail at which the pair's hold margin stays positive
-//   write_margin_mv writetrip.sp  cell trip level minus the bitline level that the
-//                                 write driver and mux leg reach against the pair
-//   standby_ua     standby.sp   macro standby current, clock stopped (reported only)
+// Which block bench gives each parameter (sections of blocks.sp):
+//   v_ref_v          the corner's rail vdd, at which the block benches ran
+//   t_clk_wlen_ns    path   CLK at half rail to WLEN at half rail (eggtwin_ctrl)
+//   t_segment_ns     path   WLEN to the dummy segment's far end WLD (eggtwin_wlsel, eggtwin_wldrv)
+//   t_chain_ns       path   WLD to SAE (eggtwin_delay, the ctrl's SAE gate, four amplifiers' load)
+//   t_window_ns      path   the addressed segment WL14_0 at half rail to SAE
+//   t_sa_ns          sense  SAE at half rail to the last output at half rail, at the model's split
+//   t_out_ns         sense  that output from half rail to within 10 % of its rail, into the pin load
+//   sa_need_mv       sense  least split at which the four amplifiers read both values
+//   rate_v_per_ns    cell   I_cell / C_dl: the drawn column's data-line discharge, pair 7, at vdd
+//   vt_v, alpha      cell   the discharge rate's alpha-power law over three rails
+// Standby current, write and retention margins have no block bench in the
+// model yet: the model does not fail writes or lose data at a low rail.
 `timescale 1ns / 1ps
 
 module eggtwin_model (
@@ -77,23 +79,20 @@ module eggtwin_model (
   logic [3:0] mem [0:63];
 
   // ---------------------------------------------------------------- parameters
-  localparam int NPAR = 16;
+  localparam int NPAR = 11;
   string pname [0:NPAR-1] = '{
-      "v_ref_v", "t_clk_wlen_ns", "t_segment_ns", "t_chain_ns", "t_sa_ns", "t_out_ns",
-      "t_window_ns", "i_cell_ua", "c_dl_ff", "vt_v", "alpha", "sa_need_mv",
-      "v_read_min_v", "v_hold_min_v", "write_margin_mv", "standby_ua"};
+      "v_ref_v", "t_clk_wlen_ns", "t_segment_ns", "t_chain_ns", "t_window_ns", "t_sa_ns",
+      "t_out_ns", "sa_need_mv", "rate_v_per_ns", "vt_v", "alpha"};
   // functional defaults (no +params): typical corner, 1.2 V
   real pval [0:NPAR-1] = '{
-      1.2, 2.0, 1.0, 3.5, 1.2, 0.6,
-      3.0, 20.0, 40.0, 0.45, 1.3, 60.0,
-      0.75, 0.35, 300.0, 0.09};
+      1.2, 2.7, 0.8, 1.2, 1.3, 3.0,
+      0.6, 40.0, 0.28, 0.45, 1.3};
 
-  real v_ref, t_clk_wlen, t_segment, t_chain, t_sa, t_out, t_window;
-  real i_cell, c_dl, vt, alpha, sa_need, v_read_min, v_hold_min, write_margin;
-  real standby_ua;
+  real v_ref, t_clk_wlen, t_segment, t_chain, t_window, t_sa, t_out, sa_need;
+  real rate, vt, alpha;
 
   // Counters a bench may read.
-  int reads = 0, writes = 0, read_failures = 0, write_failures = 0;
+  int reads = 0, writes = 0, read_failures = 0, write_failures = 0;  // write_failures: unknown address
   // Figures of the last read (for the model bench).
   real last_split_mv = 0.0, last_access_ns = 0.0;
 
@@ -169,30 +168,31 @@ module eggtwin_model (
     if ($value$plusargs("params=%s", params_file)) load_params(params_file);
     else $display("eggtwin_model: no +params: functional defaults (not from a bench)");
     v_ref = pval[0]; t_clk_wlen = pval[1]; t_segment = pval[2]; t_chain = pval[3];
-    t_sa = pval[4]; t_out = pval[5]; t_window = pval[6]; i_cell = pval[7]; c_dl = pval[8];
-    vt = pval[9]; alpha = pval[10]; sa_need = pval[11]; v_read_min = pval[12];
-    v_hold_min = pval[13]; write_margin = pval[14]; standby_ua = pval[15];
-    if (!(v_ref > vt && vt >= 0.0 && alpha > 0.0 && i_cell > 0.0 && c_dl > 0.0 &&
-          t_clk_wlen >= 0.0 && t_segment >= 0.0 && t_chain > 0.0 && t_sa >= 0.0 &&
-          t_out >= 0.0 && t_window >= 0.0))
-      $fatal(1, "eggtwin_model: parameters out of range (rail, currents, delays)");
-    $display("eggtwin_model: standby current %0.4f uA at %0.3f V (parameter)", standby_ua, v_ref);
+    t_window = pval[4]; t_sa = pval[5]; t_out = pval[6]; sa_need = pval[7];
+    rate = pval[8]; vt = pval[9]; alpha = pval[10];
+    if (!(v_ref > vt && vt >= 0.0 && alpha > 0.0 && rate > 0.0 && sa_need > 0.0 &&
+          t_clk_wlen > 0.0 && t_segment > 0.0 && t_chain > 0.0 && t_sa > 0.0 &&
+          t_out >= 0.0 && t_window > 0.0))
+      $fatal(1, "eggtwin_model: parameters out of range (rail, rates, delays)");
+    $display("eggtwin_model: at %0.3f V access %0.3f ns, split at SAE %0.1f mV (need %0.1f mV); reads fail below %0.3f V",
+             v_ref, access_ns(v_ref), split_at_sae_mv(v_ref), sa_need, v_read_min());
   end
 
   // ---------------------------------------------------------------- equations
-  // Cell read current at rail v (uA): alpha-power law through i_cell at v_ref.
-  function automatic real cell_current_ua(real v);
+  // Data-line discharge rate (V/ns) at rail v: alpha-power law through the
+  // corner's rate at v_ref.
+  function automatic real rate_at(real v);
     if (v <= vt) return 0.0;
-    return i_cell * ((v - vt) / (v_ref - vt)) ** alpha;
+    return rate * ((v - vt) / (v_ref - vt)) ** alpha;
   endfunction
 
   // A delay of the corner's block bench (at v_ref) moved to rail v: a gate
   // delay goes as C V / I.
   function automatic real at_rail(real t_ref, real v);
-    real i;
-    i = cell_current_ua(v);
-    if (i <= 0.0) return 1.0e6;
-    return t_ref * (v / v_ref) * (i_cell / i);
+    real r;
+    r = rate_at(v);
+    if (r <= 0.0) return 1.0e9;
+    return t_ref * (v / v_ref) * (rate / r);
   endfunction
 
   // Clock edge to valid Q (ns): the five stages of the read path.
@@ -200,22 +200,38 @@ module eggtwin_model (
     return at_rail(t_clk_wlen + t_segment + t_chain + t_sa + t_out, v);
   endfunction
 
-  // Data-line split at SAE (mV): the cell discharges C_dl for the window from
-  // its segment's rise to SAE; the data line saturates at the rail.
-  // uA * ns / fF = V.
+  // Clock edge to SAE (ns).
+  function automatic real sae_ns(real v);
+    return at_rail(t_clk_wlen + t_segment + t_chain, v);
+  endfunction
+
+  // Data-line split at SAE (mV): the cell discharges the data line for the
+  // window from its segment's rise to SAE; the line saturates at the rail.
   function automatic real split_at_sae_mv(real v);
-    real i, tw;
-    i = cell_current_ua(v);
-    tw = at_rail(t_window, v);
-    if (i <= 0.0 || v <= 0.0) return 0.0;
-    return 1000.0 * v * (1.0 - $exp(-i * tw / (c_dl * v)));
+    if (v <= vt) return 0.0;
+    return 1000.0 * v * (1.0 - $exp(-rate_at(v) * at_rail(t_window, v) / v));
+  endfunction
+
+  // Lowest rail (V, to 1 mV) at which the split still meets the amplifier's
+  // need (the split falls with the rail).
+  function automatic real v_read_min();
+    real lo, hi, mid;
+    lo = vt;
+    hi = v_ref;
+    if (split_at_sae_mv(hi) < sa_need) return hi;
+    while (hi - lo > 0.001) begin
+      mid = 0.5 * (lo + hi);
+      if (split_at_sae_mv(mid) >= sa_need) hi = mid;
+      else lo = mid;
+    end
+    return hi;
   endfunction
 
   // ---------------------------------------------------------------- behaviour
-  // Retention: below the lowest holding rail every cell loses its data.
-  always @(VDD)
-    if (VDD < v_hold_min)
-      for (int k = 0; k < 64; k++) mem[k] = 4'bxxxx;
+  // Reads in flight: an id per read, whether it failed, the open read's SAE.
+  int read_id = 0, open_read = 0;
+  realtime open_sae;
+  bit cut [0:255];  // by id mod 256: reads in flight never reach 256
 
   logic       r_ce, r_we, r_cl;
   logic [5:0] r_a;
@@ -241,10 +257,6 @@ module eggtwin_model (
       if (^r_a === 1'bx) begin
         for (int k = 0; k < 64; k++) mem[k] = 4'bxxxx;
         write_failures++;
-      end else if (write_margin <= 0.0 || VDD < v_read_min) begin
-        mem[a0] = 4'bxxxx;
-        mem[a1] = 4'bxxxx;
-        write_failures++;
       end else begin
         mem[a0] = r_d;
         mem[a1] = r_d;
@@ -261,12 +273,36 @@ module eggtwin_model (
       t_acc = access_ns(VDD);
       last_split_mv = split;
       last_access_ns = t_acc;
-      if (split < sa_need || VDD < v_read_min) begin
+      if (split < sa_need) begin
         word = 4'bxxxx;
         read_failures++;
       end
-      Q <= #(t_acc) word;
+      read_id = read_id % 255 + 1;
+      open_read = read_id;
+      open_sae = $realtime + sae_ns(VDD);
+      cut[read_id] = (split < sa_need);
+      resolve(read_id, t_acc, word);
     end
   end
+
+  // Q takes the read's word t_access after the edge, X if the read was cut.
+  task automatic resolve(int id, real t_acc, logic [3:0] word);
+    fork
+      begin
+        #(t_acc);
+        Q = cut[id] ? 4'bxxxx : word;
+      end
+    join_none
+  endtask
+
+  // A read whose SAE would come after CLK falls is cut off by the fall.
+  always @(negedge CLK)
+    if (open_read != 0) begin
+      if ($realtime < open_sae && !cut[open_read]) begin
+        cut[open_read] = 1;
+        read_failures++;
+      end
+      open_read = 0;
+    end
 
 endmodule
