@@ -86,7 +86,7 @@ mode-change: netlist
 
 # Pictures of the redrawn sheets (docs/img/CELL_sheet.png), outside CI:
 # xschem draws each under a virtual X display (xvfb-run, Debian package xvfb).
-SHEET_PICTURES := $(patsubst %,docs/img/%_sheet.png,eggtwin_bitcell eggtwin_sense eggtwin_muxleg eggtwin_wldrv eggtwin_precharge)
+SHEET_PICTURES := $(patsubst %,docs/img/%_sheet.png,eggtwin_bitcell eggtwin_sense eggtwin_muxleg eggtwin_wldrv eggtwin_precharge eggtwin_wdrv)
 SHEET_SIZE := 1600 1000
 docs/img/eggtwin_sense_sheet.png: SHEET_SIZE := 2600 1000
 
