@@ -193,6 +193,14 @@ def access_normal():
     return [Segment("vddn", 0, timed_reads(WORST_NORMAL, word(0, 0, False)), 50.0)]
 
 
+def model():
+    """Coupling mode, 10 MHz: the reads of access (address 56, every Q rising,
+    then every Q falling), for the model bench's transistor side. The shorter
+    period shortens the idle part of each cycle; the high phase (50 ns) still
+    holds the slowest read."""
+    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 100.0)]
+
+
 def energy():
     """Coupling mode, 5 MHz: write two words of word group 0 (through the drawn
     column), pair 7's and pair 0's, then eight reads alternating between them
@@ -306,7 +314,7 @@ def follow(segments):
 
 
 BENCHES = {"func_tt": func_tt, "rw_coupled": rw_coupled, "rw_normal": rw_normal, "access": access,
-           "access_normal": access_normal, "energy": energy, "standby": standby}
+           "access_normal": access_normal, "model": model, "energy": energy, "standby": standby}
 PINS = ["CE", "WE", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
 
 

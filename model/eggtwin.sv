@@ -30,10 +30,11 @@
 // inside the delay chain's window and only decide pass or fail):
 //   t_access = t_clk_wlen + t_segment + t_chain + t_sa + t_out
 //   t_sae    = t_clk_wlen + t_segment + t_chain
-//   split    = V * (1 - exp(-r * t_window / V)),  r = I_cell / C_dl
+//   split    = V * (1 - exp(-r * (t_window - t_lag) / V)),  r = I_cell / C_dl
 //     (the cell current I_cell discharges the bitline, mux leg and data line
-//     C_dl from the addressed segment's rise to SAE, t_window; the data line
-//     saturates at the rail)
+//     C_dl from the addressed segment's rise to SAE, t_window, less the lag
+//     t_lag before the cell conducts fully; the data line saturates at the
+//     rail)
 //   read ok  <=> split >= sa_need and t_sae < CLK high time
 // Over the rail, the discharge rate follows the alpha-power law fitted at
 // the corner, and every delay goes as C V / I with the same law:
@@ -59,6 +60,7 @@
 //   t_out_ns         sense  that output from half rail to within 10 % of its rail, into the pin load
 //   sa_need_mv       sense  least split at which the four amplifiers read both values
 //   rate_v_per_ns    cell   I_cell / C_dl: the drawn column's data-line discharge, pair 7, at vdd
+//   t_lag_ns         cell   the discharge's lag after the segment's rise
 //   vt_v, alpha      cell   the discharge rate's alpha-power law over three rails
 // Standby current, write and retention margins have no block bench in the
 // model yet: the model does not fail writes or lose data at a low rail.
@@ -79,17 +81,17 @@ module eggtwin_model (
   logic [3:0] mem [0:63];
 
   // ---------------------------------------------------------------- parameters
-  localparam int NPAR = 11;
+  localparam int NPAR = 12;
   string pname [0:NPAR-1] = '{
       "v_ref_v", "t_clk_wlen_ns", "t_segment_ns", "t_chain_ns", "t_window_ns", "t_sa_ns",
-      "t_out_ns", "sa_need_mv", "rate_v_per_ns", "vt_v", "alpha"};
+      "t_out_ns", "sa_need_mv", "rate_v_per_ns", "t_lag_ns", "vt_v", "alpha"};
   // functional defaults (no +params): typical corner, 1.2 V
   real pval [0:NPAR-1] = '{
       1.2, 2.7, 0.8, 1.2, 1.3, 3.0,
-      0.6, 40.0, 0.28, 0.45, 1.3};
+      0.6, 40.0, 0.5, 0.2, 0.6, 1.5};
 
   real v_ref, t_clk_wlen, t_segment, t_chain, t_window, t_sa, t_out, sa_need;
-  real rate, vt, alpha;
+  real rate, t_lag, vt, alpha;
 
   // Counters a bench may read.
   int reads = 0, writes = 0, read_failures = 0, write_failures = 0;  // write_failures: unknown address
@@ -169,10 +171,10 @@ module eggtwin_model (
     else $display("eggtwin_model: no +params: functional defaults (not from a bench)");
     v_ref = pval[0]; t_clk_wlen = pval[1]; t_segment = pval[2]; t_chain = pval[3];
     t_window = pval[4]; t_sa = pval[5]; t_out = pval[6]; sa_need = pval[7];
-    rate = pval[8]; vt = pval[9]; alpha = pval[10];
+    rate = pval[8]; t_lag = pval[9]; vt = pval[10]; alpha = pval[11];
     if (!(v_ref > vt && vt >= 0.0 && alpha > 0.0 && rate > 0.0 && sa_need > 0.0 &&
           t_clk_wlen > 0.0 && t_segment > 0.0 && t_chain > 0.0 && t_sa > 0.0 &&
-          t_out >= 0.0 && t_window > 0.0))
+          t_out >= 0.0 && t_window > 0.0 && t_lag >= 0.0))
       $fatal(1, "eggtwin_model: parameters out of range (rail, rates, delays)");
     $display("eggtwin_model: at %0.3f V access %0.3f ns, split at SAE %0.1f mV (need %0.1f mV); reads fail below %0.3f V",
              v_ref, access_ns(v_ref), split_at_sae_mv(v_ref), sa_need, v_read_min());
@@ -208,8 +210,11 @@ module eggtwin_model (
   // Data-line split at SAE (mV): the cell discharges the data line for the
   // window from its segment's rise to SAE; the line saturates at the rail.
   function automatic real split_at_sae_mv(real v);
+    real tw;
     if (v <= vt) return 0.0;
-    return 1000.0 * v * (1.0 - $exp(-rate_at(v) * at_rail(t_window, v) / v));
+    tw = at_rail(t_window, v) - at_rail(t_lag, v);
+    if (tw <= 0.0) return 0.0;
+    return 1000.0 * v * (1.0 - $exp(-rate_at(v) * tw / v));
   endfunction
 
   // Lowest rail (V, to 1 mV) at which the split still meets the amplifier's

@@ -1,0 +1,226 @@
+* model block benches of Eggtwin at one corner, side by side in one deck as
+* independent circuits (each with its own supply and drivers), so that the
+* kit's models load once: "path" (the periphery's read path), "cell" (the
+* drawn column's data-line discharge) and "sense" (the four sense amplifiers
+* with their outputs). scripts/model_params.py reads the waves written below.
+*
+* Section path: the periphery's read path, one read.
+* Stages of the access time (design review DR9), each timed between the
+* blocks that own it: CLK -> WLEN (eggtwin_ctrl: clock buffer, registers,
+* decode-ready replica, WLEN gate), WLEN -> WLD (eggtwin_wlsel and the dummy
+* segment: DSELB, one eggtwin_wldrv with four cells' gates at its far end),
+* WLD -> SAE (eggtwin_delay and the ctrl's SAE gate and read-done latch,
+* SAE loaded by the four sense amplifiers), and the addressed segment WL14_0
+* (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four cells)
+* against WLD: the cell's read window runs
+* from WL14_0 to SAE. Coupling mode at the corner's rail vdd, address 56
+* (pair 7, word group 0), a read after an idle cycle. Each block is loaded by
+* its next stage as in eggtwin_core (netlist/eggtwin_core.spice), with its
+* estimated wire loads. CLK through 50 ohm with 0.2 ns edges, the inputs
+* held through 1 kohm before the edge. The cells' data do not matter here.
+* Prints the times (s) of the crossings through vdd/2 in the read cycle.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/netlist/eggtwin_col.spice
+VS VDD 0 PWL(0 0 4n {vdd})
+VCLK SCLK 0 PWL(0 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 40n 0 40.2n {vdd})
+RCLK SCLK CLK 50
+* CE high after the idle cycle's edge: the edge at 40 ns reads address 56
+VCE SCE 0 PWL(0 0 25n 0 25.2n {vdd})
+RCE SCE CE 1k
+RWE 0 WE 1k
+VCL SCL 0 PWL(0 0 4n {vdd})
+RCL SCL CL 1k
+VA5 SA5 0 PWL(0 0 4n {vdd})
+RA5 SA5 A5 1k
+VA4 SA4 0 PWL(0 0 4n {vdd})
+RA4 SA4 A4 1k
+VA3 SA3 0 PWL(0 0 4n {vdd})
+RA3 SA3 A3 1k
+RA2 0 A2 1k
+RA1 0 A1 1k
+RA0 0 A0 1k
+RD3 0 D3 1k
+RD2 0 D2 1k
+RD1 0 D1 1k
+RD0 0 D0 1k
+XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE VDD 0 eggtwin_ctrl
+XPRE RA5 RA4 RA3 RA2 CLI RWE RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDD 0 eggtwin_predec
+XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 VDD 0 eggtwin_wlsel
+* word group 0's segments (the load of WSELB0, and every wordline of the
+* four columns of group 0), and row 14's other segments (the load of RWLB14)
+XWL0_0 RWLB0 WSELB0 WL0_0 VDD 0 eggtwin_wldrv
+XWL1_0 RWLB1 WSELB0 WL1_0 VDD 0 eggtwin_wldrv
+XWL2_0 RWLB2 WSELB0 WL2_0 VDD 0 eggtwin_wldrv
+XWL3_0 RWLB3 WSELB0 WL3_0 VDD 0 eggtwin_wldrv
+XWL4_0 RWLB4 WSELB0 WL4_0 VDD 0 eggtwin_wldrv
+XWL5_0 RWLB5 WSELB0 WL5_0 VDD 0 eggtwin_wldrv
+XWL6_0 RWLB6 WSELB0 WL6_0 VDD 0 eggtwin_wldrv
+XWL7_0 RWLB7 WSELB0 WL7_0 VDD 0 eggtwin_wldrv
+XWL8_0 RWLB8 WSELB0 WL8_0 VDD 0 eggtwin_wldrv
+XWL9_0 RWLB9 WSELB0 WL9_0 VDD 0 eggtwin_wldrv
+XWL10_0 RWLB10 WSELB0 WL10_0 VDD 0 eggtwin_wldrv
+XWL11_0 RWLB11 WSELB0 WL11_0 VDD 0 eggtwin_wldrv
+XWL12_0 RWLB12 WSELB0 WL12_0 VDD 0 eggtwin_wldrv
+XWL13_0 RWLB13 WSELB0 WL13_0 VDD 0 eggtwin_wldrv
+XWL14_0 RWLB14 WSELB0 WL14_0 VDD 0 eggtwin_wldrv
+XWL15_0 RWLB15 WSELB0 WL15_0 VDD 0 eggtwin_wldrv
+XWL14_1 RWLB14 WSELB1 WL14_1 VDD 0 eggtwin_wldrv
+XWL14_2 RWLB14 WSELB2 WL14_2 VDD 0 eggtwin_wldrv
+XWL14_3 RWLB14 WSELB3 WL14_3 VDD 0 eggtwin_wldrv
+* the dummy segment and the chain, as in eggtwin_core
+XDW0 0 DSELB WLD VDD 0 eggtwin_wldrv
+XDW1 VDD DSELB DWL1 VDD 0 eggtwin_wldrv
+XDW2 VDD DSELB DWL2 VDD 0 eggtwin_wldrv
+XDW3 VDD DSELB DWL3 VDD 0 eggtwin_wldrv
+XDW4 VDD DSELB DWL4 VDD 0 eggtwin_wldrv
+XDW5 VDD DSELB DWL5 VDD 0 eggtwin_wldrv
+XDW6 VDD DSELB DWL6 VDD 0 eggtwin_wldrv
+XDW7 VDD DSELB DWL7 VDD 0 eggtwin_wldrv
+XDW8 VDD DSELB DWL8 VDD 0 eggtwin_wldrv
+XDW9 VDD DSELB DWL9 VDD 0 eggtwin_wldrv
+XDW10 VDD DSELB DWL10 VDD 0 eggtwin_wldrv
+XDW11 VDD DSELB DWL11 VDD 0 eggtwin_wldrv
+XDW12 VDD DSELB DWL12 VDD 0 eggtwin_wldrv
+XDW13 VDD DSELB DWL13 VDD 0 eggtwin_wldrv
+XDW14 VDD DSELB DWL14 VDD 0 eggtwin_wldrv
+XDW15 VDD DSELB DWL15 VDD 0 eggtwin_wldrv
+XDC0 DBL0 DBLB0 WLD 0 DQ0 DQB0 DX0 VDD 0 eggtwin_bitcell
+XDC1 DBL1 DBLB1 WLD 0 DQ1 DQB1 DX1 VDD 0 eggtwin_bitcell
+XDC2 DBL2 DBLB2 WLD 0 DQ2 DQB2 DX2 VDD 0 eggtwin_bitcell
+XDC3 DBL3 DBLB3 WLD 0 DQ3 DQB3 DX3 VDD 0 eggtwin_bitcell
+XDLY WLD CHN VDD 0 eggtwin_delay
+* the addressed segment's four cells (word group 0, row 14; the drawn column's
+* cell is column 0's), the four amplifiers on SAE and PREB (column 0's the
+* schematic one here: the drawn amplifier's inputs load SAE alike), and the
+* sixteen columns' precharge on PREB
+XR14C0 RB0 RBB0 WL14_0 CLI RQ0 RQB0 RX0 VDD 0 eggtwin_bitcell
+XR14C1 RB1 RBB1 WL14_0 CLI RQ1 RQB1 RX1 VDD 0 eggtwin_bitcell
+XR14C2 RB2 RBB2 WL14_0 CLI RQ2 RQB2 RX2 VDD 0 eggtwin_bitcell
+XR14C3 RB3 RBB3 WL14_0 CLI RQ3 RQB3 RX3 VDD 0 eggtwin_bitcell
+XSA0 DL0 DLB0 SAE PREB Q0 VDD 0 eggtwin_sense
+XSA1 DL1 DLB1 SAE PREB Q1 VDD 0 eggtwin_sense
+XSA2 DL2 DLB2 SAE PREB Q2 VDD 0 eggtwin_sense
+XSA3 DL3 DLB3 SAE PREB Q3 VDD 0 eggtwin_sense
+XP0 RB0 RBB0 PREB VDD eggtwin_precharge
+XP1 RB1 RBB1 PREB VDD eggtwin_precharge
+XP2 RB2 RBB2 PREB VDD eggtwin_precharge
+XP3 RB3 RBB3 PREB VDD eggtwin_precharge
+XP4 RB4 RBB4 PREB VDD eggtwin_precharge
+XP5 RB5 RBB5 PREB VDD eggtwin_precharge
+XP6 RB6 RBB6 PREB VDD eggtwin_precharge
+XP7 RB7 RBB7 PREB VDD eggtwin_precharge
+XP8 RB8 RBB8 PREB VDD eggtwin_precharge
+XP9 RB9 RBB9 PREB VDD eggtwin_precharge
+XP10 RB10 RBB10 PREB VDD eggtwin_precharge
+XP11 RB11 RBB11 PREB VDD eggtwin_precharge
+XP12 RB12 RBB12 PREB VDD eggtwin_precharge
+XP13 RB13 RBB13 PREB VDD eggtwin_precharge
+XP14 RB14 RBB14 PREB VDD eggtwin_precharge
+XP15 RB15 RBB15 PREB VDD eggtwin_precharge
+* estimated wire loads, as in eggtwin_core
+CWWL14_0 WL14_0 0 1.3f
+CWWL14_1 WL14_1 0 1.3f
+CWWL14_2 WL14_2 0 1.3f
+CWWL14_3 WL14_3 0 1.3f
+CWWLD WLD 0 1.3f
+CWRWLB14 RWLB14 0 5f
+CWWSELB0 WSELB0 0 4.6f
+CWWSELB1 WSELB1 0 4.6f
+CWWSELB2 WSELB2 0 4.6f
+CWWSELB3 WSELB3 0 4.6f
+CWDSELB DSELB 0 4.6f
+CWCSEL0 CSEL0 0 5f
+CWCSELB0 CSELB0 0 5f
+CWDL0 DL0 0 5f
+CWDLB0 DLB0 0 5f
+CWDL1 DL1 0 5f
+CWDLB1 DLB1 0 5f
+CWDL2 DL2 0 5f
+CWDLB2 DLB2 0 5f
+CWDL3 DL3 0 5f
+CWDLB3 DLB3 0 5f
+CWPREB PREB 0 10f
+CWSAE SAE 0 5f
+CWWEN WEN 0 5f
+CWCLI CLI 0 20f
+
+* Section cell: the drawn column (extracted) in coupling mode, pair 7 holding
+* 1 (BL-side nodes high), read through its mux leg onto data lines loaded as
+* in the macro: slice 0's write driver and amplifier (in the column), three
+* more mux legs (columns 4, 8 and 12, not selected) and the estimated 5 fF of
+* wire. Three reads, at the rail vdd, 0.85 vdd and 0.7 vdd (the section's
+* supply steps while the data lines are precharged): PREB releases at 5, 45
+* and 85 ns; segment 14 rises from its own eggtwin_wldrv 1 ns later and falls
+* at 20, 60 and 100 ns; PREB precharges again 2 ns after. The data-line split
+* against time after the wordline, at the three rails, gives the capacitance
+* that the cell current discharges and the current's law over the rail.
+VSC VC 0 PWL(0 0 2n {vdd} 30n {vdd} 32n {0.85*vdd} 70n {0.85*vdd} 72n {0.7*vdd})
+BPC CPREB 0 V=v(cpv)*v(vc)
+VPV CPV 0 PWL(0 0 5n 0 5.2n 1 22n 1 22.2n 0 45n 0 45.2n 1 62n 1 62.2n 0 85n 0 85.2n 1 102n 1 102.2n 0)
+BWC CWSELB 0 V=v(cwv)*v(vc)
+VWV CWV 0 PWL(0 1 6n 1 6.2n 0 20n 0 20.2n 1 46n 1 46.2n 0 60n 0 60.2n 1 86n 1 86.2n 0 100n 0 100.2n 1)
+XCWL 0 CWSELB CWL14 VC 0 eggtwin_wldrv
+XCIO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CWL14 0 VC CPREB VC 0 CDL CDLB 0 0 0 CQ VC VC 0 eggtwin_colio
+XCM1 VC VC CDL CDLB 0 VC VC 0 eggtwin_muxleg
+XCM2 VC VC CDL CDLB 0 VC VC 0 eggtwin_muxleg
+XCM3 VC VC CDL CDLB 0 VC VC 0 eggtwin_muxleg
+CCWDL CDL 0 5f
+CCWDLB CDLB 0 5f
+CCWL CWL14 0 1.3f
+.ic v(xcio.q14)={vdd} v(xcio.qb14)=0 v(xcio.q15)=0 v(xcio.qb15)={vdd}
+
+* Section sense: SAE from a kit inverter (sky130_fd_sc_hd__inv_4, 0.2 ns input
+* edge) into the four amplifiers: the drawn one (in the drawn column, its
+* cells unselected) and three schematic ones, each output loaded by a kit
+* flip-flop's D and 10 fF as in the macro bench. Each amplifier's data lines
+* are driven from sources through 1 kohm onto the data lines' wire (the
+* drawn column's own; 40 fF for the others, about a data line with its mux
+* legs). Reads every 10 ns: PREB high at +0, the split applied at +0.5 ns
+* (the data line of the side that the word reads drops by the split), SAE
+* at +3 ns, SAE low at +7 ns, PREB low and the split removed at +7.5 ns.
+* Read 1 primes the outputs at 0 (split 500 mV); then the splits 20, 40, 60,
+* 80, 100, 150, 250 and 500 mV, each read as 1 and then as 0.
+VSN VN 0 PWL(0 0 2n {vdd})
+VNPB SNPB 0 PWL(0 0 10n 0 10.2n {vdd} 17.5n {vdd} 17.7n 0 20n 0 20.2n {vdd} 27.5n {vdd} 27.7n 0 30n 0 30.2n {vdd} 37.5n {vdd} 37.7n 0 40n 0 40.2n {vdd} 47.5n {vdd} 47.7n 0 50n 0 50.2n {vdd} 57.5n {vdd} 57.7n 0 60n 0 60.2n {vdd} 67.5n {vdd} 67.7n 0 70n 0 70.2n {vdd} 77.5n {vdd} 77.7n 0 80n 0 80.2n {vdd} 87.5n {vdd} 87.7n 0 90n 0 90.2n {vdd} 97.5n {vdd} 97.7n 0 100n 0 100.2n {vdd} 107.5n {vdd} 107.7n 0 110n 0 110.2n {vdd} 117.5n {vdd} 117.7n 0 120n 0 120.2n {vdd} 127.5n {vdd} 127.7n 0 130n 0 130.2n {vdd} 137.5n {vdd} 137.7n 0 140n 0 140.2n {vdd} 147.5n {vdd} 147.7n 0 150n 0 150.2n {vdd} 157.5n {vdd} 157.7n 0 160n 0 160.2n {vdd} 167.5n {vdd} 167.7n 0 170n 0 170.2n {vdd} 177.5n {vdd} 177.7n 0)
+RNPB SNPB NPREB 50
+* SAE input: low at the inverter's input raises SAE
+VNS SNS 0 PWL(0 0 2n {vdd} 13n {vdd} 13.2n 0 17n 0 17.2n {vdd} 23n {vdd} 23.2n 0 27n 0 27.2n {vdd} 33n {vdd} 33.2n 0 37n 0 37.2n {vdd} 43n {vdd} 43.2n 0 47n 0 47.2n {vdd} 53n {vdd} 53.2n 0 57n 0 57.2n {vdd} 63n {vdd} 63.2n 0 67n 0 67.2n {vdd} 73n {vdd} 73.2n 0 77n 0 77.2n {vdd} 83n {vdd} 83.2n 0 87n 0 87.2n {vdd} 93n {vdd} 93.2n 0 97n 0 97.2n {vdd} 103n {vdd} 103.2n 0 107n 0 107.2n {vdd} 113n {vdd} 113.2n 0 117n 0 117.2n {vdd} 123n {vdd} 123.2n 0 127n 0 127.2n {vdd} 133n {vdd} 133.2n 0 137n 0 137.2n {vdd} 143n {vdd} 143.2n 0 147n 0 147.2n {vdd} 153n {vdd} 153.2n 0 157n 0 157.2n {vdd} 163n {vdd} 163.2n 0 167n 0 167.2n {vdd} 173n {vdd} 173.2n 0 177n 0 177.2n {vdd})
+XNSI SNS 0 0 VN VN NSAE sky130_fd_sc_hd__inv_4
+CNSAE NSAE 0 5f
+VNDL SNDL 0 PWL(0 {vdd} 10.5n {vdd} 10.7n {vdd-0.5} 17.5n {vdd-0.5} 17.7n {vdd} 20.5n {vdd} 20.7n {vdd-0.0} 27.5n {vdd-0.0} 27.7n {vdd} 30.5n {vdd} 30.7n {vdd-0.02} 37.5n {vdd-0.02} 37.7n {vdd} 40.5n {vdd} 40.7n {vdd-0.0} 47.5n {vdd-0.0} 47.7n {vdd} 50.5n {vdd} 50.7n {vdd-0.04} 57.5n {vdd-0.04} 57.7n {vdd} 60.5n {vdd} 60.7n {vdd-0.0} 67.5n {vdd-0.0} 67.7n {vdd} 70.5n {vdd} 70.7n {vdd-0.06} 77.5n {vdd-0.06} 77.7n {vdd} 80.5n {vdd} 80.7n {vdd-0.0} 87.5n {vdd-0.0} 87.7n {vdd} 90.5n {vdd} 90.7n {vdd-0.08} 97.5n {vdd-0.08} 97.7n {vdd} 100.5n {vdd} 100.7n {vdd-0.0} 107.5n {vdd-0.0} 107.7n {vdd} 110.5n {vdd} 110.7n {vdd-0.1} 117.5n {vdd-0.1} 117.7n {vdd} 120.5n {vdd} 120.7n {vdd-0.0} 127.5n {vdd-0.0} 127.7n {vdd} 130.5n {vdd} 130.7n {vdd-0.15} 137.5n {vdd-0.15} 137.7n {vdd} 140.5n {vdd} 140.7n {vdd-0.0} 147.5n {vdd-0.0} 147.7n {vdd} 150.5n {vdd} 150.7n {vdd-0.25} 157.5n {vdd-0.25} 157.7n {vdd} 160.5n {vdd} 160.7n {vdd-0.0} 167.5n {vdd-0.0} 167.7n {vdd} 170.5n {vdd} 170.7n {vdd-0.5} 177.5n {vdd-0.5} 177.7n {vdd})
+VNDLB SNDLB 0 PWL(0 {vdd} 10.5n {vdd} 10.7n {vdd-0.0} 17.5n {vdd-0.0} 17.7n {vdd} 20.5n {vdd} 20.7n {vdd-0.02} 27.5n {vdd-0.02} 27.7n {vdd} 30.5n {vdd} 30.7n {vdd-0.0} 37.5n {vdd-0.0} 37.7n {vdd} 40.5n {vdd} 40.7n {vdd-0.04} 47.5n {vdd-0.04} 47.7n {vdd} 50.5n {vdd} 50.7n {vdd-0.0} 57.5n {vdd-0.0} 57.7n {vdd} 60.5n {vdd} 60.7n {vdd-0.06} 67.5n {vdd-0.06} 67.7n {vdd} 70.5n {vdd} 70.7n {vdd-0.0} 77.5n {vdd-0.0} 77.7n {vdd} 80.5n {vdd} 80.7n {vdd-0.08} 87.5n {vdd-0.08} 87.7n {vdd} 90.5n {vdd} 90.7n {vdd-0.0} 97.5n {vdd-0.0} 97.7n {vdd} 100.5n {vdd} 100.7n {vdd-0.1} 107.5n {vdd-0.1} 107.7n {vdd} 110.5n {vdd} 110.7n {vdd-0.0} 117.5n {vdd-0.0} 117.7n {vdd} 120.5n {vdd} 120.7n {vdd-0.15} 127.5n {vdd-0.15} 127.7n {vdd} 130.5n {vdd} 130.7n {vdd-0.0} 137.5n {vdd-0.0} 137.7n {vdd} 140.5n {vdd} 140.7n {vdd-0.25} 147.5n {vdd-0.25} 147.7n {vdd} 150.5n {vdd} 150.7n {vdd-0.0} 157.5n {vdd-0.0} 157.7n {vdd} 160.5n {vdd} 160.7n {vdd-0.5} 167.5n {vdd-0.5} 167.7n {vdd} 170.5n {vdd} 170.7n {vdd-0.0} 177.5n {vdd-0.0} 177.7n {vdd})
+RNDL0 SNDL NDL0 1k
+RNDLB0 SNDLB NDLB0 1k
+RNDL1 SNDL NDL1 1k
+RNDLB1 SNDLB NDLB1 1k
+RNDL2 SNDL NDL2 1k
+RNDLB2 SNDLB NDLB2 1k
+RNDL3 SNDL NDL3 1k
+RNDLB3 SNDLB NDLB3 1k
+XNIO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VN NPREB 0 VN NDL0 NDLB0 0 0 NSAE NQ0 VN VN 0 eggtwin_colio
+XNSA1 NDL1 NDLB1 NSAE NPREB NQ1 VN 0 eggtwin_sense
+CNDL1 NDL1 0 40f
+CNDLB1 NDLB1 0 40f
+XNSA2 NDL2 NDLB2 NSAE NPREB NQ2 VN 0 eggtwin_sense
+CNDL2 NDL2 0 40f
+CNDLB2 NDLB2 0 40f
+XNSA3 NDL3 NDLB3 NSAE NPREB NQ3 VN 0 eggtwin_sense
+CNDL3 NDL3 0 40f
+CNDLB3 NDLB3 0 40f
+XNQ0 0 NQ0 0 0 VN VN NQL0 sky130_fd_sc_hd__dfxtp_1
+CNQ0 NQ0 0 10f
+XNQ1 0 NQ1 0 0 VN VN NQL1 sky130_fd_sc_hd__dfxtp_1
+CNQ1 NQ1 0 10f
+XNQ2 0 NQ2 0 0 VN VN NQL2 sky130_fd_sc_hd__dfxtp_1
+CNQ2 NQ2 0 10f
+XNQ3 0 NQ3 0 0 VN VN NQL3 sky130_fd_sc_hd__dfxtp_1
+CNQ3 NQ3 0 10f
+
+.control
+tran 0.5n 180n
+wrdata path.txt v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
+wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb)
+wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
+.endc
+.end

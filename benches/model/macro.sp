@@ -1,0 +1,23 @@
+* model bench, transistor side: the macro's coupling-mode read access through
+* the drawn column (extracted, in context) at its worst address 56 (pair 7,
+* word group 0), both polarities, as the access bench reads it: 56 written
+* 1111 and 0 written 0000, 0 read, 56 read (every Q rises, CLK edge 6), 56
+* written 0000 and read (every Q falls, edge 8); 10 MHz (stim/model.spice,
+* benches/stimulus.py), the corner's rail vdd. The macro with its bench
+* surroundings (benches/bench_io.spice: launch flip-flops, 50 ohm CLK, Q
+* loads); the launch flip-flops' kit cell is taken from the kit's library.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include kitcells.spice
+.include $ROOT/netlist/eggtwin_col.spice
+.include $ROOT/netlist/eggtwin_core.spice
+.include $ROOT/benches/bench_io.spice
+.include $ROOT/benches/stim/model.spice
+XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0 SRSTB eggtwin_bench_io
+.save v(clk) v(q0) v(q1) v(q2) v(q3)
+.tran 10n {tstop}
+.control
+run
+wrdata macro_access.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+.endc
+.end
