@@ -16,18 +16,19 @@
 * latch sees is the one at SAE (taken when SAE crosses half the rail), and
 * what the latch kicks back into the data lines is in the result. Pair 0
 * stores 0 (a read of row 0 pulls DL down, Q must read 0) and pair 1 stores 1
-* (a read of row 2 pulls DLB down, Q must read 1). The output latch starts at
+* (a read of row 2 pulls DLB down, Q must read 1). Q (held by its keeper) starts at
 * the value opposite to the one read, so a read that leaves Q alone fails.
 *
 * For each polarity: first no wordline pulse (no split); if Q is right
-* there, that value needs no split. Otherwise the full pulse (wlamp = 1) must
-* read right, and a bisection on wlamp (8 steps) finds the lowest pulse
+* there, that value needs no split of its own, and its need is the other
+* value's threshold seen from its side (minus the other's need).
+* Otherwise the full pulse (wlamp = 1) must read right, and a bisection on wlamp (8 steps) finds the lowest pulse
 * that reads right 4.6 ns after SAE starts (a slow resolution is no error
 * here; benches/access.sp times the read); the split at SAE for that pulse
 * (DLB - DL when reading 0, DL - DLB when reading 1) is the split that value
 * needs. Printed per sample (all in mV):
-*   sa_need0_mv, sa_need1_mv  split needed to read 0 and to read 1 (0 where
-*                             no split reads right)
+*   sa_need0_mv, sa_need1_mv  split needed to read 0 and to read 1
+*                             (negative: read right against that split)
 *   sa_offset_mv              the larger of the two: the input offset with
 *                             its sign dropped (the split that reads both
 *                             values)
@@ -74,11 +75,11 @@ CWDLB DLB 0 5f
 * Q loaded as in the macro bench: a kit flip-flop's D and 10 fF
 XQL 0 Q 0 0 VDD VDD QL sky130_fd_sc_hd__dfxtp_1
 CQ Q 0 10f
-* pair 0 stores 0 (BL-side nodes low), pair 1 stores 1; the output latch
+* pair 0 stores 0 (BL-side nodes low), pair 1 stores 1; Q and its keeper
 * starts opposite to the value read (sel = 0 reads a 0, sel = 1 reads a 1)
 .ic v(xc.q0)=0 v(xc.qb0)={vdd} v(xc.q1)={vdd} v(xc.qb1)=0
 .ic v(xc.q2)={vdd} v(xc.qb2)=0 v(xc.q3)=0 v(xc.qb3)={vdd}
-.ic v(xc.xsa.l1)={vdd*(1-sel)} v(xc.xsa.l2)={vdd*sel}
+.ic v(q)={vdd*(1-sel)} v(xc.xsa.qk)={vdd*sel}
 .save v(sae) v(dl) v(dlb) v(q)
 .control
 * Loop state lives in the const plot; each transient's measures are read
@@ -146,10 +147,21 @@ while pol < 2
   end
   if pol eq 0
     let need0 = best
+    let early0 = early
   else
     let need1 = best
+    let early1 = early
   end
   let pol = pol + 1
+end
+* a value read right with no pulse needs no more than the other value's
+* threshold from the far side: its need is minus the other's (the data
+* lines are not exactly equal with no pulse, so 0 would hide the offset)
+if early0
+  let need0 = -need1
+end
+if early1
+  let need1 = -need0
 end
 let sa_need0_mv = need0 * 1e3
 let sa_need1_mv = need1 * 1e3

@@ -26,9 +26,10 @@ array set S {
   wd_ip {0.84 0.15}  wd_in {0.42 0.15}  wd_ep {0.84 0.15}  wd_en {0.42 0.15}
   wd_w {2.0 0.15}    wd_d {2.0 0.15}    wd_u {2.0 0.15}    wd_v {2.0 0.15}
   sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {3.0 0.3}
-  sa_n {2.0 0.3}     sa_p {1.68 0.3}    sa_r {0.42 0.15}
-  sa_ivp {0.42 0.15} sa_ivn {0.42 0.15} sa_lp {0.84 0.15}  sa_ln {0.42 0.15}
-  sa_o1p {0.84 0.15} sa_o1n {0.42 0.15} sa_o2p {2.0 0.15}  sa_o2n {1.0 0.15}
+  sa_n {2.0 0.3}     sa_p {1.68 0.35 lvt}    sa_r {0.42 0.15}
+  sa_ivp {1.0 0.15}  sa_ivn {0.42 0.15} sa_xp {0.84 0.15}  sa_xn {0.42 0.15}
+  sa_qp {2.0 0.15}   sa_qn {1.0 0.15}   sa_kfp {0.42 0.15} sa_kfn {0.42 0.15}
+  sa_kbp {0.42 1.0}  sa_kbn {0.42 1.0}
 }
 
 drc off
@@ -280,7 +281,7 @@ foreach x [list $xBL $xBLB] { P m2 [expr {$x - 0.13}] -0.6 [expr {$x + 0.13}] 0 
 # =====================================================================
 set sd 0.48   ;# contact to edge: 0.06 + 0.17 + 0.25 to the gate
 set tp 0.42   ;# track pitch: 0.28 wide, 0.14 apart
-proc mos {type x yr w l nets} {
+proc mos {type x yr w l nets {vt ""}} {
   global sd
   set df [expr {$type eq "n" ? "ndiff" : "pdiff"}]
   set ct [expr {$type eq "n" ? "ndc" : "pdc"}]
@@ -290,6 +291,8 @@ proc mos {type x yr w l nets} {
   set ypc [expr {$yr - 0.32}]
   set hp [expr {max(0.135, $l / 2.0)}]
   P poly [expr {$xg - $l / 2.0}] [expr {$ypc}] [expr {$xg + $l / 2.0}] [expr {$yr + $w + 0.13}]
+  # a low-threshold PMOS: its gate area painted as the kit's LVT device
+  if {$vt eq "lvt"} { P pfetlvt [expr {$xg - $l / 2.0}] $yr [expr {$xg + $l / 2.0}] [expr {$yr + $w}] }
   P poly [expr {$xg - $hp}] [expr {$ypc - 0.165}] [expr {$xg + $hp}] [expr {$ypc + 0.165}]
   P pc [expr {$xg - 0.085}] [expr {$ypc - 0.085}] [expr {$xg + 0.085}] [expr {$ypc + 0.085}]
   P li [expr {$xg - 0.085}] [expr {$ypc - 0.165}] [expr {$xg + 0.085}] [expr {$ypc + 0.165}]
@@ -330,8 +333,8 @@ proc row {x yr items} {
     if {$last ne ""} { set x [expr {$x + ($well eq $last ? 0.3 : 0.62)}] }
     set x0 $x
     if {$k in {p n}} {
-      lassign $S([lindex $it 1]) w l
-      set pins [concat $pins [mos $k $x $yr $w $l [lrange $it 2 4]]]
+      lassign $S([lindex $it 1]) w l vt
+      set pins [concat $pins [mos $k $x $yr $w $l [lrange $it 2 4] $vt]]
       set x [expr {$x + 0.96 + $l}]
     } else {
       set pins [concat $pins [tap [expr {$k eq "ntap" ? "n" : "p"}] $x $yr [lindex $it 1]]]
@@ -363,7 +366,7 @@ proc channel {yr pins order reach} {
       P m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] $ytop
       P via [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
     }
-    if {[dict exists $reach $net]} { lappend xs [dict get $reach $net] }
+    if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
     if {[llength $xs] == 0} { error "net $net has no pin in this row" }
     set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     P m2 $xa [expr {$yt - 0.14}] $xb [expr {$yt + 0.14}]
@@ -395,19 +398,24 @@ set rowB {
   {p wd_ip VDDS D WD_DB} {p wd_ep VDDS WEN WD_WENB}
   {p wd_v VDDS WD_DB WD_P0} {p wd_u WD_P0 WD_WENB DL}
   {p wd_v VDDS D WD_P1} {p wd_u WD_P1 WD_WENB DLB}
+  {p sa_pde DL PREB DLB}
   {n wd_in VSS D WD_DB} {n wd_en VSS WEN WD_WENB}
   {n wd_d VSS WD_DB WD_N0} {n wd_w WD_N0 WEN DL}
   {n wd_d VSS D WD_N1} {n wd_w WD_N1 WEN DLB}
   {ptap VSS}
 }
-# sense amplifier, PMOS: DL precharge, resets, latch pair MP1 | MP2 mirrored
-# about the row's middle, each with a dummy on its outer side
+# sense amplifier, PMOS: the whole row mirrored about its middle: DL
+# precharge, resets, latch pair MP1 | MP2 each with a dummy on its outer
+# side, resets, DLB precharge. (The amplifier's DL-DLB equaliser sits in row
+# B, on the data lines' tracks there, so that no data-line track of this
+# channel runs under the other half.)
 set rowC {
   {ntap VDDS}
-  {p sa_pd VDDS PREB DL} {p sa_pde DL PREB DLB} {p sa_pd DLB PREB VDDS}
+  {p sa_pd VDDS PREB DL}
   {p sa_r VDDS SAE SA_A} {p sa_r VDDS SAE SA_ON1}
   {p sa_p VDDS VDDS VDDS} {p sa_p VDDS SA_ON2 SA_ON1} {p sa_p SA_ON2 SA_ON1 VDDS} {p sa_p VDDS VDDS VDDS}
   {p sa_r SA_ON2 SAE VDDS} {p sa_r SA_B SAE VDDS}
+  {p sa_pd DLB PREB VDDS}
   {ntap VDDS}
 }
 # sense amplifier, NMOS: the tail, then MN1 MI1 | MI2 MN2 mirrored about the
@@ -420,32 +428,47 @@ set rowD {
   {n sa_i SA_T DLB SA_B} {n sa_n SA_B SA_ON1 SA_ON2} {n sa_n VSS VSS VSS}
   {ptap VSS}
 }
-# the amplifier's output buffers, the NOR set-reset latch that they set,
-# and the output buffer: PMOS in row E1 and NMOS in row E2, each device
+# the amplifier's output buffers (mirrored about xc like the amplifier:
+# ON1's left, ON2's right), then O1's inverter, Q's drivers and Q's keeper
+# (its back inverter long): PMOS in row E1 and NMOS in row E2, each device
 # above its counterpart, so that the nets between them drop straight down
 set rowE1 {
   {ntap VDDS}
   {p sa_ivp VDDS SA_ON1 SA_O1} {p sa_ivp SA_O2 SA_ON2 VDDS}
-  {p sa_lp VDDS SA_O2 SA_LA} {p sa_lp SA_LA SA_L2 SA_L1} {p sa_lp SA_L2 SA_L1 SA_LB} {p sa_lp SA_LB SA_O1 VDDS}
-  {p sa_o1p VDDS SA_L1 SA_QI} {p sa_o2p VDDS SA_QI Q}
+  {p sa_xp VDDS SA_O1 SA_X1} {p sa_qp VDDS SA_X1 Q}
+  {p sa_kfp VDDS Q SA_QK} {p sa_kbp VDDS SA_QK Q}
 }
 set rowE2 {
   {ptap VSS}
   {n sa_ivn VSS SA_ON1 SA_O1} {n sa_ivn SA_O2 SA_ON2 VSS}
-  {n sa_ln VSS SA_O2 SA_L1} {n sa_ln SA_L1 SA_L2 VSS} {n sa_ln VSS SA_L1 SA_L2} {n sa_ln SA_L2 SA_O1 VSS}
-  {n sa_o1n VSS SA_L1 SA_QI} {n sa_o2n VSS SA_QI Q}
+  {n sa_xn VSS SA_O1 SA_X1} {n sa_qn VSS SA_O2 Q}
+  {n sa_kfn VSS Q SA_QK} {n sa_kbn VSS SA_QK Q}
 }
-# rows start at x 0 but E1 and E2 at xe, under the amplifier's latch
-set xe 8.0
-set rowx [dict create A 0 B 0 C 0 D 0 E1 $xe E2 $xe]
+# The amplifier's rows share one axis of symmetry xc: row C (precharges,
+# resets, dummies, MP1 | MP2) is centred on it as drawn from x 0; row D
+# (dummies, MN1 MI1 | MI2 MN2) is moved under it (its mirrored part is centred
+# 6.65 from its start), and rows E1 and E2 start at xe, so that the two
+# buffers that load ON1 and ON2 (the first two devices, gates 1.265 and
+# 2.675 from xe) sit either side of xc.
+set xc 7.91
+if {![info exists trimA]} { set trimA 0.0 }
+if {![info exists trimON1]} { set trimON1 2.0 }
+set xe [expr {$xc - 1.97}]
+set rowx [dict create A 0 B 0 C 0 D [expr {$xc - 6.65}] E1 $xe E2 $xe]
 # metal-3 drops: x of each net shared by channels (and the array's); the
 # output stage's at a gate or drain of its own (device k at xe + 0.71 + 1.41 k)
 proc xk {k off} { global xe; return [expr {$xe + 0.71 + 1.41 * $k + $off}] }
+# The amplifier's drops mirror each other about xc, 0.705 apart: ON1 | ON2
+# (straight down to their buffers' gates), then A | B, DL | DLB, and VDDS
+# outside each data line (a net may drop at more than one x); SAE and PREB
+# outermost, beside VDDS only: an edge of either beside one data line alone
+# kicks that line (PREB there gave the data lines 20 mV apart at SAE).
+proc xs {k} { global xc; return [expr {$xc + 0.705 * $k}] }
 set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB \
-  VDDS 5.75 DL 6.45 DLB 7.15 PREB 7.85 SAE 8.55 \
-  SA_ON1 [xk 0 0.555] SA_A 9.95 SA_ON2 [xk 1 0.555] SA_B 11.375 \
-  SA_O2 [xk 2 0.555] SA_L2 [xk 3 0.555] SA_L1 [xk 4 0.555] SA_O1 [xk 5 0.555] \
-  SA_QI [xk 6 0.965] Q [xk 7 0.965]]
+  SAE [xs -5] VDDS [list [xs -4] [xs 4]] DL [xs -3] SA_A [xs -2] SA_ON1 [xk 0 0.555] \
+  SA_ON2 [xk 1 0.555] SA_B [xs 2] DLB [xs 3] PREB [xs 5] \
+  SA_O2 [expr {$xc - 1.41}] SA_O1 [expr {$xc + 1.41}] \
+  SA_X1 [xk 2 0.965] Q [xk 3 0.965] SA_QK [xk 4 0.965]]
 # track orders: no two nets that swing apart (ON1 and ON2, L1 and L2, a net
 # and its inverse) on neighbouring tracks of the amplifier's channels; in
 # the amplifier's own channels (C, D) each half's nets have the same kind of
@@ -453,12 +476,15 @@ set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB \
 # supply tracks), and SAE lies beside neither half, whose rise would kick
 # one input or one drain node only
 set orders [dict create \
-  A {BL BLB VDDA PREB CSELB DL DLB CSEL VSS} \
-  B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL DLB WD_N0 WD_N1 VSS} \
+  A {BL BLB PREB CSELB CSEL VDDA DL DLB VSS} \
+  B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL PREB DLB WD_N0 WD_N1 VSS} \
   C {PREB SAE VDDS DL SA_A SA_ON1 VDDS SA_ON2 SA_B DLB VDDS} \
   D {SAE SA_T VSS DL SA_A SA_ON1 VSS SA_ON2 SA_B DLB VSS} \
-  E1 {VDDS SA_O1 SA_ON2 SA_L1 SA_LA SA_ON1 SA_O2 SA_LB SA_L2 SA_QI Q} \
-  E2 {SA_O1 SA_ON2 SA_L1 SA_ON1 SA_O2 VSS SA_L2 SA_QI Q}]
+  E1 {VDDS SA_O2 SA_ON1 SA_ON2 SA_O1 SA_X1 Q SA_QK} \
+  E2 {SA_O2 SA_ON1 SA_ON2 SA_O1 VSS SA_X1 Q SA_QK}]
+# Matching trims: a track carried on past its last pin to x, where the
+# extraction shows one half of the amplifier lighter than its mirror image
+set trim [dict create C [dict create SA_A $trimA SA_ON1 $trimON1]]
 set yr -2.5
 # ports labelled on the first track of their net
 set ports {PREB CSEL CSELB DL DLB D WEN SAE Q VDDA VDDS VSS}
@@ -471,7 +497,8 @@ foreach name {A B C D E1 E2} {
   set pins [row [dict get $rowx $name] $yr $items]
   set order [dict get $orders $name]
   set reach {}
-  foreach n $order { if {[dict exists $spine $n]} { dict set reach $n [dict get $spine $n] } }
+  foreach n $order { if {[dict exists $spine $n]} { foreach x [dict get $spine $n] { dict lappend reach $n $x } } }
+  if {[dict exists $trim $name]} { dict for {n x} [dict get $trim $name] { dict lappend reach $n $x } }
   set tr [channel $yr $pins $order $reach]
   foreach {n yt} $tr { if {[dict exists $spine $n]} { dict lappend drops $n $yt } }
   set T$name $tr
@@ -484,7 +511,7 @@ dict lappend drops BL -0.45
 dict lappend drops BLB -0.45
 set spans {}
 dict for {n ys} $drops {
-  set x [dict get $spine $n]
+ foreach x [dict get $spine $n] {
   if {[llength $ys] < 2} { error "net $n drops to one channel only" }
   set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
   foreach {m xm ma mb} $spans {
@@ -496,6 +523,7 @@ dict for {n ys} $drops {
     P m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     P via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
   }
+ }
 }
 if {[llength $ports]} { error "ports not labelled: $ports" }
 
