@@ -22,16 +22,19 @@ Measurement (crossings interpolated between samples; "half rail" is vdd/2):
   rate r (V/ns) and the lag (ns: the segment's rise before the cell conducts
   fully). The rate and lag at the corner's rail are rate_v_per_ns and
   t_lag_ns; the three reads' rates give vt_v of r(V) = k (V - vt)^alpha
-  with alpha held at ALPHA (least squares on log r).
-* sense: reads every 10 ns from 10 ns (SENSE_SPLITS, SENSE_WORDS: the split
+  with alpha held at ALPHA (least squares on log r). When the lowest rail's
+  read does not take place (its segment or split never rises), the law rests
+  on the two upper reads and a note says so; fewer than two is an error.
+* sense: reads every 25 ns from 25 ns (SENSE_SPLITS, SENSE_WORDS: the split
   and the word of each); the first only primes the outputs at 0 and is not
   judged. A read's value of each output is its level at the
-  read's end (7 ns after its start) against half rail. sa_need_mv is the
+  read's end (20 ns after its start) against half rail. sa_need_mv is the
   least split at which every read at that split and every larger split gives
   the right word on all four outputs. The timing of each read: from SAE's
   rising crossing of half rail to the last output's crossing of half rail
   (t_sa), and from there to that output's entry within 10 % of its rail (its
-  band: above 0.9 vdd for a 1, below 0.1 vdd for a 0; t_out). t_sa and t_out
+  band: above 0.9 vdd for a 1, below 0.1 vdd for a 0; t_out); an output not
+  in its band by the read's end fails the read. t_sa and t_out
   are those of the worse (later) of the two reads at the least split in the
   staircase at or above the model's own split at SAE (the largest when the
   split lies above them all): the amplifier resolves faster with more split.
@@ -68,8 +71,8 @@ SPLIT_MARKS = (0.1, 0.3)
 #: Sense section: the reads' splits (V) and words, every 10 ns from 10 ns.
 SENSE_SPLITS = (0.5,) + tuple(s for s in (0.02, 0.04, 0.06, 0.08, 0.1, 0.15, 0.25, 0.5) for _ in (0, 1))
 SENSE_WORDS = (0,) + tuple(b for _ in range(8) for b in (1, 0))
-SENSE_PERIOD = 10e-9
-SENSE_SAMPLE = 7e-9
+SENSE_PERIOD = 25e-9
+SENSE_SAMPLE = 20e-9
 BAND = 0.1
 #: The order of the parameters in the file (the model reads them by name).
 NAMES = ("v_ref_v", "t_clk_wlen_ns", "t_segment_ns", "t_chain_ns", "t_window_ns", "t_sa_ns",
@@ -142,11 +145,18 @@ def cell_rates(t, vc, wl, dl, dlb):
     """[(rail V, rate V/ns, lag ns)] of the cell section's reads."""
     out = []
     split = np.asarray(dl) - np.asarray(dlb)
-    for start, _ in CELL_READS:
+    for n, (start, _) in enumerate(CELL_READS):
         i = int(np.searchsorted(t, start + 5e-9))
         rail = float(vc[min(i, t.size - 1)])
-        t_wl = crossing(t, wl, rail / 2, True, start, "segment 14")
-        t1, t2 = (crossing(t, split, mark, True, t_wl, "data-line split") for mark in SPLIT_MARKS)
+        try:
+            t_wl = crossing(t, wl, rail / 2, True, start, "segment 14")
+            t1, t2 = (crossing(t, split, mark, True, t_wl, "data-line split") for mark in SPLIT_MARKS)
+        except ParamError:
+            if n < 2:
+                raise
+            # the lowest rail's read did not take place: the rail law rests on two reads
+            print(f"note: cell: no read at {rail:.4g} V (the segment or the split never rose)", file=sys.stderr)
+            break
         out.append((rail, *rate_and_lag(rail, (t1 - t_wl) * 1e9, (t2 - t_wl) * 1e9)))
     return out
 
@@ -211,14 +221,19 @@ def sense_reads(t, sae, q, vdd):
                 if (float(np.interp(t_sae, t, bit)) > half) == bool(word):
                     continue  # already at the word's side: not a moving output
                 at = crossing(t, bit, half, bool(word), t_sae, f"Q{n}")
-                band = crossing(t, bit, (1 - BAND) * vdd if word else BAND * vdd, bool(word), at, f"Q{n}")
+                try:
+                    band = crossing(t, bit, (1 - BAND) * vdd if word else BAND * vdd, bool(word), at, f"Q{n}")
+                except ParamError:
+                    band = math.inf
                 if band > end:
-                    raise ParamError(f"sense: Q{n} does not reach its rail in read {k}")
+                    ok = False  # not at its rail by the read's end: a failed read
+                    break
                 if last is None or at > last[0]:
                     last = (at, band)
-            if last is None:
+            if ok and last is None:
                 raise ParamError(f"sense: no output moves in read {k}: nothing shows the read")
-            t_sa, t_out = (last[0] - t_sae) * 1e9, (last[1] - last[0]) * 1e9
+            if ok:
+                t_sa, t_out = (last[0] - t_sae) * 1e9, (last[1] - last[0]) * 1e9
         out.append((split, word, ok, t_sa, t_out))
     return out
 

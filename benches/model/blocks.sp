@@ -176,20 +176,21 @@ CCWL CWL14 0 1.3f
 * flip-flop's D and 10 fF as in the macro bench. Each amplifier's data lines
 * are driven from sources through 1 kohm onto the data lines' wire (the
 * drawn column's own; 40 fF for the others, about a data line with its mux
-* legs). Reads every 10 ns: PREB high at +0, the split applied at +0.5 ns
+* legs). Reads every 25 ns: PREB high at +0, the split applied at +0.5 ns
 * (the data line of the side that the word reads drops by the split), SAE
-* at +3 ns, SAE low at +7 ns, PREB low and the split removed at +7.5 ns.
+* at +3 ns and held high, as the read-done latch holds it, until +20 ns;
+* PREB low and the split removed at +21 ns.
 * Read 1 primes the outputs at 0 (split 500 mV); then the splits 20, 40, 60,
 * 80, 100, 150, 250 and 500 mV, each read as 1 and then as 0.
 VSN VN 0 PWL(0 0 2n {vdd})
-VNPB SNPB 0 PWL(0 0 10n 0 10.2n {vdd} 17.5n {vdd} 17.7n 0 20n 0 20.2n {vdd} 27.5n {vdd} 27.7n 0 30n 0 30.2n {vdd} 37.5n {vdd} 37.7n 0 40n 0 40.2n {vdd} 47.5n {vdd} 47.7n 0 50n 0 50.2n {vdd} 57.5n {vdd} 57.7n 0 60n 0 60.2n {vdd} 67.5n {vdd} 67.7n 0 70n 0 70.2n {vdd} 77.5n {vdd} 77.7n 0 80n 0 80.2n {vdd} 87.5n {vdd} 87.7n 0 90n 0 90.2n {vdd} 97.5n {vdd} 97.7n 0 100n 0 100.2n {vdd} 107.5n {vdd} 107.7n 0 110n 0 110.2n {vdd} 117.5n {vdd} 117.7n 0 120n 0 120.2n {vdd} 127.5n {vdd} 127.7n 0 130n 0 130.2n {vdd} 137.5n {vdd} 137.7n 0 140n 0 140.2n {vdd} 147.5n {vdd} 147.7n 0 150n 0 150.2n {vdd} 157.5n {vdd} 157.7n 0 160n 0 160.2n {vdd} 167.5n {vdd} 167.7n 0 170n 0 170.2n {vdd} 177.5n {vdd} 177.7n 0)
+VNPB SNPB 0 PWL(0 0 25n 0 25.2n {vdd} 46n {vdd} 46.2n 0 50n 0 50.2n {vdd} 71n {vdd} 71.2n 0 75n 0 75.2n {vdd} 96n {vdd} 96.2n 0 100n 0 100.2n {vdd} 121n {vdd} 121.2n 0 125n 0 125.2n {vdd} 146n {vdd} 146.2n 0 150n 0 150.2n {vdd} 171n {vdd} 171.2n 0 175n 0 175.2n {vdd} 196n {vdd} 196.2n 0 200n 0 200.2n {vdd} 221n {vdd} 221.2n 0 225n 0 225.2n {vdd} 246n {vdd} 246.2n 0 250n 0 250.2n {vdd} 271n {vdd} 271.2n 0 275n 0 275.2n {vdd} 296n {vdd} 296.2n 0 300n 0 300.2n {vdd} 321n {vdd} 321.2n 0 325n 0 325.2n {vdd} 346n {vdd} 346.2n 0 350n 0 350.2n {vdd} 371n {vdd} 371.2n 0 375n 0 375.2n {vdd} 396n {vdd} 396.2n 0 400n 0 400.2n {vdd} 421n {vdd} 421.2n 0 425n 0 425.2n {vdd} 446n {vdd} 446.2n 0)
 RNPB SNPB NPREB 50
 * SAE input: low at the inverter's input raises SAE
-VNS SNS 0 PWL(0 0 2n {vdd} 13n {vdd} 13.2n 0 17n 0 17.2n {vdd} 23n {vdd} 23.2n 0 27n 0 27.2n {vdd} 33n {vdd} 33.2n 0 37n 0 37.2n {vdd} 43n {vdd} 43.2n 0 47n 0 47.2n {vdd} 53n {vdd} 53.2n 0 57n 0 57.2n {vdd} 63n {vdd} 63.2n 0 67n 0 67.2n {vdd} 73n {vdd} 73.2n 0 77n 0 77.2n {vdd} 83n {vdd} 83.2n 0 87n 0 87.2n {vdd} 93n {vdd} 93.2n 0 97n 0 97.2n {vdd} 103n {vdd} 103.2n 0 107n 0 107.2n {vdd} 113n {vdd} 113.2n 0 117n 0 117.2n {vdd} 123n {vdd} 123.2n 0 127n 0 127.2n {vdd} 133n {vdd} 133.2n 0 137n 0 137.2n {vdd} 143n {vdd} 143.2n 0 147n 0 147.2n {vdd} 153n {vdd} 153.2n 0 157n 0 157.2n {vdd} 163n {vdd} 163.2n 0 167n 0 167.2n {vdd} 173n {vdd} 173.2n 0 177n 0 177.2n {vdd})
+VNS SNS 0 PWL(0 0 2n {vdd} 28n {vdd} 28.2n 0 45n 0 45.2n {vdd} 53n {vdd} 53.2n 0 70n 0 70.2n {vdd} 78n {vdd} 78.2n 0 95n 0 95.2n {vdd} 103n {vdd} 103.2n 0 120n 0 120.2n {vdd} 128n {vdd} 128.2n 0 145n 0 145.2n {vdd} 153n {vdd} 153.2n 0 170n 0 170.2n {vdd} 178n {vdd} 178.2n 0 195n 0 195.2n {vdd} 203n {vdd} 203.2n 0 220n 0 220.2n {vdd} 228n {vdd} 228.2n 0 245n 0 245.2n {vdd} 253n {vdd} 253.2n 0 270n 0 270.2n {vdd} 278n {vdd} 278.2n 0 295n 0 295.2n {vdd} 303n {vdd} 303.2n 0 320n 0 320.2n {vdd} 328n {vdd} 328.2n 0 345n 0 345.2n {vdd} 353n {vdd} 353.2n 0 370n 0 370.2n {vdd} 378n {vdd} 378.2n 0 395n 0 395.2n {vdd} 403n {vdd} 403.2n 0 420n 0 420.2n {vdd} 428n {vdd} 428.2n 0 445n 0 445.2n {vdd})
 XNSI SNS 0 0 VN VN NSAE sky130_fd_sc_hd__inv_4
 CNSAE NSAE 0 5f
-VNDL SNDL 0 PWL(0 {vdd} 10.5n {vdd} 10.7n {vdd-0.5} 17.5n {vdd-0.5} 17.7n {vdd} 20.5n {vdd} 20.7n {vdd-0.0} 27.5n {vdd-0.0} 27.7n {vdd} 30.5n {vdd} 30.7n {vdd-0.02} 37.5n {vdd-0.02} 37.7n {vdd} 40.5n {vdd} 40.7n {vdd-0.0} 47.5n {vdd-0.0} 47.7n {vdd} 50.5n {vdd} 50.7n {vdd-0.04} 57.5n {vdd-0.04} 57.7n {vdd} 60.5n {vdd} 60.7n {vdd-0.0} 67.5n {vdd-0.0} 67.7n {vdd} 70.5n {vdd} 70.7n {vdd-0.06} 77.5n {vdd-0.06} 77.7n {vdd} 80.5n {vdd} 80.7n {vdd-0.0} 87.5n {vdd-0.0} 87.7n {vdd} 90.5n {vdd} 90.7n {vdd-0.08} 97.5n {vdd-0.08} 97.7n {vdd} 100.5n {vdd} 100.7n {vdd-0.0} 107.5n {vdd-0.0} 107.7n {vdd} 110.5n {vdd} 110.7n {vdd-0.1} 117.5n {vdd-0.1} 117.7n {vdd} 120.5n {vdd} 120.7n {vdd-0.0} 127.5n {vdd-0.0} 127.7n {vdd} 130.5n {vdd} 130.7n {vdd-0.15} 137.5n {vdd-0.15} 137.7n {vdd} 140.5n {vdd} 140.7n {vdd-0.0} 147.5n {vdd-0.0} 147.7n {vdd} 150.5n {vdd} 150.7n {vdd-0.25} 157.5n {vdd-0.25} 157.7n {vdd} 160.5n {vdd} 160.7n {vdd-0.0} 167.5n {vdd-0.0} 167.7n {vdd} 170.5n {vdd} 170.7n {vdd-0.5} 177.5n {vdd-0.5} 177.7n {vdd})
-VNDLB SNDLB 0 PWL(0 {vdd} 10.5n {vdd} 10.7n {vdd-0.0} 17.5n {vdd-0.0} 17.7n {vdd} 20.5n {vdd} 20.7n {vdd-0.02} 27.5n {vdd-0.02} 27.7n {vdd} 30.5n {vdd} 30.7n {vdd-0.0} 37.5n {vdd-0.0} 37.7n {vdd} 40.5n {vdd} 40.7n {vdd-0.04} 47.5n {vdd-0.04} 47.7n {vdd} 50.5n {vdd} 50.7n {vdd-0.0} 57.5n {vdd-0.0} 57.7n {vdd} 60.5n {vdd} 60.7n {vdd-0.06} 67.5n {vdd-0.06} 67.7n {vdd} 70.5n {vdd} 70.7n {vdd-0.0} 77.5n {vdd-0.0} 77.7n {vdd} 80.5n {vdd} 80.7n {vdd-0.08} 87.5n {vdd-0.08} 87.7n {vdd} 90.5n {vdd} 90.7n {vdd-0.0} 97.5n {vdd-0.0} 97.7n {vdd} 100.5n {vdd} 100.7n {vdd-0.1} 107.5n {vdd-0.1} 107.7n {vdd} 110.5n {vdd} 110.7n {vdd-0.0} 117.5n {vdd-0.0} 117.7n {vdd} 120.5n {vdd} 120.7n {vdd-0.15} 127.5n {vdd-0.15} 127.7n {vdd} 130.5n {vdd} 130.7n {vdd-0.0} 137.5n {vdd-0.0} 137.7n {vdd} 140.5n {vdd} 140.7n {vdd-0.25} 147.5n {vdd-0.25} 147.7n {vdd} 150.5n {vdd} 150.7n {vdd-0.0} 157.5n {vdd-0.0} 157.7n {vdd} 160.5n {vdd} 160.7n {vdd-0.5} 167.5n {vdd-0.5} 167.7n {vdd} 170.5n {vdd} 170.7n {vdd-0.0} 177.5n {vdd-0.0} 177.7n {vdd})
+VNDL SNDL 0 PWL(0 {vdd} 25.5n {vdd} 25.7n {vdd-0.5} 46n {vdd-0.5} 46.2n {vdd} 50.5n {vdd} 50.7n {vdd-0.0} 71n {vdd-0.0} 71.2n {vdd} 75.5n {vdd} 75.7n {vdd-0.02} 96n {vdd-0.02} 96.2n {vdd} 100.5n {vdd} 100.7n {vdd-0.0} 121n {vdd-0.0} 121.2n {vdd} 125.5n {vdd} 125.7n {vdd-0.04} 146n {vdd-0.04} 146.2n {vdd} 150.5n {vdd} 150.7n {vdd-0.0} 171n {vdd-0.0} 171.2n {vdd} 175.5n {vdd} 175.7n {vdd-0.06} 196n {vdd-0.06} 196.2n {vdd} 200.5n {vdd} 200.7n {vdd-0.0} 221n {vdd-0.0} 221.2n {vdd} 225.5n {vdd} 225.7n {vdd-0.08} 246n {vdd-0.08} 246.2n {vdd} 250.5n {vdd} 250.7n {vdd-0.0} 271n {vdd-0.0} 271.2n {vdd} 275.5n {vdd} 275.7n {vdd-0.1} 296n {vdd-0.1} 296.2n {vdd} 300.5n {vdd} 300.7n {vdd-0.0} 321n {vdd-0.0} 321.2n {vdd} 325.5n {vdd} 325.7n {vdd-0.15} 346n {vdd-0.15} 346.2n {vdd} 350.5n {vdd} 350.7n {vdd-0.0} 371n {vdd-0.0} 371.2n {vdd} 375.5n {vdd} 375.7n {vdd-0.25} 396n {vdd-0.25} 396.2n {vdd} 400.5n {vdd} 400.7n {vdd-0.0} 421n {vdd-0.0} 421.2n {vdd} 425.5n {vdd} 425.7n {vdd-0.5} 446n {vdd-0.5} 446.2n {vdd})
+VNDLB SNDLB 0 PWL(0 {vdd} 25.5n {vdd} 25.7n {vdd-0.0} 46n {vdd-0.0} 46.2n {vdd} 50.5n {vdd} 50.7n {vdd-0.02} 71n {vdd-0.02} 71.2n {vdd} 75.5n {vdd} 75.7n {vdd-0.0} 96n {vdd-0.0} 96.2n {vdd} 100.5n {vdd} 100.7n {vdd-0.04} 121n {vdd-0.04} 121.2n {vdd} 125.5n {vdd} 125.7n {vdd-0.0} 146n {vdd-0.0} 146.2n {vdd} 150.5n {vdd} 150.7n {vdd-0.06} 171n {vdd-0.06} 171.2n {vdd} 175.5n {vdd} 175.7n {vdd-0.0} 196n {vdd-0.0} 196.2n {vdd} 200.5n {vdd} 200.7n {vdd-0.08} 221n {vdd-0.08} 221.2n {vdd} 225.5n {vdd} 225.7n {vdd-0.0} 246n {vdd-0.0} 246.2n {vdd} 250.5n {vdd} 250.7n {vdd-0.1} 271n {vdd-0.1} 271.2n {vdd} 275.5n {vdd} 275.7n {vdd-0.0} 296n {vdd-0.0} 296.2n {vdd} 300.5n {vdd} 300.7n {vdd-0.15} 321n {vdd-0.15} 321.2n {vdd} 325.5n {vdd} 325.7n {vdd-0.0} 346n {vdd-0.0} 346.2n {vdd} 350.5n {vdd} 350.7n {vdd-0.25} 371n {vdd-0.25} 371.2n {vdd} 375.5n {vdd} 375.7n {vdd-0.0} 396n {vdd-0.0} 396.2n {vdd} 400.5n {vdd} 400.7n {vdd-0.5} 421n {vdd-0.5} 421.2n {vdd} 425.5n {vdd} 425.7n {vdd-0.0} 446n {vdd-0.0} 446.2n {vdd})
 RNDL0 SNDL NDL0 1k
 RNDLB0 SNDLB NDLB0 1k
 RNDL1 SNDL NDL1 1k
@@ -218,7 +219,7 @@ XNQ3 0 NQ3 0 0 VN VN NQL3 sky130_fd_sc_hd__dfxtp_1
 CNQ3 NQ3 0 10f
 
 .control
-tran 0.5n 180n
+tran 0.5n 450n
 wrdata path.txt v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
 wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb)
 wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
