@@ -1,6 +1,8 @@
 * standby: macro standby current in coupling mode, clock stopped, wordlines low, bitlines precharged
-* Every pair written in agreement (32 words; every cell starts at the
-* complement of its write, so that every write flips its cells) and one
+* One word of every pair written (8 words, every word group; every cell
+* starts at the complement of its write, so that every write flips its
+* cells; the cells never written start alike on both rows of their pair, so
+* every pair holds one value and no link carries a fight current) and one
 * read, then CE low and the clock stopped low for 1 us. The current of each block (array, decoder and
 * timing chain, control, slices) is averaged over the last 200 ns; their sum
 * is i_standby_ua. The launch flip-flops' supply is not counted (the March C-

@@ -211,10 +211,17 @@ def energy():
 
 
 def standby():
-    """Coupling mode: every pair written in agreement (32 words), the clock then
-    stopped low with CE low. The standby current is taken from the end of the run."""
-    addresses = [word(p, c, True) for p in range(8) for c in range(4)]
-    datas = [(0b0110 if (p + c) % 2 else 0b1001) for p in range(8) for c in range(4)]
+    """Coupling mode: one word of every pair written (pair p in word group
+    p % 4, so that every word group and every row pair is written, 0110 and
+    1001 by turns) and read back once, the clock then stopped low with CE
+    low. The standby current is taken from the end of the run. Every pair
+    holds one value on both rows, so that no link carries a fight current:
+    the words written are written to both rows of their pair, and the cells
+    never written start alike on both rows (follow()). Writing all 32 words
+    costs 24 more cycles of a macro transient and leaves the array in the
+    same kind of state: pairs in agreement, both values present."""
+    addresses = [word(p, p % 4, True) for p in range(8)]
+    datas = [(0b0110 if p % 2 else 0b1001) for p in range(8)]
     return [Segment("vdd", 1, writes(addresses, datas) + [Access(1, 0, addresses[0], datas[0])], 50.0, 1000.0)]
 
 

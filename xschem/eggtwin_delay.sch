@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {eggtwin_delay: sense-enable delay from the dummy segment's far end. The
-rising edge at IN propagates through the slow falling edge of stage 1,
-pulled down by a long NMOS (L = 0.5 um) whose current follows the cell's
-NMOS read current over process and temperature; stage 2 is fast. One slow
-stage, not two: at ss, 0 C, 1.14 V the two kit gates that turn the chain's
-end into SAE (eggtwin_ctrl) already take about 1.2 ns, while the cell splits
-the data lines by 300 mV within 0.8 ns of its wordline (access bench). Its
-PMOS are kit high-threshold devices: MP2 is off in standby.} -200 -180 0 0 0.35 0.35 {}
+T {eggtwin_delay: sense-enable buffer from the dummy segment's far end, with
+no delay of its own. At ss, 0 C, 1.14 V the dummy segment's slope and the
+two kit gates that turn the chain's end into SAE (eggtwin_ctrl) hold SAE
+about 2 ns after the addressed wordline (the model bench's path section),
+while the cell splits the data lines by a few hundred mV within 1 ns: an
+added delay only raises the split at SAE (0.5 um NMOS: 2.38 ns, 769 mV at
+SAE; this sizing: 1.99 ns). Its PMOS are kit high-threshold devices (MP2 is
+off in standby), MP2 twice as wide to keep the rising edge fast.} -200 -180 0 0 0.35 0.35 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
 C {opin.sym} 0 40 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=VDD}
@@ -22,13 +22,13 @@ C {lab_pin.sym} 210 40 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 250 10 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 40 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {fast reset} 390 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 590 40 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 590 40 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 610 10 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 570 40 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 610 70 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 610 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {long pull-down (0.42/0.5 um): the delay} 750 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 230 160 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {0.84/0.15 um: fast (no added delay)} 750 5 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 230 160 0 0 {name=MP2 L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 250 190 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 210 160 0 0 {name=l10 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 250 130 0 1 {name=l11 sig_type=std_logic lab=VDD}
