@@ -88,20 +88,26 @@ setplot const
 let half = rail / 2
 let need0 = 0
 let need1 = 0
+let early0 = 0
 let pol = 0
 while pol < 2
   alterparam sel = $&pol
-  * no pulse, no split: the value that the latch gives by its offset
-  alterparam wlamp = 0
-  reset
-  tran 20p 8.1n
-  meas tran qend find v(q) at=8.0n
-  set pn = $curplot
-  setplot const
-  let qhi = {$pn}.qend gt half
   let best = 0
-  let early = qhi eq pol
-  destroy $pn
+  let early = 0
+  * no pulse, no split: the value that the latch gives by its offset (the
+  * same decision for both values, so when 0 was read with no pulse, 1 is
+  * not, and that run is not made again)
+  if early0 eq 0
+    alterparam wlamp = 0
+    reset
+    tran 20p 8.1n
+    meas tran qend find v(q) at=8.0n
+    set pn = $curplot
+    setplot const
+    let qhi = {$pn}.qend gt half
+    let early = qhi eq pol
+    destroy $pn
+  end
   if early eq 0
     * the full pulse: a sample that cannot read even there fails its row
     alterparam wlamp = 1
