@@ -189,7 +189,8 @@ name their run; all are schematic simulations.
 - Cause: unequal wiring inside the drawn amplifier: its nodes A and B carry
   5.95 and 4.97 fF, O1 and O2 5.24 and 4.05 fF, ON1 and ON2 10.83 and
   11.09 fF (the extracted netlist).
-- Fix: open: the drawn amplifier's two halves wired alike.
+- Fix: the drawn amplifier's rows mirrored about one axis (the next three
+  notes, attempts 2 and 3): 0.9 to 12.5 mV nominal at the five corners.
 
 ## Decoder and drivers leaked 0.186 uA in standby
 - Seen: standby at ff_hot, 1.26 V, 70 C: decoder 0.186 of 0.241 uA.
@@ -233,3 +234,104 @@ name their run; all are schematic simulations.
 - Fix: O2 routed clear of the body stubs and its name put on the wire; the
   netlist is again byte for byte the old one, and the column's LVS matches
   (`signoff run signoff/column.toml --only lvs`).
+
+## Drawn sense amplifier: rows and drops not about one axis (attempt 2)
+- Seen: after attempt 1, 56.2 mV to read 1 at tt (extracted column); the
+  extraction gave A 6.11 and B 5.95 fF, ON1 11.31 and ON2 11.97 fF, ON1-SAE
+  0.68 fF against ON2-SAE 0.28 fF.
+- Cause: the amplifier's NMOS row sat 4 um left of its PMOS row's axis, and
+  the metal-3 drops (SAE, ON1, A, ON2, B) were in one row of increasing x,
+  so SAE lay beside ON1 and the two halves' tracks had unequal lengths.
+- Fix: row D moved under row C's axis, the drops mirrored about it
+  (ON1 | ON2, A | B, DL | DLB, VDDS outside each data line, SAE and PREB
+  outermost), the DL-DLB equaliser moved to the write-driver row, A's and
+  ON1's tracks trimmed to their mirror images' load: A 5.57 / B 5.60 fF,
+  ON1 11.68 / ON2 11.73 fF.
+
+## Drawn sense amplifier could not read 1 at sf, 0 C within its window
+- Seen: `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold
+  --samples 0` (extracted column): 1962 mV, i.e. no read of 1 even on the
+  full pulse; the waves: the amplifier decided at 4.6 ns, O1 took 1.5 ns to
+  rise through its 0.42 um PMOS, and the NOR latch's series PMOS raised L1
+  after 8 ns. With a 12.6 ns window both values read on 1.1 mV.
+- Cause: the output path (buffer, NOR set-reset latch, two inverters: five
+  gates to raise Q, three of them PMOS pull-ups) with the drawn wiring
+  (O1 5.2 fF, L1 6 to 9 fF) at slow PMOS and 1.14 V.
+- Fix: the buffers' PMOS 1.0 um, and the NOR latch replaced by drivers
+  straight from the buffers (O1 through one inverter to a 2 um PMOS, O2 to a
+  1 um NMOS) with a keeper on Q behind them (attempt 3); access at ss_cold,
+  1.14 V 18.08 -> 15.20 ns.
+
+## Drawn sense amplifier hung near mid-rail at 1.14 V, 0 C
+- Seen: sa_offset at sf_cold with the output path fixed: 52 / 60 mV to read
+  0 / 1 (extracted); the waves on a small split: ON1 and ON2 at 0.6 and 0.5 V
+  for over 5 ns after SAE.
+- Cause: with ON1 and ON2 near mid-rail, the cross-coupled PMOS (1.68/0.3
+  um, slow PMOS, 0 C) are below threshold and only the NMOS pair regenerates.
+- Fix: MP1 and MP2 kit low-threshold PMOS (1.68/0.35 um, with low-threshold
+  dummies); 23.4 mV at sf_cold, nominal. In standby both sides sit at the
+  rail, so they do not leak.
+
+## A PREB drop beside DLB alone kicked the data lines 20 mV apart
+- Seen: with no wordline pulse the data lines sat at 1.18 and 1.20 V at SAE
+  (sf_cold, extracted): the bench read 0 with no pulse and 1 against a
+  -10.8 mV split at tt.
+- Cause: PREB's metal-3 drop was DLB's outer neighbour (and DL's a supply);
+  PREB's rise at the start of the access kicked DLB only. Channel A had
+  CSELB beside DL and CSEL beside DLB, which switch the other way.
+- Fix: a VDDS drop outside each data line, PREB and SAE outermost; channel
+  A ordered with VDDA beside DL and VSS beside DLB.
+
+## sa_offset counted 0 for the value read with no pulse
+- Seen: sa_need0_mv = 0 and sa_need1_mv = -10.8 at tt (extracted): the row
+  read 0 mV of offset.
+- Cause: the bench took "reads right with no pulse" as needing no split,
+  but with the drawn wiring the data lines are not equal with no pulse; the
+  amplifier's threshold was -10.8 mV, seen from the other value.
+- Fix: a value read with no pulse needs minus the other value's need
+  (10.8 mV at tt).
+
+## Standby bench ran past its 30 minutes in CI
+- Seen: CI (the run before this stage's): standby_ua had no value, "ngspice
+  had not finished after 30 minutes", with six other macro runs beside it;
+  alone it took 6 to 12 minutes a temperature.
+- Cause: 32 writes at 20 MHz before the clock stops, 33 cycles of a macro
+  transient, to put every pair in agreement.
+- Fix: one word of every pair written (every word group), the cells never
+  written starting alike on both rows of their pair; 166 s at ff_hot alone,
+  0.099 uA (was 0.092 uA with 32 writes and the earlier amplifier).
+
+## A faster sense-enable chain fired SAE later
+- Seen: the model bench's path section at fs_hot and ss_cold: the chain's
+  slow NMOS made short and its output PMOS a 3.36/0.3 um standard device,
+  and the SAE gate a nand2_8: WL to SAE 1.19 and 2.53 ns against 1.06 and
+  2.38 ns before; the access bench's split at SAE rose (fs_hot 373 -> 538 mV).
+- Cause: the wide long PMOS loaded the chain's inner node four times more;
+  the nand2_8 loaded SETB.
+- Fix: nand2_4 kept, the chain's NMOS 0.84/0.15 um and its output PMOS a
+  high-threshold 3.36/0.15 um: 0.86 and 1.99 ns.
+
+## March C- controller: hold race through the pass-through
+- Seen: the first run of the stock flow stopped in clock-tree repair
+  (RSZ-0060, too many hold buffers; MD[3] -1.9 ns).
+- Cause: the constraints had the system drive CE, WE, A, D and TM at CLK
+  rise, while the macro captures through the TM-low multiplexer at that same
+  rise.
+- Fix: those pins are launched on CLK fall, as the controller's own are
+  (design review DR3); the datasheet states it as the system's requirement.
+
+## Model: the sense section's SAE pulse ended before the drawn amplifier
+- Seen: the model bench's sense section at ss_cold read wrong values: SAE
+  was pulsed for 4 ns, and the drawn amplifier's outputs settled after SAE
+  fell.
+- Cause: the section's SAE was shorter than the macro's (the read-done latch
+  holds SAE until CLK falls).
+- Fix: SAE held for 17 ns in the section, as the read-done latch holds it.
+
+## Model: a free rail law fitted the slow segment driver, not the cell
+- Seen: a free alpha-power fit of the cell section over three rails gave
+  exponents of 6 to 8 and a negative threshold.
+- Cause: at 0.7 vdd the segment driver rises slowly, and the cell was timed
+  from the segment's crossing.
+- Fix: exponent held at 1.3 on the reads that take place; the model's reads
+  against a stepped rail are marked as not credible in signoff/pending.
