@@ -194,11 +194,12 @@ def access_normal():
 
 
 def model():
-    """Coupling mode, 10 MHz: the reads of access (address 56, every Q rising,
-    then every Q falling), for the model bench's transistor side. The shorter
-    period shortens the idle part of each cycle; the high phase (50 ns) still
-    holds the slowest read."""
-    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 100.0)]
+    """Coupling mode, 60 ns cycles: the reads of access (address 56, every Q
+    rising, then every Q falling), for the model bench's transistor side. The
+    short period keeps the run short; the high phase (30 ns) still holds the
+    slowest read (about 18 ns at ss_cold, 1.14 V, extracted column) and the
+    low phase the precharge."""
+    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 60.0)]
 
 
 def energy():

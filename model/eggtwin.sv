@@ -19,51 +19,71 @@
 //     resolves.
 //   * A read fails (Q all X at CLK rise + t_access, read_failures counts it)
 //     where the data-line split at SAE is below what the sense amplifier
-//     needs, or where SAE would come after CLK falls (the fall ends the
-//     read: WLEN drops and the precharge starts). Both follow the rail, so a
-//     tester stepping VDD down sees reads fail below the lowest working rail
-//     of the corner (v_read_min(), printed at time 0).
+//     needs, where SAE would come after CLK falls (the fall ends the read:
+//     WLEN drops and the precharge starts), or at a rail at or below one at
+//     which the block benches' read did not take place. All follow the
+//     rail, so a tester stepping VDD down sees reads fail below the lowest
+//     working rail of the corner (v_read_min(t_high), printed at time 0 for
+//     the 5 MHz clock).
+//   * A write fails (the words it writes become X, write_failures counts it)
+//     where the pair would flip after CLK falls (the fall ends the write:
+//     the segments drop), or at a rail at or below one at which the block
+//     bench's write did not flip the pair.
+//   * Below the rail at which the pair's hold margin falls to zero (v_hold)
+//     every word becomes X (hold_losses counts the events), whenever VDD
+//     changes there, clock or no clock.
 //   * Unknown CE, WE or CL in a cycle, or an unknown address in a write,
 //     makes every word X; an unknown address in a read gives Q X.
+//   * standby_ua, the macro's standby current at the corner's rail, is a
+//     figure that the model states (printed at time 0); it does not move.
 //
 // Equations (design review DR9: decode, wordline and the bitline split lie
 // inside the delay chain's window and only decide pass or fail):
 //   t_access = t_clk_wlen + t_segment + t_chain + t_sa + t_out
 //   t_sae    = t_clk_wlen + t_segment + t_chain
-//   split    = V * (1 - exp(-r * (t_window - t_lag) / V)),  r = I_cell / C_dl
+//   split    = V * (1 - exp(-r * t_open / V)),  r = I_cell / C_dl
 //     (the cell current I_cell discharges the bitline, mux leg and data line
-//     C_dl from the addressed segment's rise to SAE, t_window, less the lag
-//     t_lag before the cell conducts fully; the data line saturates at the
-//     rail)
+//     C_dl for t_open, from the moment the cell conducts, timed from its own
+//     segment's rise, to SAE; the data line saturates at the rail)
 //   read ok  <=> split >= sa_need and t_sae < CLK high time
-// Over the rail, the discharge rate follows the alpha-power law fitted at
-// the corner, and every delay goes as C V / I with the same law:
-//   r(V) = r * ((V - vt) / (v_ref - vt))^alpha
-//   t(V) = t(v_ref) * (V / v_ref) * (r / r(V))
+//   write ok <=> t_clk_wlen + t_segment + t_write < CLK high time
+// Over the rail, each of t_clk_wlen, t_segment, t_chain, t_open, r and
+// t_write follows a power law of V through the two nearest of the block
+// benches' three rails (vdd, 0.85 vdd, 0.7 vdd), carried on beyond them
+// with the nearest pair's exponent:
+//   q(V) = q_k * (V / V_k)^n_k,  n_k = ln(q_k+1 / q_k) / ln(V_k+1 / V_k)
+// t_sa and t_out, from the sense bench at vdd only, scale as t_chain. The
+// amplifier's need sa_need is taken at vdd for every rail.
 //
 // Parameters: a text file named by the plusarg +params=FILE, one "name value"
 // a line ('#' starts a comment), written by scripts/model_params.py from the
-// block benches (benches/model/blocks.sp) at one corner. Every name below
-// must appear exactly once with a plain decimal number; a missing, repeated,
-// unknown or garbled parameter is a $fatal, and so is one out of range.
-// Without +params the model runs with the functional defaults below
+// block benches (benches/model/blocks.sp, hold.sp) at one corner. Every name
+// below must appear exactly once with a plain decimal number; a missing,
+// repeated, unknown or garbled parameter is a $fatal, and so is one out of
+// range. Without +params the model runs with the functional defaults below
 // (typical-corner figures of the schematic, not from a bench) and says so
 // at time 0; a bench that times or judges reads passes +params.
 //
-// Which block bench gives each parameter (sections of blocks.sp):
-//   v_ref_v          the corner's rail vdd, at which the block benches ran
+// Which block bench gives each parameter (sections of blocks.sp and
+// hold.sp); X, X_mid and X_low are the figure at vdd, 0.85 vdd, 0.7 vdd:
+//   v_ref_v, v_mid_v, v_low_v   the rails of the path and cell sections
 //   t_clk_wlen_ns    path   CLK at half rail to WLEN at half rail (eggtwin_ctrl)
 //   t_segment_ns     path   WLEN to the dummy segment's far end WLD (eggtwin_wlsel, eggtwin_wldrv)
 //   t_chain_ns       path   WLD to SAE (eggtwin_delay, the ctrl's SAE gate, four amplifiers' load)
-//   t_window_ns      path   the addressed segment WL14_0 at half rail to SAE
+//   t_open_ns        path and cell: the addressed segment WL14_0 at half rail
+//                    to SAE (path), less the cell's lag from its own
+//                    segment's half rail to its conduction (cell)
+//   rate_v_per_ns    cell   I_cell / C_dl: the drawn column's data-line discharge, pair 7
+//   t_write_ns       cell   the pair's segments at half rail to the pair's flip, the
+//                    slower of writing 0 and 1 through the drawn column's write driver
 //   t_sa_ns          sense  SAE at half rail to the last output at half rail, at the model's split
 //   t_out_ns         sense  that output from half rail to within 10 % of its rail, into the pin load
 //   sa_need_mv       sense  least split at which the four amplifiers read both values
-//   rate_v_per_ns    cell   I_cell / C_dl: the drawn column's data-line discharge, pair 7, at vdd
-//   t_lag_ns         cell   the discharge's lag after the segment's rise
-//   vt_v, alpha      cell   the discharge rate's alpha-power law over three rails
-// Standby current, write and retention margins have no block bench in the
-// model yet: the model does not fail writes or lose data at a low rail.
+//   v_read_fail_v    path and cell: the highest rail at which a read did not take place (0: none)
+//   v_write_fail_v   cell   the highest rail at which the write did not flip the pair (0: none)
+//   hold_mv          hold   the pair's hold margin at 0.7 V (butterfly, linked nodes as one)
+//   v_hold_v         hold   the rail at which that margin falls to zero
+//   standby_ua       standby  the blocks' leakage, counted as the macro holds them
 `timescale 1ns / 1ps
 
 module eggtwin_model (
@@ -81,20 +101,36 @@ module eggtwin_model (
   logic [3:0] mem [0:63];
 
   // ---------------------------------------------------------------- parameters
-  localparam int NPAR = 12;
+  localparam int NPAR = 29;
   string pname [0:NPAR-1] = '{
-      "v_ref_v", "t_clk_wlen_ns", "t_segment_ns", "t_chain_ns", "t_window_ns", "t_sa_ns",
-      "t_out_ns", "sa_need_mv", "rate_v_per_ns", "t_lag_ns", "vt_v", "alpha"};
+      "v_ref_v", "v_mid_v", "v_low_v",
+      "t_clk_wlen_ns", "t_clk_wlen_mid_ns", "t_clk_wlen_low_ns",
+      "t_segment_ns", "t_segment_mid_ns", "t_segment_low_ns",
+      "t_chain_ns", "t_chain_mid_ns", "t_chain_low_ns",
+      "t_open_ns", "t_open_mid_ns", "t_open_low_ns",
+      "rate_v_per_ns", "rate_mid_v_per_ns", "rate_low_v_per_ns",
+      "t_write_ns", "t_write_mid_ns", "t_write_low_ns",
+      "t_sa_ns", "t_out_ns", "sa_need_mv", "v_read_fail_v", "v_write_fail_v",
+      "hold_mv", "v_hold_v", "standby_ua"};
   // functional defaults (no +params): typical corner, 1.2 V
   real pval [0:NPAR-1] = '{
-      1.2, 2.7, 0.8, 1.2, 1.3, 3.0,
-      0.6, 40.0, 0.5, 0.2, 0.6, 1.5};
+      1.2, 1.02, 0.84,
+      2.9, 5.8, 37.0,
+      0.95, 2.0, 10.0,
+      1.05, 2.6, 15.0,
+      0.85, 2.3, 12.0,
+      1.1, 0.39, 0.09,
+      2.0, 6.5, 20.0,
+      1.3, 0.3, 40.0, 0.0, 0.0,
+      200.0, 0.1, 0.004};
 
-  real v_ref, t_clk_wlen, t_segment, t_chain, t_window, t_sa, t_out, sa_need;
-  real rate, t_lag, vt, alpha;
+  // Figures over the rail: [0] at v_ref, [1] at v_mid, [2] at v_low.
+  real rails [0:2];
+  real t_clk_wlen [0:2], t_segment [0:2], t_chain [0:2], t_open [0:2], rate [0:2], t_write [0:2];
+  real v_ref, t_sa, t_out, sa_need, v_read_fail, v_write_fail, hold_mv, v_hold, standby_ua;
 
   // Counters a bench may read.
-  int reads = 0, writes = 0, read_failures = 0, write_failures = 0;  // write_failures: unknown address
+  int reads = 0, writes = 0, read_failures = 0, write_failures = 0, hold_losses = 0;
   // Figures of the last read (for the model bench).
   real last_split_mv = 0.0, last_access_ns = 0.0;
 
@@ -169,64 +205,109 @@ module eggtwin_model (
   initial begin
     if ($value$plusargs("params=%s", params_file)) load_params(params_file);
     else $display("eggtwin_model: no +params: functional defaults (not from a bench)");
-    v_ref = pval[0]; t_clk_wlen = pval[1]; t_segment = pval[2]; t_chain = pval[3];
-    t_window = pval[4]; t_sa = pval[5]; t_out = pval[6]; sa_need = pval[7];
-    rate = pval[8]; t_lag = pval[9]; vt = pval[10]; alpha = pval[11];
-    if (!(v_ref > vt && vt >= 0.0 && alpha > 0.0 && rate > 0.0 && sa_need > 0.0 &&
-          t_clk_wlen > 0.0 && t_segment > 0.0 && t_chain > 0.0 && t_sa > 0.0 &&
-          t_out >= 0.0 && t_window > 0.0 && t_lag >= 0.0))
-      $fatal(1, "eggtwin_model: parameters out of range (rail, rates, delays)");
-    $display("eggtwin_model: at %0.3f V access %0.3f ns, split at SAE %0.1f mV (need %0.1f mV); reads fail below %0.3f V",
-             v_ref, access_ns(v_ref), split_at_sae_mv(v_ref), sa_need, v_read_min());
+    for (int k = 0; k < 3; k++) begin
+      rails[k] = pval[k];
+      t_clk_wlen[k] = pval[3 + k];
+      t_segment[k] = pval[6 + k];
+      t_chain[k] = pval[9 + k];
+      t_open[k] = pval[12 + k];
+      rate[k] = pval[15 + k];
+      t_write[k] = pval[18 + k];
+    end
+    v_ref = rails[0];
+    t_sa = pval[21]; t_out = pval[22]; sa_need = pval[23]; v_read_fail = pval[24];
+    v_write_fail = pval[25]; hold_mv = pval[26]; v_hold = pval[27]; standby_ua = pval[28];
+    if (!(rails[0] > rails[1] && rails[1] > rails[2] && rails[2] > 0.0))
+      $fatal(1, "eggtwin_model: the rails must fall: %0.4f, %0.4f, %0.4f V", rails[0], rails[1], rails[2]);
+    for (int k = 0; k < 3; k++)
+      if (!(t_clk_wlen[k] > 0.0 && t_segment[k] > 0.0 && t_chain[k] > 0.0 && t_open[k] > 0.0 &&
+            rate[k] > 0.0 && t_write[k] > 0.0))
+        $fatal(1, "eggtwin_model: a figure over the rail is not positive at %0.4f V", rails[k]);
+    if (!(t_sa > 0.0 && t_out >= 0.0 && sa_need > 0.0 && v_read_fail >= 0.0 && v_write_fail >= 0.0 &&
+          v_hold >= 0.0 && standby_ua > 0.0))
+      $fatal(1, "eggtwin_model: parameters out of range (sense, fail rails, hold, standby)");
+    $display("eggtwin_model: at %0.3f V access %0.3f ns, split at SAE %0.1f mV (need %0.1f mV), write %0.3f ns",
+             v_ref, access_ns(v_ref), split_at_sae_mv(v_ref), sa_need, write_ns(v_ref));
+    $display("eggtwin_model: at 5 MHz reads fail below %0.3f V, writes below %0.3f V; data lost below %0.3f V; standby %0.4f uA",
+             v_read_min(100.0), v_write_min(100.0), v_hold, standby_ua);
   end
 
   // ---------------------------------------------------------------- equations
-  // Data-line discharge rate (V/ns) at rail v: alpha-power law through the
-  // corner's rate at v_ref.
-  function automatic real rate_at(real v);
-    if (v <= vt) return 0.0;
-    return rate * ((v - vt) / (v_ref - vt)) ** alpha;
+  // A figure over the rail: the power law through the two nearest rails.
+  function automatic real law(real q0, real q1, real q2, real v);
+    real qa, qb, va, vb;
+    if (v >= rails[1]) begin qa = q0; qb = q1; va = rails[0]; vb = rails[1]; end
+    else begin qa = q1; qb = q2; va = rails[1]; vb = rails[2]; end
+    if (v <= 0.0) return 0.0;
+    return qa * (v / va) ** ($ln(qb / qa) / $ln(vb / va));
   endfunction
 
-  // A delay of the corner's block bench (at v_ref) moved to rail v: a gate
-  // delay goes as C V / I.
-  function automatic real at_rail(real t_ref, real v);
-    real r;
-    r = rate_at(v);
-    if (r <= 0.0) return 1.0e9;
-    return t_ref * (v / v_ref) * (rate / r);
-  endfunction
-
-  // Clock edge to valid Q (ns): the five stages of the read path.
-  function automatic real access_ns(real v);
-    return at_rail(t_clk_wlen + t_segment + t_chain + t_sa + t_out, v);
-  endfunction
+  function automatic real clk_wlen_at(real v);  return law(t_clk_wlen[0], t_clk_wlen[1], t_clk_wlen[2], v); endfunction
+  function automatic real segment_at(real v);   return law(t_segment[0], t_segment[1], t_segment[2], v); endfunction
+  function automatic real chain_at(real v);     return law(t_chain[0], t_chain[1], t_chain[2], v); endfunction
+  function automatic real open_at(real v);      return law(t_open[0], t_open[1], t_open[2], v); endfunction
+  function automatic real rate_at(real v);      return law(rate[0], rate[1], rate[2], v); endfunction
+  function automatic real write_at(real v);     return law(t_write[0], t_write[1], t_write[2], v); endfunction
 
   // Clock edge to SAE (ns).
   function automatic real sae_ns(real v);
-    return at_rail(t_clk_wlen + t_segment + t_chain, v);
+    return clk_wlen_at(v) + segment_at(v) + chain_at(v);
   endfunction
 
-  // Data-line split at SAE (mV): the cell discharges the data line for the
-  // window from its segment's rise to SAE; the line saturates at the rail.
+  // Clock edge to valid Q (ns): the five stages of the read path; the
+  // amplifier and output stages scale as the chain.
+  function automatic real access_ns(real v);
+    return sae_ns(v) + (t_sa + t_out) * chain_at(v) / t_chain[0];
+  endfunction
+
+  // Clock edge to the pair's flip in a write (ns).
+  function automatic real write_ns(real v);
+    return clk_wlen_at(v) + segment_at(v) + write_at(v);
+  endfunction
+
+  // Data-line split at SAE (mV): the cell discharges the data line for
+  // t_open; the line saturates at the rail.
   function automatic real split_at_sae_mv(real v);
-    real tw;
-    if (v <= vt) return 0.0;
-    tw = at_rail(t_window, v) - at_rail(t_lag, v);
-    if (tw <= 0.0) return 0.0;
-    return 1000.0 * v * (1.0 - $exp(-rate_at(v) * tw / v));
+    if (v <= 0.0) return 0.0;
+    return 1000.0 * v * (1.0 - $exp(-rate_at(v) * open_at(v) / v));
   endfunction
 
-  // Lowest rail (V, to 1 mV) at which the split still meets the amplifier's
-  // need (the split falls with the rail).
-  function automatic real v_read_min();
+  // Whether a read at rail v with CLK high for t_high ns gives its word.
+  function automatic bit read_ok(real v, real t_high);
+    return v > v_read_fail && split_at_sae_mv(v) >= sa_need && sae_ns(v) < t_high;
+  endfunction
+
+  function automatic bit write_ok(real v, real t_high);
+    return v > v_write_fail && write_ns(v) < t_high;
+  endfunction
+
+  // Lowest rail (V, to 1 mV) at which reads (writes) still work with CLK
+  // high for t_high ns: the figures fall with the rail, so a bisection
+  // between 0.1 V and v_ref; v_ref + 1 mV where they fail at v_ref itself
+  // (the model knows no rail above the corner's).
+  function automatic real v_read_min(real t_high);
     real lo, hi, mid;
-    lo = vt;
+    lo = 0.1;
     hi = v_ref;
-    if (split_at_sae_mv(hi) < sa_need) return hi;
+    // no working rail up to v_ref: the figure is a bound, 1 mV above it
+    if (!read_ok(hi, t_high)) return hi + 0.001;
     while (hi - lo > 0.001) begin
       mid = 0.5 * (lo + hi);
-      if (split_at_sae_mv(mid) >= sa_need) hi = mid;
+      if (read_ok(mid, t_high)) hi = mid;
+      else lo = mid;
+    end
+    return hi;
+  endfunction
+
+  function automatic real v_write_min(real t_high);
+    real lo, hi, mid;
+    lo = 0.1;
+    hi = v_ref;
+    // no working rail up to v_ref: the figure is a bound, 1 mV above it
+    if (!write_ok(hi, t_high)) return hi + 0.001;
+    while (hi - lo > 0.001) begin
+      mid = 0.5 * (lo + hi);
+      if (write_ok(mid, t_high)) hi = mid;
       else lo = mid;
     end
     return hi;
@@ -237,6 +318,10 @@ module eggtwin_model (
   int read_id = 0, open_read = 0;
   realtime open_sae;
   bit cut [0:255];  // by id mod 256: reads in flight never reach 256
+  // The open write: its words and the moment the pair flips.
+  bit open_write = 0;
+  realtime write_done;
+  logic [5:0] w_a0, w_a1;
 
   logic       r_ce, r_we, r_cl;
   logic [5:0] r_a;
@@ -248,6 +333,7 @@ module eggtwin_model (
     logic [3:0] word, even, odd;
     logic [5:0] a0, a1;
     real split, t_acc;
+    bit fails;
     r_ce = CE; r_we = WE; r_cl = CL; r_a = A; r_d = D;
     if (r_ce === 1'b0) begin
       // no access: bitlines stay precharged
@@ -262,9 +348,19 @@ module eggtwin_model (
       if (^r_a === 1'bx) begin
         for (int k = 0; k < 64; k++) mem[k] = 4'bxxxx;
         write_failures++;
+      end else if (VDD <= v_write_fail || VDD <= v_hold) begin
+        // the pair does not flip at this rail
+        mem[a0] = 4'bxxxx;
+        mem[a1] = 4'bxxxx;
+        write_failures++;
       end else begin
         mem[a0] = r_d;
         mem[a1] = r_d;
+        // judged at CLK fall: the pair must have flipped by then
+        open_write = 1;
+        write_done = $realtime + write_ns(VDD);
+        w_a0 = a0;
+        w_a1 = a1;
       end
     end else begin
       reads++;
@@ -278,14 +374,15 @@ module eggtwin_model (
       t_acc = access_ns(VDD);
       last_split_mv = split;
       last_access_ns = t_acc;
-      if (split < sa_need) begin
+      fails = (split < sa_need) || (VDD <= v_read_fail);
+      if (fails) begin
         word = 4'bxxxx;
         read_failures++;
       end
       read_id = read_id % 255 + 1;
       open_read = read_id;
       open_sae = $realtime + sae_ns(VDD);
-      cut[read_id] = (split < sa_need);
+      cut[read_id] = fails;
       resolve(read_id, t_acc, word);
     end
   end
@@ -300,14 +397,31 @@ module eggtwin_model (
     join_none
   endtask
 
-  // A read whose SAE would come after CLK falls is cut off by the fall.
-  always @(negedge CLK)
+  // A read whose SAE would come after CLK falls is cut off by the fall; a
+  // write whose pair would flip after it leaves its words unknown.
+  always @(negedge CLK) begin
     if (open_read != 0) begin
       if ($realtime < open_sae && !cut[open_read]) begin
         cut[open_read] = 1;
         read_failures++;
       end
       open_read = 0;
+    end
+    if (open_write) begin
+      if ($realtime < write_done) begin
+        mem[w_a0] = 4'bxxxx;
+        mem[w_a1] = 4'bxxxx;
+        write_failures++;
+      end
+      open_write = 0;
+    end
+  end
+
+  // Retention: below v_hold the pairs lose their words.
+  always @(VDD)
+    if (VDD < v_hold) begin
+      for (int k = 0; k < 64; k++) mem[k] = 4'bxxxx;
+      hold_losses++;
     end
 
 endmodule

@@ -30,25 +30,124 @@ def write(path, t, vecs):
     np.savetxt(path, np.column_stack(cols))
 
 
-T = np.linspace(0, 60e-9, 6001)
+T = np.linspace(0, 300e-9, 30001)
+EDGES = (40e-9, 90e-9, 200e-9)
 
 
-def path_waves(wlen=42.7e-9, wld=43.5e-9, wl=43.45e-9, sae=44.6e-9):
-    clk = ramp(T, 10e-9) * (T < 25e-9) + ramp(T, 40e-9) * (T > 30e-9)
-    return [clk, ramp(T, wlen), ramp(T, wld), ramp(T, wl), ramp(T, sae)]
+def path_waves(stage=(2.7e-9, 0.8e-9, 1.1e-9), wl_before_wld=0.05e-9, slow=(1.0, 2.0, 8.0), low_sae=True):
+    """Three reads at vdd, 0.85 vdd, 0.7 vdd; each stage time scaled by slow."""
+    rails = (VDD, 0.85 * VDD, 0.7 * VDD)
+    vdd = np.where(T < 75e-9, rails[0], np.where(T < 180e-9, rails[1], rails[2]))
+    clk = np.zeros_like(T)
+    wlen, wld, wl, sae = (np.zeros_like(T) for _ in range(4))
+    bounds = (10e-9, 25e-9), (40e-9, 70e-9), (90e-9, 175e-9), (200e-9, 1.0)
+    for rise, fall in bounds:
+        clk += np.where((T > rise) & (T < fall), 1.0, 0.0)
+    clk = clk * vdd
+    for k, (edge, m) in enumerate(zip(EDGES, slow)):
+        end = (EDGES + (1.0,))[k + 1] - 1e-9
+        t1 = edge + stage[0] * m
+        t2 = t1 + stage[1] * m
+        t3 = t2 + stage[2] * m
+        win = (T >= edge) & (T < end)
+        wlen += np.where(win & (T >= t1), vdd, 0.0)
+        wld += np.where(win & (T >= t2), vdd, 0.0)
+        wl += np.where(win & (T >= t2 - wl_before_wld * m), vdd, 0.0)
+        if k < 2 or low_sae:
+            sae += np.where(win & (T >= t3), vdd, 0.0)
+    return [vdd, clk, wlen, wld, wl, sae]
 
 
-def test_path_times_known_answer():
-    out = mp.path_times(T, *path_waves(), VDD)
-    assert out["t_clk_wlen_ns"] == pytest.approx(2.7, abs=0.02)
-    assert out["t_segment_ns"] == pytest.approx(0.8, abs=0.02)
-    assert out["t_chain_ns"] == pytest.approx(1.1, abs=0.02)
-    assert out["t_window_ns"] == pytest.approx(1.15, abs=0.02)
+def test_path_times_known_answer_three_rails():
+    out = mp.path_times(T, *path_waves())
+    assert [rail for rail, _ in out] == pytest.approx([1.2, 1.02, 0.84], abs=1e-6)
+    for (rail, st), m in zip(out, (1.0, 2.0, 8.0)):
+        assert st["t_clk_wlen"] == pytest.approx(2.7 * m, abs=0.02)
+        assert st["t_segment"] == pytest.approx(0.8 * m, abs=0.02)
+        assert st["t_chain"] == pytest.approx(1.1 * m, abs=0.02)
+        assert st["t_window"] == pytest.approx(1.15 * m, abs=0.03)
+
+
+def test_path_lowest_read_missing_is_marked():
+    out = mp.path_times(T, *path_waves(low_sae=False))
+    assert out[2][1] is None and out[1][1] is not None
+
+
+def test_path_window_closed_before_the_segment_is_a_figure():
+    # the addressed segment rises 0.4 ns after SAE: a negative window, no error
+    out = mp.path_times(T, *path_waves(wl_before_wld=-1.5e-9))
+    assert out[0][1]["t_window"] == pytest.approx(-0.4, abs=0.03)
+
+
+def test_path_segment_that_never_rises_closes_the_window():
+    # the addressed segment stays low: the window is SAE less the cycle's end
+    waves = path_waves()
+    waves[4] = np.zeros_like(T)
+    out = mp.path_times(T, *waves)
+    assert out[0][1]["t_window"] == pytest.approx((40e-9 + 4.6e-9 - 90e-9) * 1e9, abs=0.03)
 
 
 def test_path_times_out_of_order_fails():
     with pytest.raises(mp.ParamError):
-        mp.path_times(T, *path_waves(wld=42.0e-9, wlen=43.0e-9), VDD)
+        mp.path_times(T, *path_waves(stage=(2.7e-9, -0.5e-9, 1.1e-9)))
+
+
+def cell_waves(rates=(1.0, 0.4, 0.1), lags=(0.25, 0.5, 2.0), writes=((0.4, 1.9), (0.9, 6.5), (4.0, None))):
+    """The cell section's waves: each block's read follows the model's law
+    after the segment's half rail; Q14 - QB14 changes sign at the write times
+    after the segments' half rail (None: no flip)."""
+    rails = (VDD, 0.85 * VDD, 0.7 * VDD)
+    vc = np.where(T < 93e-9, rails[0], np.where(T < 193e-9, rails[1], rails[2]))
+    wl = np.zeros_like(T)
+    dlb = vc.copy()
+    q = vc.copy()
+    for k, start in enumerate(mp.CELL_BLOCKS):
+        r, v = rates[k], rails[k]
+        for begin, end in ((6e-9, 30e-9), (37e-9, 57e-9), (64e-9, 84e-9)):
+            wl += np.where((T >= start + begin) & (T < start + end), v, 0.0)
+        t = (T - start - 6e-9) * 1e9 - lags[k]
+        read = (T >= start) & (T < start + 32e-9)
+        dlb = np.where(read & (t > 0), v - v * (1 - np.exp(-r * np.clip(t, 0, None) / v)), dlb)
+        w0, w1 = writes[k]
+        t0, t1 = start + 37e-9 + w0 * 1e-9, start + 64e-9 + (w1 if w1 is not None else 100) * 1e-9
+        blk = (T >= start) & (T < start + 100e-9)
+        q = np.where(blk, np.where((T >= t0) & (T < start + 64e-9), 0.0, v), q)
+        q = np.where(blk & (T >= start + 64e-9) & (T < t1), 0.0, q)
+    qb = vc - q
+    return [vc, wl, vc.copy(), dlb, q, qb]
+
+
+def test_cell_blocks_known_answer():
+    out = mp.cell_blocks(T, *cell_waves())
+    for (rail, rate, lag, t_write), r, g, w in zip(out, (1.0, 0.4, 0.1), (0.25, 0.5, 2.0), (1.9, 6.5)):
+        assert rate == pytest.approx(r, rel=0.02)
+        assert lag == pytest.approx(g, abs=0.03)
+        assert t_write == pytest.approx(w, abs=0.03)
+    # the write of 1 at 0.7 vdd never flips: that rail's write fails
+    assert out[2][3] is None
+
+
+def test_cell_blocks_missing_read_at_vdd_fails():
+    waves = cell_waves()
+    waves[3] = waves[2].copy()  # DLB never falls
+    with pytest.raises(mp.ParamError):
+        mp.cell_blocks(T, *waves)
+
+
+def test_law_known_answer_both_orders():
+    rails = (1.2, 1.02, 0.84)
+    vals = [2.0 * (v / 1.2) ** -3 for v in rails[:2]] + [2.0 * (1.02 / 1.2) ** -3 * (0.84 / 1.02) ** -9]
+    assert mp.law_exponent(1.2, vals[0], 1.02, vals[1]) == pytest.approx(-3.0)
+    assert mp.law_exponent(1.02, vals[1], 1.2, vals[0]) == pytest.approx(-3.0)
+    assert mp.over_rail(rails, vals, 1.1) == pytest.approx(2.0 * (1.1 / 1.2) ** -3)
+    assert mp.over_rail(rails, vals, 0.9) == pytest.approx(vals[1] * (0.9 / 1.02) ** -9)
+    # carried on below the lowest rail with the lower pair's exponent
+    assert mp.carry(rails, (vals[0], vals[1], None))[2] == pytest.approx(vals[1] * (0.84 / 1.02) ** -3)
+
+
+def test_carry_missing_upper_value_fails():
+    with pytest.raises(mp.ParamError):
+        mp.carry((1.2, 1.02, 0.84), (1.0, None, None))
 
 
 def test_rate_and_lag_known_answer():
@@ -64,17 +163,43 @@ def test_rate_and_lag_swapped_times_fail():
         mp.rate_and_lag(1.2, 0.8, 0.4)
 
 
-def test_fit_rail_known_answer_both_orders():
-    pts = [(v, 2.0 * (v - 0.4) ** mp.ALPHA) for v in (1.2, 1.02, 0.84)]
-    for order in (pts, pts[::-1]):
-        vt, alpha = mp.fit_rail(order)
-        assert vt == pytest.approx(0.4, abs=1e-3)
-        assert alpha == mp.ALPHA
+def test_hold_rail_known_answers():
+    # a line from 200 mV at 0.7 V, 100 mV at 0.5 V: zero at 0.3 V
+    assert mp.hold_rail([(0.7, 200.0), (0.5, 100.0), (0.3, 0.0)]) == (pytest.approx(0.3), False)
+    # the line through the two lowest positive rails, bounded by the zero rail
+    assert mp.hold_rail([(0.7, 200.0), (0.5, 87.0), (0.4, 20.0), (0.3, 0.0)])[0] == \
+        pytest.approx(0.4 - 20.0 * 0.1 / 67.0)
+    # positive at every rail: the line carried below them, said so
+    v, below = mp.hold_rail([(0.7, 300.0), (0.5, 200.0), (0.3, 100.0)])
+    assert v == pytest.approx(0.1) and below
+    # the same margins in the other order of the lowest two would not fall: no line
+    v, below = mp.hold_rail([(0.7, 300.0), (0.5, 100.0), (0.3, 200.0)])
+    assert v == pytest.approx(0.3) and below
+    assert mp.hold_rail([(0.7, 0.0), (0.5, 0.0), (0.3, 0.0)]) == (0.7, False)
 
 
-def test_fit_rail_rate_rising_as_rail_falls_fails():
+def test_hold_rail_bounded_by_the_zero_rail():
+    # the line would reach 0 at 0.2 V, but the margin is already 0 at 0.35 V
+    v, below = mp.hold_rail([(0.7, 250.0), (0.5, 150.0), (0.4, 100.0), (0.35, 0.0)])
+    assert v == pytest.approx(0.35) and not below
+
+
+def test_standby_known_answer_and_failures(tmp_path):
+    f = tmp_path / "standby.txt"
+    f.write_text("ip = -1e-9\niwa = -1e-12\niwd0 = -2e-12\niwdn = -1e-12\nico = -1e-10\n"
+                 "isl = -2e-10\nvq = 1.19\nvqb = 1e-9\n")
+    want = (1e-9 + 64e-12 + 2e-12 + 15e-12 + 16e-10 + 8e-10) * 1e6
+    assert mp.standby_ua(str(f), VDD) == pytest.approx(want, rel=1e-9)
+    # a factor of 2 in the column count would show
+    assert abs(mp.standby_ua(str(f), VDD) - want) < 0.1 * 16e-10 * 1e6
+    f.write_text(f.read_text().replace("vq = 1.19", "vq = 0.3"))
     with pytest.raises(mp.ParamError):
-        mp.fit_rail([(1.2, 0.5), (1.0, 0.6), (0.8, 0.7)])
+        mp.standby_ua(str(f), VDD)
+    f.write_text("ip = -1e-9\nico = garbled\n")
+    with pytest.raises(mp.ParamError):
+        mp.standby_ua(str(f), VDD)
+    with pytest.raises(mp.ParamError):
+        mp.standby_ua(str(tmp_path / "none.txt"), VDD)
 
 
 def reads(fail_at=()):
@@ -106,14 +231,15 @@ def test_sense_nothing_reads_fails():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(mp.ParamError):
-        mp.params(VDD, str(tmp_path / "none.txt"), str(tmp_path / "c"), str(tmp_path / "s"))
+        mp.params(VDD, str(tmp_path / "none.txt"), str(tmp_path / "c"), str(tmp_path / "s"),
+                  str(tmp_path / "b"), [str(tmp_path / "h")] * 3)
 
 
 def test_garbled_file_fails(tmp_path):
     bad = tmp_path / "path.txt"
     bad.write_text("1 2 3\nx y z\n")
     with pytest.raises(mp.ParamError):
-        mp.params(VDD, str(bad), str(bad), str(bad))
+        mp.params(VDD, str(bad), str(bad), str(bad), str(bad), [str(bad)] * 3)
 
 
 def test_agree_known_answer_both_orders(tmp_path):
@@ -142,40 +268,99 @@ def test_agree_bad_input_fails(tmp_path, model_text, spice_text):
     assert model_agree.main([str(m), str(tmp_path / "missing")]) == 1
 
 
-PARAMS = {"v_ref_v": 1.2, "t_clk_wlen_ns": 2.7, "t_segment_ns": 0.8, "t_chain_ns": 1.1,
-          "t_window_ns": 1.2, "t_sa_ns": 2.8, "t_out_ns": 0.2, "sa_need_mv": 40,
-          "rate_v_per_ns": 1.0, "t_lag_ns": 0.25, "vt_v": 0.4, "alpha": 1.3}
+PARAMS = {"v_ref_v": 1.2, "v_mid_v": 1.02, "v_low_v": 0.84,
+          "t_clk_wlen_ns": 2.7, "t_clk_wlen_mid_ns": 5.4, "t_clk_wlen_low_ns": 27.0,
+          "t_segment_ns": 0.8, "t_segment_mid_ns": 1.6, "t_segment_low_ns": 8.0,
+          "t_chain_ns": 1.1, "t_chain_mid_ns": 2.2, "t_chain_low_ns": 11.0,
+          "t_open_ns": 0.95, "t_open_mid_ns": 1.9, "t_open_low_ns": 9.5,
+          "rate_v_per_ns": 1.0, "rate_mid_v_per_ns": 0.4, "rate_low_v_per_ns": 0.1,
+          "t_write_ns": 0.4, "t_write_mid_ns": 0.9, "t_write_low_ns": 4.0,
+          "t_sa_ns": 2.8, "t_out_ns": 0.2, "sa_need_mv": 40, "v_read_fail_v": 0, "v_write_fail_v": 0,
+          "hold_mv": 200, "v_hold_v": 0.37, "standby_ua": 0.0034}
 
 
-def run_model(tmp_path, params):
+def run_model(tmp_path, params, tb="benches/model/model_tb.sv", vdd=1.2):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     f = tmp_path / "p.txt"
     f.write_text("".join(f"{k} {v}\n" for k, v in params.items()))
     exe = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(exe), os.path.join(ROOT, "benches/model/model_tb.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), os.path.join(ROOT, tb),
                     os.path.join(ROOT, "model/eggtwin.sv")], check=True)
-    return subprocess.run(["vvp", "-n", str(exe), f"+params={f}", "+vdd=1.2"], capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(exe), f"+params={f}", f"+vdd={vdd}"], capture_output=True, text=True)
+
+
+def figures(out):
+    return dict(line.split(" = ") for line in out.stdout.splitlines() if " = " in line)
 
 
 def test_model_access_is_the_sum_of_the_stages(tmp_path):
     out = run_model(tmp_path, PARAMS)
     assert out.returncode == 0, out.stdout + out.stderr
-    figs = dict(line.split(" = ") for line in out.stdout.splitlines() if " = " in line)
+    figs = figures(out)
     assert float(figs["access_ns"]) == pytest.approx(2.7 + 0.8 + 1.1 + 2.8 + 0.2, abs=0.002)
-    want = 1200 * (1 - math.exp(-1.0 * (1.2 - 0.25) / 1.2))
+    want = 1200 * (1 - math.exp(-1.0 * 0.95 / 1.2))
     assert float(figs["split_mv"]) == pytest.approx(want, rel=1e-4)
     assert figs["read_ok"] == "1"
+    assert figs["rail_check"] == "1"
+    assert float(figs["hold_rail_v"]) == pytest.approx(0.37)
+    assert float(figs["standby_ua"]) == pytest.approx(0.0034)
+
+
+def test_model_rails_follow_the_law(tmp_path):
+    figs = figures(run_model(tmp_path, PARAMS))
+    # at 5 MHz (100 ns high) reads stop where SAE passes 100 ns: below 0.84 V,
+    # on the lower pair's law of each stage (all scale as (V/0.84)^-n, n = ln 5 / ln(1.02/0.84))
+    n = math.log(5.0) / math.log(1.02 / 0.84)
+    v_read = 0.84 * ((27.0 + 8.0 + 11.0) / 100.0) ** (1 / n)
+    assert float(figs["read_rail_v"]) == pytest.approx(v_read, abs=0.002)
+    assert float(figs["write_rail_v"]) < float(figs["read_rail_v"]) + 0.05
 
 
 def test_model_fails_reads_below_the_amplifiers_need(tmp_path):
-    out = run_model(tmp_path, {**PARAMS, "sa_need_mv": 900})
-    figs = dict(line.split(" = ") for line in out.stdout.splitlines() if " = " in line)
+    figs = figures(run_model(tmp_path, {**PARAMS, "sa_need_mv": 900}))
     assert figs["read_ok"] == "0"
     assert int(figs["read_failures"]) == 3
+    assert float(figs["read_rail_v"]) > 1.2
 
 
-@pytest.mark.parametrize("change", [{"alpha": None}, {"alpha": "1.3x"}, {"bogus": 1}])
+def test_model_fails_writes_at_a_failing_rail(tmp_path):
+    # the write fails at the corner's rail: the read-back gives X
+    figs = figures(run_model(tmp_path, {**PARAMS, "v_write_fail_v": 1.2}))
+    assert figs["read_ok"] == "0"
+    # no working rail up to the corner's: the figure lies above it
+    assert float(figs["write_rail_v"]) > 1.2
+
+
+def test_model_loses_data_below_the_hold_rail(tmp_path):
+    tb = tmp_path / "tb_hold.sv"
+    tb.write_text("""`timescale 1ns / 1ps
+module tb_hold;
+  logic CLK = 0, CE = 0, WE = 0, CL = 1;
+  logic [5:0] A = 56;
+  logic [3:0] D = 4'b1010;
+  wire [3:0] Q;
+  real vdd = 1.2;
+  eggtwin_model dut (.CLK(CLK), .CE(CE), .WE(WE), .CL(CL), .A(A), .D(D), .Q(Q), .VDD(vdd));
+  initial begin
+    #10 CE = 1; WE = 1;
+    #10 CLK = 1;
+    #50 CLK = 0; CE = 0; WE = 0;
+    #10 vdd = 0.40;
+    #10 $display("kept_above = %0d", dut.mem[56] === 4'b1010 && dut.mem[60] === 4'b1010);
+    vdd = 0.30;
+    #10 $display("lost_below = %0d", dut.mem[56] === 4'bxxxx && dut.hold_losses == 1);
+    $finish;
+  end
+endmodule
+""")
+    out = run_model(tmp_path, PARAMS, tb=str(tb))
+    figs = figures(out)
+    assert figs["kept_above"] == "1" and figs["lost_below"] == "1", out.stdout + out.stderr
+
+
+@pytest.mark.parametrize("change", [{"t_write_low_ns": None}, {"rate_v_per_ns": "1.0x"}, {"bogus": 1},
+                                    {"v_low_v": 1.3}])
 def test_model_refuses_a_missing_or_garbled_parameter(tmp_path, change):
     params = dict(PARAMS)
     for k, v in change.items():

@@ -1,10 +1,13 @@
 * model block benches of Eggtwin at one corner, side by side in one deck as
 * independent circuits (each with its own supply and drivers), so that the
 * kit's models load once: "path" (the periphery's read path), "cell" (the
-* drawn column's data-line discharge) and "sense" (the four sense amplifiers
-* with their outputs). scripts/model_params.py reads the waves written below.
+* drawn column's data-line discharge and its coupled write) and "sense" (the
+* four sense amplifiers with their outputs). scripts/model_params.py reads
+* the waves written below. The path and cell sections run at three rails,
+* the corner's vdd, 0.85 vdd and 0.7 vdd, stepped while the block is idle,
+* so that the model's law over the rail rests on the blocks themselves.
 *
-* Section path: the periphery's read path, one read.
+* Section path: the periphery's read path, one read at each rail.
 * Stages of the access time (design review DR9), each timed between the
 * blocks that own it: CLK -> WLEN (eggtwin_ctrl: clock buffer, registers,
 * decode-ready replica, WLEN gate), WLEN -> WLD (eggtwin_wlsel and the dummy
@@ -13,30 +16,33 @@
 * SAE loaded by the four sense amplifiers), and the addressed segment WL14_0
 * (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four cells)
 * against WLD: the cell's read window runs
-* from WL14_0 to SAE. Coupling mode at the corner's rail vdd, address 56
-* (pair 7, word group 0), a read after an idle cycle. Each block is loaded by
-* its next stage as in eggtwin_core (netlist/eggtwin_core.spice), with its
-* estimated wire loads. CLK through 50 ohm with 0.2 ns edges, the inputs
-* held through 1 kohm before the edge. The cells' data do not matter here.
-* Prints the times (s) of the crossings through vdd/2 in the read cycle.
+* from WL14_0 to SAE. Coupling mode, address 56 (pair 7, word group 0), a
+* read after an idle cycle at vdd (CLK rises at 40 ns, falls at 70 ns), then
+* at 0.85 vdd (90 to 175 ns) and 0.7 vdd (from 200 ns to the end, 450 ns):
+* the lower rails' reads get the longer high phases that they need (CLK to
+* WLEN about 40 ns at ss_cold, 0.97 V). The rail steps at 75 and 180 ns,
+* with CLK low. Each block is loaded by its next stage as in
+* eggtwin_core (netlist/eggtwin_core.spice), with its estimated wire loads.
+* CLK and CE follow the rail (0.2 ns edges) through 50 ohm and 1 kohm; CL
+* and A5 to A3 are tied to the rail, the other inputs to ground, through
+* 1 kohm. The cells' data do not matter here.
+* Prints the times (s) of the crossings through half the rail in each read.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/netlist/eggtwin_col.spice
-VS VDD 0 PWL(0 0 4n {vdd})
-VCLK SCLK 0 PWL(0 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 40n 0 40.2n {vdd})
+VS VDD 0 PWL(0 0 4n {vdd} 75n {vdd} 77n {0.85*vdd} 180n {0.85*vdd} 182n {0.7*vdd})
+VCLKV CLKV 0 PWL(0 0 10n 0 10.2n 1 25n 1 25.2n 0 40n 0 40.2n 1 70n 1 70.2n 0 90n 0 90.2n 1 175n 1 175.2n 0 200n 0 200.2n 1)
+BCLK SCLK 0 V=v(clkv)*v(vdd)
 RCLK SCLK CLK 50
-* CE high after the idle cycle's edge: the edge at 40 ns reads address 56
-VCE SCE 0 PWL(0 0 25n 0 25.2n {vdd})
+* CE high after the idle cycle's edge: the edges at 40, 90 and 200 ns read 56
+VCEV CEV 0 PWL(0 0 25n 0 25.2n 1)
+BCE SCE 0 V=v(cev)*v(vdd)
 RCE SCE CE 1k
 RWE 0 WE 1k
-VCL SCL 0 PWL(0 0 4n {vdd})
-RCL SCL CL 1k
-VA5 SA5 0 PWL(0 0 4n {vdd})
-RA5 SA5 A5 1k
-VA4 SA4 0 PWL(0 0 4n {vdd})
-RA4 SA4 A4 1k
-VA3 SA3 0 PWL(0 0 4n {vdd})
-RA3 SA3 A3 1k
+RCL VDD CL 1k
+RA5 VDD A5 1k
+RA4 VDD A4 1k
+RA3 VDD A3 1k
 RA2 0 A2 1k
 RA1 0 A1 1k
 RA0 0 A0 1k
@@ -149,25 +155,42 @@ CWCLI CLI 0 20f
 * 1 (BL-side nodes high), read through its mux leg onto data lines loaded as
 * in the macro: slice 0's write driver and amplifier (in the column), three
 * more mux legs (columns 4, 8 and 12, not selected) and the estimated 5 fF of
-* wire. Three reads, at the rail vdd, 0.85 vdd and 0.7 vdd (the section's
-* supply steps while the data lines are precharged): PREB releases at 5, 45
-* and 85 ns; segment 14 rises from its own eggtwin_wldrv 1 ns later and falls
-* at 20, 60 and 100 ns; PREB precharges again 2 ns after. The data-line split
-* against time after the wordline, at the three rails, gives the capacitance
-* that the cell current discharges and the current's law over the rail.
-VSC VC 0 PWL(0 0 2n {vdd} 30n {vdd} 32n {0.85*vdd} 70n {0.85*vdd} 72n {0.7*vdd})
+* wire; then written 0 and 1 again through the slice's write driver and the
+* mux leg, both wordlines of the pair raised (a coupled write). The same at
+* three rails, vdd, 0.85 vdd and 0.7 vdd, in blocks of 100 ns (the supply
+* steps at 92 and 192 ns, the data lines precharged). In a block starting at
+* S: the read releases PREB at S+5 ns, segment 14 rises from its own
+* eggtwin_wldrv at S+6 ns and falls at S+30 ns; the write of 0 holds PREB
+* high and WEN high from S+35 ns with D low, raises segments 14 and 15 at
+* S+37 ns for 20 ns; the write of 1 the same from S+62 ns with D high (D
+* rises at S+60 ns) and the segments up from S+64 ns. The data-line split
+* against time after the segment's rise at the three rails gives the rate at
+* which the cell discharges the data line and the moment it starts to
+* conduct; the pair's BL-side node Q14 against the segments' rise gives the
+* write time.
+VSC VC 0 PWL(0 0 2n {vdd} 92n {vdd} 94n {0.85*vdd} 192n {0.85*vdd} 194n {0.7*vdd})
+VPV CPV 0 PWL(0 0 5n 0 5.2n 1 32n 1 32.2n 0 35n 0 35.2n 1 59n 1 59.2n 0 62n 0 62.2n 1 86n 1 86.2n 0 105n 0 105.2n 1 132n 1 132.2n 0 135n 0 135.2n 1 159n 1 159.2n 0 162n 0 162.2n 1 186n 1 186.2n 0 205n 0 205.2n 1 232n 1 232.2n 0 235n 0 235.2n 1 259n 1 259.2n 0 262n 0 262.2n 1 286n 1 286.2n 0)
 BPC CPREB 0 V=v(cpv)*v(vc)
-VPV CPV 0 PWL(0 0 5n 0 5.2n 1 22n 1 22.2n 0 45n 0 45.2n 1 62n 1 62.2n 0 85n 0 85.2n 1 102n 1 102.2n 0)
+VWV CWV 0 PWL(0 1 6n 1 6.2n 0 30n 0 30.2n 1 37n 1 37.2n 0 57n 0 57.2n 1 64n 1 64.2n 0 84n 0 84.2n 1 106n 1 106.2n 0 130n 0 130.2n 1 137n 1 137.2n 0 157n 0 157.2n 1 164n 1 164.2n 0 184n 0 184.2n 1 206n 1 206.2n 0 230n 0 230.2n 1 237n 1 237.2n 0 257n 0 257.2n 1 264n 1 264.2n 0 284n 0 284.2n 1)
 BWC CWSELB 0 V=v(cwv)*v(vc)
-VWV CWV 0 PWL(0 1 6n 1 6.2n 0 20n 0 20.2n 1 46n 1 46.2n 0 60n 0 60.2n 1 86n 1 86.2n 0 100n 0 100.2n 1)
+VWV15 CWV15 0 PWL(0 1 37n 1 37.2n 0 57n 0 57.2n 1 64n 1 64.2n 0 84n 0 84.2n 1 137n 1 137.2n 0 157n 0 157.2n 1 164n 1 164.2n 0 184n 0 184.2n 1 237n 1 237.2n 0 257n 0 257.2n 1 264n 1 264.2n 0 284n 0 284.2n 1)
+BWC15 CWSELB15 0 V=v(cwv15)*v(vc)
+VENV CENV 0 PWL(0 0 35n 0 35.2n 1 58n 1 58.2n 0 62n 0 62.2n 1 85n 1 85.2n 0 135n 0 135.2n 1 158n 1 158.2n 0 162n 0 162.2n 1 185n 1 185.2n 0 235n 0 235.2n 1 258n 1 258.2n 0 262n 0 262.2n 1 285n 1 285.2n 0)
+BEN CSWEN 0 V=v(cenv)*v(vc)
+RCWEN CSWEN CWEN 1k
+VDV CDV 0 PWL(0 0 60n 0 60.2n 1 88n 1 88.2n 0 160n 0 160.2n 1 188n 1 188.2n 0 260n 0 260.2n 1 288n 1 288.2n 0)
+BD CSD 0 V=v(cdv)*v(vc)
+RCD CSD CD 1k
 XCWL 0 CWSELB CWL14 VC 0 eggtwin_wldrv
-XCIO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CWL14 0 VC CPREB VC 0 CDL CDLB 0 0 0 CQ VC VC 0 eggtwin_colio
+XCWL15 0 CWSELB15 CWL15 VC 0 eggtwin_wldrv
+XCIO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CWL14 CWL15 VC CPREB VC 0 CDL CDLB CD CWEN 0 CQ VC VC 0 eggtwin_colio
 XCM1 VC VC CDL CDLB 0 VC VC 0 eggtwin_muxleg
 XCM2 VC VC CDL CDLB 0 VC VC 0 eggtwin_muxleg
 XCM3 VC VC CDL CDLB 0 VC VC 0 eggtwin_muxleg
 CCWDL CDL 0 5f
 CCWDLB CDLB 0 5f
 CCWL CWL14 0 1.3f
+CCWL15 CWL15 0 1.3f
 .ic v(xcio.q14)={vdd} v(xcio.qb14)=0 v(xcio.q15)=0 v(xcio.qb15)={vdd}
 
 * Section sense: SAE from a kit inverter (sky130_fd_sc_hd__inv_4, 0.2 ns input
@@ -218,10 +241,13 @@ CNQ2 NQ2 0 10f
 XNQ3 0 NQ3 0 0 VN VN NQL3 sky130_fd_sc_hd__dfxtp_1
 CNQ3 NQ3 0 10f
 
+* only the vectors that the extractor reads
+.save v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
++ v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
 .control
 tran 0.5n 450n
-wrdata path.txt v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
-wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb)
+wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
+wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
 .endc
 .end

@@ -2,7 +2,7 @@
 * the drawn column (extracted, in context) at its worst address 56 (pair 7,
 * word group 0), both polarities, as the access bench reads it: 56 written
 * 1111 and 0 written 0000, 0 read, 56 read (every Q rises, CLK edge 6), 56
-* written 0000 and read (every Q falls, edge 8); 10 MHz (stim/model.spice,
+* written 0000 and read (every Q falls, edge 8); 60 ns cycles (stim/model.spice,
 * benches/stimulus.py), the corner's rail vdd. The macro with its bench
 * surroundings (benches/bench_io.spice: launch flip-flops, 50 ohm CLK, Q
 * loads); the launch flip-flops' kit cell is taken from the kit's library.

@@ -8,9 +8,10 @@ Run by signoff from the project root with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_VDD set. In SIGNOFF_DIR it writes the decks of
 benches/model/ with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT put in, and:
 
-1. simulates the block benches (blocks.sp) and, with --macro, the macro's
-   read access through the extracted column (macro.sp) beside them, each
-   ngspice on one thread;
+1. simulates the block benches (blocks.sp: path, cell, sense; standby.sp:
+   the blocks' leakage; hold.sp: the pair's hold margin) and, with --macro, the macro's read
+   access through the extracted column (macro.sp) beside them, each ngspice
+   on one thread;
 2. writes the model's parameters from the block benches
    (scripts/model_params.py, params.txt);
 3. runs the model in Icarus on the access reads (model_tb.sv, at vdd);
@@ -18,8 +19,9 @@ benches/model/ with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT put in, and:
    and 8 of stim/model.spice) and prints the agreement
    (scripts/model_agree.py).
 
-Prints access_ns, split_mv, read_ok, sa_need_mv (the model's) and, with
---macro, spice_access_ns and access_err_pct. Exits non-zero when a
+Prints the model's access_ns, split_mv, read_ok, read_failures,
+rail_check, sa_need_mv, read_rail_v, write_rail_v, hold_rail_v, hold_mv and
+standby_ua and, with --macro, spice_access_ns and access_err_pct. Exits non-zero when a
 simulation, a measurement or the model fails.
 """
 
@@ -32,6 +34,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "benches" / "model"
 KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1",)
+HOLD_FILES = [f"hold{k}.txt" for k in range(1, 6)]
 
 
 RUNNING = []
@@ -111,24 +114,32 @@ def main(argv):
     header, netlist, vdd = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), float(env("SIGNOFF_VDD"))
     (out / ".spiceinit").write_text("set num_threads=1\n")
     write_deck("blocks.sp", out, header, netlist)
-    jobs = {"blocks.sp": start("blocks.sp", out)}
+    write_deck("hold.sp", out, header, netlist)
+    write_deck("standby.sp", out, header, netlist)
+    jobs = {"blocks.sp": start("blocks.sp", out), "hold.sp": start("hold.sp", out)}
     if macro:
         kit_cells(out)
         write_deck("macro.sp", out, header, netlist)
         jobs["macro.sp"] = start("macro.sp", out)
+    finish(jobs["hold.sp"], "hold.sp", out, HOLD_FILES)
+    # the short decks one after the other beside the long ones
+    finish(start("standby.sp", out), "standby.sp", out, ["standby.txt"])
     finish(jobs["blocks.sp"], "blocks.sp", out, ["path.txt", "cell.txt", "sense.txt"])
     py = sys.executable
     params = figures(run([py, ROOT / "scripts" / "model_params.py", "--vdd", str(vdd), "--path", "path.txt",
-                          "--cell", "cell.txt", "--sense", "sense.txt", "-o", "params.txt"], out))
+                          "--cell", "cell.txt", "--sense", "sense.txt", "--standby", "standby.txt",
+                          "--hold", *HOLD_FILES, "-o", "params.txt"], out))
     run(["iverilog", "-g2012", "-o", "model_tb.vvp", ROOT / "benches" / "model" / "model_tb.sv",
          ROOT / "model" / "eggtwin.sv"], out)
     model_text = run(["vvp", "-n", "model_tb.vvp", "+params=params.txt", f"+vdd={vdd}"], out)
     (out / "model.log").write_text(model_text)
     model = figures(model_text)
-    for name in ("split_mv", "read_ok", "read_failures"):
+    shown = ("split_mv", "read_ok", "read_failures", "rail_check", "read_rail_v", "write_rail_v", "hold_rail_v",
+             "hold_mv", "standby_ua")
+    for name in shown:
         if name not in model:
             fail(f"the model printed no {name}")
-    lines = [f"{name} = {model[name]}" for name in ("access_ns", "split_mv", "read_ok", "read_failures") if name in model]
+    lines = [f"{name} = {model[name]}" for name in ("access_ns",) + shown if name in model]
     lines.append(f"sa_need_mv = {params['sa_need_mv']}")
     if macro:
         finish(jobs["macro.sp"], "macro.sp", out, ["macro_access.txt"])
