@@ -285,33 +285,26 @@ module eggtwin_model (
   // high for t_high ns: the figures fall with the rail, so a bisection
   // between 0.1 V and v_ref; v_ref + 1 mV where they fail at v_ref itself
   // (the model knows no rail above the corner's).
-  function automatic real v_read_min(real t_high);
+  function automatic bit works(bit is_write, real v, real t_high);
+    return is_write ? write_ok(v, t_high) : read_ok(v, t_high);
+  endfunction
+
+  function automatic real v_min(bit is_write, real t_high);
     real lo, hi, mid;
     lo = 0.1;
     hi = v_ref;
     // no working rail up to v_ref: the figure is a bound, 1 mV above it
-    if (!read_ok(hi, t_high)) return hi + 0.001;
+    if (!works(is_write, hi, t_high)) return hi + 0.001;
     while (hi - lo > 0.001) begin
       mid = 0.5 * (lo + hi);
-      if (read_ok(mid, t_high)) hi = mid;
+      if (works(is_write, mid, t_high)) hi = mid;
       else lo = mid;
     end
     return hi;
   endfunction
 
-  function automatic real v_write_min(real t_high);
-    real lo, hi, mid;
-    lo = 0.1;
-    hi = v_ref;
-    // no working rail up to v_ref: the figure is a bound, 1 mV above it
-    if (!write_ok(hi, t_high)) return hi + 0.001;
-    while (hi - lo > 0.001) begin
-      mid = 0.5 * (lo + hi);
-      if (write_ok(mid, t_high)) hi = mid;
-      else lo = mid;
-    end
-    return hi;
-  endfunction
+  function automatic real v_read_min(real t_high);  return v_min(1'b0, t_high); endfunction
+  function automatic real v_write_min(real t_high); return v_min(1'b1, t_high); endfunction
 
   // ---------------------------------------------------------------- behaviour
   // Reads in flight: an id per read, whether it failed, the open read's SAE.
