@@ -335,3 +335,25 @@ name their run; all are schematic simulations.
   from the segment's crossing.
 - Fix: exponent held at 1.3 on the reads that take place; the model's reads
   against a stepped rail are marked as not credible in signoff/pending.
+
+## A planted fault's patch went stale when its sheet was redrawn
+- Seen: CI on a clean clone of commit 4dc16b5: "error halved_pulldown:
+  patch exited with 1" (SIGNOFF FAIL); the recorded slip write_one_only did
+  not apply either.
+- Cause: the bitcell and write-driver sheets were redrawn with wires; the
+  patches' context lines were those of the old sheets.
+- Fix: both patches made again against the redrawn sheets, the same slips
+  (pull-downs at 0.56 um in the sheet and the layout's size table; the write
+  driver's data gates at the rails); `signoff run signoff/eggtwin.toml
+  --only faults`: all four caught.
+
+## The model's parameter extraction stopped on a closed read window
+- Seen: the word-group select gates at minimum width (the planted fault
+  select_nmos_minimum): model_params.py stopped with "t_window is -0.15 ns:
+  the stages are out of order", and at fs_hot "WL14_0 does not cross".
+- Cause: a window that closes before the addressed segment rises was taken
+  as a fault of the measurement, not as a read with no split.
+- Fix: a closed window is a figure: t_open held at 1 ps (no split at SAE), a
+  note printed; a segment that never rises closes the window at the cycle's
+  end. The model's split at SAE then falls to 0.5 mV and its read rail
+  lies above the corner's.
