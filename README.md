@@ -9,13 +9,16 @@ mode), where a read sees two pull-downs against one access device. The
 technique is that of *Processor Coupling Architecture for Aggressive Voltage
 Scaling on Multicores*, section 2.1 (Coupling SRAM).
 
-This is the second stage: the whole macro on transistors (leaf cells in
-xschem, levels in hand-written SPICE) with the critical column eggtwin_colio
-drawn in Magic (layout/eggtwin_colio.tcl), clean in DRC and LVS and simulated
-in the macro from its extracted netlist, and the bitcell drawn once, whose
-extracted netlist every other column uses. The real-number model, the March
-C- controller, its flow and the datasheet are the next stage; they stand in
-`signoff/pending` with the rows of this stage still open.
+The macro is built on transistors (leaf cells in xschem, levels in
+hand-written SPICE), with the critical column eggtwin_colio drawn in Magic
+(layout/eggtwin_colio.tcl), clean in DRC and LVS and simulated in the macro
+from its extracted netlist, and the bitcell drawn once, whose extracted
+netlist every other column uses. Beside it: a real-number SystemVerilog model
+(model/eggtwin.sv) whose parameters come from block benches at each corner
+and whose access time is compared with the transistors; the March C-
+controller eggtwin_bist (rtl/eggtwin_bist.sv) with its self-checking bench
+around the model, its reset test and the kit's stock OpenROAD flow; and the
+datasheet (docs/datasheet.md). What is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -61,30 +64,43 @@ Views: "extracted" means the macro simulated with the drawn column
 eggtwin_colio and the drawn bitcell from their extracted netlists (C only;
 every column's cells are the drawn bitcell's) and the other blocks from their
 schematics with estimated wire loads; "schematic" means the drawn cells'
-schematics. Runs: CI is `.ci/run` on a clean clone of commit ead35a4, read
-from its run folders (`build/signoff/eggtwin/spec/`) while it ran; a
-`signoff sim` command names a single bench run from the project root on the
-committed circuit of the day. The first stage's figures are in the history
-of this file.
+schematics; "model" the real-number model with parameters from the block
+benches. Run: CI (`.ci/run`) on a clean clone of commit f810f0e, read from its
+run folders (`build/signoff/*/spec/`); the datasheet's table is generated
+from the same run. signoff's own table says "met on the schematic" for every
+row of this kind-models configuration, whatever netlists a row simulated.
 
-| row | limit | result | where | view, run |
+| row | limit | result | where | view |
 |---|---|---|---|---|
-| rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at tt, ss_cold, sf_cold, fs_hot and ff_hot | every corner | extracted, CI |
-| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 18.08 ns (rising Q; falling 16.13 ns); 10.15 ns at tt, 17.59 ns at sf_cold | ss_cold, 1.14 V | extracted, CI |
-| read_1v0 (stretch) | a correct read | correct, 66.9 ns | ss_cold, 1.0 V | extracted, `signoff sim signoff/eggtwin.toml access --corner ss_cold` |
-| rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 135.9 mV | sf_cold, the worst | schematic cell, `signoff sim ... rsnm` at every corner |
-| margin_ratio | at least 1.2 | 1.229 (221.3 / 180.0 mV) | tt, 1.2 V | extracted bitcell, CI |
-| rsnm_normal (project row): normal-mode read SNM at vddn 1.62 and 1.98 V, mean - 3 sigma, 50 samples | at least 50 mV | 100.6 mV | ff_hot, 1.98 V, the worst | schematic cell, `signoff sim ... rsnm_normal` at every corner |
-| retention_0v7: pair held at 0.7 V, 20 samples | every sample | 20 of 20 at every corner; lowest hold margin at 0.7 V 121.7 mV (sf_cold) | every corner | extracted column and bitcell, with mismatch, CI |
-| standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.092 uA (array 0.0088, decoder 0.0026, control 0.0041, slices 0.077) | ff_hot, 1.26 V, 70 C | schematic, `signoff sim ... standby` |
-| sa_offset (project row): split that the amplifier needs, mean + 3 sigma | at most 50 mV | 36.5 mV on the schematic (sf_cold); the drawn amplifier needs 56.2 mV at tt, nominal: **unmet**, in signoff/pending | every corner | schematic and extracted, `signoff sim ... sa_offset` |
-| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 704.8 mV (coupled, tt) and 638.4 mV (normal, fs_hot), the least seen; SAE still fires late (signoff/pending: sense_timing) | every corner | extracted, CI |
-| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 11.1 mV | fs_hot, the worst | schematic, `signoff sim ... write_trip` |
-| column_rw (column.toml): pairs 0 and 7 written with 1 and 0, read back | at least 4 | 4 at every corner | every corner | extracted, CI (SIGNOFF PASS column) |
-| bitcell_rsnm (column.toml): coupled pair of drawn cells | at least 50 mV | 171.7 mV | sf_cold, the worst | extracted, `signoff run signoff/column.toml` |
-| cell_area | reported | 22.02 um2 (4.70 x 4.685 um); column 2182 um2 | | drawn layout, CI |
-| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.021 of the rail (sf_cold); highest segment at a PREB or CSEL change 53.2 mV (ss_cold, bound 114) | every corner, coupling mode | extracted, CI |
-| model_access_agree, logic and flow rows | | not built yet | | signoff/pending |
+| func_tt: words written and read back at typical, both modes | at least 32 | 32 | tt | extracted |
+| rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | every corner | extracted |
+| rw_coupled_own_vdd (project row): tt 1.2 V, ff_hot 1.26 V | at least 16 | 16 | tt, ff_hot | extracted |
+| rw_normal (project row): normal mode at vddn, 20 MHz | at least 16 | 16 at every corner | every corner | extracted |
+| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 14.71 ns | ss_cold, 1.14 V | extracted |
+| read_1v0 (stretch) | a correct read | correct | ss_cold, 1.0 V | extracted |
+| rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 141.4 mV | sf_cold, the worst | extracted bitcell |
+| margin_ratio | at least 1.2 | 1.229 | tt, 1.2 V | extracted bitcell |
+| rsnm_normal (project row): normal-mode read SNM at vddn 1.62 and 1.98 V, 50 samples | at least 50 mV | 106.8 mV | ff_hot, 1.98 V, the worst | extracted bitcell |
+| retention_0v7: pair held at 0.7 V, 20 samples | every sample | every sample at every corner | every corner | extracted, with mismatch |
+| standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.099 uA | ff_hot, 1.26 V, 70 C | schematic |
+| read_energy_pj | at most 2 pJ | 0.885 pJ | tt, 1.2 V | extracted |
+| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 50 samples | at most 50 mV | 53.6 mV: **unmet** after three attempts, in signoff/pending | ff_hot, the worst | extracted |
+| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 250.0 mV / 289.8 mV | fs_hot, the least | extracted |
+| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 10.7 mV | fs_hot, the worst | schematic |
+| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.017 (coupling, sf_cold) and 0.043 (normal, ff_hot) of the rail; no bad read or write; highest segment at a PREB or CSEL change 56.7 mV (ss_cold, bound 114) | every corner | extracted |
+| model_access_agree: the model's access time against the transistors | at most 15 % | 9.21 % (ss_cold); 0.76 to 9.21 % | every corner | model against extracted |
+| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 333.1 mV (fs_hot), 0.928 V, 0.915 V (ss_cold), 0.483 V (sf_cold), 0.128 uA (ff_hot) | every corner | model |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | Icarus, around the model |
+| flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 50 ns, 0, 0, 0 | 50 ns, +4.21 ns, +0.19 ns, 0 | slow and fast, 5 % derate | stock OpenROAD flow, sky130hd |
+| column_rw (column.toml) | at least 4 | 4 at every corner | every corner | extracted |
+| bitcell_rsnm (column.toml) | at least 50 mV | 171.7 mV | sf_cold, the worst | extracted |
+| cell_area | reported | 22.02 um2; column 2159 um2 | | drawn layout |
+| planted faults | each caught | odd_row_mirrored, halved_pulldown, select_nmos_minimum (through the model), march_count_short; odd_row_unturned_layout (column) | | |
+
+CI's cost: that run took 2540 s on 8 cores and about 246 core-minutes (the
+machine's CPU time over the run, read from /proc/stat, with nothing else
+running): over the 30 minutes and 3 hours that CI is given
+(signoff/pending: ci_time).
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run. The layout:
@@ -116,7 +132,12 @@ Other targets: `make netlist` (xschem leaf cells into `build/xschem/`),
 `make stim` (rewrites the benches' generated stimulus in `benches/stim/`),
 `make review` (the design-review runs made outside the sign-off),
 `make crossings` (each block's shortest bench at the corner crossings,
-outside CI; writes `docs/crossings.md`). CI is `.ci/run`: it runs
+outside CI; writes `docs/crossings.md`), `make logic` (the controller's
+bench and reset test in Icarus), `make flow` (the controller through the
+kit's stock OpenROAD flow, into `build/flow/`), `make logic-gates` (the logic
+benches on the flow's routed netlist), `make plots` (the datasheet's
+simulations and plots, outside CI), `make mode-change` (the mode-change run
+of the datasheet), `make sheet-pictures` (pictures of the xschem sheets). CI is `.ci/run`: it runs
 `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending`, and fails on a failed test or SIGNOFF FAIL.
 
@@ -126,9 +147,12 @@ outside CI; writes `docs/crossings.md`). CI is `.ci/run`: it runs
 |---|---|
 | `xschem/` | leaf cells, one schematic a block, with the reason for each size beside the device |
 | `netlist/` | hand-written levels: `eggtwin_col` (a schematic column with its wire load), `eggtwin_colio` (the drawn column's schematic, no wire load), `eggtwin_core` (and `eggtwin_macro`, the same with a supply pin per block) |
+| `model/` | `eggtwin.sv`: the real-number model of the macro |
+| `rtl/` | `eggtwin_bist.sv`: the March C- controller |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and the script around it |
 | `layout/` | `eggtwin_colio.tcl`: the Magic script that draws the bitcell and the critical column |
-| `benches/` | ngspice decks, one a bench; `stimulus.py` writes `stim/` (generated, committed) |
-| `scripts/` | measurement scripts: margin extractor `snm.py`, access time `access.py`, read-back count `words.py`, wordline and pulse checks `segments.py`, review runs `review_runs.py`, corner crossings `crossings.py` |
+| `benches/` | ngspice decks, one a bench; `model/` the model's block benches and command bench, `logic/` the controller's benches; `stimulus.py` writes `stim/` (generated, committed) |
+| `scripts/` | measurement scripts: margin extractor `snm.py`, access time `access.py`, read-back count `words.py`, wordline and pulse checks `segments.py`, review runs `review_runs.py`, corner crossings `crossings.py`, the model's parameters `model_params.py` and agreement `model_agree.py`, the datasheet's plots `plots.py` and results table `datasheet.py`, the mode-change run `mode_change.py` |
 | `tests/` | pytest tests of the scripts and stimulus; `faults/` the planted faults |
 | `signoff/` | `eggtwin.toml` (the macro, kind models), `column.toml` (the drawn column and bitcell, kind analog), `eggtwin.limits.toml` and `column.limits.toml` (locked), `pending` |
-| `docs/` | `review.md` (design review: each finding's test or run), `design_review.rst` (the second review's cases), `failures.md` (design failures), `crossings.md` (the crossings' runs), `img/` (layout pictures and the script that makes them) |
+| `docs/` | `review.md` (design review: each finding's test or run), `design_review.rst` (the second review's cases), `failures.md` (design failures), `crossings.md` (the crossings' runs), `datasheet.md`, `img/` (layout and sheet pictures, the datasheet's plots, and the scripts that make them) |
