@@ -151,24 +151,24 @@ word (as a coupling-mode write leaves them):
 Run: `make mode-change` (`python3 scripts/mode_change.py`: benches/mode_change.sp
 at tt, 27 C, coupling rail 1.2 V, normal rail 1.8 V, every block from its
 schematic, nominal; the rail ramps between the modes in 20 ns with the clock
-stopped), with the bench and stimulus of commit 85c9b99; the working tree
-then held uncommitted changes to the sense-amplifier sheet and the layout
-script (work in progress), which the run may have seen. Pairs 0 to 3 of word group 0
-(bit 0 in the drawn column's slice):
+stopped), on the tree of commit e1621fb. Pairs 0 to 3 of word group 0 (bit 0
+in the drawn column's slice); pairs 0 and 1 written alike (both rows the same
+word), pairs 2 and 3 unlike (0101 / 1010 and 1010 / 0101):
 
-| step | pairs 0 and 1 (rows alike) | pairs 2 and 3 (rows unlike: 0101 / 1010 and 1010 / 0101) |
+| step | pairs written alike | pairs written unlike |
 |---|---|---|
-| normal mode, 1.8 V, before | 4 of 4 rows read correctly | 4 of 4 rows read correctly |
-| CL rises, rail 1.8 to 1.2 V; read in coupling mode | 2 of 2 words kept | read 0000 and 0001: neither row's word; each column's pair settles on its own |
-| CL falls, rail 1.2 to 1.8 V; both rows read | 4 of 4 rows hold the pair's word | both rows of each pair read alike (0000, 0001), the word the pair took in coupling mode |
+| normal mode, 1.8 V, before | 8 of 8 reads of both groups' rows correct (worst bit 179.7 mV inside its band) | (counted with the alike pairs) |
+| CL rises, rail 1.8 to 1.2 V; read in coupling mode | 2 of 2 words kept | 0 of 2 reads gave the even row's word, 0 of 2 the odd row's |
+| CL falls, rail 1.2 to 1.8 V; both rows read | 4 of 4 rows hold the pair's word (6 of 6 reads of the group with the coupled ones; worst bit 119.9 mV inside its band) | 0 of 4 reads gave the even row's word, 0 of 4 the odd row's |
 
-Right after CL rises, the linked BL-side nodes of an unlike pair in the drawn
-column sat at 0.41 V (pair 2) and 0.43 V (pair 3), near the cells' trip
-point, until the first access; after it they were at a rail. So an unlike
-pair can rest near its trip point for as long as the clock is stopped: its
-word is undefined until rewritten, and its cells draw crowbar current
-meanwhile (not measured here). This was one run at one corner without
-mismatch; other corners were not run.
+An unlike pair's word is not defined after CL rises: rewrite such words
+after the change. An earlier run of the same bench (on the tree of commit
+85c9b99, with the sense-amplifier sheet then in progress) saw the linked
+BL-side nodes of the unlike pairs in the drawn column at 0.41 and 0.43 V,
+near the cells' trip point, until the first access: such a pair can rest
+near its trip point while the clock is stopped, drawing crowbar current
+(not measured). This was one run at one corner without mismatch; other
+corners were not run.
 
 ## The built-in self-test and supply stepping
 
