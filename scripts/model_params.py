@@ -114,10 +114,11 @@ SENSE_SAMPLE = 20e-9
 BAND = 0.1
 #: Standby section: each supply's current and how many of its group the macro holds.
 STANDBY_COUNT = {"ip": 1, "iwa": 64, "iwd0": 1, "iwdn": 15, "ico": 16, "isl": 4}
-#: Figures over the rail: (name at vdd, names at the lower rails).
 #: t_open (ns) where the cell starts to conduct at or after SAE: the split at
 #: SAE is then nil; the floor keeps the model's law over the rail defined.
 T_OPEN_FLOOR_NS = 0.001
+#: Figures over the rail, each written at vdd, 0.85 vdd and 0.7 vdd
+#: (rail_name), and the unit that ends their names.
 OVER_RAIL = ("t_clk_wlen", "t_segment", "t_chain", "t_open", "rate", "t_write")
 UNIT = {"t_clk_wlen": "ns", "t_segment": "ns", "t_chain": "ns", "t_open": "ns", "rate": "v_per_ns",
         "t_write": "ns"}
