@@ -7,11 +7,10 @@
 * 0 and pair 1 are read (one wordline each) through the sense amplifier.
 * read_ok = 1 when both reads give the written data. The column's controls
 * come from kit buffers on the same rail, fed by sources with 0.2 ns edges.
-* Beside it, hold_snm_mv: the hold margin of a coupled pair at 0.7 V (both
-* wordlines low, bitlines at the rail), a butterfly with the linked nodes
-* taken as one, from scripts/snm.py.
+* The pair's hold margin against the rail (butterflies of the held pair) is
+* the model's hold bench, benches/model/hold.sp; a butterfly here, as DC
+* sweeps beside the column, cost about 18 s a sample of this deck's 20 s.
 .param vdd=1.14 vhold=0.7
-.param rfa=1m rfb=1T
 .include ../build/xschem/eggtwin_bitcell.spice
 .include ../build/xschem/eggtwin_precharge.spice
 .include ../build/xschem/eggtwin_muxleg.spice
@@ -43,15 +42,6 @@ XB11 0 0 0 VDD VDD CSELB sky130_fd_sc_hd__buf_2
 XIO WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 CL PREB CSEL CSELB DL DLB D WEN SAE Q VDD VDD 0 eggtwin_colio
 XQL 0 Q 0 0 VDD VDD QL sky130_fd_sc_hd__dfxtp_1
 CQ Q 0 10f
-* hold butterfly of a coupled pair at vhold (see rsnm for the forcing)
-VH VH 0 {vhold}
-VSW SW 0 0
-XHE VH VH 0 VH HQE HQBE HQBO VH 0 eggtwin_bitcell
-XHO VH VH 0 VH HQO HQBO HQBE VH 0 eggtwin_bitcell
-RFA1 HQE SW {rfa}
-RFA2 HQBO SW {rfa}
-RFB1 HQBE SW {rfb}
-RFB2 HQO SW {rfb}
 * initial data: each pair at the complement of what it is written with (pair 0
 * holds 0 and is written 1, pair 1 holds 1 and is written 0), so that both
 * writes flip their cells; the pairs not written hold 0; the two cells of a
@@ -66,12 +56,5 @@ meas tran qb find v(q) at=1490n
 meas tran vmin min v(vdd) from=300n to=1100n
 let read_ok = (qa gt 0.9*vr) and (qb lt 0.1*vr)
 print read_ok
-set vh = $&vmin
-dc vsw 0 $vh 5m
-alterparam rfa=1T
-alterparam rfb=1m
-reset
-dc vsw 0 $vh 5m
-wrdata hold.txt dc1.v(hqbe) v(hqe)
 .endc
 .end

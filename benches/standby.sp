@@ -12,7 +12,11 @@
 .include stim/standby.spice
 XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0 SRSTB eggtwin_bench_io
 .save v(clk) v(q0) v(q1) v(q2) v(q3) i(v.xb.vma) i(v.xb.vmd) i(v.xb.vmc) i(v.xb.vms)
-.tran 10n {tstop}
+* uic: the transient starts from the .ic values with every other node at 0 V,
+* as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
+* point: that point, with the rails at 0 V, took about 50 s of gmin stepping
+* a run and moves no figure (access_normal at tt: 1.9356 ns either way).
+.tran 10n {tstop} uic
 .control
 run
 let tail = t_tail_to - 200e-9

@@ -9,9 +9,9 @@ SIGNOFF_NETLIST and SIGNOFF_VDD set. In SIGNOFF_DIR it writes the decks of
 benches/model/ with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT put in, and:
 
 1. simulates the block benches (blocks.sp: path, cell, sense; standby.sp:
-   the blocks' leakage; hold.sp: the pair's hold margin) and, with --macro, the macro's read
-   access through the extracted column (macro.sp) beside them, each ngspice
-   on one thread;
+   the blocks' leakage; hold.sp: the pair's hold margin) and, with --macro,
+   after them, the macro's read access through the extracted column
+   (macro.sp), each ngspice on one thread;
 2. writes the model's parameters from the block benches
    (scripts/model_params.py, params.txt);
 3. runs the model in Icarus on the access reads (model_tb.sv, at vdd);
@@ -35,6 +35,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "benches" / "model"
 KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1",)
 HOLD_FILES = [f"hold{k}.txt" for k in range(1, 6)]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 RUNNING = []
@@ -112,19 +113,27 @@ def main(argv):
     macro = "--macro" in argv
     out = pathlib.Path(env("SIGNOFF_DIR"))
     header, netlist, vdd = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), float(env("SIGNOFF_VDD"))
-    (out / ".spiceinit").write_text("set num_threads=1\n")
+    # ngspice reads the run folder's .spiceinit before the sign-off's, so this
+    # one carries what the sign-off's benches run with: one thread, and the
+    # kit's own initialisation (libs.tech/combined/spinit: HSPICE
+    # compatibility, no model check), without which a macro deck spends
+    # about three minutes expanding every transistor's model bins
+    (out / ".spiceinit").write_text(SPICEINIT)
     write_deck("blocks.sp", out, header, netlist)
     write_deck("hold.sp", out, header, netlist)
     write_deck("standby.sp", out, header, netlist)
     jobs = {"blocks.sp": start("blocks.sp", out), "hold.sp": start("hold.sp", out)}
+    finish(jobs["hold.sp"], "hold.sp", out, HOLD_FILES)
+    # the short decks one after the other beside the long one
+    finish(start("standby.sp", out), "standby.sp", out, ["standby.txt"])
+    finish(jobs["blocks.sp"], "blocks.sp", out, ["path.txt", "cell.txt", "sense.txt"])
     if macro:
+        # after the blocks, beside the model: one macro deck's memory (about
+        # 2.6 GB) at a time, not that and the blocks' (1.1 GB) together, so
+        # that the sign-off's parallel runs fit in memory
         kit_cells(out)
         write_deck("macro.sp", out, header, netlist)
         jobs["macro.sp"] = start("macro.sp", out)
-    finish(jobs["hold.sp"], "hold.sp", out, HOLD_FILES)
-    # the short decks one after the other beside the long ones
-    finish(start("standby.sp", out), "standby.sp", out, ["standby.txt"])
-    finish(jobs["blocks.sp"], "blocks.sp", out, ["path.txt", "cell.txt", "sense.txt"])
     py = sys.executable
     params = figures(run([py, ROOT / "scripts" / "model_params.py", "--vdd", str(vdd), "--path", "path.txt",
                           "--cell", "cell.txt", "--sense", "sense.txt", "--standby", "standby.txt",

@@ -26,10 +26,13 @@ plan are in `docs/design_review.rst`, and their rows are R2.1 and R2.2 below.
 
 Lesser findings:
 - Retention: the retention bench ramps to 0.7 V, holds 1 us, ramps back and
-  reads both pairs through the sense amplifier; it prints the hold margin at
-  0.7 V (DC butterfly of a coupled pair) beside its pass count: 20 of 20
-  samples read back at every corner; the lowest hold margin 119.4 mV
-  (sf_cold, 1.14 V, mismatch).
+  reads both pairs through the sense amplifier: 20 of 20 samples read back at
+  every corner. It printed the hold margin at 0.7 V (DC butterfly of a
+  coupled pair) beside its pass count, the lowest 119.4 mV (sf_cold, 1.14 V,
+  mismatch), until those DC sweeps, which solved the whole column at each
+  point and took about 18 of each sample's 20 s, were taken out for CI's time
+  budget; the pair's hold margin against the rail is the model's hold bench
+  (benches/model/hold.sp, row model_hold_rail), nominal.
 - Standby: every pair is written in agreement before the clock stops
   (benches/stimulus.py, standby).
 - SA: the output latch is set by the SA outputs, never by a fixed delay
