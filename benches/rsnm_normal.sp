@@ -1,4 +1,4 @@
-* rsnm_normal: read static noise margin of a cell in normal mode (CL = 0) at the normal-mode rail vddn
+* rsnm_normal: read static noise margin of a cell in normal mode (CL = 0) at both ends of the normal-mode rail
 * One pair of cells as in the array (the odd row is the leaf turned by 180
 * degrees, X of each row on the partner's node of the same bitline side), the
 * links off. Read condition at vddn: bitlines held at vddn, the even row's
@@ -6,11 +6,14 @@
 * wordline). Butterfly of the accessed cell: curve 1 forces its BL-side node
 * QE and reads its BLB-side node QBE; curve 2 forces QBE and reads QE. The
 * forcing is a 1 mohm or 1 Tohm resistor from the sweep, switched by
-* alterparam, so that both runs see the same cells (the same mismatch draw).
+* alterparam, so that every run sees the same cells (the same mismatch draw).
 * The partner's nodes are left free (its links are off).
-* scripts/snm.py takes the largest square in each lobe and prints both lobes
-* and the worse (snm_normal_hi_mv); the row takes mean - 3 sigma over the
-* mismatch samples at vddn 1.62 and 1.98 V.
+* Both ends of the rail in one run, the same cells: vddn = 1.98 V
+* (bfly_normal_hi.txt) and 1.62 V (bfly_normal_lo.txt), whatever vddn the
+* corner sets. scripts/snm.py takes the largest square in each lobe and
+* prints both lobes and the worse (snm_normal_hi_mv, snm_normal_lo_mv); the
+* rows rsnm_normal and rsnm_normal_low take mean - 3 sigma over the mismatch
+* samples.
 .param vddn=1.98
 .param rfa=1m rfb=1T
 .include ../build/xschem/eggtwin_bitcell.spice
@@ -27,11 +30,25 @@ RFA QE SW {rfa}
 RFB QBE SW {rfb}
 .dc VSW 0 {vddn} 2m
 .control
+* the upper end of the rail
+alterparam vddn=1.98
+reset
 run
 alterparam rfa=1T
 alterparam rfb=1m
 reset
 run
 wrdata bfly_normal_hi.txt dc1.v(qbe) v(qe)
+* the lower end, the same cells
+alterparam vddn=1.62
+alterparam rfa=1m
+alterparam rfb=1T
+reset
+run
+alterparam rfa=1T
+alterparam rfb=1m
+reset
+run
+wrdata bfly_normal_lo.txt dc3.v(qbe) v(qe)
 .endc
 .end

@@ -8,10 +8,12 @@
 * mode (CL high) at vdd. Controls come from kit buffers on the rail, fed by
 * sources with 0.2 ns edges; the write driver is off (WEN low).
 *
-* One read with a held split: PREB rises at 1 ns; the wordline pulse, from
-* 1.5 ns to 2.7 ns at a level wlamp x vdd (a source behind 200 ohm, 0.2 ns
-* edges), lets the cell discharge one bitline and data line by an amount set
-* by wlamp, and then stops; SAE rises at 3.4 ns, after the pulse has ended,
+* One read with a held split: PREB rises at 0.2 ns (the operating point is
+* the precharged state, so the run starts just before the access); the
+* wordline pulse, from 0.7 ns to 1.9 ns at a level wlamp x vdd (a source
+* behind 200 ohm, 0.2 ns edges), lets the cell discharge one bitline and data
+* line by an amount set by wlamp, and then stops; SAE rises at 2.6 ns, after
+* the pulse has ended,
 * on a split that no longer moves. So the split that the
 * latch sees is the one at SAE (taken when SAE crosses half the rail), and
 * what the latch kicks back into the data lines is in the result. Pair 0
@@ -45,14 +47,14 @@
 .include ../netlist/eggtwin_colio.spice
 VDD VDD 0 {vdd}
 VCL SCL 0 {vdd}
-VPREB SPREB 0 PWL(0 0 1n 0 1.2n {vdd})
+VPREB SPREB 0 PWL(0 0 0.2n 0 0.4n {vdd})
 VWEN SWEN 0 0
 VD SD 0 0
 VCS SCS 0 {vdd}
 VCSB SCSB 0 0
-VWL0 SWL0 0 PWL(0 0 1.5n 0 1.7n {wlamp*vdd*(1-sel)} 2.5n {wlamp*vdd*(1-sel)} 2.7n 0)
-VWL2 SWL2 0 PWL(0 0 1.5n 0 1.7n {wlamp*vdd*sel} 2.5n {wlamp*vdd*sel} 2.7n 0)
-VSAE SSAE 0 PWL(0 0 3.4n 0 3.6n {vdd})
+VWL0 SWL0 0 PWL(0 0 0.7n 0 0.9n {wlamp*vdd*(1-sel)} 1.7n {wlamp*vdd*(1-sel)} 1.9n 0)
+VWL2 SWL2 0 PWL(0 0 0.7n 0 0.9n {wlamp*vdd*sel} 1.7n {wlamp*vdd*sel} 1.9n 0)
+VSAE SSAE 0 PWL(0 0 2.6n 0 2.8n {vdd})
 XB1 SCL 0 0 VDD VDD CL sky130_fd_sc_hd__buf_4
 XB2 SPREB 0 0 VDD VDD PREB sky130_fd_sc_hd__buf_8
 XB3 SWEN 0 0 VDD VDD WEN sky130_fd_sc_hd__buf_2
@@ -100,8 +102,8 @@ while pol < 2
   if early0 eq 0
     alterparam wlamp = 0
     reset
-    tran 20p 8.1n
-    meas tran qend find v(q) at=8.0n
+    tran 20p 7.3n
+    meas tran qend find v(q) at=7.2n
     set pn = $curplot
     setplot const
     let qhi = {$pn}.qend gt half
@@ -112,8 +114,8 @@ while pol < 2
     * the full pulse: a sample that cannot read even there fails its row
     alterparam wlamp = 1
     reset
-    tran 20p 8.1n
-    meas tran qend find v(q) at=8.0n
+    tran 20p 7.3n
+    meas tran qend find v(q) at=7.2n
     meas tran tsae when v(sae)=$&half rise=1
     let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
     meas tran splitv find sp at=$&tsae
@@ -132,8 +134,8 @@ while pol < 2
         let mid = (lo + hi) / 2
         alterparam wlamp = $&mid
         reset
-        tran 20p 8.1n
-        meas tran qend find v(q) at=8.0n
+        tran 20p 7.3n
+        meas tran qend find v(q) at=7.2n
         meas tran tsae when v(sae)=$&half rise=1
         let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
         meas tran splitv find sp at=$&tsae

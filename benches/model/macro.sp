@@ -19,7 +19,9 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
-.tran 10n {tstop} uic
+* The run ends with the last timed read's cycle (t_read_end, one period after
+* its CLK edge): the stimulus's closing idle cycle is not simulated.
+.tran 10n {t_read_end} uic
 .control
 run
 wrdata macro_access.txt v(clk) v(q0) v(q1) v(q2) v(q3)

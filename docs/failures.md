@@ -357,3 +357,38 @@ name their run; all are schematic simulations.
   note printed; a segment that never rises closes the window at the cycle's
   end. The model's split at SAE then falls to 0.5 mV and its read rail
   lies above the corner's.
+
+## The model bench's decks ran without the kit's ngspice initialisation
+- Seen: the model bench took about 290 s a corner in CI, most of it before
+  its macro deck began to simulate; `ngspice -b` on a macro deck with no
+  .spiceinit spent about 180 s reading it (3.3 GB), 10 s with the kit's
+  initialisation.
+- Cause: the bench wrote its own .spiceinit (one thread only) into its run
+  folder, which ngspice reads before the sign-off's; so its decks ran
+  without the kit's HSPICE compatibility mode (libs.tech/combined/spinit),
+  which drops each transistor's unused model bins before the subcircuits are
+  expanded, and not as the sign-off's own benches run.
+- Fix: the bench's .spiceinit carries the kit's lines and one thread. At
+  ss_cold (`signoff sim signoff/eggtwin.toml model --corner ss_cold`) the
+  block benches' figures moved a little: the model's split at SAE 597.45 to
+  587.98 mV, its access 13.350 to 13.385 ns, agreement 9.21 to 8.79 %.
+
+## CI over its time budget
+- Seen: CI on a clean clone of commit f810f0e: 2540 s on 8 cores, about
+  246 core-minutes (budget 30 minutes and 3 hours).
+- Cause: every macro deck began with an operating point at t = 0 with the
+  rails at 0 V, which took about 45 s of gmin stepping a run; the model
+  bench's decks (above); the retention bench's DC butterfly, which solved
+  the whole column at every point (about 18 of 20 s a sample); the normal
+  mode's butterflies at 1.62 and 1.98 V in separate runs; the access decks'
+  closing idle cycle.
+- Fix: the macro decks start from their initial conditions (uic; access at
+  tt moved by no digit shown, access_normal's split by 0.5 mV); the
+  retention bench reads back its pairs without the butterfly; the model
+  bench runs its macro deck after its block decks (2.6 GB at a time); both
+  ends of the normal-mode rail in one run on the same cells (rows
+  rsnm_normal and rsnm_normal_low; sample 1 at ff_hot gave 148.4806 and
+  170.0305 mV either way); the access decks stop after the last timed read;
+  the sa_offset deck starts 0.8 ns before its access (same figures to 0.1
+  uV on four samples); CI runs the column beside the macro. Eight runs at
+  once (2.6 GB each) ran out of memory beside other work: seven.
