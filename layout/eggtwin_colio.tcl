@@ -25,8 +25,8 @@ array set S {
   mux_n {1.0 0.15}   mux_p {1.0 0.15}
   wd_ip {0.84 0.15}  wd_in {0.42 0.15}  wd_ep {0.84 0.15}  wd_en {0.42 0.15}
   wd_w {2.0 0.15}    wd_d {2.0 0.15}    wd_u {2.0 0.15}    wd_v {2.0 0.15}
-  sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {3.0 0.3}
-  sa_n {2.0 0.3}     sa_p {1.68 0.35 lvt}    sa_r {0.42 0.15}
+  sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {6.0 0.3}
+  sa_n {4.0 0.3}     sa_p {3.36 0.35 lvt}    sa_r {0.42 0.15}
   sa_ivp {1.0 0.15}  sa_ivn {0.42 0.15} sa_xp {0.84 0.15}  sa_xn {0.42 0.15}
   sa_qp {2.0 0.15}   sa_qn {1.0 0.15}   sa_kfp {0.42 0.15} sa_kfn {0.42 0.15}
   sa_kbp {0.42 1.0}  sa_kbn {0.42 1.0}
@@ -493,7 +493,9 @@ foreach name {A B C D E1 E2} {
   set items [set row$name]
   set wmax 0.41
   foreach it $items { if {[lindex $it 0] in {p n}} { set wmax [expr {max($wmax, [lindex $S([lindex $it 1]) 0])}] } }
-  if {$name ne "A"} { set yr [expr {min($ylast - 0.6, $yrprev - 0.75 - $wmax)}] }
+  # a row's top (its gates' ends 0.13 past its widest device) 0.21 clear of
+  # the gate pads under the row above (0.485 under its diffusion)
+  if {$name ne "A"} { set yr [expr {min($ylast - 0.6, $yrprev - 0.83 - $wmax)}] }
   set pins [row [dict get $rowx $name] $yr $items]
   set order [dict get $orders $name]
   set reach {}

@@ -16,12 +16,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 480 620 2 1 {name=MPD1 L=0.15 W=0.84 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 480 820 0 0 {name=MPD2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 660 720 2 1 {name=MPDE L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 680 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 860 540 0 0 {name=MI1 L=0.3 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 540 0 1 {name=MI2 L=0.3 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 1 {name=MN1 L=0.3 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 360 0 0 {name=MN2 L=0.3 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 1 {name=MP1 L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=MP2 L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 540 0 0 {name=MI1 L=0.3 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 540 0 1 {name=MI2 L=0.3 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 1 {name=MN1 L=0.3 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 360 0 0 {name=MN2 L=0.3 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 1 {name=MP1 L=0.35 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=MP2 L=0.35 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 680 200 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 1 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 740 450 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -54,19 +54,21 @@ C {lab_pin.sym} 940 540 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 540 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 960 600 0 0 {name=lw22 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1060 680 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {MP1, MP2 cross-coupled PMOS: 1.68/0.35 um, low threshold: at 1.14 V,
+T {MP1, MP2 cross-coupled PMOS: 3.36/0.35 um, low threshold: at 1.14 V,
 0 C, slow PMOS, a standard pair stays off while ON1 and ON2 sit near
 mid-rail, and a small split took over 4.6 ns to resolve; in standby both
-sides are at the rail, so they do not leak. Width as the NMOS pair
+sides are at the rail, so they do not leak. Twice 1.68/0.35 (see MI1)
 MR1, MR2 output reset while SAE is low} 1420 170 0 0 0.25 0.25 {}
-T {MN1, MN2 cross-coupled NMOS: 2/0.3 um; its mismatch, not the input pair's,
-set most of the offset at minimum size} 1420 330 0 0 0.25 0.25 {}
+T {MN1, MN2 cross-coupled NMOS: 4/0.3 um; its mismatch, not the input pair's,
+set most of the offset at minimum size; twice 2/0.3, wider, not longer,
+so that the latch regenerates as fast (see MI1)} 1420 330 0 0 0.25 0.25 {}
 T {MR3, MR4 inner-node reset, so that no charge is left from the last decision} 1420 440 0 0 0.25 0.25 {}
-T {MI1, MI2 input pair: 3/0.3 um (0.9 um2). The split that reads both values
-(sa_offset, mean + 3 sigma of 30 samples at ss, 0 C, 1.14 V, Q judged
-4.6 ns after SAE starts): 51.9 mV with this pair and the latch pairs at
-1/0.15 and 0.84/0.15, 33.8 mV with the latch pairs below (the first sizes,
-input 1.5/0.3, gave 64.9 mV with Q judged at 3.6 ns)} 1420 520 0 0 0.25 0.25 {}
+T {MI1, MI2 input pair: 6/0.3 um (1.8 um2). The split that reads both values
+(sa_offset, mean + 3 sigma of 50 samples, 1.14 V, extracted column): 53.6 mV
+at ff, 70 C with this pair at 3/0.3 and the latch pairs at 2/0.3 and
+1.68/0.35; 21.6 mV with all three at twice the area (mismatch ~ 1/sqrt(WL)),
+wider, so that the pair passes more of its split to the latch at the tail's
+current (earlier, schematic: 1.5/0.3 gave 64.9 mV at ss, 0 C)} 1420 520 0 0 0.25 0.25 {}
 T {MT tail: strong, so that the latch resolves within 1 ns at ss, 1.14 V} 1100 700 0 0 0.25 0.25 {}
 C {lab_pin.sym} 2140 200 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 340 0 1 {name=l20 sig_type=std_logic lab=VSS}

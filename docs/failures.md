@@ -357,3 +357,24 @@ name their run; all are schematic simulations.
   note printed; a segment that never rises closes the window at the cycle's
   end. The model's split at SAE then falls to 0.5 mV and its read rail
   lies above the corner's.
+
+## Drawn sense amplifier: the spread of its pairs (attempt 4)
+- Seen: after attempt 3, `signoff sim signoff/eggtwin.toml sa_offset
+  --corner ff_hot -j 3` (extracted column, 50 samples): 53.6 mV (mean + 3
+  sigma, limit 50 mV), with 0.9 to 12.5 mV nominal at the five corners.
+- Cause: random mismatch of the input pair (3.0/0.3 um) and the latch pairs
+  (2.0/0.3 um NMOS, 1.68/0.35 um low-threshold PMOS), not the wiring.
+- Fix: each pair at twice its area, wider rather than longer, so that the
+  latch regenerates as fast and the pair passes more of its split to the
+  latch at the tail's current: input 6.0/0.3, latch 4.0/0.3 and 3.36/0.35
+  um, their dummies alike (tail, resets and rows' x unchanged). Same
+  command at each corner, extracted column: ff_hot 21.6, tt 19.9, ss_cold
+  20.4, sf_cold 17.8, fs_hot 20.2 mV; the row is met at the five corners
+  (4.6 mV nominal at ff_hot, `--samples 0 --at vdd=1.14`). The read path:
+  `signoff sim signoff/eggtwin.toml access --corner ss_cold` 15.74 ns at
+  1.14 V (split at SAE 811.4 mV), read right at 1.0 V; `signoff sim
+  signoff/eggtwin.toml rw_coupled --corner tt` 16 words.
+  The taller NMOS row first met the gate pads under the PMOS row (poly.2,
+  0.135 um): the rows' spacing now keeps a row's gate ends 0.21 um clear
+  of them. The column grew from 2159.1 to 2185.5 um2 (`signoff run
+  signoff/column.toml`).
