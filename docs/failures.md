@@ -373,7 +373,12 @@ name their run; all are schematic simulations.
   (4.6 mV nominal at ff_hot, `--samples 0 --at vdd=1.14`). The read path:
   `signoff sim signoff/eggtwin.toml access --corner ss_cold` 15.74 ns at
   1.14 V (split at SAE 811.4 mV), read right at 1.0 V; `signoff sim
-  signoff/eggtwin.toml rw_coupled --corner tt` 16 words.
+  signoff/eggtwin.toml rw_coupled --corner tt` 16 words. What it costs
+  (`signoff sim signoff/eggtwin.toml BENCH --corner C`, benches access,
+  access_normal, energy and standby; before: the datasheet's figures):
+  least split at SAE at fs_hot 236.3 mV coupled and 275.3 mV normal (250.0
+  and 289.8 mV before), read energy at tt, 1.2 V 1.368 pJ (0.885 pJ before;
+  limit 2 pJ), standby at ff_hot 0.099 uA as before.
   The taller NMOS row first met the gate pads under the PMOS row (poly.2,
   0.135 um): the rows' spacing now keeps a row's gate ends 0.21 um clear
   of them. The column grew from 2159.1 to 2185.5 um2 (`signoff run
