@@ -39,7 +39,8 @@ CONFIG = "signoff/eggtwin.toml"
 # at most two at once (-j 2).
 RUNS = {
     "rsnm_tt": ("rsnm", ["--corner", "tt", "--samples", "0", "--at", "vdd=1.2"]),
-    "rsnm_normal_tt": ("rsnm_normal", ["--corner", "tt", "--samples", "0", "--at", "vddn=1.62,1.98"]),
+    # one run holds both ends of the normal-mode rail (1.98 and 1.62 V)
+    "rsnm_normal_tt": ("rsnm_normal", ["--corner", "tt", "--samples", "0"]),
     "access_ss_cold": ("access", ["--corner", "ss_cold", "--samples", "0",
                                   "--at", "vdd=1.0,1.07,1.14,1.2,1.26", "-j", "2"]),
     "standby_ff": ("standby", ["--corner", "ff_hot", "--samples", "0", "--schematic",
@@ -162,11 +163,17 @@ def draw_butterfly_coupled(plt):
 
 
 def draw_butterfly_normal(plt):
-    folders = point_folders("rsnm_normal_tt", "rsnm_normal", "vddn")
+    base = OUT / "rsnm_normal_tt" / "spec" / "rsnm_normal"
+    folders = sorted(base.iterdir()) if base.is_dir() else []
+    if len(folders) != 1:
+        raise PlotError(f"{base}: expected one run, found {len(folders)}: "
+                        "run `python3 scripts/plots.py run` first")
+    folder = folders[0]
+    log = figures(folder / "post.log")
     fig, ax = plt.subplots(figsize=(5.2, 5.6), dpi=110)
-    for vddn, folder in folders.items():
-        (mv,) = need(figures(folder / "post.log"), ["snm_normal_hi_mv"], folder)
-        (x1, y1), (x2, y2) = butterfly(folder / "bfly_normal_hi.txt")
+    for vddn, end in ((1.62, "lo"), (1.98, "hi")):
+        (mv,) = need(log, [f"snm_normal_{end}_mv"], folder)
+        (x1, y1), (x2, y2) = butterfly(folder / f"bfly_normal_{end}.txt")
         line, = ax.plot(x1, y1, lw=1.4, label=f"vddn {vddn:.2f} V: {mv:.1f} mV")
         ax.plot(x2, y2, lw=1.4, color=line.get_color())
     ax.set_xlabel("BL-side node (V)")

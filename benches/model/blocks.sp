@@ -245,7 +245,10 @@ CNQ3 NQ3 0 10f
 .save v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 + v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
 .control
-tran 0.5n 450n
+* steps of at most 0.2 ns: with the default 0.5 ns the amplifiers' decisions
+* at small splits came out wrong at sf_cold (no output moved in a read); 0.2
+* ns reads as 0.05 ns does there
+tran 0.5n 450n 0 0.2n
 wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
 wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)

@@ -418,3 +418,22 @@ name their run; all are schematic simulations.
   0.135 um): the rows' spacing now keeps a row's gate ends 0.21 um clear
   of them. The column grew from 2159.1 to 2185.5 um2 (`signoff run
   signoff/column.toml`).
+
+## Model: the sense section's decisions depended on the time step
+- Seen: CI on a clean clone of commit 4ec89df (the amplifier of attempt 4):
+  the model and model_read benches stopped at sf_cold with "sense: no
+  output moves in read 11"; the three schematic amplifiers of the section
+  read 0 where the word was 1 at splits of 60 to 100 mV, and the row
+  select_nmos_minimum's fault could not be judged.
+- Cause: blocks.sp ran with ngspice's default step limit (0.5 ns for its
+  450 ns); at sf_cold the regeneration of the larger latch fell between
+  steps. With 0.05 and 0.2 ns steps every schematic amplifier reads right
+  from 20 mV.
+- Fix: steps of at most 0.2 ns (`signoff sim signoff/eggtwin.toml
+  model_read --corner sf_cold`: split at SAE 823.99 mV, sa_need 100 mV).
+- Left open: in that section the drawn amplifier still reads 1 only from
+  100 mV at sf_cold, where the offset bench finds 1.96 mV nominal
+  (`signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --samples
+  0`); the section gives the amplifier 4 ns of precharge between reads, the
+  macro a cycle's low phase. The model's sa_need is then the larger, on the
+  safe side.
