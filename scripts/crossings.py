@@ -4,8 +4,8 @@
 The crossings are the locked corners' processes at the other end of the
 temperature range: ss and sf at 70 C, ff and fs at 0 C, each in coupling
 mode at vdd 1.14 and 1.26 V (access, sa_offset, write_trip, rsnm,
-retention) and in normal mode at vddn 1.62 and 1.98 V (rsnm_normal,
-access_normal). Each run is one `signoff sim` command, which the table
+retention) and in normal mode at vddn 1.62 and 1.98 V (access_normal; the
+rsnm_normal deck runs both ends of the rail in one run). Each run is one `signoff sim` command, which the table
 names with the figures that it printed; a run that printed no figure is
 listed as such. Mismatch benches run with --samples N (default 10); with --schematic the
 drawn column and bitcell are simulated from their schematics, else from
@@ -26,6 +26,8 @@ NORMAL = ["access_normal", "rsnm_normal"]
 # the benches whose rows have mismatch samples; the macro benches run
 # nominal (--samples 0), since a sample of theirs costs minutes
 MISMATCH = {"sa_offset", "write_trip", "rsnm", "retention", "rsnm_normal"}
+# benches whose deck sets the normal-mode rail to both its ends in one run
+BOTH_ENDS = {"rsnm_normal"}
 OUT = Path("build/crossings")
 
 
@@ -39,6 +41,10 @@ def runs(benches, corners):
                     yield bench, corner, f"temp={temp}", f"vdd={vdd}"
         for bench in NORMAL:
             if bench in benches:
+                if bench in BOTH_ENDS:
+                    # the deck runs both ends of the rail itself
+                    yield bench, corner, f"temp={temp}", None
+                    continue
                 for vddn in ("1.62", "1.98"):
                     yield bench, corner, f"temp={temp}", f"vddn={vddn}"
 
@@ -57,9 +63,10 @@ def main(argv=None):
     corners = args.corners.split(",")
     rows = []
     for bench, corner, temp, rail in runs(benches, corners):
-        out = OUT / f"{bench}_{corner}_{temp}_{rail}".replace("=", "")
+        out = OUT / f"{bench}_{corner}_{temp}{'_' + rail if rail else ''}".replace("=", "")
         cmd = ["signoff", "sim", "signoff/eggtwin.toml", bench,
-               *(["--schematic"] if args.schematic else []), "--corner", corner, "--at", temp, "--at", rail,
+               *(["--schematic"] if args.schematic else []), "--corner", corner, "--at", temp,
+               *(["--at", rail] if rail else []),
                "--samples", str(args.samples if bench in MISMATCH else 0), "-j", str(args.j),
                "--out", str(out)]
         res = subprocess.run(cmd, capture_output=True, text=True)

@@ -65,7 +65,7 @@ eggtwin_colio and the drawn bitcell from their extracted netlists (C only;
 every column's cells are the drawn bitcell's) and the other blocks from their
 schematics with estimated wire loads; "schematic" means the drawn cells'
 schematics; "model" the real-number model with parameters from the block
-benches. Run: CI (`.ci/run`) on a clean clone of commit f810f0e, read from its
+benches. Run: CI (`.ci/run`) on a clean clone of commit ba4fb9a, read from its
 run folders (`build/signoff/*/spec/`); the datasheet's table is generated
 from the same run. signoff's own table says "met on the schematic" for every
 row of this kind-models configuration, whatever netlists a row simulated.
@@ -76,31 +76,35 @@ row of this kind-models configuration, whatever netlists a row simulated.
 | rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | every corner | extracted |
 | rw_coupled_own_vdd (project row): tt 1.2 V, ff_hot 1.26 V | at least 16 | 16 | tt, ff_hot | extracted |
 | rw_normal (project row): normal mode at vddn, 20 MHz | at least 16 | 16 at every corner | every corner | extracted |
-| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 14.71 ns | ss_cold, 1.14 V | extracted |
+| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 14.77 ns | ss_cold, 1.14 V | extracted |
 | read_1v0 (stretch) | a correct read | correct | ss_cold, 1.0 V | extracted |
 | rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 141.4 mV | sf_cold, the worst | extracted bitcell |
 | margin_ratio | at least 1.2 | 1.229 | tt, 1.2 V | extracted bitcell |
-| rsnm_normal (project row): normal-mode read SNM at vddn 1.62 and 1.98 V, 50 samples | at least 50 mV | 106.8 mV | ff_hot, 1.98 V, the worst | extracted bitcell |
+| rsnm_normal / rsnm_normal_low (project rows): normal-mode read SNM at vddn 1.98 / 1.62 V, the same 50 samples | at least 50 mV | 106.8 mV / 130.8 mV | ff_hot, the worst | extracted bitcell |
 | retention_0v7: pair held at 0.7 V, 20 samples | every sample | every sample at every corner | every corner | extracted, with mismatch |
 | standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.099 uA | ff_hot, 1.26 V, 70 C | schematic |
-| read_energy_pj | at most 2 pJ | 0.885 pJ | tt, 1.2 V | extracted |
-| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 50 samples | at most 50 mV | 53.6 mV: **unmet** after three attempts, in signoff/pending | ff_hot, the worst | extracted |
-| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 250.0 mV / 289.8 mV | fs_hot, the least | extracted |
-| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 10.7 mV | fs_hot, the worst | schematic |
-| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.017 (coupling, sf_cold) and 0.043 (normal, ff_hot) of the rail; no bad read or write; highest segment at a PREB or CSEL change 56.7 mV (ss_cold, bound 114) | every corner | extracted |
-| model_access_agree: the model's access time against the transistors | at most 15 % | 9.21 % (ss_cold); 0.76 to 9.21 % | every corner | model against extracted |
-| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 333.1 mV (fs_hot), 0.928 V, 0.915 V (ss_cold), 0.483 V (sf_cold), 0.128 uA (ff_hot) | every corner | model |
+| read_energy_pj | at most 2 pJ | 1.475 pJ | tt, 1.2 V | extracted |
+| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 50 samples | at most 50 mV | 21.6 mV (17.8 to 21.6 over the corners) | ff_hot, the worst | extracted |
+| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 236.3 mV / 275.4 mV | fs_hot, the least | extracted |
+| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 10.8 mV | fs_hot, the worst | schematic |
+| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.017 (coupling, sf_cold) and 0.043 (normal, ff_hot) of the rail; no bad read or write; highest segment at a PREB or CSEL change 10.1 mV (ff_hot, bound 114) | every corner | extracted |
+| model_access_agree: the model's access time against the transistors | at most 15 % | 10.14 % (ss_cold); 0.33 to 10.14 % | every corner | model against extracted |
+| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 349.2 mV (fs_hot), 0.930 V, 0.918 V (ss_cold), 0.483 V (sf_cold), 0.126 uA (ff_hot) | every corner | model |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | Icarus, around the model |
 | flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 50 ns, 0, 0, 0 | 50 ns, +4.21 ns, +0.19 ns, 0 | slow and fast, 5 % derate | stock OpenROAD flow, sky130hd |
 | column_rw (column.toml) | at least 4 | 4 at every corner | every corner | extracted |
 | bitcell_rsnm (column.toml) | at least 50 mV | 171.7 mV | sf_cold, the worst | extracted |
-| cell_area | reported | 22.02 um2; column 2159 um2 | | drawn layout |
+| cell_area | reported | 22.02 um2; column 2185.5 um2 | | drawn layout |
 | planted faults | each caught | odd_row_mirrored, halved_pulldown, select_nmos_minimum (through the model), march_count_short; odd_row_unturned_layout (column) | | |
 
-CI's cost: that run took 2540 s on 8 cores and about 246 core-minutes (the
-machine's CPU time over the run, read from /proc/stat, with nothing else
-running): over the 30 minutes and 3 hours that CI is given
-(signoff/pending: ci_time).
+CI's cost: that run took 1701 s on 8 cores (`time bash .ci/run`, with
+`CI=true` and an empty HOME, nothing else running) and 168 core-minutes (the
+machine's CPU time over the run, from /proc/stat; the run's own user and
+system time 167 minutes), within the 30 minutes and 3 hours that CI is
+given. Its parts: tests 17 s, the sign-off's rows 1277 s at 7 runs at once,
+the planted faults 402 s, the column beside them. A 2-core machine was not
+tried: 168 core-minutes on two cores is at least 84 minutes, within CI's 2
+hours.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run. The layout:
@@ -116,9 +120,11 @@ project's own rows, at the locked corners, with mismatch where a row asks for
 it. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 `signoff run signoff/column.toml` judges the drawn column and bitcell (kind
 analog: DRC, LVS, extraction, the locked rows column_rw and bitcell_rsnm,
-the planted layout fault). The macro's configuration ends SIGNOFF OPEN: the
-rows and parts not met or not built yet stand in `signoff/pending`, which CI
-prints; the column's ends SIGNOFF PASS.
+the planted layout fault). In the CI run above both configurations end
+SIGNOFF PASS: every row of the specification and every project row is met.
+The parts of the design review not met in full (the sense timing's replica,
+the standby rule in the slices, the crossings' margin ratio) stand in
+`signoff/pending`, which CI prints; they are not rows that signoff judges.
 
 ## Commands
 

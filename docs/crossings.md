@@ -13,59 +13,55 @@ its own corner or rail says so in its text).
 
 | command | printed |
 |---|---|
-| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.14 --samples 0 -j 1 --out build/crossings/access_ff_hot_temp0_vdd1.14` | access ff_hot temp=0.0 vdd=1.14: edge6_t_access_ns=7.6737, edge6_read_ok=1, edge6_split_mv=690.59, edge8_t_access_ns=6.9736, edge8_read_ok=1, edge8_split_mv=947.4, t_access_ns=7.6737, read_ok=1, split_mv=690.59; row access_ns, met on the schematic: 7.6737 ns (at most 20) at ff_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 690.59 mV (at least 100) at ff_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.26 --samples 0 -j 1 --out build/crossings/access_ff_hot_temp0_vdd1.26` | access ff_hot temp=0.0 vdd=1.26: edge6_t_access_ns=5.2771, edge6_read_ok=1, edge6_split_mv=853.47, edge8_t_access_ns=4.5099, edge8_read_ok=1, edge8_split_mv=935.76, t_access_ns=5.2771, read_ok=1, split_mv=853.47; row access_ns, met on the schematic: 5.2771 ns (at most 20) at ff_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 853.47 mV (at least 100) at ff_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.62 --samples 0 -j 1 --out build/crossings/access_normal_ff_hot_temp0_vddn1.62` | access_normal ff_hot temp=0.0 vddn=1.62: edge6_t_access_ns=2.5345, edge6_read_ok=1, edge6_split_mv=680.87, edge8_t_access_ns=2.211, edge8_read_ok=1, edge8_split_mv=917.29, t_access_ns=2.5345, read_ok=1, split_mv=680.87; row split_at_sae_normal, met on the schematic: 680.87 mV (at least 100) at ff_hot temp=0.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.98 --samples 0 -j 1 --out build/crossings/access_normal_ff_hot_temp0_vddn1.98` | access_normal ff_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.7765, edge6_read_ok=1, edge6_split_mv=1083.8, edge8_t_access_ns=1.5996, edge8_read_ok=1, edge8_split_mv=1165, t_access_ns=1.7765, read_ok=1, split_mv=1083.8; row split_at_sae_normal, met on the schematic: 1083.78 mV (at least 100) at ff_hot temp=0.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.14 --samples 0 -j 1 --out build/crossings/access_fs_hot_temp0_vdd1.14` | access fs_hot temp=0.0 vdd=1.14: ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.14/spec/access/fs_hot_temp_0.0_vdd_1.14/run.log; row access_ns, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0 vdd=1.14, ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.14/spec/access/fs_hot_temp_0.0_vdd_1.14/run.log; row read_1v0, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0 vdd=1.14, ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.14/spec/access/fs_hot_temp_0.0_vdd_1.14/run.log; row split_at_sae_coupled, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0 vdd=1.14, ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.14/spec/access/fs_hot_temp_0.0_vdd_1.14/run.log |
-| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.26 --samples 0 -j 1 --out build/crossings/access_fs_hot_temp0_vdd1.26` | access fs_hot temp=0.0 vdd=1.26: ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.26/spec/access/fs_hot_temp_0.0_vdd_1.26/run.log; row access_ns, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0 vdd=1.26, ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.26/spec/access/fs_hot_temp_0.0_vdd_1.26/run.log; row read_1v0, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0 vdd=1.26, ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.26/spec/access/fs_hot_temp_0.0_vdd_1.26/run.log; row split_at_sae_coupled, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0 vdd=1.26, ngspice: exit code -9; see build/crossings/access_fs_hot_temp0_vdd1.26/spec/access/fs_hot_temp_0.0_vdd_1.26/run.log |
-| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.62 --samples 0 -j 1 --out build/crossings/access_normal_fs_hot_temp0_vddn1.62` | access_normal fs_hot temp=0.0 vddn=1.62: edge6_t_access_ns=3.1376, edge6_read_ok=1, edge6_split_mv=708.69, edge8_t_access_ns=2.749, edge8_read_ok=1, edge8_split_mv=761.75, t_access_ns=3.1376, read_ok=1, split_mv=708.69; row split_at_sae_normal, met on the schematic: 708.69 mV (at least 100) at fs_hot temp=0.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.98 --samples 0 -j 1 --out build/crossings/access_normal_fs_hot_temp0_vddn1.98` | access_normal fs_hot temp=0.0 vddn=1.98: edge6_t_access_ns=2.0938, edge6_read_ok=1, edge6_split_mv=884.05, edge8_t_access_ns=1.8176, edge8_read_ok=1, edge8_split_mv=909.94, t_access_ns=2.0938, read_ok=1, split_mv=884.05; row split_at_sae_normal, met on the schematic: 884.05 mV (at least 100) at fs_hot temp=0.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.14 --samples 0 -j 1 --out build/crossings/access_ss_cold_temp70_vdd1.14` | access ss_cold temp=70.0 vdd=1.14: edge6_t_access_ns=11.873, edge6_read_ok=1, edge6_split_mv=709.65, edge8_t_access_ns=10.73, edge8_read_ok=1, edge8_split_mv=760.26, t_access_ns=11.873, read_ok=1, split_mv=709.65; row access_ns, met on the schematic: 11.873 ns (at most 20) at ss_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 709.65 mV (at least 100) at ss_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.26 --samples 0 -j 1 --out build/crossings/access_ss_cold_temp70_vdd1.26` | access ss_cold temp=70.0 vdd=1.26: edge6_t_access_ns=7.8568, edge6_read_ok=1, edge6_split_mv=760.43, edge8_t_access_ns=6.9464, edge8_read_ok=1, edge8_split_mv=753.89, t_access_ns=7.8568, read_ok=1, split_mv=753.89; row access_ns, met on the schematic: 7.8568 ns (at most 20) at ss_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 753.89 mV (at least 100) at ss_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.62 --samples 0 -j 1 --out build/crossings/access_normal_ss_cold_temp70_vddn1.62` | access_normal ss_cold temp=70.0 vddn=1.62: edge6_t_access_ns=3.7393, edge6_read_ok=1, edge6_split_mv=687.54, edge8_t_access_ns=3.4108, edge8_read_ok=1, edge8_split_mv=822.61, t_access_ns=3.7393, read_ok=1, split_mv=687.54; row split_at_sae_normal, met on the schematic: 687.54 mV (at least 100) at ss_cold temp=70.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.98 --samples 0 -j 1 --out build/crossings/access_normal_ss_cold_temp70_vddn1.98` | access_normal ss_cold temp=70.0 vddn=1.98: ngspice: exit code -9; see build/crossings/access_normal_ss_cold_temp70_vddn1.98/spec/access_normal/ss_cold_temp_70.0_vddn_1.98/run.log; row split_at_sae_normal, not measured: 1 of 1 runs gave no value: at ss_cold temp=70.0 vddn=1.98, ngspice: exit code -9; see build/crossings/access_normal_ss_cold_temp70_vddn1.98/spec/access_normal/ss_cold_temp_70.0_vddn_1.98/run.log |
-| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.14 --samples 0 -j 1 --out build/crossings/access_sf_cold_temp70_vdd1.14` | access sf_cold temp=70.0 vdd=1.14: ngspice: exit code -9; see build/crossings/access_sf_cold_temp70_vdd1.14/spec/access/sf_cold_temp_70.0_vdd_1.14/run.log; row access_ns, not measured: 1 of 1 runs gave no value: at sf_cold temp=70.0 vdd=1.14, ngspice: exit code -9; see build/crossings/access_sf_cold_temp70_vdd1.14/spec/access/sf_cold_temp_70.0_vdd_1.14/run.log; row read_1v0, not measured: 1 of 1 runs gave no value: at sf_cold temp=70.0 vdd=1.14, ngspice: exit code -9; see build/crossings/access_sf_cold_temp70_vdd1.14/spec/access/sf_cold_temp_70.0_vdd_1.14/run.log; row split_at_sae_coupled, not measured: 1 of 1 runs gave no value: at sf_cold temp=70.0 vdd=1.14, ngspice: exit code -9; see build/crossings/access_sf_cold_temp70_vdd1.14/spec/access/sf_cold_temp_70.0_vdd_1.14/run.log |
-| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.26 --samples 0 -j 1 --out build/crossings/access_sf_cold_temp70_vdd1.26` | access sf_cold temp=70.0 vdd=1.26: edge6_t_access_ns=6.5019, edge6_read_ok=1, edge6_split_mv=1028.2, edge8_t_access_ns=5.7222, edge8_read_ok=1, edge8_split_mv=999.12, t_access_ns=6.5019, read_ok=1, split_mv=999.12; row access_ns, met on the schematic: 6.5019 ns (at most 20) at sf_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 999.12 mV (at least 100) at sf_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.62 --samples 0 -j 1 --out build/crossings/access_normal_sf_cold_temp70_vddn1.62` | access_normal sf_cold temp=70.0 vddn=1.62: edge6_t_access_ns=3.0224, edge6_read_ok=1, edge6_split_mv=674.14, edge8_t_access_ns=2.7016, edge8_read_ok=1, edge8_split_mv=999.77, t_access_ns=3.0224, read_ok=1, split_mv=674.14; row split_at_sae_normal, met on the schematic: 674.14 mV (at least 100) at sf_cold temp=70.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.98 --samples 0 -j 1 --out build/crossings/access_normal_sf_cold_temp70_vddn1.98` | access_normal sf_cold temp=70.0 vddn=1.98: edge6_t_access_ns=2.167, edge6_read_ok=1, edge6_split_mv=1032.4, edge8_t_access_ns=1.9364, edge8_read_ok=1, edge8_split_mv=1133.5, t_access_ns=2.167, read_ok=1, split_mv=1032.4; row split_at_sae_normal, met on the schematic: 1032.42 mV (at least 100) at sf_cold temp=70.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.14` | sa_offset ss_cold temp=70.0 vdd=1.14 mismatch: qend=-0.031043..1.1708(sigma 0.527), tsae=3.7802e-09..3.8362e-09(sigma 1.69e-11), splitv=-0.00038118..1.1265(sigma 0.334), sa_need0_mv=-0.14688..24.951(sigma 7.8), sa_need1_mv=0..20.027(sigma 6.45), sa_offset_mv=5.892..24.951(sigma 6.23); row sa_offset, met on the schematic: 31.85631 mV (at most 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -5.505 to 31.856 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.26` | sa_offset ss_cold temp=70.0 vdd=1.26 mismatch: qend=-0.0041491..1.3053(sigma 0.606), tsae=3.7136e-09..3.7471e-09(sigma 8.65e-12), splitv=-0.00029309..1.299(sigma 0.407), sa_need0_mv=-0.14677..20.981(sigma 6.57), sa_need1_mv=0..16.878(sigma 6.15), sa_offset_mv=1.3435..20.981(sigma 6.55); row sa_offset, met on the schematic: 28.85737 mV (at most 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -10.436 to 28.857 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/write_trip_ss_cold_temp70_vdd1.14` | write_trip ss_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=5.6496..6.5195(sigma 0.298), wt_dl_mv=2.5141..2.94(sigma 0.144), wt_node_mv=7.1688..8.1475(sigma 0.348); row write_trip, met on the schematic: 6.51946 mV (at most 100) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 5.6496 to 6.5195 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/write_trip_ss_cold_temp70_vdd1.26` | write_trip ss_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=8.6968..9.6785(sigma 0.336), wt_dl_mv=3.952..4.444(sigma 0.167), wt_node_mv=11.015..12.12(sigma 0.393); row write_trip, met on the schematic: 9.678529 mV (at most 100) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 8.6968 to 9.6785 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/rsnm_ss_cold_temp70_vdd1.14` | rsnm ss_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=203.51..236.76(sigma 11.8), snm_coupled_lobe2_mv=205.36..243.82(sigma 10.2), snm_coupled_mv=203.51..229.88(sigma 8.13), snm_normal_lobe1_mv=164.4..202.68(sigma 15), snm_normal_lobe2_mv=170.44..206.84(sigma 9.68), snm_normal_mv=164.4..191.18(sigma 9.91), snm_ratio=1.1424..1.2746(sigma 0.0359); rsnm ss_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=220.51, snm_coupled_lobe2_mv=220.51, snm_coupled_mv=220.51, snm_normal_lobe1_mv=186.33, snm_normal_lobe2_mv=186.33, snm_normal_mv=186.33, snm_ratio=1.1834; row rsnm_coupled, met on the schematic: 186.7612 mV (at least 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 186.76 to 235.52; row margin_ratio, missed on the schematic: 1.183393 x (at least 1.2) at ss_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/rsnm_ss_cold_temp70_vdd1.26` | rsnm ss_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=232.77..263.89(sigma 11.3), snm_coupled_lobe2_mv=232.52..271.63(sigma 10.6), snm_coupled_mv=232.52..258.78(sigma 8.05), snm_normal_lobe1_mv=182.39..219.41(sigma 14.7), snm_normal_lobe2_mv=186.6..225.25(sigma 10.3), snm_normal_mv=182.39..209.42(sigma 9.86), snm_ratio=1.193..1.3105(sigma 0.0328); rsnm ss_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=249.53, snm_coupled_lobe2_mv=249.53, snm_coupled_mv=249.53, snm_normal_lobe1_mv=203.67, snm_normal_lobe2_mv=203.67, snm_normal_mv=203.67, snm_ratio=1.2252; row rsnm_coupled, met on the schematic: 215.868 mV (at least 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 215.87 to 264.18; row margin_ratio, met on the schematic: 1.225184 x (at least 1.2) at ss_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/retention_ss_cold_temp70_vdd1.14` | retention ss_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.14, qb=2.1381e-07..3.9288e-07(sigma 5.46e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=220.52..233.95(sigma 4.41), hold_snm_lobe2_mv=211.85..237.25(sigma 8.61), hold_snm_mv=211.85..230.51(sigma 6.01); row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/retention_ss_cold_temp70_vdd1.26` | retention ss_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.26, qb=2.1719e-07..4.0634e-07(sigma 5.64e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=220.52..233.95(sigma 4.41), hold_snm_lobe2_mv=211.85..237.25(sigma 8.61), hold_snm_mv=211.85..230.51(sigma 6.01); row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner ss_cold --at temp=70 --at vddn=1.62 --samples 10 -j 1 --out build/crossings/rsnm_normal_ss_cold_temp70_vddn1.62` | rsnm_normal ss_cold temp=70.0 vddn=1.62 mismatch: snm_normal_hi_lobe1_mv=208.05..245.09(sigma 14.4), snm_normal_hi_lobe2_mv=206.09..253.57(sigma 12.8), snm_normal_hi_mv=206.09..236.5(sigma 9.97); row rsnm_normal, met on the schematic: 185.8274 mV (at least 50) at ss_cold temp=70.0 vddn=1.62, 3sigma of 10 samples; 2 values from 185.83 to 245.65 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner ss_cold --at temp=70 --at vddn=1.98 --samples 10 -j 1 --out build/crossings/rsnm_normal_ss_cold_temp70_vddn1.98` | rsnm_normal ss_cold temp=70.0 vddn=1.98 mismatch: snm_normal_hi_lobe1_mv=194.26..232.8(sigma 14.4), snm_normal_hi_lobe2_mv=188.83..242.58(sigma 14.8), snm_normal_hi_mv=188.83..224.46(sigma 10.5); row rsnm_normal, met on the schematic: 170.4791 mV (at least 50) at ss_cold temp=70.0 vddn=1.98, 3sigma of 10 samples; 2 values from 170.48 to 233.24 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.14` | sa_offset sf_cold temp=70.0 vdd=1.14 mismatch: qend=-0.029747..1.172(sigma 0.55), tsae=3.7217e-09..3.7507e-09(sigma 9.05e-12), splitv=-0.00045219..1.1837(sigma 0.369), sa_need0_mv=0..23.715(sigma 7.41), sa_need1_mv=0..19.23(sigma 6.73), sa_offset_mv=4.5056..23.715(sigma 6.29); row sa_offset, met on the schematic: 31.30889 mV (at most 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -6.4489 to 31.309 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.26` | sa_offset sf_cold temp=70.0 vdd=1.26 mismatch: qend=-0.011828..1.2637(sigma 0.602), tsae=3.6721e-09..3.693e-09(sigma 5.37e-12), splitv=-0.00036601..1.3122(sigma 0.409), sa_need0_mv=-0.20505..23.145(sigma 7.24), sa_need1_mv=-0.21917..17.147(sigma 6.53), sa_offset_mv=0.70111..23.145(sigma 7.26); row sa_offset, met on the schematic: 31.11539 mV (at most 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.434 to 31.115 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/write_trip_sf_cold_temp70_vdd1.14` | write_trip sf_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=3.363..3.8888(sigma 0.19), wt_dl_mv=1.5667..1.8455(sigma 0.0969), wt_node_mv=4.2026..4.8359(sigma 0.227); row write_trip, met on the schematic: 3.888804 mV (at most 100) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 3.363 to 3.8888 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/write_trip_sf_cold_temp70_vdd1.26` | write_trip sf_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=5.9706..6.6488(sigma 0.243), wt_dl_mv=2.817..3.1793(sigma 0.125), wt_node_mv=7.4763..8.2845(sigma 0.289); row write_trip, met on the schematic: 6.648795 mV (at most 100) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 5.9706 to 6.6488 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/rsnm_sf_cold_temp70_vdd1.14` | rsnm sf_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=146.8..174.53(sigma 10.6), snm_coupled_lobe2_mv=144.59..181.79(sigma 10.5), snm_coupled_mv=144.59..172.63(sigma 8.36), snm_normal_lobe1_mv=101.82..133.1(sigma 13), snm_normal_lobe2_mv=102.85..142.65(sigma 10.6), snm_normal_mv=101.82..127.73(sigma 9.34), snm_ratio=1.3159..1.4758(sigma 0.0512); rsnm sf_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=163.37, snm_coupled_lobe2_mv=163.37, snm_coupled_mv=163.37, snm_normal_lobe1_mv=120.87, snm_normal_lobe2_mv=120.87, snm_normal_mv=120.87, snm_ratio=1.3516; row rsnm_coupled, met on the schematic: 128.7162 mV (at least 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 128.72 to 178.89; row margin_ratio, met on the schematic: 1.351632 x (at least 1.2) at sf_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/rsnm_sf_cold_temp70_vdd1.26` | rsnm sf_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=171.82..198.17(sigma 10.3), snm_coupled_lobe2_mv=167.99..206.9(sigma 11.1), snm_coupled_mv=167.99..197.56(sigma 8.44), snm_normal_lobe1_mv=115.47..146.8(sigma 12.8), snm_normal_lobe2_mv=115.36..156.88(sigma 11.1), snm_normal_mv=115.36..141.83(sigma 9.31), snm_ratio=1.3722..1.5169(sigma 0.0485); rsnm sf_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=188.2, snm_coupled_lobe2_mv=188.2, snm_coupled_mv=188.2, snm_normal_lobe1_mv=134.47, snm_normal_lobe2_mv=134.47, snm_normal_mv=134.47, snm_ratio=1.3996; row rsnm_coupled, met on the schematic: 153.4374 mV (at least 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 153.44 to 204.1; row margin_ratio, met on the schematic: 1.39955 x (at least 1.2) at sf_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/retention_sf_cold_temp70_vdd1.14` | retention sf_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.14, qb=2.6766e-07..4.4008e-07(sigma 5.92e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=141.94..159.12(sigma 4.93), hold_snm_lobe2_mv=133.56..159.23(sigma 7.89), hold_snm_mv=133.56..152.82(sigma 5.6); row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/retention_sf_cold_temp70_vdd1.26` | retention sf_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.26, qb=2.8166e-07..5.1973e-07(sigma 7.1e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=141.94..159.12(sigma 4.93), hold_snm_lobe2_mv=133.56..159.23(sigma 7.89), hold_snm_mv=133.56..152.82(sigma 5.6); row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner sf_cold --at temp=70 --at vddn=1.62 --samples 10 -j 1 --out build/crossings/rsnm_normal_sf_cold_temp70_vddn1.62` | rsnm_normal sf_cold temp=70.0 vddn=1.62 mismatch: snm_normal_hi_lobe1_mv=131.99..166.4(sigma 13.1), snm_normal_hi_lobe2_mv=127.44..176.79(sigma 13.5), snm_normal_hi_mv=127.44..160.27(sigma 9.77); row rsnm_normal, met on the schematic: 110.1798 mV (at least 50) at sf_cold temp=70.0 vddn=1.62, 3sigma of 10 samples; 2 values from 110.18 to 168.82 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner sf_cold --at temp=70 --at vddn=1.98 --samples 10 -j 1 --out build/crossings/rsnm_normal_sf_cold_temp70_vddn1.98` | rsnm_normal sf_cold temp=70.0 vddn=1.98 mismatch: snm_normal_hi_lobe1_mv=112.29..148.97(sigma 13.5), snm_normal_hi_lobe2_mv=104.85..159.68(sigma 15.3), snm_normal_hi_mv=104.85..142.02(sigma 10.4); row rsnm_normal, met on the schematic: 88.44894 mV (at least 50) at sf_cold temp=70.0 vddn=1.98, 3sigma of 10 samples; 2 values from 88.449 to 150.98 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.14` | sa_offset ff_hot temp=0.0 vdd=1.14 mismatch: qend=-0.012839..1.1562(sigma 0.559), tsae=3.6921e-09..3.7248e-09(sigma 9.13e-12), splitv=-0.00048387..1.1885(sigma 0.377), sa_need0_mv=-0.051994..22.067(sigma 6.91), sa_need1_mv=0..17.201(sigma 6.14), sa_offset_mv=3.1756..22.067(sigma 5.97); row sa_offset, met on the schematic: 28.79412 mV (at most 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -7.0438 to 28.794 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.26` | sa_offset ff_hot temp=0.0 vdd=1.26 mismatch: qend=-0.027233..1.2888(sigma 0.618), tsae=3.6532e-09..3.6749e-09(sigma 5.66e-12), splitv=-0.00055129..1.3156(sigma 0.412), sa_need0_mv=0..20.227(sigma 6.33), sa_need1_mv=0..17.382(sigma 6.06), sa_offset_mv=1.0432..20.227(sigma 6.57); row sa_offset, met on the schematic: 28.67273 mV (at most 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -10.73 to 28.673 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/write_trip_ff_hot_temp0_vdd1.14` | write_trip ff_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=2.5639..3.0542(sigma 0.178), wt_dl_mv=1.1879..1.4452(sigma 0.0899), wt_node_mv=3.1971..3.7895(sigma 0.213); row write_trip, met on the schematic: 3.054187 mV (at most 100) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 2.5639 to 3.0542 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/write_trip_ff_hot_temp0_vdd1.26` | write_trip ff_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=5.0912..5.7461(sigma 0.235), wt_dl_mv=2.4058..2.755(sigma 0.121), wt_node_mv=6.361..7.1446(sigma 0.281); row write_trip, met on the schematic: 5.746117 mV (at most 100) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 5.0912 to 5.7461 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/rsnm_ff_hot_temp0_vdd1.14` | rsnm ff_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=171.39..202.92(sigma 11.3), snm_coupled_lobe2_mv=172.33..209.47(sigma 9.84), snm_coupled_mv=171.39..196.6(sigma 7.96), snm_normal_lobe1_mv=129.49..164.89(sigma 14.4), snm_normal_lobe2_mv=134.33..170.54(sigma 9.6), snm_normal_mv=129.49..155.29(sigma 9.75), snm_ratio=1.2077..1.3643(sigma 0.0446); rsnm ff_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=187.94, snm_coupled_lobe2_mv=187.94, snm_coupled_mv=187.94, snm_normal_lobe1_mv=150.11, snm_normal_lobe2_mv=150.11, snm_normal_mv=150.11, snm_ratio=1.252; row rsnm_coupled, met on the schematic: 154.7295 mV (at least 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 154.73 to 202.48; row margin_ratio, met on the schematic: 1.252036 x (at least 1.2) at ff_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/rsnm_ff_hot_temp0_vdd1.26` | rsnm ff_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=202.95..232.19(sigma 10.7), snm_coupled_lobe2_mv=201.9..239.32(sigma 10.1), snm_coupled_mv=201.9..227.36(sigma 7.83), snm_normal_lobe1_mv=148.12..182.04(sigma 14), snm_normal_lobe2_mv=151.35..188.75(sigma 9.9), snm_normal_mv=148.12..173.53(sigma 9.64), snm_ratio=1.271..1.4095(sigma 0.0413); rsnm ff_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=219.05, snm_coupled_lobe2_mv=219.05, snm_coupled_mv=219.05, snm_normal_lobe1_mv=167.83, snm_normal_lobe2_mv=167.83, snm_normal_mv=167.83, snm_ratio=1.3052; row rsnm_coupled, met on the schematic: 186.3428 mV (at least 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 186.34 to 233.33; row margin_ratio, met on the schematic: 1.305167 x (at least 1.2) at ff_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/retention_ff_hot_temp0_vdd1.14` | retention ff_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.14, qb=1.4595e-07..2.4815e-07(sigma 3.57e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=165.04..180.18(sigma 4.26), hold_snm_lobe2_mv=158.18..180.55(sigma 6.97), hold_snm_mv=158.18..174.47(sigma 5.12); row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/retention_ff_hot_temp0_vdd1.26` | retention ff_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26, qb=1.5259e-07..2.9007e-07(sigma 4.53e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=165.04..180.18(sigma 4.26), hold_snm_lobe2_mv=158.18..180.55(sigma 6.97), hold_snm_mv=158.18..174.47(sigma 5.12); row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner ff_hot --at temp=0 --at vddn=1.62 --samples 10 -j 1 --out build/crossings/rsnm_normal_ff_hot_temp0_vddn1.62` | rsnm_normal ff_hot temp=0.0 vddn=1.62 mismatch: snm_normal_hi_lobe1_mv=185.64..221.44(sigma 13.9), snm_normal_hi_lobe2_mv=184.17..228.78(sigma 12), snm_normal_hi_mv=184.17..212.45(sigma 9.57); row rsnm_normal, met on the schematic: 164.5133 mV (at least 50) at ff_hot temp=0.0 vddn=1.62, 3sigma of 10 samples; 2 values from 164.51 to 221.95 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner ff_hot --at temp=0 --at vddn=1.98 --samples 10 -j 1 --out build/crossings/rsnm_normal_ff_hot_temp0_vddn1.98` | rsnm_normal ff_hot temp=0.0 vddn=1.98 mismatch: snm_normal_hi_lobe1_mv=179.53..217.22(sigma 13.9), snm_normal_hi_lobe2_mv=174.08..225.51(sigma 14.2), snm_normal_hi_mv=174.08..208(sigma 10); row rsnm_normal, met on the schematic: 156.7828 mV (at least 50) at ff_hot temp=0.0 vddn=1.98, 3sigma of 10 samples; 2 values from 156.78 to 216.86 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.14` | sa_offset fs_hot temp=0.0 vdd=1.14 mismatch: qend=-0.030448..1.1813(sigma 0.552), tsae=3.7532e-09..3.8311e-09(sigma 2.36e-11), splitv=-5.0321e-05..1.1119(sigma 0.328), sa_need0_mv=0..23.255(sigma 7.26), sa_need1_mv=0..17.91(sigma 5.99), sa_offset_mv=4.2488..23.255(sigma 6.05); row sa_offset, met on the schematic: 29.62416 mV (at most 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -6.6594 to 29.624 |
-| `signoff sim signoff/eggtwin.toml sa_offset --schematic --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.26` | sa_offset fs_hot temp=0.0 vdd=1.26 mismatch: qend=-0.012517..1.26(sigma 0.626), tsae=3.6931e-09..3.7313e-09(sigma 1.02e-11), splitv=-0.00033293..1.3096(sigma 0.415), sa_need0_mv=0..19.975(sigma 6.24), sa_need1_mv=0..17.068(sigma 6), sa_offset_mv=1.2251..19.975(sigma 6.35); row sa_offset, met on the schematic: 28.246 mV (at most 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.8241 to 28.246 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/write_trip_fs_hot_temp0_vdd1.14` | write_trip fs_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=5.0289..5.984(sigma 0.323), wt_dl_mv=2.1989..2.6473(sigma 0.152), wt_node_mv=6.4074..7.4617(sigma 0.376); row write_trip, met on the schematic: 5.983978 mV (at most 100) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 5.0289 to 5.984 |
-| `signoff sim signoff/eggtwin.toml write_trip --schematic --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/write_trip_fs_hot_temp0_vdd1.26` | write_trip fs_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=8.1044..9.1508(sigma 0.357), wt_dl_mv=3.6704..4.1851(sigma 0.174), wt_node_mv=10.271..11.439(sigma 0.416); row write_trip, met on the schematic: 9.150779 mV (at most 100) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 8.1044 to 9.1508 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/rsnm_fs_hot_temp0_vdd1.14` | rsnm fs_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=216.69..252.41(sigma 12.4), snm_coupled_lobe2_mv=220.69..259.44(sigma 10.2), snm_coupled_mv=216.69..243.89(sigma 8.37), snm_normal_lobe1_mv=187.81..227.81(sigma 15.4), snm_normal_lobe2_mv=195.58..229.98(sigma 9.2), snm_normal_mv=187.81..214.44(sigma 10), snm_ratio=1.0717..1.1902(sigma 0.032); rsnm fs_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=233.83, snm_coupled_lobe2_mv=233.83, snm_coupled_mv=233.83, snm_normal_lobe1_mv=210.42, snm_normal_lobe2_mv=210.42, snm_normal_mv=210.42, snm_ratio=1.1112; row rsnm_coupled, met on the schematic: 199.8508 mV (at least 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 199.85 to 250.05; row margin_ratio, missed on the schematic: 1.111211 x (at least 1.2) at fs_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --schematic --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/rsnm_fs_hot_temp0_vdd1.26` | rsnm fs_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=249.77..284.9(sigma 12.1), snm_coupled_lobe2_mv=253.18..291.64(sigma 10.1), snm_coupled_mv=249.77..275.85(sigma 8.02), snm_normal_lobe1_mv=208.9..248.48(sigma 15.4), snm_normal_lobe2_mv=216.23..251.7(sigma 9.45), snm_normal_mv=208.9..235.99(sigma 10.1), snm_ratio=1.1162..1.2266(sigma 0.03); rsnm fs_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=266.82, snm_coupled_lobe2_mv=266.82, snm_coupled_mv=266.82, snm_normal_lobe1_mv=231.45, snm_normal_lobe2_mv=231.45, snm_normal_mv=231.45, snm_ratio=1.1528; row rsnm_coupled, met on the schematic: 233.77 mV (at least 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 233.77 to 281.88; row margin_ratio, missed on the schematic: 1.152821 x (at least 1.2) at fs_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 1 --out build/crossings/retention_fs_hot_temp0_vdd1.14` | retention fs_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.14, qb=7.9343e-08..1.4677e-07(sigma 2.16e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=238.19..248.8(sigma 3.93), hold_snm_lobe2_mv=227.97..250.33(sigma 6.78), hold_snm_mv=227.97..244.12(sigma 4.97); row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --schematic --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 1 --out build/crossings/retention_fs_hot_temp0_vdd1.26` | retention fs_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26, qb=8.5605e-08..1.7374e-07(sigma 2.69e-08), vmin=0.7, read_ok=1, hold_snm_lobe1_mv=238.19..248.8(sigma 3.93), hold_snm_lobe2_mv=227.97..250.33(sigma 6.78), hold_snm_mv=227.97..244.12(sigma 4.97); row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner fs_hot --at temp=0 --at vddn=1.62 --samples 10 -j 1 --out build/crossings/rsnm_normal_fs_hot_temp0_vddn1.62` | rsnm_normal fs_hot temp=0.0 vddn=1.62 mismatch: snm_normal_hi_lobe1_mv=254.17..294.34(sigma 15.2), snm_normal_hi_lobe2_mv=257.12..299.58(sigma 11.3), snm_normal_hi_mv=254.17..282.77(sigma 10); row rsnm_normal, met on the schematic: 233.7526 mV (at least 50) at fs_hot temp=0.0 vddn=1.62, 3sigma of 10 samples; 2 values from 233.75 to 293.75 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --schematic --corner fs_hot --at temp=0 --at vddn=1.98 --samples 10 -j 1 --out build/crossings/rsnm_normal_fs_hot_temp0_vddn1.98` | rsnm_normal fs_hot temp=0.0 vddn=1.98 mismatch: snm_normal_hi_lobe1_mv=257.35..297.72(sigma 15.1), snm_normal_hi_lobe2_mv=254.79..304.58(sigma 13.6), snm_normal_hi_mv=254.79..286.57(sigma 10.2); row rsnm_normal, met on the schematic: 234.6685 mV (at least 50) at fs_hot temp=0.0 vddn=1.98, 3sigma of 10 samples; 2 values from 234.67 to 295.9 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_ss_cold_temp70_vddn1.62` | access_normal ss_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.923, edge6_read_ok=1, edge6_split_mv=281.16, edge8_t_access_ns=2.7351, edge8_read_ok=1, edge8_split_mv=391.01, t_access_ns=2.923, read_ok=1, split_mv=281.16; row split_at_sae_normal, met on the schematic: 281.16 mV (at least 100) at ss_cold temp=70.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_ss_cold_temp70_vddn1.98` | access_normal ss_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.9093, edge6_read_ok=1, edge6_split_mv=265.93, edge8_t_access_ns=1.759, edge8_read_ok=1, edge8_split_mv=461.81, t_access_ns=1.9093, read_ok=1, split_mv=265.93; row split_at_sae_normal, met on the schematic: 265.93 mV (at least 100) at ss_cold temp=70.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_sf_cold_temp70_vddn1.62` | access_normal sf_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.5195, edge6_read_ok=1, edge6_split_mv=485, edge8_t_access_ns=2.1982, edge8_read_ok=1, edge8_split_mv=525.45, t_access_ns=2.5195, read_ok=1, split_mv=485; row split_at_sae_normal, met on the schematic: 485 mV (at least 100) at sf_cold temp=70.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_sf_cold_temp70_vddn1.98` | access_normal sf_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.7222, edge6_read_ok=1, edge6_split_mv=496.07, edge8_t_access_ns=1.5336, edge8_read_ok=1, edge8_split_mv=457.53, t_access_ns=1.7222, read_ok=1, split_mv=457.53; row split_at_sae_normal, met on the schematic: 457.53 mV (at least 100) at sf_cold temp=70.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_ff_hot_temp0_vddn1.62` | access_normal ff_hot temp=0.0 vddn=1.62: edge6_t_access_ns=1.9924, edge6_read_ok=1, edge6_split_mv=300.05, edge8_t_access_ns=1.8141, edge8_read_ok=1, edge8_split_mv=547.62, t_access_ns=1.9924, read_ok=1, split_mv=300.05; row split_at_sae_normal, met on the schematic: 300.05 mV (at least 100) at ff_hot temp=0.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_ff_hot_temp0_vddn1.98` | access_normal ff_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.4814, edge6_read_ok=1, edge6_split_mv=492.71, edge8_t_access_ns=1.3353, edge8_read_ok=1, edge8_split_mv=540.85, t_access_ns=1.4814, read_ok=1, split_mv=492.71; row split_at_sae_normal, met on the schematic: 492.71 mV (at least 100) at ff_hot temp=0.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_fs_hot_temp0_vddn1.62` | access_normal fs_hot temp=0.0 vddn=1.62: edge6_t_access_ns=2.5181, edge6_read_ok=1, edge6_split_mv=409.97, edge8_t_access_ns=2.2136, edge8_read_ok=1, edge8_split_mv=419.22, t_access_ns=2.5181, read_ok=1, split_mv=409.97; row split_at_sae_normal, met on the schematic: 409.97 mV (at least 100) at fs_hot temp=0.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_fs_hot_temp0_vddn1.98` | access_normal fs_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.6335, edge6_read_ok=1, edge6_split_mv=434.17, edge8_t_access_ns=1.4574, edge8_read_ok=1, edge8_split_mv=414.21, t_access_ns=1.6335, read_ok=1, split_mv=414.21; row split_at_sae_normal, met on the schematic: 414.21 mV (at least 100) at fs_hot temp=0.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_ss_cold_temp70_vdd1.14` | access ss_cold temp=70.0 vdd=1.14: edge6_t_access_ns=9.3682, edge6_read_ok=1, edge6_split_mv=469.97, edge8_t_access_ns=9.0305, edge8_read_ok=1, edge8_split_mv=423.17, t_access_ns=9.3682, read_ok=1, split_mv=423.17; row access_ns, met on the schematic: 9.3682 ns (at most 20) at ss_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 423.17 mV (at least 100) at ss_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_ss_cold_temp70_vdd1.26` | access ss_cold temp=70.0 vdd=1.26: edge6_t_access_ns=6.2358, edge6_read_ok=1, edge6_split_mv=433.57, edge8_t_access_ns=5.714, edge8_read_ok=1, edge8_split_mv=449.92, t_access_ns=6.2358, read_ok=1, split_mv=433.57; row access_ns, met on the schematic: 6.2358 ns (at most 20) at ss_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 433.57 mV (at least 100) at ss_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_sf_cold_temp70_vdd1.14` | access sf_cold temp=70.0 vdd=1.14: edge6_t_access_ns=7.9245, edge6_read_ok=1, edge6_split_mv=695.41, edge8_t_access_ns=7.3582, edge8_read_ok=1, edge8_split_mv=522.78, t_access_ns=7.9245, read_ok=1, split_mv=522.78; row access_ns, met on the schematic: 7.9245 ns (at most 20) at sf_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 522.78 mV (at least 100) at sf_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_sf_cold_temp70_vdd1.26` | access sf_cold temp=70.0 vdd=1.26: edge6_t_access_ns=4.9364, edge6_read_ok=1, edge6_split_mv=536.66, edge8_t_access_ns=4.5872, edge8_read_ok=1, edge8_split_mv=591.32, t_access_ns=4.9364, read_ok=1, split_mv=536.66; row access_ns, met on the schematic: 4.9364 ns (at most 20) at sf_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 536.66 mV (at least 100) at sf_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_ff_hot_temp0_vdd1.14` | access ff_hot temp=0.0 vdd=1.14: edge6_t_access_ns=6.2573, edge6_read_ok=1, edge6_split_mv=484.34, edge8_t_access_ns=5.9327, edge8_read_ok=1, edge8_split_mv=668.35, t_access_ns=6.2573, read_ok=1, split_mv=484.34; row access_ns, met on the schematic: 6.2573 ns (at most 20) at ff_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 484.34 mV (at least 100) at ff_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_ff_hot_temp0_vdd1.26` | access ff_hot temp=0.0 vdd=1.26: edge6_t_access_ns=4.0805, edge6_read_ok=1, edge6_split_mv=467.9, edge8_t_access_ns=3.7674, edge8_read_ok=1, edge8_split_mv=655.41, t_access_ns=4.0805, read_ok=1, split_mv=467.9; row access_ns, met on the schematic: 4.0805 ns (at most 20) at ff_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 467.9 mV (at least 100) at ff_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_fs_hot_temp0_vdd1.14` | access fs_hot temp=0.0 vdd=1.14: edge6_t_access_ns=8.1762, edge6_read_ok=1, edge6_split_mv=435.3, edge8_t_access_ns=7.5644, edge8_read_ok=1, edge8_split_mv=386.47, t_access_ns=8.1762, read_ok=1, split_mv=386.47; row access_ns, met on the schematic: 8.1762 ns (at most 20) at fs_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 386.47 mV (at least 100) at fs_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_fs_hot_temp0_vdd1.26` | access fs_hot temp=0.0 vdd=1.26: edge6_t_access_ns=5.2472, edge6_read_ok=1, edge6_split_mv=391.91, edge8_t_access_ns=4.7439, edge8_read_ok=1, edge8_split_mv=296.03, t_access_ns=5.2472, read_ok=1, split_mv=296.03; row access_ns, met on the schematic: 5.2472 ns (at most 20) at fs_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 296.03 mV (at least 100) at fs_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.14` | sa_offset ss_cold temp=70.0 vdd=1.14 mismatch: qend=2.5159e-07..1.14(sigma 0.566), tsae=3.0534e-09..3.1102e-09(sigma 1.65e-11), splitv=-0.011742..0.67801(sigma 0.168), sa_need0_mv=-9.4591..18.594(sigma 9.38), sa_need1_mv=-18.594..9.4591(sigma 9.38), sa_offset_mv=0.33236..18.594(sigma 6.19); row sa_offset, met on the schematic: 25.86372 mV (at most 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.282 to 25.864 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.26` | sa_offset ss_cold temp=70.0 vdd=1.26 mismatch: qend=2.2481e-07..1.26(sigma 0.632), tsae=2.9596e-09..2.9941e-09(sigma 9.81e-12), splitv=-0.01432..1.0026(sigma 0.288), sa_need0_mv=-8.7982..19.461(sigma 9.59), sa_need1_mv=-19.461..8.7982(sigma 9.59), sa_offset_mv=0.76343..19.461(sigma 6.48); row sa_offset, met on the schematic: 27.05386 mV (at most 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -11.796 to 27.054 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_ss_cold_temp70_vdd1.14` | write_trip ss_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=5.6365..6.3802(sigma 0.237), wt_dl_mv=2.6114..2.9932(sigma 0.108), wt_node_mv=7.0678..8.0214(sigma 0.31); row write_trip, met on the schematic: 6.380197 mV (at most 100) at ss_cold temp=70.0 vdd=1.14 sample 6; 10 values from 5.6365 to 6.3802 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_ss_cold_temp70_vdd1.26` | write_trip ss_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=8.6851..9.5246(sigma 0.267), wt_dl_mv=4.068..4.5064(sigma 0.124), wt_node_mv=10.902..11.975(sigma 0.349); row write_trip, met on the schematic: 9.524585 mV (at most 100) at ss_cold temp=70.0 vdd=1.26 sample 6; 10 values from 8.6851 to 9.5246 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_ss_cold_temp70_vdd1.14` | rsnm ss_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=197.13..228.53(sigma 11.2), snm_coupled_lobe2_mv=211.67..245.84(sigma 9.95), snm_coupled_mv=197.13..224.41(sigma 9.77), snm_normal_lobe1_mv=160.59..191.49(sigma 11.6), snm_normal_lobe2_mv=174.08..208.09(sigma 10.9), snm_normal_mv=160.59..188.69(sigma 9.44), snm_ratio=1.1853..1.2628(sigma 0.0238); rsnm ss_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=220.51, snm_coupled_lobe2_mv=220.51, snm_coupled_mv=220.51, snm_normal_lobe1_mv=186.33, snm_normal_lobe2_mv=186.33, snm_normal_mv=186.33, snm_ratio=1.1834; row rsnm_coupled, met: 185.0013 mV (at least 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 185 to 243.64; row margin_ratio, missed: 1.183393 x (at least 1.2) at ss_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_ss_cold_temp70_vdd1.26` | rsnm ss_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=224.57..258.7(sigma 11.4), snm_coupled_lobe2_mv=240.23..273.17(sigma 9.47), snm_coupled_mv=224.57..252.61(sigma 9.68), snm_normal_lobe1_mv=176.81..210.32(sigma 11.9), snm_normal_lobe2_mv=191.41..225.52(sigma 10.7), snm_normal_mv=176.81..205.35(sigma 9.67), snm_ratio=1.2235..1.2912(sigma 0.0221); rsnm ss_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=249.53, snm_coupled_lobe2_mv=249.53, snm_coupled_mv=249.53, snm_normal_lobe1_mv=203.67, snm_normal_lobe2_mv=203.67, snm_normal_mv=203.67, snm_ratio=1.2252; row rsnm_coupled, met: 214.1082 mV (at least 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 214.11 to 272.19; row margin_ratio, met: 1.225184 x (at least 1.2) at ss_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_ss_cold_temp70_vdd1.14` | retention ss_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1396..1.141(sigma 0.000484), qb=-0.00010794..0.00012613(sigma 7.35e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_ss_cold_temp70_vdd1.26` | retention ss_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2599..1.2607(sigma 0.000276), qb=-3.9819e-05..5.9689e-05(sigma 2.98e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ss_cold --at temp=70 --samples 10 -j 3 --out build/crossings/rsnm_normal_ss_cold_temp70` | rsnm_normal ss_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=179.53..229.35(sigma 15.5), snm_normal_hi_lobe2_mv=200.62..238.56(sigma 11.6), snm_normal_hi_mv=179.53..225.88(sigma 12.5), snm_normal_lo_lobe1_mv=196.6..239.7(sigma 13.8), snm_normal_lo_lobe2_mv=215.03..251.22(sigma 11), snm_normal_lo_mv=196.6..234.75(sigma 11); row rsnm_normal, met: 167.5691 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 167.57 to 242.44; row rsnm_normal_low, met: 185.3684 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 185.37 to 251.47 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.14` | sa_offset sf_cold temp=70.0 vdd=1.14 mismatch: qend=2.6069e-07..1.14(sigma 0.562), tsae=2.9914e-09..3.022e-09(sigma 9.24e-12), splitv=-0.013587..1.0017(sigma 0.289), sa_need0_mv=-8.5023..19.083(sigma 9.38), sa_need1_mv=-19.083..8.5023(sigma 9.38), sa_offset_mv=0.42721..19.083(sigma 6.32); row sa_offset, met on the schematic: 26.2798 mV (at most 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.65 to 26.28 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.26` | sa_offset sf_cold temp=70.0 vdd=1.26 mismatch: qend=2.9147e-07..1.26(sigma 0.633), tsae=2.9151e-09..2.9363e-09(sigma 6.22e-12), splitv=-0.014865..1.2153(sigma 0.367), sa_need0_mv=-9.1145..20.426(sigma 10.1), sa_need1_mv=-20.426..9.1145(sigma 10.1), sa_offset_mv=0.32618..20.426(sigma 6.88); row sa_offset, met on the schematic: 28.60824 mV (at most 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.648 to 28.608 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_sf_cold_temp70_vdd1.14` | write_trip sf_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=3.352..3.7774(sigma 0.147), wt_dl_mv=1.6214..1.863(sigma 0.0741), wt_node_mv=4.1763..4.781(sigma 0.195); row write_trip, met on the schematic: 3.777439 mV (at most 100) at sf_cold temp=70.0 vdd=1.14 sample 9; 10 values from 3.352 to 3.7774 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_sf_cold_temp70_vdd1.26` | write_trip sf_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=5.9587..6.4949(sigma 0.188), wt_dl_mv=2.8923..3.2062(sigma 0.0943), wt_node_mv=7.4364..8.2075(sigma 0.248); row write_trip, met on the schematic: 6.494944 mV (at most 100) at sf_cold temp=70.0 vdd=1.26 sample 6; 10 values from 5.9587 to 6.4949 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_sf_cold_temp70_vdd1.14` | rsnm sf_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=137.27..172.51(sigma 11.1), snm_coupled_lobe2_mv=153.96..181.26(sigma 8.21), snm_coupled_mv=137.27..167.99(sigma 9.46), snm_normal_lobe1_mv=93.902..129.53(sigma 11.8), snm_normal_lobe2_mv=109.76..140.68(sigma 9.58), snm_normal_mv=93.902..122.95(sigma 9.55), snm_ratio=1.3424..1.4757(sigma 0.044); rsnm sf_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=163.37, snm_coupled_lobe2_mv=163.37, snm_coupled_mv=163.37, snm_normal_lobe1_mv=120.87, snm_normal_lobe2_mv=120.87, snm_normal_mv=120.87, snm_ratio=1.3516; row rsnm_coupled, met: 128.3591 mV (at least 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 128.36 to 185.14; row margin_ratio, met: 1.351631 x (at least 1.2) at sf_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_sf_cold_temp70_vdd1.26` | rsnm sf_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=160.99..198.35(sigma 11.6), snm_coupled_lobe2_mv=178.96..205.59(sigma 8.15), snm_coupled_mv=160.99..194.5(sigma 9.71), snm_normal_lobe1_mv=106.53..144.19(sigma 12.1), snm_normal_lobe2_mv=123.25..154.31(sigma 9.52), snm_normal_mv=106.53..137.98(sigma 9.75), snm_ratio=1.3907..1.5197(sigma 0.0435); rsnm sf_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=188.2, snm_coupled_lobe2_mv=188.2, snm_coupled_mv=188.2, snm_normal_lobe1_mv=134.47, snm_normal_lobe2_mv=134.47, snm_normal_mv=134.47, snm_ratio=1.3995; row rsnm_coupled, met: 152.5714 mV (at least 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 152.57 to 210.83; row margin_ratio, met: 1.399549 x (at least 1.2) at sf_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_sf_cold_temp70_vdd1.14` | retention sf_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1391..1.1403(sigma 0.000412), qb=-0.00018327..0.00014841(sigma 0.000105), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_sf_cold_temp70_vdd1.26` | retention sf_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2597..1.2601(sigma 0.000107), qb=6.4404e-07..4.3979e-05(sigma 1.68e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner sf_cold --at temp=70 --samples 10 -j 3 --out build/crossings/rsnm_normal_sf_cold_temp70` | rsnm_normal sf_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=96.271..147.65(sigma 15.7), snm_normal_hi_lobe2_mv=118.18..154.57(sigma 11.3), snm_normal_hi_mv=96.271..145.06(sigma 12.8), snm_normal_lo_lobe1_mv=118.78..164.58(sigma 14.1), snm_normal_lo_lobe2_mv=138.55..172.74(sigma 10.4), snm_normal_lo_mv=118.78..160.48(sigma 11.3); row rsnm_normal, met: 84.52457 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 84.525 to 161.23; row rsnm_normal_low, met: 108.3224 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 108.32 to 176.24 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.14` | sa_offset ff_hot temp=0.0 vdd=1.14 mismatch: qend=1.3752e-07..1.14(sigma 0.572), tsae=2.9384e-09..2.9713e-09(sigma 9.44e-12), splitv=-0.011929..1.0446(sigma 0.3), sa_need0_mv=-9.8104..19.157(sigma 9.58), sa_need1_mv=-19.157..9.8104(sigma 9.58), sa_offset_mv=0.10782..19.157(sigma 6.27); row sa_offset, met on the schematic: 26.31368 mV (at most 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.297 to 26.314 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.26` | sa_offset ff_hot temp=0.0 vdd=1.26 mismatch: qend=1.6791e-07..1.26(sigma 0.632), tsae=2.8839e-09..2.9057e-09(sigma 6.16e-12), splitv=-0.015067..1.2467(sigma 0.383), sa_need0_mv=-9.7253..20.295(sigma 10.1), sa_need1_mv=-20.295..9.7253(sigma 10.1), sa_offset_mv=0.53091..20.295(sigma 6.75); row sa_offset, met on the schematic: 28.33928 mV (at most 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.183 to 28.339 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_ff_hot_temp0_vdd1.14` | write_trip ff_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=2.5523..2.9575(sigma 0.138), wt_dl_mv=1.236..1.4587(sigma 0.0696), wt_node_mv=3.1736..3.7413(sigma 0.183); row write_trip, met on the schematic: 2.957512 mV (at most 100) at ff_hot temp=0.0 vdd=1.14 sample 9; 10 values from 2.5523 to 2.9575 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_ff_hot_temp0_vdd1.26` | write_trip ff_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=5.0781..5.6004(sigma 0.182), wt_dl_mv=2.4756..2.777(sigma 0.092), wt_node_mv=6.3265..7.0756(sigma 0.241); row write_trip, met on the schematic: 5.600438 mV (at most 100) at ff_hot temp=0.0 vdd=1.26 sample 9; 10 values from 5.0781 to 5.6004 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_ff_hot_temp0_vdd1.14` | rsnm ff_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=164.47..195.8(sigma 10.8), snm_coupled_lobe2_mv=179.1..210.42(sigma 9.16), snm_coupled_mv=164.47..190.67(sigma 9.32), snm_normal_lobe1_mv=124.7..155.78(sigma 11.4), snm_normal_lobe2_mv=138.41..171.11(sigma 10.4), snm_normal_mv=124.7..152.7(sigma 9.37), snm_ratio=1.2487..1.3446(sigma 0.0318); rsnm ff_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=187.94, snm_coupled_lobe2_mv=187.94, snm_coupled_mv=187.94, snm_normal_lobe1_mv=150.11, snm_normal_lobe2_mv=150.11, snm_normal_mv=150.11, snm_ratio=1.252; row rsnm_coupled, met: 153.593 mV (at least 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 153.59 to 209.5; row margin_ratio, met: 1.252036 x (at least 1.2) at ff_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_ff_hot_temp0_vdd1.26` | rsnm ff_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=194.54..227.97(sigma 10.8), snm_coupled_lobe2_mv=209.99..239.47(sigma 8.59), snm_coupled_mv=194.54..221.01(sigma 9.14), snm_normal_lobe1_mv=141.92..174.4(sigma 11.5), snm_normal_lobe2_mv=156.23..188.56(sigma 10.2), snm_normal_mv=141.92..169.98(sigma 9.41), snm_ratio=1.2973..1.3914(sigma 0.031); rsnm ff_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=219.05, snm_coupled_lobe2_mv=219.05, snm_coupled_mv=219.05, snm_normal_lobe1_mv=167.83, snm_normal_lobe2_mv=167.83, snm_normal_mv=167.83, snm_ratio=1.3052; row rsnm_coupled, met: 185.2151 mV (at least 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 185.22 to 240.05; row margin_ratio, met: 1.305167 x (at least 1.2) at ff_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_ff_hot_temp0_vdd1.14` | retention ff_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1398..1.1403(sigma 0.000148), qb=-1.92e-05..8.5754e-05(sigma 3.13e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_ff_hot_temp0_vdd1.26` | retention ff_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 8.5e-07), qb=2.4086e-06..5.064e-06(sigma 8.47e-07), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ff_hot --at temp=0 --samples 10 -j 3 --out build/crossings/rsnm_normal_ff_hot_temp0` | rsnm_normal ff_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=165.31..212.47(sigma 14.9), snm_normal_hi_lobe2_mv=185.38..222.02(sigma 11.3), snm_normal_hi_mv=165.31..209.45(sigma 11.9), snm_normal_lo_lobe1_mv=175.08..215.14(sigma 13.1), snm_normal_lo_lobe2_mv=192.41..226.98(sigma 10.5), snm_normal_lo_mv=175.08..210.2(sigma 10.3); row rsnm_normal, met: 153.9881 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 153.99 to 225.44; row rsnm_normal_low, met: 164.5569 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 164.56 to 226.64 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.14` | sa_offset fs_hot temp=0.0 vdd=1.14 mismatch: qend=8.5634e-08..1.14(sigma 0.572), tsae=2.9997e-09..3.0802e-09(sigma 2.23e-11), splitv=-0.012838..0.64231(sigma 0.155), sa_need0_mv=-8.4591..19.253(sigma 9.29), sa_need1_mv=-19.253..8.4591(sigma 9.29), sa_offset_mv=0.35853..19.253(sigma 6.36); row sa_offset, met on the schematic: 26.50579 mV (at most 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.662 to 26.506 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.26` | sa_offset fs_hot temp=0.0 vdd=1.26 mismatch: qend=8.9528e-08..1.26(sigma 0.633), tsae=2.9241e-09..2.9638e-09(sigma 1.1e-11), splitv=-0.013531..1.0605(sigma 0.302), sa_need0_mv=-8.7314..19.862(sigma 9.76), sa_need1_mv=-19.862..8.7314(sigma 9.76), sa_offset_mv=0.76085..19.862(sigma 6.74); row sa_offset, met on the schematic: 27.99714 mV (at most 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.416 to 27.997 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_fs_hot_temp0_vdd1.14` | write_trip fs_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=5.0125..5.8459(sigma 0.262), wt_dl_mv=2.3..2.7047(sigma 0.115), wt_node_mv=6.2784..7.3188(sigma 0.341); row write_trip, met on the schematic: 5.845945 mV (at most 100) at fs_hot temp=0.0 vdd=1.14 sample 6; 10 values from 5.0125 to 5.8459 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_fs_hot_temp0_vdd1.26` | write_trip fs_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=8.0903..8.9928(sigma 0.285), wt_dl_mv=3.79..4.2494(sigma 0.13), wt_node_mv=10.141..11.284(sigma 0.373); row write_trip, met on the schematic: 8.992831 mV (at most 100) at fs_hot temp=0.0 vdd=1.26 sample 6; 10 values from 8.0903 to 8.9928 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_fs_hot_temp0_vdd1.14` | rsnm fs_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=210.69..241.02(sigma 11.4), snm_coupled_lobe2_mv=225.64..262.36(sigma 10.8), snm_coupled_mv=210.69..240.39(sigma 10.3), snm_normal_lobe1_mv=184.29..214.38(sigma 11.4), snm_normal_lobe2_mv=198.05..232.22(sigma 11.1), snm_normal_mv=184.29..213.32(sigma 9.28), snm_ratio=1.118..1.1944(sigma 0.0236); rsnm fs_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=233.83, snm_coupled_lobe2_mv=233.83, snm_coupled_mv=233.83, snm_normal_lobe1_mv=210.42, snm_normal_lobe2_mv=210.42, snm_normal_mv=210.42, snm_ratio=1.1112; row rsnm_coupled, met: 197.4402 mV (at least 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 197.44 to 259.15; row margin_ratio, missed: 1.111211 x (at least 1.2) at fs_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_fs_hot_temp0_vdd1.26` | rsnm fs_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=244.02..274.9(sigma 11.3), snm_coupled_lobe2_mv=258.22..294.25(sigma 10.5), snm_coupled_mv=244.02..272.45(sigma 9.91), snm_normal_lobe1_mv=205.29..236.09(sigma 11.5), snm_normal_lobe2_mv=219.1..253.49(sigma 11.1), snm_normal_mv=205.29..234.23(sigma 9.45), snm_ratio=1.1563..1.2251(sigma 0.0215); rsnm fs_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=266.82, snm_coupled_lobe2_mv=266.82, snm_coupled_mv=266.82, snm_normal_lobe1_mv=231.45, snm_normal_lobe2_mv=231.45, snm_normal_mv=231.45, snm_ratio=1.1528; row rsnm_coupled, met: 231.2513 mV (at least 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 231.25 to 290.71; row margin_ratio, missed: 1.152821 x (at least 1.2) at fs_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_fs_hot_temp0_vdd1.14` | retention fs_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1398..1.1405(sigma 0.000202), qb=-7.1714e-05..9.7897e-05(sigma 6.16e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_fs_hot_temp0_vdd1.26` | retention fs_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 1.18e-05), qb=5.0453e-08..6.1877e-06(sigma 1.8e-06), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner fs_hot --at temp=0 --samples 10 -j 3 --out build/crossings/rsnm_normal_fs_hot_temp0` | rsnm_normal fs_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=245.18..290.1(sigma 14.5), snm_normal_hi_lobe2_mv=264.1..302.54(sigma 11.8), snm_normal_hi_mv=245.18..286.15(sigma 11.6), snm_normal_lo_lobe1_mv=247.16..284.42(sigma 12.8), snm_normal_lo_lobe2_mv=263.07..299.54(sigma 11.3), snm_normal_lo_mv=247.16..278.73(sigma 10.2); row rsnm_normal, met: 233.3353 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 233.34 to 302.86; row rsnm_normal_low, met: 235.3125 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 235.31 to 296.63 |

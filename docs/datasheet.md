@@ -63,16 +63,17 @@ the bitlines, data lines and sense amplifiers precharge.
 
 | figure | condition | value | view, run |
 |---|---|---|---|
-| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column | ss, 0 C, 1.14 V, coupling mode | 14.71 ns (Q rising; Q falling 13.82 ns); limit 20 ns | extracted column and bitcell, other blocks schematic; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit 4d982f3 |
-| the same, against the rail | ss, 0 C | 108.99 ns at 1.0 V (Q falling 50.05 ns), 26.24 ns at 1.07 V, 14.71 ns at 1.14 V, 10.79 ns at 1.2 V, 8.15 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
+| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column | ss, 0 C, 1.14 V, coupling mode | 14.77 ns (Q rising; Q falling 13.80 ns); limit 20 ns | extracted column and bitcell, other blocks schematic; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit ba4fb9a |
+| the same, against the rail | ss, 0 C | 112.09 ns at 1.0 V (Q falling 49.83 ns), 29.47 ns at 1.07 V, 14.77 ns at 1.14 V, 10.58 ns at 1.2 V, 8.22 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
 | read access at each corner's rail, Q rising then falling, the worse | every corner, coupling mode | see "Real-number model" below (the model bench's transistor side) | extracted column |
 | setup and hold of CE, WE, A, D to CLK rise | every corner | not characterised; the controller launches them at CLK fall (half a cycle of setup and of hold) | |
 
-Below the coupling-mode rail the timing loses its margin: in run A at 1.07 V
-the split of the data lines at SAE on the rising read was only 85.3 mV (at
-1.0 V 922 mV, at 1.14 V 613.5 mV), though the read was correct; the project
-row split_at_sae_coupled (at least 100 mV) is held at the corners' rails
-only. A read at 1.0 V works (the stretch row read_1v0) but takes 109 ns.
+Below the coupling-mode rail the read slows fast: in run A the data lines'
+split at SAE on the rising read was 891.3 mV at 1.0 V, 964.0 mV at 1.07 V
+and 571.3 mV at 1.14 V, every read correct; a read at 1.0 V (the stretch
+row read_1v0) takes 112 ns. The project row split_at_sae_coupled (at least
+100 mV) is held at the corners' rails only. (Before the amplifier's pairs
+were doubled, the same sweep gave 85.3 mV at 1.07 V.)
 
 ![Access time against the rail, ss, 0 C](img/access_vs_vdd.png)
 
@@ -101,9 +102,10 @@ for the same cells in normal mode, a ratio of 1.229 (limit 1.2); in normal
 mode at tt the cell's margin is 221.8 mV at 1.62 V and 213.7 mV at 1.98 V.
 View: the bitcell extracted from its drawn layout (C only), nominal (no
 mismatch). Runs: `python3 scripts/plots.py run rsnm_tt rsnm_normal_tt`, on
-the working tree at commit bd6b5f9, whose layout script had uncommitted
-changes. The figures with mismatch (mean - 3 sigma at every
-corner) are the sign-off's rows rsnm_coupled and rsnm_normal below.
+the tree of commit ba4fb9a (the same figures as on commit bd6b5f9 before).
+The figures with mismatch (mean - 3 sigma at every corner) are the
+sign-off's rows rsnm_coupled, rsnm_normal (1.98 V) and rsnm_normal_low
+(1.62 V) below.
 
 ## Standby current
 
@@ -114,22 +116,25 @@ controller excluded, every pair written:
 
 | temperature | macro | array | decoder and timing chain | control | slices |
 |---|---|---|---|---|---|
-| 0 C | 9.4 nA | 2.0 nA | 1.1 nA | 3.9 nA | 2.4 nA |
-| 27 C | 15.8 nA | 2.6 nA | 1.5 nA | 1.3 nA | 10.4 nA |
-| 70 C | 98.9 nA | 8.8 nA | 3.2 nA | 4.1 nA | 82.9 nA |
+| 0 C | 3.4 nA | 1.9 nA | 1.1 nA | -2.4 nA (not settled) | 2.9 nA |
+| 27 C | 15.1 nA | 2.5 nA | 1.6 nA | 0.2 nA | 10.8 nA |
+| 70 C | 99.4 nA | 8.7 nA | 3.2 nA | 4.1 nA | 83.3 nA |
 
 Limit 1 uA at ff, 1.26 V, 70 C; stretch 300 nA. View: schematic. Run B:
 `python3 scripts/plots.py run standby_ff` (`signoff sim signoff/eggtwin.toml
 standby --corner ff_hot --samples 0 --schematic --at temp=0,27,70 -j 1`) on
-the tree of commit 4d982f3. The bench writes one word of every pair before the
+the tree of commit ba4fb9a. The bench writes one word of every pair before the
 clock stops, the word group changing from pair to pair so that every group
 is written; the cells that no write reaches start with both rows alike. The slices, which carry the sense amplifiers and
 write drivers with standard-threshold PMOS, dominate at 70 C (the rule that
 every PMOS off in standby be long or high-threshold is not built there:
-signoff/pending, standby_rule). The control block drew more at 0 C
-(3.9 nA) than at 27 C (1.3 nA) in this run; the cause is not analysed. On the kit's other model set
-(libs.tech/ngspice, ff, the same deck run by hand) the macro drew 0.174 uA at
-70 C, slices 0.146 uA.
+signoff/pending, standby_rule). At 0 C the control block's current is
+negative (-2.4 nA; 3.9 nA in an earlier run that began from an operating
+point): its supply is still being charged back at the end of the 1 us with
+the clock stopped, so the 0 C total is not a settled figure; the cause is
+not analysed. On the kit's other model set (libs.tech/ngspice, ff, the same
+deck run by hand, on the amplifier before its pairs were doubled) the macro
+drew 0.174 uA at 70 C, slices 0.146 uA.
 
 ## Mode change and stored data
 
@@ -215,19 +220,19 @@ benches/model/ (blocks.sp, hold.sp, standby.sp), simulated at each corner
 through the sign-off's own netlists, and scripts/model_params.py; the
 transistor side is the macro's access read (benches/model/macro.sp, drawn
 column extracted, C only). Run C: CI (`.ci/run`) on a clean clone of commit
-f810f0e, the bench `model`:
+ba4fb9a, the bench `model`:
 
 | corner | model access (ns) | transistors (ns) | difference | model split at SAE (mV) | model's lowest read / write rail at 5 MHz (V) | hold rail (V) | model standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 6.315 | 6.089 | 3.71 % | 546.4 | 0.796 / 0.782 | 0.369 | 0.0034 |
-| ss, 1.14 V, 0 C | 13.350 | 14.704 | 9.21 % | 597.5 | 0.928 / 0.915 | 0.475 | 0.0022 |
-| ff, 1.26 V, 70 C | 3.496 | 3.774 | 7.37 % | 437.5 | 0.527 / 0.482 | 0.325 | 0.128 |
-| sf, 1.14 V, 0 C | 13.449 | 14.005 | 3.97 % | 892.8 | 0.925 / 0.910 | 0.483 | 0.0023 |
-| fs, 1.14 V, 70 C | 6.666 | 6.717 | 0.76 % | 333.1 | 0.718 / 0.749 | 0.221 | 0.069 |
+| tt, 1.2 V, 27 C | 6.011 | 5.963 | 0.81 % | 470.0 | 0.797 / 0.784 | 0.369 | 0.0034 |
+| ss, 1.14 V, 0 C | 13.207 | 14.697 | 10.14 % | 556.1 | 0.930 / 0.918 | 0.475 | 0.0022 |
+| ff, 1.26 V, 70 C | 3.581 | 3.593 | 0.33 % | 442.5 | 0.551 / 0.537 | 0.325 | 0.126 |
+| sf, 1.14 V, 0 C | 13.245 | 13.815 | 4.12 % | 824.0 | 0.926 / 0.911 | 0.483 | 0.0023 |
+| fs, 1.14 V, 70 C | 6.322 | 6.640 | 4.79 % | 349.2 | 0.719 / 0.750 | 0.221 | 0.069 |
 
 The limit on the difference is 15 % at every corner (row
-model_access_agree). The model's standby at ff (0.128 uA) lies above the
-macro's own bench (0.099 uA, row standby_ua, schematic): the block bench
+model_access_agree). The model's standby at ff (0.126 uA) lies above the
+macro's own bench (0.099 uA, row standby_ua, extracted column): the block bench
 counts each block's leakage in isolation. Below its block benches' lowest
 rail the model carries the nearest pair's law, and in normal mode it uses
 the coupling-mode figures carried up the rail: its normal-mode timing is not
@@ -238,7 +243,7 @@ compared with the transistors.
 | item | area | view, run |
 |---|---|---|
 | bitcell (7T) | 22.02 um2 (4.70 x 4.685 um) | drawn layout (layout/eggtwin_colio.tcl); `signoff run signoff/column.toml --only lvs` |
-| critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2182 um2 in CI of commit ead35a4; 2193.4 um2 in a run of `signoff run signoff/column.toml --only lvs` on a layout being redrawn in the working tree | drawn layout |
+| critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2185.5 um2 (CI on a clean clone of commit ba4fb9a, `signoff run signoff/column.toml`) | drawn layout |
 | macro | not known: only the critical column and the bitcell are drawn; the 256 cells alone take 256 x 22.02 = 5637 um2 | |
 
 ## Results of the sign-off
@@ -248,19 +253,19 @@ sign-off's values by `scripts/datasheet.py` from the run folders of CI
 (`.ci/run` on a clean clone, copied into build/signoff/):
 
     python3 scripts/datasheet.py \
-      --source build/signoff/eggtwin signoff/eggtwin.toml "CI (.ci/run) on a clean clone of commit f810f0e" \
-      --source build/signoff/column signoff/column.toml "CI (.ci/run) on a clean clone of commit f810f0e"
+      --source build/signoff/eggtwin signoff/eggtwin.toml "CI (.ci/run) on a clean clone of commit ba4fb9a" \
+      --source build/signoff/column signoff/column.toml "CI (.ci/run) on a clean clone of commit ba4fb9a"
 
-A row's status is the one that the sign-off gave it; sa_offset is unmet
-(signoff/pending). signoff calls every row of the macro's configuration
+A row's status is the one that the sign-off gave it; every row is met.
+signoff calls every row of the macro's configuration
 (kind models) "met on the schematic", whatever it simulated; the view column
 says which netlists each row's run used.
 
 <!-- results: begin -->
 Generated by scripts/datasheet.py from the sign-off's values; do not edit this block by hand.
 Runs:
-- run 1: CI (.ci/run) on a clean clone of commit f810f0e (`build/signoff/eggtwin/spec/values.csv`, configuration `signoff/eggtwin.toml`)
-- run 2: CI (.ci/run) on a clean clone of commit f810f0e (`build/signoff/column/spec/values.csv`, configuration `signoff/column.toml`)
+- run 1: CI (.ci/run) on a clean clone of commit ba4fb9a (`build/signoff/eggtwin/spec/values.csv`, configuration `signoff/eggtwin.toml`)
+- run 2: CI (.ci/run) on a clean clone of commit ba4fb9a (`build/signoff/column/spec/values.csv`, configuration `signoff/column.toml`)
 
 | row | what | limit | corner and point | value | unit | view | row's status | run |
 |---|---|---|---|---|---|---|---|---|
@@ -270,7 +275,7 @@ Runs:
 | rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | ff_hot vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | sf_cold vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | fs_hot vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| access_ns | Coupling-mode read access, clock edge to valid output, slow, 1.14 V, 0 C | at most 20 | ss_cold vdd=1.14 | 14.709 | ns | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| access_ns | Coupling-mode read access, clock edge to valid output, slow, 1.14 V, 0 C | at most 20 | ss_cold vdd=1.14 | 14.769 | ns | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | tt vdd=1.14, 3sigma of 50 samples | 176.02 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | tt vdd=1.14, 3sigma of 50 samples | 220.87 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 193.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
@@ -382,16 +387,16 @@ Runs:
 | retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| standby_ua | Macro standby current, coupling mode, clock stopped, fast, 1.26 V, 70 C | at most 1 | ff_hot | 0.098997 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| read_energy_pj | Read energy per access, typical, 1.2 V | at most 2 | tt vdd=1.2 | 0.88549 | pJ | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| standby_ua | Macro standby current, coupling mode, clock stopped, fast, 1.26 V, 70 C | at most 1 | ff_hot | 0.099404 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| read_energy_pj | Read energy per access, typical, 1.2 V | at most 2 | tt vdd=1.2 | 1.4747 | pJ | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | read_1v0 | Coupling-mode read at 1.0 V, slow, 0 C (stretch) | at least 1 | ss_cold vdd=1.0 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
-| standby_300na | Macro standby current, stretch bound (stretch) | at most 0.3 | ff_hot | 0.098997 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
+| standby_300na | Macro standby current, stretch bound (stretch) | at most 0.3 | ff_hot | 0.099404 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
 | cell_area | 7T bitcell area, from its layout (stretch) | no limit | the bounding box of eggtwin_bitcell | 22.02 | um2 | layout | measured (stretch) | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | tt | 3.7133 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ss_cold | 9.2071 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ff_hot | 7.3736 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | sf_cold | 3.9666 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | fs_hot | 0.7637 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | tt | 0.805 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ss_cold | 10.141 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ff_hot | 0.3257 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | sf_cold | 4.1246 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | fs_hot | 4.7935 | % | command (model) | met on the schematic | run 1 |
 | logic_bench | March C- controller: self-checking bench around the model | at most 0 | tt | 0 | failures | command (logic) | met | run 1 |
 | logic_reset | March C- controller: outputs unknown after reset, Icarus | at most 0 | tt | 0 | outputs | command (logic) | met | run 1 |
 | flow_period | March C- controller: clock period closed in the flow (20 MHz) | at most 50 | tt | 50 | ns | command (flow) | met | run 1 |
@@ -403,16 +408,16 @@ Runs:
 | rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | ff_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | sf_cold | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | fs_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | tt vdd=1.14 | 0.00867 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ss_cold vdd=1.14 | 0.01293 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ff_hot vdd=1.14 | 0.00885 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | sf_cold vdd=1.14 | 0.01684 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | fs_hot vdd=1.14 | 0.01136 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | tt | 0.01972 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ss_cold | 0.03704 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ff_hot | 0.04344 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | sf_cold | 0.01959 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | fs_hot | 0.01778 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | tt vdd=1.14 | 0.00881 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ss_cold vdd=1.14 | 0.01031 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ff_hot vdd=1.14 | 0.00948 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | sf_cold vdd=1.14 | 0.01677 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | fs_hot vdd=1.14 | 0.01135 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | tt | 0.01976 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ss_cold | 0.03703 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ff_hot | 0.04348 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | sf_cold | 0.01958 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | fs_hot | 0.01779 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | tt vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | ss_cold vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | ff_hot vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
@@ -433,324 +438,324 @@ Runs:
 | pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | ff_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | sf_cold | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | fs_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | tt vdd=1.14 | 13.485 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ss_cold vdd=1.14 | 56.656 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ff_hot vdd=1.14 | 4.924 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | sf_cold vdd=1.14 | 1.436 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | fs_hot vdd=1.14 | 2.955 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | tt vdd=1.14 | 1.612 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ss_cold vdd=1.14 | 3.055 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ff_hot vdd=1.14 | 10.123 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | sf_cold vdd=1.14 | 1.417 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | fs_hot vdd=1.14 | 2.925 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled_own_vdd | Coupling mode at the corner's own vdd (1.2 V tt, 1.26 V ff_hot), 5 MHz: words of 16 written and read back | at least 16 | tt | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled_own_vdd | Coupling mode at the corner's own vdd (1.2 V tt, 1.26 V ff_hot), 5 MHz: words of 16 written and read back | at least 16 | ff_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | tt vdd=1.14 | 442.13 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ss_cold vdd=1.14 | 613.52 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ff_hot vdd=1.14 | 396.04 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | sf_cold vdd=1.14 | 948.63 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | fs_hot vdd=1.14 | 249.96 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | tt | 400.02 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ss_cold | 438.88 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ff_hot | 510.12 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | sf_cold | 489.91 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | fs_hot | 289.82 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | tt vddn=1.62, 3sigma of 50 samples | 181.27 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | tt vddn=1.62, 3sigma of 50 samples | 239.73 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | tt vddn=1.98, 3sigma of 50 samples | 168.96 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | tt vddn=1.98, 3sigma of 50 samples | 234.25 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold vddn=1.62, 3sigma of 50 samples | 219.94 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold vddn=1.62, 3sigma of 50 samples | 277.48 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold vddn=1.98, 3sigma of 50 samples | 219.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold vddn=1.98, 3sigma of 50 samples | 283.48 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot vddn=1.62, 3sigma of 50 samples | 130.79 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot vddn=1.62, 3sigma of 50 samples | 190.92 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot vddn=1.98, 3sigma of 50 samples | 106.81 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot vddn=1.98, 3sigma of 50 samples | 173.17 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold vddn=1.62, 3sigma of 50 samples | 148.07 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold vddn=1.62, 3sigma of 50 samples | 204.26 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold vddn=1.98, 3sigma of 50 samples | 139.19 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold vddn=1.98, 3sigma of 50 samples | 203.9 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot vddn=1.62, 3sigma of 50 samples | 205.69 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot vddn=1.62, 3sigma of 50 samples | 266.49 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot vddn=1.98, 3sigma of 50 samples | 189.13 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.62 and 1.98 V, mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot vddn=1.98, 3sigma of 50 samples | 255.39 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | -22.021 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | 50.195 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | -14.243 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 50.996 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | -23.61 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 53.636 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | -20.52 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 49.448 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | -22.578 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 50.753 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | missed on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 1 | 3.9957 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 2 | 3.8502 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 3 | 4.0575 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 4 | 4.0994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 5 | 3.6289 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 6 | 4.1022 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 7 | 4.2357 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 8 | 3.8257 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 9 | 4.0847 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 10 | 3.9427 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 11 | 3.9982 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 12 | 3.7278 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 13 | 4.0589 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 14 | 3.9105 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 15 | 3.4526 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 16 | 3.9786 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 17 | 3.7895 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 18 | 3.8043 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 19 | 4.0262 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 20 | 3.8135 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 21 | 3.9637 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 22 | 3.7248 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 23 | 3.9531 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 24 | 3.7525 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 25 | 3.7358 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 26 | 3.8724 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 27 | 3.4691 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 28 | 3.9528 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 29 | 3.9854 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 30 | 3.7908 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 31 | 3.8035 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 32 | 4.0664 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 33 | 3.9109 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 34 | 3.6431 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 35 | 3.9046 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 36 | 3.6444 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 37 | 3.836 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 38 | 4.1612 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 39 | 4.2299 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 40 | 3.7868 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 41 | 3.8947 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 42 | 3.9617 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 43 | 3.7554 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 44 | 4.0392 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 45 | 3.8656 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 46 | 3.8992 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 47 | 3.9954 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 48 | 3.71 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 49 | 3.9727 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 50 | 4.0839 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 1 | 2.894 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 2 | 2.7664 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 3 | 2.9426 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 4 | 2.9799 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 5 | 2.5852 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 6 | 2.983 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 7 | 3.0988 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 8 | 2.7473 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 9 | 2.9706 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 10 | 2.8471 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 11 | 2.8981 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 12 | 2.6663 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 13 | 2.9467 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 14 | 2.8244 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 15 | 2.4344 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 16 | 2.8814 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 17 | 2.7204 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 18 | 2.7326 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 19 | 2.9197 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 20 | 2.7372 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 21 | 2.866 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 22 | 2.6649 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 23 | 2.8603 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 24 | 2.6861 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 25 | 2.6763 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 26 | 2.7909 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 27 | 2.447 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 28 | 2.8547 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 29 | 2.8849 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 30 | 2.7196 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 31 | 2.7306 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 32 | 2.9548 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 33 | 2.8203 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 34 | 2.5966 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 35 | 2.8186 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 36 | 2.5966 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 37 | 2.7585 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 38 | 3.0342 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 39 | 3.0954 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 40 | 2.7161 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 41 | 2.8079 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 42 | 2.8672 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 43 | 2.6873 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 44 | 2.9311 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 45 | 2.7829 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 46 | 2.8097 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 47 | 2.8944 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 48 | 2.6485 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 49 | 2.8749 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 50 | 2.9711 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 1 | 6.3228 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 2 | 6.1589 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 3 | 6.4245 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 4 | 6.4639 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 5 | 5.8452 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 6 | 6.4933 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 7 | 6.6248 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 8 | 6.1253 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 9 | 6.4449 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 10 | 6.2648 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 11 | 6.3058 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 12 | 6.0053 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 13 | 6.4205 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 14 | 6.1955 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 15 | 5.6418 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 16 | 6.2856 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 17 | 6.0466 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 18 | 6.0712 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 19 | 6.3538 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 20 | 6.1106 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 21 | 6.2957 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 22 | 5.9811 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 23 | 6.2472 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 24 | 6.0283 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 25 | 5.9756 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 26 | 6.1573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 27 | 5.6571 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 28 | 6.2769 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 29 | 6.3282 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 30 | 6.0668 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 31 | 6.0865 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 32 | 6.4373 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 33 | 6.2249 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 34 | 5.8639 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 35 | 6.1999 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 36 | 5.8706 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 37 | 6.1066 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 38 | 6.5548 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 39 | 6.6381 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 40 | 6.0652 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 41 | 6.1972 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 42 | 6.306 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 43 | 6.0357 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 44 | 6.379 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 45 | 6.1771 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 46 | 6.2212 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 47 | 6.3244 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 48 | 5.9792 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 49 | 6.2934 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 50 | 6.4395 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 1 | 1.3507 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 2 | 1.2603 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 3 | 1.3522 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 4 | 1.4082 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 5 | 1.2042 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 6 | 1.337 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 7 | 1.466 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 8 | 1.2429 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 9 | 1.4036 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 10 | 1.3199 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 11 | 1.3839 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 12 | 1.1917 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 13 | 1.3535 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 14 | 1.3455 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 15 | 1.0871 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 16 | 1.3721 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 17 | 1.279 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 18 | 1.2906 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 19 | 1.3929 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 20 | 1.2455 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 21 | 1.3219 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 22 | 1.2237 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 23 | 1.3826 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 24 | 1.223 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 25 | 1.2553 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 26 | 1.3068 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 27 | 1.0989 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 28 | 1.3255 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 29 | 1.3257 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 30 | 1.2518 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 31 | 1.256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 32 | 1.352 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 33 | 1.3059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 34 | 1.2049 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 35 | 1.3251 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 36 | 1.1977 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 37 | 1.2962 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 38 | 1.395 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 39 | 1.4343 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 40 | 1.2484 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 41 | 1.3084 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 42 | 1.2891 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 43 | 1.2149 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 44 | 1.367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 45 | 1.2525 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 46 | 1.2847 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 47 | 1.3528 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 48 | 1.1891 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 49 | 1.342 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 50 | 1.3785 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 1 | 10.113 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 2 | 9.9537 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 3 | 10.385 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 4 | 10.269 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 5 | 9.2639 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 6 | 10.689 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 7 | 10.569 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 8 | 9.9471 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 9 | 10.248 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 10 | 10.045 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 11 | 9.942 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 12 | 9.8051 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 13 | 10.392 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 14 | 9.7653 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 15 | 9.138 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 16 | 9.924 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 17 | 9.5673 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 18 | 9.579 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 19 | 10.018 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 20 | 9.8791 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 21 | 10.136 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 22 | 9.5964 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 23 | 9.7483 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 24 | 9.7264 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 25 | 9.4628 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 26 | 9.7987 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 27 | 9.1278 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 28 | 10.043 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 29 | 10.219 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 30 | 9.7335 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 31 | 9.7734 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 32 | 10.45 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 33 | 9.9783 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 34 | 9.3234 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 35 | 9.85 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 36 | 9.366 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 37 | 9.6786 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 38 | 10.631 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 39 | 10.735 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 40 | 9.7427 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 41 | 9.8953 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 42 | 10.328 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 43 | 9.7813 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 44 | 10.222 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 45 | 10.081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 46 | 10.053 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 47 | 10.108 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 48 | 9.7218 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 49 | 10.059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 50 | 10.372 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | tt | 546.38 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ss_cold | 597.45 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ff_hot | 437.49 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | sf_cold | 892.8 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | fs_hot | 333.05 | mV | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | tt | 0.7956 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ss_cold | 0.9277 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ff_hot | 0.5271 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | sf_cold | 0.9247 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | fs_hot | 0.718 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | tt | 0.7821 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ss_cold | 0.915 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ff_hot | 0.4823 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | sf_cold | 0.91 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | fs_hot | 0.749 | V | command (model_read) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | tt vdd=1.14 | 423.55 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ss_cold vdd=1.14 | 571.3 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ff_hot vdd=1.14 | 350.98 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | sf_cold vdd=1.14 | 726.11 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | fs_hot vdd=1.14 | 236.3 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | tt | 347.04 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ss_cold | 413.75 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ff_hot | 451.77 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | sf_cold | 410.52 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | fs_hot | 275.42 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 168.96 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 234.25 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 219.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 283.48 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 106.81 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 173.17 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 139.19 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 203.9 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 189.13 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 255.39 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 181.27 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 239.73 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 219.94 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 277.48 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 130.79 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 190.92 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 148.07 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 204.26 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 205.69 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 266.49 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | -6.2718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | 19.932 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | -8.6183 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 20.444 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | -6.4056 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 21.552 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | -6.5585 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 17.839 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | -5.6498 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 20.189 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 1 | 3.841 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 2 | 3.6527 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 3 | 3.8081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 4 | 4.0081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 5 | 3.7882 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 6 | 4.1718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 7 | 4.113 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 8 | 3.9639 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 9 | 4.1295 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 10 | 3.7866 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 11 | 3.7851 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 12 | 4.014 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 13 | 4.0102 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 14 | 3.7401 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 15 | 3.8153 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 16 | 3.964 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 17 | 3.7772 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 18 | 3.7583 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 19 | 3.9221 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 20 | 4.2389 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 21 | 3.9808 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 22 | 3.7397 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 23 | 4.0824 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 24 | 3.8823 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 25 | 3.8026 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 26 | 3.8626 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 27 | 3.5779 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 28 | 3.8977 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 29 | 4.0747 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 30 | 3.9885 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 31 | 4.1072 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 32 | 3.9705 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 33 | 3.7713 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 34 | 3.9808 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 35 | 3.9073 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 36 | 3.7446 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 37 | 3.806 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 38 | 4.1863 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 39 | 4.04 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 40 | 3.6149 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 41 | 4.003 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 42 | 4.1151 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 43 | 3.8648 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 44 | 4.0313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 45 | 4.0424 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 46 | 4.0674 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 47 | 3.7952 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 48 | 3.6196 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 49 | 4.1432 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 50 | 4.1028 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 1 | 2.7625 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 2 | 2.6016 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 3 | 2.7316 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 4 | 2.9015 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 5 | 2.7184 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 6 | 3.0424 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 7 | 2.994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 8 | 2.8654 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 9 | 3.0097 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 10 | 2.7126 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 11 | 2.7139 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 12 | 2.9119 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 13 | 2.907 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 14 | 2.6786 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 15 | 2.7392 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 16 | 2.8682 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 17 | 2.7064 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 18 | 2.694 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 19 | 2.8313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 20 | 3.1059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 21 | 2.8821 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 22 | 2.6768 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 23 | 2.9715 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 24 | 2.7975 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 25 | 2.7313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 26 | 2.7794 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 27 | 2.5392 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 28 | 2.8075 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 29 | 2.9622 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 30 | 2.886 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 31 | 2.992 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 32 | 2.8754 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 33 | 2.7027 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 34 | 2.8818 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 35 | 2.8201 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 36 | 2.6803 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 37 | 2.7331 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 38 | 3.0576 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 39 | 2.9296 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 40 | 2.5698 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 41 | 2.9021 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 42 | 2.9994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 43 | 2.7808 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 44 | 2.9254 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 45 | 2.9347 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 46 | 2.9527 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 47 | 2.7227 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 48 | 2.572 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 49 | 3.0211 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 50 | 2.9871 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 1 | 6.1314 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 2 | 5.9017 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 3 | 6.1036 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 4 | 6.3517 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 5 | 6.0476 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 6 | 6.5804 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 7 | 6.4717 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 8 | 6.2956 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 9 | 6.4889 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 10 | 6.0762 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 11 | 6.0538 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 12 | 6.3582 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 13 | 6.3527 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 14 | 5.9828 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 15 | 6.1083 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 16 | 6.266 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 17 | 6.0479 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 18 | 6.0122 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 19 | 6.2252 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 20 | 6.6222 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 21 | 6.3113 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 22 | 6.008 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 23 | 6.4018 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 24 | 6.185 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 25 | 6.0653 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 26 | 6.1594 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 27 | 5.7962 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 28 | 6.2161 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 29 | 6.4368 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 30 | 6.3215 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 31 | 6.46 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 32 | 6.3053 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 33 | 6.0466 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 34 | 6.2965 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 35 | 6.2059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 36 | 6.0003 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 37 | 6.0736 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 38 | 6.5794 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 39 | 6.4098 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 40 | 5.8456 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 41 | 6.3218 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 42 | 6.4972 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 43 | 6.1726 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 44 | 6.3667 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 45 | 6.4028 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 46 | 6.4302 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 47 | 6.0819 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 48 | 5.8664 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 49 | 6.5079 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 50 | 6.4631 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 1 | 1.274 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 2 | 1.1749 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 3 | 1.2372 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 4 | 1.3573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 5 | 1.2762 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 6 | 1.3692 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 7 | 1.4052 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 8 | 1.3118 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 9 | 1.4289 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 10 | 1.237 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 11 | 1.2627 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 12 | 1.3352 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 13 | 1.3367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 14 | 1.256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 15 | 1.2581 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 16 | 1.3608 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 17 | 1.2573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 18 | 1.2698 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 19 | 1.3413 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 20 | 1.473 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 21 | 1.3367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 22 | 1.2288 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 23 | 1.4603 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 24 | 1.2908 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 25 | 1.2816 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 26 | 1.2876 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 27 | 1.1544 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 28 | 1.2984 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 29 | 1.3734 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 30 | 1.3428 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 31 | 1.4145 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 32 | 1.3149 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 33 | 1.2407 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 34 | 1.3694 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 35 | 1.323 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 36 | 1.2423 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 37 | 1.2816 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 38 | 1.4154 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 39 | 1.3295 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 40 | 1.1625 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 41 | 1.3732 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 42 | 1.3657 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 43 | 1.2701 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 44 | 1.3677 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 45 | 1.3405 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 46 | 1.3662 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 47 | 1.2503 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 48 | 1.1461 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 49 | 1.4292 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 50 | 1.3869 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 1 | 9.8437 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 2 | 9.5459 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 3 | 9.8932 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 4 | 10.126 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 5 | 9.5765 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 6 | 10.824 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 7 | 10.349 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 8 | 10.186 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 9 | 10.303 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 10 | 9.7943 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 11 | 9.6367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 12 | 10.305 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 13 | 10.268 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 14 | 9.4734 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 15 | 9.8168 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 16 | 9.9105 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 17 | 9.6294 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 18 | 9.4875 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 19 | 9.8319 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 20 | 10.571 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 21 | 10.135 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 22 | 9.6421 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 23 | 9.9187 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 24 | 9.935 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 25 | 9.6158 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 26 | 9.8582 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 27 | 9.3117 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 28 | 9.9604 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 29 | 10.365 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 30 | 10.122 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 31 | 10.291 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 32 | 10.221 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 33 | 9.7137 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 34 | 9.9477 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 35 | 9.8718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 36 | 9.5687 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 37 | 9.6299 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 38 | 10.637 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 39 | 10.449 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 40 | 9.4331 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 41 | 10.02 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 42 | 10.605 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 43 | 9.9711 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 44 | 10.187 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 45 | 10.405 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 46 | 10.355 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 47 | 9.7704 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 48 | 9.5566 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 49 | 10.361 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 50 | 10.409 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | tt | 469.96 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ss_cold | 556.09 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ff_hot | 442.5 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | sf_cold | 823.99 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | fs_hot | 349.17 | mV | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | tt | 0.7966 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ss_cold | 0.9303 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ff_hot | 0.5514 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | sf_cold | 0.9257 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | fs_hot | 0.719 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | tt | 0.7837 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ss_cold | 0.9181 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ff_hot | 0.5367 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | sf_cold | 0.911 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | fs_hot | 0.7495 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | tt | 0.3689 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | ss_cold | 0.4749 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | ff_hot | 0.3254 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | sf_cold | 0.4833 | V | command (model_read) | met on the schematic | run 1 |
-| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | fs_hot | 0.2206 | V | command (model_read) | met on the schematic | run 1 |
-| model_standby_ua | Real-number model's standby current: the blocks' leakage counted as the macro holds them | at most 1 | ff_hot | 0.12803 | uA | command (model_read) | met on the schematic | run 1 |
+| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | fs_hot | 0.2207 | V | command (model_read) | met on the schematic | run 1 |
+| model_standby_ua | Real-number model's standby current: the blocks' leakage counted as the macro holds them | at most 1 | ff_hot | 0.12614 | uA | command (model_read) | met on the schematic | run 1 |
 | column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | tt vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
 | column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | ss_cold vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
 | column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | ff_hot vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
@@ -778,7 +783,8 @@ Runs:
 - The model's normal-mode timing: its parameters come from coupling-mode
   block benches, carried up the rail; only coupling-mode reads are compared
   with the transistors.
-- Rows and parts not met stand in the project's pending list
-  (signoff/pending): the sense amplifier's offset on the drawn column
-  (sa_offset, 53.6 mV against 50 mV), the sense timing, the standby rule in
-  the slices, the corner crossings after the chain's retune, and CI's time.
+- Parts of the design review not met in full stand in the project's
+  pending list (signoff/pending): the sense timing (SAE still fires well
+  after the amplifier's need), the standby rule in the slices, and the
+  margin ratio at three corner crossings (no row of the specification
+  there). Every row of the sign-off is met.
