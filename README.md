@@ -102,9 +102,11 @@ CI's cost: that run took 1701 s on 8 cores (`time bash .ci/run`, with
 machine's CPU time over the run, from /proc/stat; the run's own user and
 system time 167 minutes), within the 30 minutes and 3 hours that CI is
 given. Its parts: tests 17 s, the sign-off's rows 1277 s at 7 runs at once,
-the planted faults 402 s, the column beside them. A 2-core machine was not
-tried: 168 core-minutes on two cores is at least 84 minutes, within CI's 2
-hours.
+the planted faults 402 s, the column beside them. CI again on a clean clone
+of commit 6eb681b (this table's documents, the same design and benches): the
+same verdicts, 1745 s and 171 core-minutes; the wall time is within about a
+minute of its bound. A 2-core machine was not tried: 171 core-minutes on
+two cores is at least 86 minutes, within CI's 2 hours.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run. The layout:
