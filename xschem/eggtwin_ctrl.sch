@@ -107,34 +107,37 @@ C {lab_pin.sym} 260 350 0 0 {name=l36 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 260 370 0 0 {name=l37 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 440 350 0 1 {name=l38 sig_type=std_logic lab=RD3}
 T {register D3} 510 330 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 1390 360 0 0 {name=XTF VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1300 350 0 0 {name=l39 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 1300 370 0 0 {name=l40 sig_type=std_logic lab=TQN}
-C {lab_pin.sym} 1480 350 0 1 {name=l41 sig_type=std_logic lab=TQ}
-T {decode-ready replica. A toggle register of the same kind as the address
-registers changes state at every CLK rise; the latch, transparent while CLK
-is low, keeps the old state through the high phase; their XOR rises one
-clock-to-Q after CLK rise (like an address register's output through the
-predecoder's inverter) and falls when CLK falls. A NOR2 and a NAND3 follow,
-the decoder's own gate kinds, so that DRDY rises after RWLB has settled; WLEN
+C {sky130_stdcells/dfrtp_1.sym} 1390 360 0 0 {name=XTF VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1300 340 0 0 {name=l39 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1300 360 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 380 0 0 {name=l100 sig_type=std_logic lab=TRB}
+C {lab_pin.sym} 1480 340 0 1 {name=l41 sig_type=std_logic lab=TQ}
+T {decode-ready replica. A register of the same family as the address
+registers takes a 1 at every CLK rise, so its output TQ makes the slower
+(rising) clock-to-Q edge in every cycle, and is cleared while CLK is low.
+A toggle register made the rising edge in one cycle and the falling edge
+in the next (0.8 ns apart at ss, 0 C, 1.14 V): which cycles got the early
+WLEN depended on the state the toggle took at power-up. A buffer stands for
+the predecoder's address inverter; a NOR2 and a NAND3 follow, the
+decoder's own gate kinds, so that DRDY rises after RWLB has settled; WLEN
 then adds two gates and the word select one more before any segment rises.
-toggle register: the same cell as the address registers, so its clock-to-Q is
-theirs} 1550 330 0 0 0.25 0.25 {}
+replica register: D high, reset while CLK is low} 1550 330 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 2450 360 0 0 {name=XTI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2410 360 0 0 {name=l42 sig_type=std_logic lab=TQ}
-C {lab_pin.sym} 2490 360 0 1 {name=l43 sig_type=std_logic lab=TQN}
-T {toggle feedback} 2610 330 0 0 0.25 0.25 {}
-C {sky130_stdcells/dlxtn_1.sym} 3450 360 0 0 {name=XTL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3360 350 0 0 {name=l44 sig_type=std_logic lab=TQ}
-C {lab_pin.sym} 3360 370 0 0 {name=l45 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 3540 350 0 1 {name=l46 sig_type=std_logic lab=TS}
-T {latch of the old toggle state, transparent while CLK is low} 3610 330 0 0 0.25 0.25 {}
-C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
-C {lab_pin.sym} 290 630 0 0 {name=l48 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 410 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
-T {XOR: high from the toggle's clock-to-Q until CLK falls (stands for the address
-inverter)} 510 510 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2410 360 0 0 {name=l42 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2490 360 0 1 {name=l43 sig_type=std_logic lab=CKB}
+T {CLK low phase} 2610 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 3450 360 0 0 {name=XTR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3390 340 0 0 {name=l44 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 3390 380 0 0 {name=l45 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 3510 360 0 1 {name=l46 sig_type=std_logic lab=TRB}
+T {reset pulse: TQ high with CLK low clears the register, and its own
+fall ends the pulse, long before the next CLK rise (no recovery hazard)} 3610 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/buf_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 610 0 0 {name=l47 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 390 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
+T {buffer for the predecoder's address inverter (an XOR took 1.5 ns here at
+ss, 0 C, 1.14 V; with the predecoder sized to its loads a selected RWLB
+still falls before the word select)} 510 510 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_1.sym} 1390 610 0 0 {name=XDR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1330 590 0 0 {name=l50 sig_type=std_logic lab=DR0}
 C {lab_pin.sym} 1330 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
@@ -166,20 +169,22 @@ C {lab_pin.sym} 2390 790 0 0 {name=l66 sig_type=std_logic lab=RCE}
 C {lab_pin.sym} 2390 830 0 0 {name=l67 sig_type=std_logic lab=RWEB}
 C {lab_pin.sym} 2510 810 0 1 {name=l68 sig_type=std_logic lab=RDQ}
 T {read qualifier RD = CE and !WE} 2610 765 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_2.sym} 3450 810 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_4.sym} 3450 810 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 3390 790 0 0 {name=l69 sig_type=std_logic lab=CHN}
 C {lab_pin.sym} 3390 830 0 0 {name=l70 sig_type=std_logic lab=RDQ}
 C {lab_pin.sym} 3510 810 0 1 {name=l71 sig_type=std_logic lab=SETB}
 T {set of the read-done latch, active low: the chain's output in a read;
-nand2_2, since it drives the nand2_4 that drives SAE} 3610 765 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_4.sym} 350 990 0 0 {name=XRL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+nand2_4, since it drives the nand2_8 that drives SAE} 3610 765 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_8.sym} 350 990 0 0 {name=XRL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 290 970 0 0 {name=l72 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 290 1010 0 0 {name=l73 sig_type=std_logic lab=RDB}
 C {lab_pin.sym} 410 990 0 1 {name=l74 sig_type=std_logic lab=SAE}
 T {read-done latch, NAND set-reset: RDONE rises with SETB low; RDB (cleared by
 CLK low) holds it until CLK falls. It cuts WLEN and holds SAE, which breaks
-the loop WLEN, chain, SAE. RDONE is SAE itself: a 4x NAND drives the four
-sense amplifiers' tails and resets (15 um of gate) and 42 um of wire} 510 890 0 0 0.25 0.25 {}
+the loop WLEN, chain, SAE. RDONE is SAE itself: an 8x NAND drives the four
+sense amplifiers' tails and resets (15 um of gate) and 42 um of wire; the
+4x NAND took 1.3 ns to raise SAE at ss, 0 C, 1.14 V (its PMOS are
+high-threshold), a delay that the cell's read current does not track} 510 890 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1390 990 0 0 {name=XRL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1330 970 0 0 {name=l75 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1330 1010 0 0 {name=l76 sig_type=std_logic lab=CKI}

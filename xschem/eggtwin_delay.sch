@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {eggtwin_delay: sense-enable buffer from the dummy segment's far end, with
-no delay of its own. At ss, 0 C, 1.14 V the dummy segment's slope and the
-two kit gates that turn the chain's end into SAE (eggtwin_ctrl) hold SAE
-about 2 ns after the addressed wordline (the model bench's path section),
-while the cell splits the data lines by a few hundred mV within 1 ns: an
-added delay only raises the split at SAE (0.5 um NMOS: 2.38 ns, 769 mV at
-SAE; this sizing: 1.99 ns). Its PMOS are kit high-threshold devices (MP2 is
-off in standby), MP2 twice as wide to keep the rising edge fast.} -200 -180 0 0 0.35 0.35 {}
+no delay of its own: at ss, 0 C, 1.14 V the data lines split by several
+hundred mV within 2 ns of the segment, while at fs, 70 C they split 100 to
+150 mV by the time the dummy segment is at half rail; every gate between the
+dummy segment and SAE only raises the split at the slow corner. So both
+stages are as fast as their loads allow: MN1 1.68 um; MP2, off in standby
+with the full rail across it, a long (0.25 um) standard-threshold device
+rather than a high-threshold one, which at ss, 0 C, 1.14 V is slower than
+the cell's NMOS by far.} -200 -180 0 0 0.35 0.35 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
 C {opin.sym} 0 40 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=VDD}
@@ -22,18 +23,18 @@ C {lab_pin.sym} 210 40 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 250 10 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 40 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {fast reset} 390 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 590 40 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 590 40 0 0 {name=MN1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 610 10 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 570 40 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 610 70 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 610 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {0.84/0.15 um: fast (no added delay)} 750 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 230 160 0 0 {name=MP2 L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {1.68/0.15 um: fast (no added delay)} 750 5 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 230 160 0 0 {name=MP2 L=0.25 W=6.72 nf=1 mult=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 190 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 210 160 0 0 {name=l10 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 250 130 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 160 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {fast} 390 125 0 0 0.25 0.25 {}
+T {6.72/0.25 um standard threshold: long for standby (DR5), fast at ss, 0 C} 390 125 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 590 160 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 610 130 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 570 160 0 0 {name=l14 sig_type=std_logic lab=N1}
