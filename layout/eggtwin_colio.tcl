@@ -19,17 +19,17 @@ set lu 1.5
 set wk 1.68  ;# link ML (L lk), gate CL
 set lk 0.15
 
-# ---- periphery sizes {W L} (xschem sheets of each block) ----
+# ---- periphery sizes {W L [lvt|hvt]} (xschem sheets of each block) ----
 array set S {
   pre_p {0.84 0.15}  pre_eq {0.42 0.15}
   mux_n {1.0 0.15}   mux_p {1.0 0.15}
-  wd_ip {0.84 0.15}  wd_in {0.42 0.15}  wd_ep {0.84 0.15}  wd_en {0.42 0.15}
+  wd_ip {0.84 0.15 hvt}  wd_in {0.42 0.15}  wd_ep {0.84 0.15}  wd_en {0.42 0.15}
   wd_w {2.0 0.15}    wd_d {2.0 0.15}    wd_u {2.0 0.15}    wd_v {2.0 0.15}
   sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {6.0 0.3}
   sa_n {4.0 0.3}     sa_p {3.36 0.35 lvt}    sa_r {0.42 0.15}
-  sa_ivp {1.0 0.15}  sa_ivn {0.42 0.15} sa_xp {0.84 0.15}  sa_xn {0.42 0.15}
-  sa_qp {2.0 0.15}   sa_qn {1.0 0.15}   sa_kfp {0.42 0.15} sa_kfn {0.42 0.15}
-  sa_kbp {0.42 1.0}  sa_kbn {0.42 1.0}
+  sa_ivp {1.0 0.15 hvt}  sa_ivn {0.42 0.15} sa_xp {0.84 0.15}  sa_xn {0.42 0.15}
+  sa_qp {4.0 0.15 hvt}   sa_qn {1.0 0.15}   sa_kfp {0.42 0.15 hvt} sa_kfn {0.42 0.15}
+  sa_kbp {0.42 1.0}  sa_kbn {0.42 1.0}  sa_kgp {0.42 0.15} sa_kgn {0.42 0.15}
 }
 
 drc off
@@ -291,8 +291,10 @@ proc mos {type x yr w l nets {vt ""}} {
   set ypc [expr {$yr - 0.32}]
   set hp [expr {max(0.135, $l / 2.0)}]
   P poly [expr {$xg - $l / 2.0}] [expr {$ypc}] [expr {$xg + $l / 2.0}] [expr {$yr + $w + 0.13}]
-  # a low-threshold PMOS: its gate area painted as the kit's LVT device
+  # a low- or high-threshold PMOS: its gate area painted as the kit's LVT or
+  # HVT device (Magic adds the LVTN or HVTP implant 0.18 around the gate)
   if {$vt eq "lvt"} { P pfetlvt [expr {$xg - $l / 2.0}] $yr [expr {$xg + $l / 2.0}] [expr {$yr + $w}] }
+  if {$vt eq "hvt"} { P pfethvt [expr {$xg - $l / 2.0}] $yr [expr {$xg + $l / 2.0}] [expr {$yr + $w}] }
   P poly [expr {$xg - $hp}] [expr {$ypc - 0.165}] [expr {$xg + $hp}] [expr {$ypc + 0.165}]
   P pc [expr {$xg - 0.085}] [expr {$ypc - 0.085}] [expr {$xg + 0.085}] [expr {$ypc + 0.085}]
   P li [expr {$xg - 0.085}] [expr {$ypc - 0.165}] [expr {$xg + 0.085}] [expr {$ypc + 0.165}]
@@ -430,19 +432,20 @@ set rowD {
 }
 # the amplifier's output buffers (mirrored about xc like the amplifier:
 # ON1's left, ON2's right), then O1's inverter, Q's drivers and Q's keeper
-# (its back inverter long): PMOS in row E1 and NMOS in row E2, each device
-# above its counterpart, so that the nets between them drop straight down
+# (its back inverter long, cut by MKGP and MKGN while a read drives Q): PMOS
+# in row E1 and NMOS in row E2, each device above its counterpart, so that
+# the nets between them drop straight down
 set rowE1 {
   {ntap VDDS}
   {p sa_ivp VDDS SA_ON1 SA_O1} {p sa_ivp SA_O2 SA_ON2 VDDS}
   {p sa_xp VDDS SA_O1 SA_X1} {p sa_qp VDDS SA_X1 Q}
-  {p sa_kfp VDDS Q SA_QK} {p sa_kbp VDDS SA_QK Q}
+  {p sa_kfp VDDS Q SA_QK} {p sa_kbp SA_KP SA_QK Q} {p sa_kgp VDDS SA_O2 SA_KP}
 }
 set rowE2 {
   {ptap VSS}
   {n sa_ivn VSS SA_ON1 SA_O1} {n sa_ivn SA_O2 SA_ON2 VSS}
   {n sa_xn VSS SA_O1 SA_X1} {n sa_qn VSS SA_O2 Q}
-  {n sa_kfn VSS Q SA_QK} {n sa_kbn VSS SA_QK Q}
+  {n sa_kfn VSS Q SA_QK} {n sa_kbn SA_KN SA_QK Q} {n sa_kgn VSS SA_X1 SA_KN}
 }
 # The amplifier's rows share one axis of symmetry xc: row C (precharges,
 # resets, dummies, MP1 | MP2) is centred on it as drawn from x 0; row D
@@ -480,8 +483,8 @@ set orders [dict create \
   B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL PREB DLB WD_N0 WD_N1 VSS} \
   C {PREB SAE VDDS DL SA_A SA_ON1 VDDS SA_ON2 SA_B DLB VDDS} \
   D {SAE SA_T VSS DL SA_A SA_ON1 VSS SA_ON2 SA_B DLB VSS} \
-  E1 {VDDS SA_O2 SA_ON1 SA_ON2 SA_O1 SA_X1 Q SA_QK} \
-  E2 {SA_O2 SA_ON1 SA_ON2 SA_O1 VSS SA_X1 Q SA_QK}]
+  E1 {VDDS SA_O2 SA_ON1 SA_ON2 SA_O1 SA_X1 Q SA_QK SA_KP} \
+  E2 {SA_O2 SA_ON1 SA_ON2 SA_O1 VSS SA_X1 Q SA_QK SA_KN}]
 # Matching trims: a track carried on past its last pin to x, where the
 # extraction shows one half of the amplifier lighter than its mirror image
 set trim [dict create C [dict create SA_A $trimA SA_ON1 $trimON1]]

@@ -26,16 +26,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 680 200 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 1 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 740 450 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 450 0 1 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2060 200 0 0 {name=MIV1P L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2060 200 0 0 {name=MIV1P L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 340 0 0 {name=MIV1N L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2060 500 0 0 {name=MIV2P L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2060 500 0 0 {name=MIV2P L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 640 0 0 {name=MIV2N L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 670 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 560 620 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 720 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 770 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 560 820 0 1 {name=l5 sig_type=std_logic lab=VDD}
-T {MPD1, MPD2 data-line precharge, MPDE data-line equaliser, while PREB is low} 300 940 0 0 0.25 0.25 {}
+T {MPD1, MPD2 data-line precharge, MPDE data-line equaliser, while PREB is low;
+on in standby (PREB low), standard} 300 940 0 0 0.25 0.25 {}
 C {lab_pin.sym} 640 200 0 0 {name=l6 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1360 200 0 1 {name=l7 sig_type=std_logic lab=SAE}
 C {lab_wire.sym} 780 270 0 0 {name=lw8 sig_type=std_logic lab=ON1}
@@ -58,7 +59,9 @@ T {MP1, MP2 cross-coupled PMOS: 3.36/0.35 um, low threshold: at 1.14 V,
 0 C, slow PMOS, a standard pair stays off while ON1 and ON2 sit near
 mid-rail, and a small split took over 4.6 ns to resolve; in standby both
 sides are at the rail, so they do not leak. Twice 1.68/0.35 (see MI1)
-MR1, MR2 output reset while SAE is low} 1420 170 0 0 0.25 0.25 {}
+MR1, MR2 output reset while SAE is low. In standby MP1, MP2
+are off with no voltage across them (ON1, ON2 reset to VDD), and
+0.35 um long; MR1 to MR4 are on (SAE low)} 1420 170 0 0 0.25 0.25 {}
 T {MN1, MN2 cross-coupled NMOS: 4/0.3 um; its mismatch, not the input pair's,
 set most of the offset at minimum size; twice 2/0.3, wider, not longer,
 so that the latch regenerates as fast (see MI1)} 1420 330 0 0 0.25 0.25 {}
@@ -87,7 +90,11 @@ two sides unequally by its state: 20 mV of
 offset toward the last value read, sa_offset
 at ss_cold). PMOS 1.0 um: with the
 drawn wiring a 0.42 um PMOS took 1.5 ns to raise
-O1 at sf, 0 C, 1.14 V} 1900 800 0 0 0.25 0.25 {}
+O1 at sf, 0 C, 1.14 V. MIV1P, MIV2P high-threshold:
+in standby ON1 and ON2 are reset high, so both are
+off with the full rail across them (O1, O2 low);
+at 0.15 um long they load ON1 and ON2 as standard
+devices do, where 0.25 um would add 2/3 to that load} 1900 800 0 0 0.25 0.25 {}
 N 520 100 700 100 {}
 N 700 100 790 100 {}
 N 790 100 880 100 {}
@@ -219,7 +226,7 @@ N 2320 340 2380 340 {}
 C {lab_pin.sym} 2380 340 0 1 {name=lq3 sig_type=std_logic lab=VSS}
 N 2320 370 2320 390 {}
 C {lab_pin.sym} 2320 390 0 0 {name=lq4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=MQP L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 200 0 0 {name=MQP L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 440 0 0 {name=MQN L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2320 100 2620 100 {}
 N 2620 100 2620 170 {}
@@ -239,14 +246,13 @@ N 2620 440 2680 440 {}
 C {lab_pin.sym} 2680 440 0 1 {name=lq8 sig_type=std_logic lab=VSS}
 N 2620 470 2620 490 {}
 C {lab_pin.sym} 2620 490 0 0 {name=lq9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MKFP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 200 0 0 {name=MKFP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=MKFN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MKBP L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 440 0 0 {name=MKBN L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2620 100 2820 100 {}
 N 2820 100 3020 100 {}
 N 2820 100 2820 170 {}
-N 3020 100 3020 170 {}
 N 2620 320 2760 320 {}
 N 2760 200 2760 320 {}
 N 2760 320 2760 440 {}
@@ -274,7 +280,7 @@ C {lab_pin.sym} 3080 200 0 1 {name=lq14 sig_type=std_logic lab=VDD}
 N 3020 440 3080 440 {}
 C {lab_pin.sym} 3080 440 0 1 {name=lq15 sig_type=std_logic lab=VSS}
 N 3020 470 3020 490 {}
-C {lab_pin.sym} 3020 490 0 0 {name=lq16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 490 0 0 {name=lq16 sig_type=std_logic lab=KN}
 C {opin.sym} 3100 320 0 0 {name=p5 lab=Q}
 T {MX1P, MX1N: O1 inverted (X1), so that a read of 1 pulls Q up
 through MQP; MQN pulls Q down on O2 (a read of 0). Each SA
@@ -283,9 +289,43 @@ both are off while SAE is low. O1 and O2 see about the same gate
 load (1.26 and 1.0 um). A set-reset latch of NOR gates here
 took five gates to raise Q at ss, 0 C, 1.14 V (3.9 ns after ON1
 fell, drawn column)} 2250 800 0 0 0.25 0.25 {}
-T {MQP 2/0.15, MQN 1/0.15: Q into a kit flip-flop's D and 10 fF.
+T {MQP 4/0.15, MQN 1/0.15: Q into a kit flip-flop's D and 10 fF.
 MKFP, MKFN, MKBP, MKBN keeper: Q holds between reads; the back
-inverter is long (0.42/1.0 um), so that MQP and MQN overcome it
-at once, and it sits on Q, behind the buffers, so that it does
-not load ON1 or ON2 by what it holds} 2600 1000 0 0 0.25 0.25 {}
+inverter is long (0.42/1.0 um) and sits on Q, behind the buffers,
+so that it does not load ON1 or ON2 by what it holds. MKGP,
+MKGN (0.42/0.15) cut the back inverter while a read drives Q:
+MKGN's gate is X1 (low on a read of 1, when MQP pulls Q up),
+MKGP's O2 (high on a read of 0, when MQN pulls Q down), so that
+neither driver fights the keeper. Without them a high-threshold
+MQP lost to MKBN: at 2 um it gives 15.5 uA at ss, 0 C, 1.14 V
+against MKBN's 12 uA, and Q stopped near 0.4 V on a read of 1
+(access and column_rw failed at ss_cold); at 4 um with MKBN
+0.42/2.0 it still stopped near 0.35 V at 1.0 V (read_1v0).
+Standby (SAE low, O1 and O2 low, X1 high): MQP high-threshold,
+off with the full rail across it while Q holds 0; 4 um, so that
+Q reaches 0.9 VDD 2.14 ns after SAE at ss, 0 C, 1.14 V (2 um:
+2.68 ns; standard 2/0.15 with the keeper that fought: 1.73 ns;
+the amplifier alone, schematic). MKFP high-threshold, off with
+the full rail across it while Q holds 1 (QK low). MKBP, off
+while Q holds 0, is long already (1.0 um). MKGP standard: on in
+standby (O2 low). MX1P standard: on in standby (O1 low)} 2600 1000 0 0 0.25 0.25 {}
 N 2320 100 2320 170 {}
+C {lab_pin.sym} 3020 170 0 0 {name=lq17 sig_type=std_logic lab=KP}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MKGP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 440 0 0 {name=MKGN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3220 120 3220 170 {}
+C {lab_pin.sym} 3220 120 0 0 {name=lq18 sig_type=std_logic lab=VDD}
+N 3220 230 3220 260 {}
+C {lab_pin.sym} 3220 260 0 0 {name=lq19 sig_type=std_logic lab=KP}
+N 3160 200 3180 200 {}
+C {lab_pin.sym} 3160 200 0 0 {name=lq20 sig_type=std_logic lab=O2}
+N 3220 200 3280 200 {}
+C {lab_pin.sym} 3280 200 0 1 {name=lq21 sig_type=std_logic lab=VDD}
+N 3220 380 3220 410 {}
+C {lab_pin.sym} 3220 380 0 0 {name=lq22 sig_type=std_logic lab=KN}
+N 3160 440 3180 440 {}
+C {lab_pin.sym} 3160 440 0 0 {name=lq23 sig_type=std_logic lab=X1}
+N 3220 440 3280 440 {}
+C {lab_pin.sym} 3280 440 0 1 {name=lq24 sig_type=std_logic lab=VSS}
+N 3220 470 3220 490 {}
+C {lab_pin.sym} 3220 490 0 0 {name=lq25 sig_type=std_logic lab=VSS}

@@ -15,7 +15,7 @@ C {ipin.sym} 80 360 0 0 {name=p3 lab=D}
 C {ipin.sym} 80 820 0 0 {name=p4 lab=WEN}
 C {iopin.sym} 80 960 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 80 1000 0 1 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 240 300 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 300 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 420 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 760 0 0 {name=MEP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 880 0 0 {name=MEN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -57,13 +57,24 @@ C {lab_pin.sym} 300 880 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 710 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 930 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 820 0 1 {name=l25 sig_type=std_logic lab=WENB}
-T {MIP, MIN data inverter: DB = not D} 380 420 0 0 0.25 0.25 {}
-T {MEP, MEN enable inverter: WENB = not WEN} 380 800 0 0 0.25 0.25 {}
+T {MIP, MIN data inverter: DB = not D. MIP high-threshold
+(0.84/0.15): with D = 1 in standby it is off with the full
+rail across it (DB low); at 0.15 um long its gate loads D as
+a standard device's does, where 0.25 um would add 2/3} 380 420 0 0 0.25 0.25 {}
+T {MEP, MEN enable inverter: WENB = not WEN. MEP standard:
+on in standby (WEN low)} 380 800 0 0 0.25 0.25 {}
 T {MW0, MW1 pull-down, two-high stack 2 um each:
 about 1 um, with the mux leg below 100 mV
 against two pull-ups; MD0, MD1 pull-down data} 1240 440 0 0 0.25 0.25 {}
 T {MU0, MU1 pull-up of the high side, as strong
-as the pull-down; MV0, MV1 pull-up data} 1240 200 0 0 0.25 0.25 {}
+as the pull-down; MV0, MV1 pull-up data. In standby
+MU0, MU1 are off (WENB high) and MV0 or MV1 (the one
+whose gate, DB or D, is high), but with no voltage across
+them: DL and DLB sit at VDD through the data-line
+precharge (PREB low) and P0, P1 at VDD, so they do not
+leak; left standard, since a high-threshold or 0.25 um
+device at the same width would leave the write's
+pull-up a third as strong or less at ss, 0 C, 1.14 V} 1240 200 0 0 0.25 0.25 {}
 N 660 200 700 200 {}
 N 660 320 700 320 {}
 N 660 440 700 440 {}

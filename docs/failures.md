@@ -437,3 +437,24 @@ name their run; all are schematic simulations.
   0`); the section gives the amplifier 4 ns of precharge between reads, the
   macro a cycle's low phase. The model's sa_need is then the larger, on the
   safe side.
+
+## High-threshold output driver against Q's keeper
+- Seen: with the slices' PMOS that leak in standby made high-threshold at
+  their sizes (write driver MIP; sense amplifier MIV1P, MIV2P, MQP 2/0.15,
+  MKFP), `signoff sim signoff/eggtwin.toml access --corner ss_cold`
+  (extracted column, other cells schematic) read no word: on the read of
+  1111 Q stopped near 0.45 V and fell back when SAE fell; `signoff run
+  signoff/column.toml` failed column_rw (0 words at ss_cold). With MQP
+  4/0.15 and the keeper's back NMOS MKBN 0.42/2.0, the reads at 1.14 V
+  passed (access_ns 16.04 ns) and the stretch read at 1.0 V (read_1v0) did
+  not: Q stopped near 0.35 V.
+- Cause: the keeper's back inverter fights the driver that sets Q. MQP
+  2/0.15 high-threshold gives 15.5 uA at ss, 0 C, 1.14 V against 12 uA in
+  MKBN 0.42/1.0 (the standard device gave 47 uA); Q settles below the trip
+  point of the keeper's forward inverter, so the keeper never lets go. At
+  1.0 V the high-threshold PMOS loses more than the NMOS does.
+- Fix: the back inverter is cut while a read drives Q: MKGN in series with
+  MKBN, gate X1 (low on a read of 1), MKGP in series with MKBP, gate O2
+  (high on a read of 0); MQP 4/0.15 high-threshold, MKBN back at 0.42/1.0.
+  access at ss_cold: 16.674 ns at 1.14 V, read_1v0 passes (64.33 ns at
+  1.0 V); column SIGNOFF PASS; standby at ff_hot: slices 0.00227 uA.
