@@ -132,6 +132,16 @@ C {lab_pin.sym} 3390 380 0 0 {name=l45 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 3510 360 0 1 {name=l46 sig_type=std_logic lab=TRB}
 T {reset pulse: TQ high with CLK low clears the register, and its own
 fall ends the pulse, long before the next CLK rise (no recovery hazard)} 3610 330 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_4.sym} 350 1400 0 0 {name=XTL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 1400 0 0 {name=l101 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 390 1400 0 1 {name=l102 sig_type=std_logic lab=TL1}
+C {sky130_stdcells/inv_2.sym} 1390 1400 0 0 {name=XTL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1350 1400 0 0 {name=l103 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 1430 1400 0 1 {name=l104 sig_type=std_logic lab=TL2}
+T {the address register's load on the replica register: a 4x and a 2x
+inverter (about 10 um of gate, with the buffer 11 um), as A5's register
+drives the predecoder's inverter and two NOR2s (10.7 um); without it the replica's clock-to-Q led RA5's by
+0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB} 510 1350 0 0 0.25 0.25 {}
 C {sky130_stdcells/buf_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 310 610 0 0 {name=l47 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 390 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
