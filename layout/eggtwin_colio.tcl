@@ -27,8 +27,8 @@ array set S {
   wd_w {2.0 0.15}    wd_d {2.0 0.15}    wd_u {2.0 0.15}    wd_v {2.0 0.15}
   sa_pd {0.84 0.15}  sa_pde {0.42 0.15} sa_t {2.0 0.15}    sa_i {6.0 0.3}
   sa_n {4.0 0.3}     sa_p {3.36 0.35 lvt}    sa_r {0.42 0.15}
-  sa_ivp {1.0 0.15 hvt}  sa_ivn {0.42 0.15} sa_xp {0.84 0.15}  sa_xn {0.42 0.15}
-  sa_qp {4.0 0.15 hvt}   sa_qn {1.0 0.15}   sa_kfp {0.42 0.15 hvt} sa_kfn {0.42 0.15}
+  sa_ivp {8.0 0.15 hvt}  sa_ivn {0.42 0.15}
+  sa_qp {8.0 0.15 hvt}   sa_qn {2.0 0.15}   sa_kfp {0.42 0.15 hvt} sa_kfn {0.42 0.15}
   sa_kbp {0.42 1.0}  sa_kbn {0.42 1.0}  sa_kgp {0.42 0.15} sa_kgn {0.42 0.15}
 }
 
@@ -430,28 +430,27 @@ set rowD {
   {n sa_i SA_T DLB SA_B} {n sa_n SA_B SA_ON1 SA_ON2} {n sa_n VSS VSS VSS}
   {ptap VSS}
 }
-# the amplifier's output buffers (mirrored about xc like the amplifier:
-# ON1's left, ON2's right), then O1's inverter, Q's drivers and Q's keeper
-# (its back inverter long, cut by MKGP and MKGN while a read drives Q): PMOS
-# in row E1 and NMOS in row E2, each device above its counterpart, so that
-# the nets between them drop straight down
+# the amplifier's loads, mirrored about xc like the amplifier (ON1's left,
+# ON2's right), the same devices on each: ON1 drives Q's pull-up MQP and the
+# keeper's cut MKGN, ON2 the inverter MIV2P, MIV2N (O2); then Q's pull-down
+# and Q's keeper (its back inverter long, cut by MKGP and MKGN while a read
+# drives Q): PMOS in row E1 and NMOS in row E2; O2's gates (MKGP, MQN) next
+# to its inverter, so that its tracks stay short
 set rowE1 {
   {ntap VDDS}
-  {p sa_ivp VDDS SA_ON1 SA_O1} {p sa_ivp SA_O2 SA_ON2 VDDS}
-  {p sa_xp VDDS SA_O1 SA_X1} {p sa_qp VDDS SA_X1 Q}
-  {p sa_kfp VDDS Q SA_QK} {p sa_kbp SA_KP SA_QK Q} {p sa_kgp VDDS SA_O2 SA_KP}
+  {p sa_qp VDDS SA_ON1 Q} {p sa_ivp SA_O2 SA_ON2 VDDS}
+  {p sa_kgp VDDS SA_O2 SA_KP} {p sa_kbp SA_KP SA_QK Q} {p sa_kfp SA_QK Q VDDS}
 }
 set rowE2 {
   {ptap VSS}
-  {n sa_ivn VSS SA_ON1 SA_O1} {n sa_ivn SA_O2 SA_ON2 VSS}
-  {n sa_xn VSS SA_O1 SA_X1} {n sa_qn VSS SA_O2 Q}
-  {n sa_kfn VSS Q SA_QK} {n sa_kbn SA_KN SA_QK Q} {n sa_kgn VSS SA_X1 SA_KN}
+  {n sa_kgn VSS SA_ON1 SA_KN} {n sa_ivn SA_O2 SA_ON2 VSS}
+  {n sa_qn VSS SA_O2 Q} {n sa_kfn VSS Q SA_QK} {n sa_kbn SA_KN SA_QK Q}
 }
 # The amplifier's rows share one axis of symmetry xc: row C (precharges,
 # resets, dummies, MP1 | MP2) is centred on it as drawn from x 0; row D
 # (dummies, MN1 MI1 | MI2 MN2) is moved under it (its mirrored part is centred
 # 6.65 from its start), and rows E1 and E2 start at xe, so that the two
-# buffers that load ON1 and ON2 (the first two devices, gates 1.265 and
+# devices that load ON1 and ON2 (the first two of each, gates 1.265 and
 # 2.675 from xe) sit either side of xc.
 set xc 7.91
 if {![info exists trimA]} { set trimA 0.0 }
@@ -470,8 +469,7 @@ proc xs {k} { global xc; return [expr {$xc + 0.705 * $k}] }
 set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB \
   SAE [xs -5] VDDS [list [xs -4] [xs 4]] DL [xs -3] SA_A [xs -2] SA_ON1 [xk 0 0.555] \
   SA_ON2 [xk 1 0.555] SA_B [xs 2] DLB [xs 3] PREB [xs 5] \
-  SA_O2 [expr {$xc - 1.41}] SA_O1 [expr {$xc + 1.41}] \
-  SA_X1 [xk 2 0.965] Q [xk 3 0.965] SA_QK [xk 4 0.965]]
+  SA_O2 [expr {$xc - 1.41}] Q [expr {$xc + 1.41}] SA_QK [xk 3 0.965]]
 # track orders: no two nets that swing apart (ON1 and ON2, L1 and L2, a net
 # and its inverse) on neighbouring tracks of the amplifier's channels; in
 # the amplifier's own channels (C, D) each half's nets have the same kind of
@@ -483,8 +481,8 @@ set orders [dict create \
   B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL PREB DLB WD_N0 WD_N1 VSS} \
   C {PREB SAE VDDS DL SA_A SA_ON1 VDDS SA_ON2 SA_B DLB VDDS} \
   D {SAE SA_T VSS DL SA_A SA_ON1 VSS SA_ON2 SA_B DLB VSS} \
-  E1 {VDDS SA_O2 SA_ON1 SA_ON2 SA_O1 SA_X1 Q SA_QK SA_KP} \
-  E2 {SA_O2 SA_ON1 SA_ON2 SA_O1 VSS SA_X1 Q SA_QK SA_KN}]
+  E1 {VDDS SA_O2 SA_ON1 SA_ON2 Q SA_QK SA_KP} \
+  E2 {SA_O2 SA_ON1 SA_ON2 Q VSS SA_QK SA_KN}]
 # Matching trims: a track carried on past its last pin to x, where the
 # extraction shows one half of the amplifier lighter than its mirror image
 set trim [dict create C [dict create SA_A $trimA SA_ON1 $trimON1]]

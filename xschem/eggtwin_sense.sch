@@ -26,9 +26,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 680 200 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 1 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 740 450 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 450 0 1 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2060 200 0 0 {name=MIV1P L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 340 0 0 {name=MIV1N L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2060 500 0 0 {name=MIV2P L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2060 500 0 0 {name=MIV2P L=0.15 W=8.0 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 640 0 0 {name=MIV2N L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 670 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 560 620 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -73,28 +71,28 @@ at ff, 70 C with this pair at 3/0.3 and the latch pairs at 2/0.3 and
 wider, so that the pair passes more of its split to the latch at the tail's
 current (earlier, schematic: 1.5/0.3 gave 64.9 mV at ss, 0 C)} 1420 520 0 0 0.25 0.25 {}
 T {MT tail: strong, so that the latch resolves within 1 ns at ss, 1.14 V} 1100 700 0 0 0.25 0.25 {}
-C {lab_pin.sym} 2140 200 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2140 340 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2080 390 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 270 0 0 {name=l22 sig_type=std_logic lab=ON1}
 C {lab_pin.sym} 2140 500 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 640 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 690 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 570 0 0 {name=l26 sig_type=std_logic lab=ON2}
 C {lab_pin.sym} 2080 450 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 2140 270 0 0 {name=lw45 sig_type=std_logic lab=O1}
-T {MIV1P, MIV1N, MIV2P, MIV2N SA output buffer: ON1
-and ON2 each see one equal inverter, whatever
-Q holds (a latch on them directly loads the
-two sides unequally by its state: 20 mV of
-offset toward the last value read, sa_offset
-at ss_cold). PMOS 1.0 um: with the
-drawn wiring a 0.42 um PMOS took 1.5 ns to raise
-O1 at sf, 0 C, 1.14 V. MIV1P, MIV2P high-threshold:
-in standby ON1 and ON2 are reset high, so both are
-off with the full rail across them (O1, O2 low);
-at 0.15 um long they load ON1 and ON2 as standard
-devices do, where 0.25 um would add 2/3 to that load} 1900 800 0 0 0.25 0.25 {}
+T {MQP, MKGN on ON1 and MIV2P, MIV2N on ON2: the same
+devices on each side (8/0.15 high-threshold PMOS,
+0.42/0.15 NMOS), so that ON1 and ON2 see equal loads
+whatever Q holds: while the latch decides, MQP and
+MIV2P are off (ON1, ON2 near the rail) with their
+drains (Q, O2) still, and MKGN and MIV2N are on with
+their drains at VSS (a latch on ON1 and ON2 directly
+loads the two sides unequally by its state: 20 mV of
+offset toward the last value read, sa_offset at
+ss_cold). MQP, MIV2P high-threshold: in standby ON1
+and ON2 are reset high, so MQP (while Q holds 0) and
+MIV2P (O2 low) are off with the full rail across
+them; standard 4/0.25 in their place took 0.23 ns
+longer on a read of 1 than high-threshold 4/0.15
+(column_rw deck, ss_cold, schematic), and loads ON1
+and ON2 two thirds more. MIV2N 0.42: it only
+lowers O2 when SAE falls} 1900 800 0 0 0.25 0.25 {}
 N 520 100 700 100 {}
 N 700 100 790 100 {}
 N 790 100 880 100 {}
@@ -185,17 +183,6 @@ N 1000 600 1120 600 {}
 N 1120 570 1120 600 {}
 N 1000 600 1000 650 {}
 N 1000 680 1060 680 {}
-N 2080 200 2140 200 {}
-N 2080 340 2140 340 {}
-N 2080 230 2080 270 {}
-N 2080 270 2080 310 {}
-N 2020 200 2040 200 {}
-N 2020 200 2020 270 {}
-N 2020 270 2020 340 {}
-N 2020 340 2040 340 {}
-N 2080 370 2080 390 {}
-N 1980 270 2020 270 {}
-N 2080 100 2080 170 {}
 N 2080 500 2140 500 {}
 N 2080 640 2140 640 {}
 N 2080 530 2080 570 {}
@@ -207,32 +194,14 @@ N 2020 640 2040 640 {}
 N 2080 670 2080 690 {}
 N 1980 570 2020 570 {}
 N 2080 450 2080 470 {}
-N 2080 270 2140 270 {}
 N 2080 570 2190 570 {}
 N 2190 570 2190 720 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 200 0 0 {name=MX1P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 340 0 0 {name=MX1N L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2140 270 2260 270 {}
-N 2260 200 2260 270 {}
-N 2260 270 2260 340 {}
-N 2260 200 2280 200 {}
-N 2260 340 2280 340 {}
-N 2320 230 2320 270 {}
-N 2320 270 2320 310 {}
-C {lab_wire.sym} 2420 270 0 0 {name=lwq1 sig_type=std_logic lab=X1}
-N 2320 200 2380 200 {}
-C {lab_pin.sym} 2380 200 0 1 {name=lq2 sig_type=std_logic lab=VDD}
-N 2320 340 2380 340 {}
-C {lab_pin.sym} 2380 340 0 1 {name=lq3 sig_type=std_logic lab=VSS}
-N 2320 370 2320 390 {}
-C {lab_pin.sym} 2320 390 0 0 {name=lq4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 200 0 0 {name=MQP L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 440 0 0 {name=MQN L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 200 0 0 {name=MQP L=0.15 W=8.0 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 440 0 0 {name=MQN L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2320 100 2620 100 {}
 N 2620 100 2620 170 {}
-N 2320 270 2540 270 {}
-N 2540 200 2540 270 {}
 N 2540 200 2580 200 {}
+C {lab_pin.sym} 2540 200 0 0 {name=lq26 sig_type=std_logic lab=ON1}
 N 2190 720 2560 720 {}
 N 2560 440 2560 720 {}
 N 2560 440 2580 440 {}
@@ -282,34 +251,41 @@ C {lab_pin.sym} 3080 440 0 1 {name=lq15 sig_type=std_logic lab=VSS}
 N 3020 470 3020 490 {}
 C {lab_pin.sym} 3020 490 0 0 {name=lq16 sig_type=std_logic lab=KN}
 C {opin.sym} 3100 320 0 0 {name=p5 lab=Q}
-T {MX1P, MX1N: O1 inverted (X1), so that a read of 1 pulls Q up
-through MQP; MQN pulls Q down on O2 (a read of 0). Each SA
-output sets Q through one or two gates, never by a delay, and
-both are off while SAE is low. O1 and O2 see about the same gate
-load (1.26 and 1.0 um). A set-reset latch of NOR gates here
-took five gates to raise Q at ss, 0 C, 1.14 V (3.9 ns after ON1
-fell, drawn column)} 2250 800 0 0 0.25 0.25 {}
-T {MQP 4/0.15, MQN 1/0.15: Q into a kit flip-flop's D and 10 fF.
+T {MQP's gate is ON1 itself: a read of 1 (ON1 falls) raises
+Q through one device; a read of 0 (ON2 falls) lowers it
+through MIV2P and MQN. Each SA output sets Q through one or
+two gates, never by a delay, and both drivers are off while
+SAE is low. With O1 = inv(ON1) and X1 = inv(O1) on MQP's
+gate (MQP 4 um, MIV1P, MIV2P 1 um, MQN 1 um), SAE to Q
+(10% of the rail from its final value) took 4.84 ns on a
+read of 1 and 3.32 ns on a read of 0; now 2.41 and 2.11 ns
+(column_rw deck at ss_cold, 0.1 ns step limit, extracted
+column; sf_cold: 4.47 and 3.00 ns, now 2.27 and 1.80 ns)} 2250 800 0 0 0.25 0.25 {}
+T {MQP 8/0.15 high-threshold (MIV2P the same, as ON1's load
+must match ON2's), MQN 2/0.15: Q into a kit flip-flop's D
+and 10 fF. SAE to Q at ss_cold, read 1 / read 0 (column_rw
+deck, 0.1 ns step limit, extracted column): MQP and MIV2P
+6 um with MQN 1.5 um 2.56/2.21 ns; 8 um 2.38/2.15 ns and
+10 um 2.29/2.14 ns (widths edited in that extraction);
+8 um with MQN 2 um, as drawn, 2.41/2.11 ns (2.5 um: 0.06 ns
+less on a read of 0, 0.03 ns more on a read of 1, its drain
+on Q). MIV2P wide for O2 as well: 3 um with a 3 um dummy on
+ON2 in place of the rest took 2.43 ns on a read of 0.
 MKFP, MKFN, MKBP, MKBN keeper: Q holds between reads; the back
-inverter is long (0.42/1.0 um) and sits on Q, behind the buffers,
-so that it does not load ON1 or ON2 by what it holds. MKGP,
-MKGN (0.42/0.15) cut the back inverter while a read drives Q:
-MKGN's gate is X1 (low on a read of 1, when MQP pulls Q up),
-MKGP's O2 (high on a read of 0, when MQN pulls Q down), so that
-neither driver fights the keeper. Without them a high-threshold
-MQP lost to MKBN: at 2 um it gives 15.5 uA at ss, 0 C, 1.14 V
-against MKBN's 12 uA, and Q stopped near 0.4 V on a read of 1
-(access and column_rw failed at ss_cold); at 4 um with MKBN
-0.42/2.0 it still stopped near 0.35 V at 1.0 V (read_1v0).
-Standby (SAE low, O1 and O2 low, X1 high): MQP high-threshold,
-off with the full rail across it while Q holds 0; 4 um, so that
-Q reaches 0.9 VDD 2.14 ns after SAE at ss, 0 C, 1.14 V (2 um:
-2.68 ns; standard 2/0.15 with the keeper that fought: 1.73 ns;
-the amplifier alone, schematic). MKFP high-threshold, off with
-the full rail across it while Q holds 1 (QK low). MKBP, off
-while Q holds 0, is long already (1.0 um). MKGP standard: on in
-standby (O2 low). MX1P standard: on in standby (O1 low)} 2600 1000 0 0 0.25 0.25 {}
-N 2320 100 2320 170 {}
+inverter is long (0.42/1.0 um) and sits on Q, behind the
+drivers, so that it does not load ON1 or ON2 by what it holds.
+MKGP, MKGN (0.42/0.15) cut the back inverter while a read
+drives Q: MKGN's gate is ON1 (low on a read of 1, when MQP
+pulls Q up), MKGP's O2 (high on a read of 0, when MQN pulls Q
+down), so that neither driver fights the keeper. Without them
+a high-threshold MQP lost to MKBN: at 2 um it gives 15.5 uA at
+ss, 0 C, 1.14 V against MKBN's 12 uA, and Q stopped near 0.4 V
+on a read of 1 (access and column_rw failed at ss_cold).
+Standby (SAE low, ON1 and ON2 high, O2 low): MQP and MIV2P
+high-threshold (see them). MKFP high-threshold, off with the
+full rail across it while Q holds 1 (QK low). MKBP, off while
+Q holds 0, is long already (1.0 um). MKGP standard: on in
+standby (O2 low)} 2600 1000 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3020 170 0 0 {name=lq17 sig_type=std_logic lab=KP}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MKGP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 440 0 0 {name=MKGN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -324,7 +300,7 @@ C {lab_pin.sym} 3280 200 0 1 {name=lq21 sig_type=std_logic lab=VDD}
 N 3220 380 3220 410 {}
 C {lab_pin.sym} 3220 380 0 0 {name=lq22 sig_type=std_logic lab=KN}
 N 3160 440 3180 440 {}
-C {lab_pin.sym} 3160 440 0 0 {name=lq23 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 3160 440 0 0 {name=lq23 sig_type=std_logic lab=ON1}
 N 3220 440 3280 440 {}
 C {lab_pin.sym} 3280 440 0 1 {name=lq24 sig_type=std_logic lab=VSS}
 N 3220 470 3220 490 {}
