@@ -5,14 +5,15 @@ V {}
 S {}
 E {}
 T {eggtwin_delay: sense-enable buffer from the dummy segment's far end, with
-no delay of its own: at ss, 0 C, 1.14 V the data lines split by several
-hundred mV within 2 ns of the segment, while at fs, 70 C they split 100 to
-150 mV by the time the dummy segment is at half rail; every gate between the
-dummy segment and SAE only raises the split at the slow corner. So both
-stages are as fast as their loads allow: MN1 1.68 um; MP2, off in standby
-with the full rail across it, a long (0.25 um) standard-threshold device
-rather than a high-threshold one, which at ss, 0 C, 1.14 V is slower than
-the cell's NMOS by far.} -200 -180 0 0 0.35 0.35 {}
+no delay of its own: at fs, 70 C, 1.14 V the data lines already split by
+about 100 mV when the dummy segment is at half rail, and every gate between
+the dummy segment and SAE raises the split at the slow corners, where the
+kit's high-threshold PMOS are slowest. MN1 1.68 um. MP2, off in standby
+with the full rail across it, is a long (0.25 um) standard-threshold device
+rather than a high-threshold one. With the 4x and 8x SAE gates of eggtwin_ctrl
+(model bench, block benches at 0.2 ns steps): split at SAE 536.6 mV at
+ss_cold and 346.3 mV at fs_hot, against 560.3 and 341.5 mV with the earlier
+0.84 um NMOS, 3.36/0.15 um high-threshold PMOS and 2x and 4x gates.} -200 -180 0 0 0.35 0.35 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
 C {opin.sym} 0 40 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=VDD}
