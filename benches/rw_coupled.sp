@@ -20,6 +20,13 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
+* Step control: trtol=3. With ngspice's default (7), at sf_cold a 5 ns step
+* over a word-group change drew a 0.74-rail pulse on an unaddressed segment
+* (segments_isolated_coupled and select_quiet_coupled failed in CI); the same
+* run at trtol=1, 2 and 3 gives 0.009, 0.007 and 0.006 of the rail and no
+* select fault, at 743, 574 and 492 s against about 380 s (docs/failures.md,
+* "A segment pulse that the time step made").
+.options trtol=3
 .tran 10n {tstop} uic
 .control
 run

@@ -117,7 +117,7 @@ registers takes a 1 at every CLK rise, so its output TQ makes the slower
 (rising) clock-to-Q edge in every cycle, and is cleared while CLK is low.
 A toggle register made the rising edge in one cycle and the falling edge
 in the next (0.8 ns apart at ss, 0 C, 1.14 V): which cycles got the early
-WLEN depended on the state the toggle took at power-up. A buffer stands for
+WLEN depended on the state the toggle took at power-up. The XOR stands for
 the predecoder's address inverter; a NOR2 and a NAND3 follow, the
 decoder's own gate kinds, so that DRDY rises after RWLB has settled; WLEN
 then adds two gates and the word select one more before any segment rises.
@@ -132,22 +132,25 @@ C {lab_pin.sym} 3390 380 0 0 {name=l45 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 3510 360 0 1 {name=l46 sig_type=std_logic lab=TRB}
 T {reset pulse: TQ high with CLK low clears the register, and its own
 fall ends the pulse, long before the next CLK rise (no recovery hazard)} 3610 330 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_4.sym} 350 1400 0 0 {name=XTL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 310 1400 0 0 {name=l101 sig_type=std_logic lab=TQ}
-C {lab_pin.sym} 390 1400 0 1 {name=l102 sig_type=std_logic lab=TL1}
-C {sky130_stdcells/inv_2.sym} 1390 1400 0 0 {name=XTL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1350 1400 0 0 {name=l103 sig_type=std_logic lab=TQ}
-C {lab_pin.sym} 1430 1400 0 1 {name=l104 sig_type=std_logic lab=TL2}
+C {sky130_stdcells/inv_4.sym} 350 1700 0 0 {name=XTL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 310 1700 0 0 {name=l101 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 390 1700 0 1 {name=l102 sig_type=std_logic lab=TL1}
+C {sky130_stdcells/inv_2.sym} 1390 1700 0 0 {name=XTL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1350 1700 0 0 {name=l103 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 1430 1700 0 1 {name=l104 sig_type=std_logic lab=TL2}
 T {the address register's load on the replica register: a 4x and a 2x
-inverter (about 10 um of gate, with the buffer 11 um), as A5's register
+inverter (about 10 um of gate, with the XOR input 11 um), as A5's register
 drives the predecoder's inverter and two NOR2s (10.7 um); without it the replica's clock-to-Q led RA5's by
-0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB} 510 1350 0 0 0.25 0.25 {}
-C {sky130_stdcells/buf_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 310 610 0 0 {name=l47 sig_type=std_logic lab=TQ}
-C {lab_pin.sym} 390 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
-T {buffer for the predecoder's address inverter (an XOR took 1.5 ns here at
-ss, 0 C, 1.14 V; with the predecoder sized to its loads a selected RWLB
-still falls before the word select)} 510 510 0 0 0.25 0.25 {}
+0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB} 510 1650 0 0 0.25 0.25 {}
+C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
+C {lab_pin.sym} 290 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
+T {XOR with one input low: a slow buffer that stands for the predecoder's
+address inverter and covers the word-group decode. With a buf_1 here
+(0.5 ns against 1.5 ns at ss, 0 C, 1.14 V) WLEN came while a word-group
+select still held the hazard of A1 and A0 changing together (rw_coupled
+at sf_cold: 0.74 of the rail on an unaddressed segment)} 510 510 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_1.sym} 1390 610 0 0 {name=XDR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1330 590 0 0 {name=l50 sig_type=std_logic lab=DR0}
 C {lab_pin.sym} 1330 630 0 0 {name=l51 sig_type=std_logic lab=VSS}

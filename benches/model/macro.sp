@@ -21,10 +21,12 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
 * The run ends with the last timed read's cycle (t_read_end, one period after
 * its CLK edge): the stimulus's closing idle cycle is not simulated.
-* Step control: trtol=1, as benches/access.sp (ngspice's default let the
-* steps grow to 2.5 ns through a read at ss_cold and moved the access time by
-* 0.8 ns; docs/failures.md, "Timing benches on too coarse a time step").
-.options trtol=1
+* Step control: ngspice's default (trtol 7), unlike benches/access.sp
+* (trtol=1): at trtol=1 this deck took 260 s a corner in CI against about
+* 120 s, over CI's time budget. At the default its access time reads long by
+* up to 0.8 ns at ss_cold, 1.14 V (docs/failures.md, "Timing benches on too
+* coarse a time step"), so model_access_agree compares the model with a
+* transistor figure that is itself up to about 6 % long.
 .tran 10n {t_read_end} uic
 .control
 run

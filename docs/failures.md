@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while building the macro, with its cause and its fix. Figures
-name their run; all are schematic simulations.
+name their run; up to the drawn column they are schematic simulations, and
+from there each note says where the drawn column is extracted.
 
 ## Read margin ratio 1.14 with the planned cell
 - Seen: rsnm at tt, 1.2 V (`signoff sim signoff/eggtwin.toml rsnm`), cell
@@ -458,3 +459,77 @@ name their run; all are schematic simulations.
   (high on a read of 0); MQP 4/0.15 high-threshold, MKBN back at 0.42/1.0.
   access at ss_cold: 16.674 ns at 1.14 V, read_1v0 passes (64.33 ns at
   1.0 V); column SIGNOFF PASS; standby at ff_hot: slices 0.00227 uA.
+
+## Timing benches on too coarse a time step
+- Seen: access at ss_cold, 1.14 V moved with changes that do not touch the
+  read path (split at SAE 568 mV in one run, 811 mV in another). The run
+  folder of `signoff sim signoff/eggtwin.toml access --corner ss_cold` held
+  685 time points for 1710 ns, about 2.5 ns apart through a read. The same
+  deck run by hand (ngspice, one thread, extracted column, other cells
+  schematic) gave edge 6 / edge 8: default step control 13.53 / 12.35 ns,
+  split 707 / 865 mV; steps of at most 50 ps 12.72 / 10.95 ns, 160.6 / 674.8
+  mV (1900 s); at most 0.1 ns 12.71 ns, 159.1 mV (973 s); at most 0.5 ns
+  12.90 ns, 199.1 mV (244 s); trtol=1 12.74 / 10.96 ns, 169.8 / 672.8 mV
+  (156 s, against 95 s); trtol=2 and 3: 243 and 255 mV.
+- Cause: with `.tran 10n` and ngspice's default truncation-error tolerance
+  (trtol 7) the steps grow wherever the nodes move smoothly, as the data
+  lines do while they split; the split that SAE meets and the access time
+  came from a poor solution, not only from a coarse print.
+- Fix: `.options trtol=1` in the decks whose rows time a read: access and
+  access_normal (about 170 and 150 s a run in CI, against about 90 and 80
+  s). The design choices of this stage were checked again with it (below).
+  Left at the default, for CI's time: the model's macro deck
+  (benches/model/macro.sp; 260 s a corner at trtol=1 against about 120 s),
+  so the transistor side of model_access_agree reads long by up to 0.8 ns
+  at ss_cold; energy, whose charge integrals moved by 3 % (`signoff sim
+  signoff/eggtwin.toml energy`: 1.826 pJ by default, 1.765 pJ at trtol=1;
+  the default is the higher), and the read-back benches, whose figures are
+  words read and the unaddressed segments' level.
+
+## The decode-ready replica's two edges
+- Seen: between two netlists that differ only in the sense-enable path,
+  WLEN of the same read (CLK edge 6 of the access bench, ss_cold, 1.14 V)
+  moved by 1.0 ns (6.50 against 7.47 ns after CLK).
+- Cause: the replica was a toggle register: its output rose in one cycle
+  and fell in the next, and the rising clock-to-Q of the kit register is
+  0.8 ns the slower at ss, 0 C, 1.14 V. Which reads got the early WLEN
+  depended on the state the toggle took at power-up, so the access bench
+  timed one kind of cycle or the other by chance, and half the cycles gave
+  the decoder 0.8 ns less.
+- Fix: a reset register (sky130_fd_sc_hd__dfrtp_1) takes a 1 at every CLK
+  rise and is cleared by a self-ending pulse while CLK is low
+  (xschem/eggtwin_ctrl.sch): every cycle makes the slower edge.
+
+## The predecoder slower than its replica
+- Seen: access at ss_cold, 1.14 V, the read of 56 after 0 (signoff sim,
+  extracted column): the selected RWLB14 fell 0.14 ns after the word select
+  WSELB0 and held the segment 0.6 ns behind the dummy segment, so SAE was
+  timed from a segment that rose before the addressed one.
+- Cause: the predecoder's address inverters (0.42 um NMOS) drove two NOR2s
+  or eight NAND3s, and the NOR2s' high-threshold series pull-ups (1.26 um)
+  drove four NAND3s each; at ss, 0 C a select edge took 3.8 ns from the
+  address register.
+- Fix: the predecoder sized to its loads (inverters 2.0-2.52 / 1.0-1.26 um,
+  NOR2 pull-ups 3.0 um, NAND3 stacks 2.0 um, the row enables E and O 2.52 /
+  1.68 um): RWLB14 falls 1.6 ns before WSELB0. A buffer then took the place
+  of the replica's XOR (1.5 ns at ss, 0 C), and the replica led the loaded
+  address register by 0.95 ns: with trtol=1 the read after an address
+  change met SAE with 126 mV at sf_cold against 1082 mV for a read of the
+  same address. The replica register now carries the address register's
+  load (a 4x and a 2x inverter): 1047 and 1087 mV (`signoff sim
+  signoff/eggtwin.toml access --corner sf_cold`, trtol=1).
+
+## A segment pulse that the time step made
+- Seen: CI on a clean clone of commit 5c5fdec: rw_coupled at sf_cold, 1.14
+  V failed segments_isolated_coupled (0.74 of the rail on WL2_0 while
+  address 9 read WL2_1, and on WL10_0 for address 45) and
+  select_quiet_coupled (557 mV); the run's waves held one step from 3.5 to
+  8.3 ns after CLK, across the word-group change 10 -> 9.
+- Cause: the solution, not the circuit: the same run folder run by hand at
+  trtol=1 gives 0.009 of the rail and 0.38 mV (CSEL0's hazard from A1 and A0
+  changing together peaks at 0.52 V and is over before WLEN); trtol=2 and 3
+  give the same.
+- Fix: rw_coupled runs at trtol=3 (492 s at sf_cold against about 380 s;
+  trtol=1 took 743 s). The other read-back benches, which passed, keep the
+  default.
+
