@@ -146,11 +146,12 @@ C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VP
 C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 290 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 410 610 0 1 {name=l49 sig_type=std_logic lab=DR0}
-T {XOR with one input low: a slow buffer that stands for the predecoder's
-address inverter and covers the word-group decode. With a buf_1 here
-(0.5 ns against 1.5 ns at ss, 0 C, 1.14 V) WLEN came while a word-group
-select still held the hazard of A1 and A0 changing together (rw_coupled
-at sf_cold: 0.74 of the rail on an unaddressed segment)} 510 510 0 0 0.25 0.25 {}
+T {XOR with one input low: a slow buffer (1.5 ns at ss, 0 C, 1.14 V) that
+stands for the predecoder's address inverter and leaves the word-group
+decode time to settle: A1 and A0 changing together give a CSEL a hazard
+(0.52 V at sf, 0 C in rw_coupled at trtol=1), over before WLEN rises. A
+buf_1 here (0.5 ns) brought WLEN 1 ns earlier; its margin to that hazard
+was not measured on an accurate run} 510 510 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_1.sym} 1390 610 0 0 {name=XDR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1330 590 0 0 {name=l50 sig_type=std_logic lab=DR0}
 C {lab_pin.sym} 1330 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
