@@ -516,8 +516,11 @@ from there each note says where the drawn column is extracted.
   address register by 0.95 ns: with trtol=1 the read after an address
   change met SAE with 126 mV at sf_cold against 1082 mV for a read of the
   same address. The replica register now carries the address register's
-  load (a 4x and a 2x inverter): 1047 and 1087 mV (`signoff sim
-  signoff/eggtwin.toml access --corner sf_cold`, trtol=1).
+  load (a 4x and a 2x inverter), and the XOR is back (it also leaves the
+  word-group decode time to settle): access at trtol=1 (`signoff sim
+  signoff/eggtwin.toml access --corner ss_cold,sf_cold,fs_hot --at
+  vdd=1.14`, extracted column): ss_cold 13.46 ns, split at SAE 614 and 683
+  mV for the two reads; sf_cold 1045 and 1087 mV; fs_hot 271 and 297 mV.
 
 ## A segment pulse that the time step made
 - Seen: CI on a clean clone of commit 5c5fdec: rw_coupled at sf_cold, 1.14
