@@ -260,7 +260,7 @@ gate (MQP 4 um, MIV1P, MIV2P 1 um, MQN 1 um), SAE to Q
 (10% of the rail from its final value) took 4.84 ns on a
 read of 1 and 3.32 ns on a read of 0; now 2.41 and 2.11 ns
 (column_rw deck at ss_cold, 0.1 ns step limit, extracted
-column; sf_cold: 4.47 and 3.00 ns, now 2.27 and 1.80 ns)} 2250 800 0 0 0.25 0.25 {}
+column; sf_cold: 4.47 and 3.00 ns, now 2.27 and 1.80 ns)} 2450 800 0 0 0.25 0.25 {}
 T {MQP 8/0.15 high-threshold (MIV2P the same, as ON1's load
 must match ON2's), MQN 2/0.15: Q into a kit flip-flop's D
 and 10 fF. SAE to Q at ss_cold, read 1 / read 0 (column_rw
