@@ -65,7 +65,7 @@ eggtwin_colio and the drawn bitcell from their extracted netlists (C only;
 every column's cells are the drawn bitcell's) and the other blocks from their
 schematics with estimated wire loads; "schematic" means the drawn cells'
 schematics; "model" the real-number model with parameters from the block
-benches. Run: CI (`.ci/run`) on a clean clone of commit ba4fb9a, read from its
+benches. Run: CI (`.ci/run`) on a clean clone of commit c091c78, read from its
 run folders (`build/signoff/*/spec/`); the datasheet's table is generated
 from the same run. signoff's own table says "met on the schematic" for every
 row of this kind-models configuration, whatever netlists a row simulated.
@@ -76,40 +76,43 @@ row of this kind-models configuration, whatever netlists a row simulated.
 | rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | every corner | extracted |
 | rw_coupled_own_vdd (project row): tt 1.2 V, ff_hot 1.26 V | at least 16 | 16 | tt, ff_hot | extracted |
 | rw_normal (project row): normal mode at vddn, 20 MHz | at least 16 | 16 at every corner | every corner | extracted |
-| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 14.77 ns | ss_cold, 1.14 V | extracted |
-| read_1v0 (stretch) | a correct read | correct | ss_cold, 1.0 V | extracted |
+| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 13.46 ns | ss_cold, 1.14 V | extracted |
+| read_1v0 (stretch) | a correct read | correct (53.4 ns) | ss_cold, 1.0 V | extracted |
 | rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 141.4 mV | sf_cold, the worst | extracted bitcell |
 | margin_ratio | at least 1.2 | 1.229 | tt, 1.2 V | extracted bitcell |
 | rsnm_normal / rsnm_normal_low (project rows): normal-mode read SNM at vddn 1.98 / 1.62 V, the same 50 samples | at least 50 mV | 106.8 mV / 130.8 mV | ff_hot, the worst | extracted bitcell |
 | retention_0v7: pair held at 0.7 V, 20 samples | every sample | every sample at every corner | every corner | extracted, with mismatch |
-| standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.099 uA | ff_hot, 1.26 V, 70 C | schematic |
-| read_energy_pj | at most 2 pJ | 1.475 pJ | tt, 1.2 V | extracted |
-| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 50 samples | at most 50 mV | 21.6 mV (17.8 to 21.6 over the corners) | ff_hot, the worst | extracted |
-| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 236.3 mV / 275.4 mV | fs_hot, the least | extracted |
-| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 10.8 mV | fs_hot, the worst | schematic |
-| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.017 (coupling, sf_cold) and 0.043 (normal, ff_hot) of the rail; no bad read or write; highest segment at a PREB or CSEL change 10.1 mV (ff_hot, bound 114) | every corner | extracted |
-| model_access_agree: the model's access time against the transistors | at most 15 % | 10.14 % (ss_cold); 0.33 to 10.14 % | every corner | model against extracted |
-| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 349.2 mV (fs_hot), 0.930 V, 0.918 V (ss_cold), 0.483 V (sf_cold), 0.126 uA (ff_hot) | every corner | model |
+| standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023) | ff_hot, 1.26 V, 70 C | extracted |
+| read_energy_pj | at most 2 pJ | 1.877 pJ | tt, 1.2 V | extracted |
+| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 50 samples | at most 50 mV | 23.0 mV | ff_hot, the worst | extracted |
+| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 271.0 mV / 306.3 mV (coupled: 614.3 at ss_cold, 1045.4 at sf_cold) | fs_hot, the least | extracted |
+| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 10.7 mV | fs_hot, the worst | extracted |
+| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.014 (coupling) and 0.017 (normal) of the rail, both fs_hot; no bad read or write; highest segment at a PREB or CSEL change 1.5 mV (fs_hot, bound 114) | every corner | extracted |
+| model_access_agree: the model's access time against the transistors | at most 15 % | 8.47 % (ss_cold); 0.39 to 8.47 % | every corner | model against extracted (the transistor side at ngspice's default step control) |
+| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 333.9 mV (fs_hot), 0.948 V, 0.936 V, 0.483 V (sf_cold), 0.023 uA (ff_hot) | every corner | model |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | Icarus, around the model |
 | flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 50 ns, 0, 0, 0 | 50 ns, +4.21 ns, +0.19 ns, 0 | slow and fast, 5 % derate | stock OpenROAD flow, sky130hd |
 | column_rw (column.toml) | at least 4 | 4 at every corner | every corner | extracted |
 | bitcell_rsnm (column.toml) | at least 50 mV | 171.7 mV | sf_cold, the worst | extracted |
-| cell_area | reported | 22.02 um2; column 2185.5 um2 | | drawn layout |
-| planted faults | each caught | odd_row_mirrored, halved_pulldown, select_nmos_minimum (through the model), march_count_short; odd_row_unturned_layout (column) | | |
+| cell_area | reported | 22.02 um2; column 2235.5 um2 | | drawn layout |
+| planted faults | each caught | odd_row_mirrored (access_ns), halved_pulldown, select_nmos_minimum (through the model), march_count_short; odd_row_unturned_layout (column) | | |
 
-CI's cost: that run took 1701 s on 8 cores (`time bash .ci/run`, with
-`CI=true` and an empty HOME, nothing else running) and 168 core-minutes (the
-machine's CPU time over the run, from /proc/stat; the run's own user and
-system time 167 minutes), within the 30 minutes and 3 hours that CI is
-given. Its parts: tests 17 s, the sign-off's rows 1277 s at 7 runs at once,
-the planted faults 402 s, the column beside them. CI again on a clean clone
-of commit 6eb681b (this table's documents, the same design and benches): the
-same verdicts, 1745 s and 171 core-minutes; the wall time is within about a
-minute of its bound. A 2-core machine was not tried: 171 core-minutes on
-two cores is at least 86 minutes, within CI's 2 hours.
+CI's cost: that run took 1694 s on 8 cores (`time bash .ci/run`, with
+`CI=true` and an empty HOME, nothing else running; eight runs at once) and
+205.5 core-minutes (the machine's CPU time over the run, from /proc/stat):
+within the 30 minutes, over the 3 hours that CI is given (signoff/pending:
+ci_time). Its parts: tests 19 s, the sign-off's rows 1452 s, the planted
+faults 218 s, the column beside them. The rise from 171 core-minutes (CI on
+commit 6eb681b) comes from the timing benches' finer step control
+(docs/failures.md) and a slower machine: the model bench of that commit at
+ss_cold took 177 s alone against 125 s in its CI. On two cores it is at
+least 103 minutes, within CI's 2 hours; a 2-core machine was not tried. The
+commits after c091c78 change documents, pictures and one comment's place on
+the sense amplifier's sheet, no netlist.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
-in `docs/crossings.md`, with the command of every run. The layout:
+in `docs/crossings.md`, with the command of every run; they were run on the
+tree of commit ba4fb9a and not again on this stage's design (signoff/pending). The layout:
 `docs/img/eggtwin_colio.png` and `docs/img/eggtwin_bitcell.png`
 (`docs/img/plot_layout.py`).
 
@@ -124,8 +127,8 @@ it. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 analog: DRC, LVS, extraction, the locked rows column_rw and bitcell_rsnm,
 the planted layout fault). In the CI run above both configurations end
 SIGNOFF PASS: every row of the specification and every project row is met.
-The parts of the design review not met in full (the sense timing's replica,
-the standby rule in the slices, the crossings' margin ratio) stand in
+The parts not met in full (the sense timing at the cold corners, the
+crossings not run again on this stage, CI's core time) stand in
 `signoff/pending`, which CI prints; they are not rows that signoff judges.
 
 ## Commands

@@ -63,17 +63,19 @@ the bitlines, data lines and sense amplifiers precharge.
 
 | figure | condition | value | view, run |
 |---|---|---|---|
-| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column | ss, 0 C, 1.14 V, coupling mode | 14.77 ns (Q rising; Q falling 13.80 ns); limit 20 ns | extracted column and bitcell, other blocks schematic; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit ba4fb9a |
-| the same, against the rail | ss, 0 C | 112.09 ns at 1.0 V (Q falling 49.83 ns), 29.47 ns at 1.07 V, 14.77 ns at 1.14 V, 10.58 ns at 1.2 V, 8.22 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
+| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column | ss, 0 C, 1.14 V, coupling mode | 13.46 ns (Q rising; Q falling 13.25 ns); limit 20 ns | extracted column and bitcell, other blocks schematic, trtol=1; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit b7350fe (the design of c091c78) |
+| the same, against the rail | ss, 0 C | 53.38 ns at 1.0 V (Q falling 51.84 ns), 24.09 ns at 1.07 V, 13.46 ns at 1.14 V, 9.29 ns at 1.2 V, 6.90 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
 | read access at each corner's rail, Q rising then falling, the worse | every corner, coupling mode | see "Real-number model" below (the model bench's transistor side) | extracted column |
 | setup and hold of CE, WE, A, D to CLK rise | every corner | not characterised; the controller launches them at CLK fall (half a cycle of setup and of hold) | |
 
 Below the coupling-mode rail the read slows fast: in run A the data lines'
-split at SAE on the rising read was 891.3 mV at 1.0 V, 964.0 mV at 1.07 V
-and 571.3 mV at 1.14 V, every read correct; a read at 1.0 V (the stretch
-row read_1v0) takes 112 ns. The project row split_at_sae_coupled (at least
-100 mV) is held at the corners' rails only. (Before the amplifier's pairs
-were doubled, the same sweep gave 85.3 mV at 1.07 V.)
+split at SAE on the rising read was 957.8 mV at 1.0 V, 803.2 mV at 1.07 V,
+614.3 mV at 1.14 V, 501.4 mV at 1.2 V and 421.3 mV at 1.26 V, every read
+correct; a read at 1.0 V (the stretch row read_1v0) takes 53 ns. The
+project row split_at_sae_coupled (at least 100 mV) is held at the corners'
+rails only. These access decks run at trtol=1; at ngspice's default step
+control the same deck read 14.77 ns and 112 ns on the earlier design
+(docs/failures.md, "Timing benches on too coarse a time step").
 
 ![Access time against the rail, ss, 0 C](img/access_vs_vdd.png)
 
@@ -116,25 +118,24 @@ controller excluded, every pair written:
 
 | temperature | macro | array | decoder and timing chain | control | slices |
 |---|---|---|---|---|---|
-| 0 C | 3.4 nA | 1.9 nA | 1.1 nA | -2.4 nA (not settled) | 2.9 nA |
-| 27 C | 15.1 nA | 2.5 nA | 1.6 nA | 0.2 nA | 10.8 nA |
-| 70 C | 99.4 nA | 8.7 nA | 3.2 nA | 4.1 nA | 83.3 nA |
+| 0 C | 9.8 nA | 2.0 nA | 1.5 nA | 4.9 nA (not settled) | 1.3 nA |
+| 27 C | 4.9 nA | 2.4 nA | 1.8 nA | -0.5 nA (not settled) | 1.2 nA |
+| 70 C | 19.7 nA | 8.7 nA | 3.6 nA | 5.3 nA | 2.1 nA |
 
 Limit 1 uA at ff, 1.26 V, 70 C; stretch 300 nA. View: schematic. Run B:
 `python3 scripts/plots.py run standby_ff` (`signoff sim signoff/eggtwin.toml
 standby --corner ff_hot --samples 0 --schematic --at temp=0,27,70 -j 1`) on
-the tree of commit ba4fb9a. The bench writes one word of every pair before the
-clock stops, the word group changing from pair to pair so that every group
-is written; the cells that no write reaches start with both rows alike. The slices, which carry the sense amplifiers and
-write drivers with standard-threshold PMOS, dominate at 70 C (the rule that
-every PMOS off in standby be long or high-threshold is not built there:
-signoff/pending, standby_rule). At 0 C the control block's current is
-negative (-2.4 nA; 3.9 nA in an earlier run that began from an operating
-point): its supply is still being charged back at the end of the 1 us with
-the clock stopped, so the 0 C total is not a settled figure; the cause is
-not analysed. On the kit's other model set (libs.tech/ngspice, ff, the same
-deck run by hand, on the amplifier before its pairs were doubled) the macro
-drew 0.174 uA at 70 C, slices 0.146 uA.
+the tree of commit b7350fe (the design of c091c78; CI on that commit, with
+the column extracted, gave 19.7 nA at 70 C). The bench writes one word of
+every pair before the clock stops, the word group changing from pair to
+pair so that every group is written; the cells that no write reaches start
+with both rows alike. Every PMOS that is off in standby with the full rail
+across it is high-threshold or long (design review DR5), the slices' too.
+At 0 C and 27 C the control block's current has not settled at the end of
+the 1 us with the clock stopped (its supply still being charged back, 4.9
+nA at 0 C and -0.5 nA at 27 C), so the totals there are not settled
+figures; the cause is not analysed. On the kit's other model set
+(libs.tech/ngspice) this design was not run.
 
 ## Mode change and stored data
 
@@ -219,23 +220,31 @@ blocks' leakage counted as the macro holds them. The parameters come from
 benches/model/ (blocks.sp, hold.sp, standby.sp), simulated at each corner
 through the sign-off's own netlists, and scripts/model_params.py; the
 transistor side is the macro's access read (benches/model/macro.sp, drawn
-column extracted, C only). Run C: CI (`.ci/run`) on a clean clone of commit
-ba4fb9a, the bench `model`:
+column extracted, C only; at ngspice's default step control, under which
+the access bench read 13.53 against 12.72 ns at ss_cold: docs/failures.md,
+"Timing benches on too coarse a time step"). Run C: CI (`.ci/run`) on a
+clean clone of commit c091c78, the bench `model`:
 
 | corner | model access (ns) | transistors (ns) | difference | model split at SAE (mV) | model's lowest read / write rail at 5 MHz (V) | hold rail (V) | model standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 6.011 | 5.963 | 0.81 % | 470.0 | 0.797 / 0.784 | 0.369 | 0.0034 |
-| ss, 1.14 V, 0 C | 13.207 | 14.697 | 10.14 % | 556.1 | 0.930 / 0.918 | 0.475 | 0.0022 |
-| ff, 1.26 V, 70 C | 3.581 | 3.593 | 0.33 % | 442.5 | 0.551 / 0.537 | 0.325 | 0.126 |
-| sf, 1.14 V, 0 C | 13.245 | 13.815 | 4.12 % | 824.0 | 0.926 / 0.911 | 0.483 | 0.0023 |
-| fs, 1.14 V, 70 C | 6.322 | 6.640 | 4.79 % | 349.2 | 0.719 / 0.750 | 0.221 | 0.069 |
+| tt, 1.2 V, 27 C | 5.804 | 6.175 | 6.01 % | 466.0 | 0.808 / 0.792 | 0.369 | 0.0024 |
+| ss, 1.14 V, 0 C | 13.464 | 14.710 | 8.47 % | 534.7 | 0.936 / 0.926 | 0.475 | 0.0022 |
+| ff, 1.26 V, 70 C | 3.441 | 3.454 | 0.39 % | 436.2 | 0.563 / 0.537 | 0.325 | 0.0233 |
+| sf, 1.14 V, 0 C | 12.960 | 13.695 | 5.36 % | 846.7 | 0.948 / 0.936 | 0.483 | 0.0023 |
+| fs, 1.14 V, 70 C | 6.160 | 6.560 | 6.09 % | 333.9 | 0.734 / 0.759 | 0.221 | 0.0128 |
 
 The limit on the difference is 15 % at every corner (row
-model_access_agree). The model's standby at ff (0.126 uA) lies above the
-macro's own bench (0.099 uA, row standby_ua, extracted column): the block bench
-counts each block's leakage in isolation. Below its block benches' lowest
-rail the model carries the nearest pair's law, and in normal mode it uses
-the coupling-mode figures carried up the rail: its normal-mode timing is not
+model_access_agree). The access bench itself (trtol=1, row access_ns) reads
+13.46 ns at ss_cold. The model's standby at ff (0.0233 uA) lies above the
+macro's own bench (0.0197 uA, row standby_ua, extracted column): the block
+bench counts each block's leakage in isolation. The model's sense section
+takes its amplifier's need from the block bench: 20 to 40 mV, but 250 mV at
+sf, 0 C, where the drawn amplifier in that section reads 1 only from a large
+split (the section gives it 4 ns of precharge; the offset bench, row
+sa_offset, finds at most 23.0 mV with mismatch): the model's lowest read
+rail at sf is on the safe side. Below its block benches' lowest rail the
+model carries the nearest pair's law, and in normal mode it uses the
+coupling-mode figures carried up the rail: its normal-mode timing is not
 compared with the transistors.
 
 ## Area
@@ -243,7 +252,7 @@ compared with the transistors.
 | item | area | view, run |
 |---|---|---|
 | bitcell (7T) | 22.02 um2 (4.70 x 4.685 um) | drawn layout (layout/eggtwin_colio.tcl); `signoff run signoff/column.toml --only lvs` |
-| critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2185.5 um2 (CI on a clean clone of commit ba4fb9a, `signoff run signoff/column.toml`) | drawn layout |
+| critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2235.5 um2 (CI on a clean clone of commit c091c78, `signoff run signoff/column.toml`) | drawn layout |
 | macro | not known: only the critical column and the bitcell are drawn; the 256 cells alone take 256 x 22.02 = 5637 um2 | |
 
 ## Results of the sign-off
@@ -253,8 +262,8 @@ sign-off's values by `scripts/datasheet.py` from the run folders of CI
 (`.ci/run` on a clean clone, copied into build/signoff/):
 
     python3 scripts/datasheet.py \
-      --source build/signoff/eggtwin signoff/eggtwin.toml "CI (.ci/run) on a clean clone of commit ba4fb9a" \
-      --source build/signoff/column signoff/column.toml "CI (.ci/run) on a clean clone of commit ba4fb9a"
+      --source build/signoff/eggtwin signoff/eggtwin.toml "CI (.ci/run) on a clean clone of commit c091c78" \
+      --source build/signoff/column signoff/column.toml "CI (.ci/run) on a clean clone of commit c091c78"
 
 A row's status is the one that the sign-off gave it; every row is met.
 signoff calls every row of the macro's configuration
@@ -264,8 +273,8 @@ says which netlists each row's run used.
 <!-- results: begin -->
 Generated by scripts/datasheet.py from the sign-off's values; do not edit this block by hand.
 Runs:
-- run 1: CI (.ci/run) on a clean clone of commit ba4fb9a (`build/signoff/eggtwin/spec/values.csv`, configuration `signoff/eggtwin.toml`)
-- run 2: CI (.ci/run) on a clean clone of commit ba4fb9a (`build/signoff/column/spec/values.csv`, configuration `signoff/column.toml`)
+- run 1: CI (.ci/run) on a clean clone of commit c091c78 (`/work/ci-clone/build/signoff/eggtwin/spec/values.csv`, configuration `signoff/eggtwin.toml`)
+- run 2: CI (.ci/run) on a clean clone of commit c091c78 (`/work/ci-clone/build/signoff/column/spec/values.csv`, configuration `signoff/column.toml`)
 
 | row | what | limit | corner and point | value | unit | view | row's status | run |
 |---|---|---|---|---|---|---|---|---|
@@ -275,7 +284,7 @@ Runs:
 | rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | ff_hot vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | sf_cold vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | fs_hot vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| access_ns | Coupling-mode read access, clock edge to valid output, slow, 1.14 V, 0 C | at most 20 | ss_cold vdd=1.14 | 14.769 | ns | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| access_ns | Coupling-mode read access, clock edge to valid output, slow, 1.14 V, 0 C | at most 20 | ss_cold vdd=1.14 | 13.46 | ns | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | tt vdd=1.14, 3sigma of 50 samples | 176.02 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | tt vdd=1.14, 3sigma of 50 samples | 220.87 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 193.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
@@ -387,16 +396,16 @@ Runs:
 | retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| standby_ua | Macro standby current, coupling mode, clock stopped, fast, 1.26 V, 70 C | at most 1 | ff_hot | 0.099404 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| read_energy_pj | Read energy per access, typical, 1.2 V | at most 2 | tt vdd=1.2 | 1.4747 | pJ | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| standby_ua | Macro standby current, coupling mode, clock stopped, fast, 1.26 V, 70 C | at most 1 | ff_hot | 0.019703 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| read_energy_pj | Read energy per access, typical, 1.2 V | at most 2 | tt vdd=1.2 | 1.8765 | pJ | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | read_1v0 | Coupling-mode read at 1.0 V, slow, 0 C (stretch) | at least 1 | ss_cold vdd=1.0 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
-| standby_300na | Macro standby current, stretch bound (stretch) | at most 0.3 | ff_hot | 0.099404 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
+| standby_300na | Macro standby current, stretch bound (stretch) | at most 0.3 | ff_hot | 0.019703 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
 | cell_area | 7T bitcell area, from its layout (stretch) | no limit | the bounding box of eggtwin_bitcell | 22.02 | um2 | layout | measured (stretch) | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | tt | 0.805 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ss_cold | 10.141 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ff_hot | 0.3257 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | sf_cold | 4.1246 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | fs_hot | 4.7935 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | tt | 6.0081 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ss_cold | 8.4711 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ff_hot | 0.3879 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | sf_cold | 5.3635 | % | command (model) | met on the schematic | run 1 |
+| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | fs_hot | 6.0904 | % | command (model) | met on the schematic | run 1 |
 | logic_bench | March C- controller: self-checking bench around the model | at most 0 | tt | 0 | failures | command (logic) | met | run 1 |
 | logic_reset | March C- controller: outputs unknown after reset, Icarus | at most 0 | tt | 0 | outputs | command (logic) | met | run 1 |
 | flow_period | March C- controller: clock period closed in the flow (20 MHz) | at most 50 | tt | 50 | ns | command (flow) | met | run 1 |
@@ -408,16 +417,16 @@ Runs:
 | rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | ff_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | sf_cold | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | fs_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | tt vdd=1.14 | 0.00881 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ss_cold vdd=1.14 | 0.01031 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ff_hot vdd=1.14 | 0.00948 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | sf_cold vdd=1.14 | 0.01677 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | fs_hot vdd=1.14 | 0.01135 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | tt | 0.01976 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ss_cold | 0.03703 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ff_hot | 0.04348 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | sf_cold | 0.01958 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | fs_hot | 0.01779 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | tt vdd=1.14 | 0.0105 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ss_cold vdd=1.14 | 0.0079 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ff_hot vdd=1.14 | 0.01181 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | sf_cold vdd=1.14 | 0.00576 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | fs_hot vdd=1.14 | 0.01436 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | tt | 0.01525 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ss_cold | 0.01509 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ff_hot | 0.01643 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | sf_cold | 0.01321 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | fs_hot | 0.01714 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | tt vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | ss_cold vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | ff_hot vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
@@ -438,23 +447,23 @@ Runs:
 | pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | ff_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | sf_cold | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | fs_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | tt vdd=1.14 | 1.612 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ss_cold vdd=1.14 | 3.055 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ff_hot vdd=1.14 | 10.123 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | sf_cold vdd=1.14 | 1.417 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | fs_hot vdd=1.14 | 2.925 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | tt vdd=1.14 | 1.111 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ss_cold vdd=1.14 | 0.565 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ff_hot vdd=1.14 | 0.963 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | sf_cold vdd=1.14 | 0.67 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | fs_hot vdd=1.14 | 1.493 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled_own_vdd | Coupling mode at the corner's own vdd (1.2 V tt, 1.26 V ff_hot), 5 MHz: words of 16 written and read back | at least 16 | tt | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rw_coupled_own_vdd | Coupling mode at the corner's own vdd (1.2 V tt, 1.26 V ff_hot), 5 MHz: words of 16 written and read back | at least 16 | ff_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | tt vdd=1.14 | 423.55 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ss_cold vdd=1.14 | 571.3 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ff_hot vdd=1.14 | 350.98 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | sf_cold vdd=1.14 | 726.11 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | fs_hot vdd=1.14 | 236.3 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | tt | 347.04 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ss_cold | 413.75 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ff_hot | 451.77 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | sf_cold | 410.52 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | fs_hot | 275.42 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | tt vdd=1.14 | 372.06 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ss_cold vdd=1.14 | 614.29 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ff_hot vdd=1.14 | 290.62 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | sf_cold vdd=1.14 | 1045.4 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | fs_hot vdd=1.14 | 270.95 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | tt | 344.1 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ss_cold | 318.63 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ff_hot | 380.35 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | sf_cold | 416.03 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | fs_hot | 306.33 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
 | rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 168.96 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 234.25 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 219.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
@@ -475,287 +484,287 @@ Runs:
 | rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 204.26 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 205.69 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
 | rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 266.49 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | -6.2718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | 19.932 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | -8.6183 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 20.444 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | -6.4056 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 21.552 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | -6.5585 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 17.839 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | -5.6498 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 20.189 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 1 | 3.841 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 2 | 3.6527 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 3 | 3.8081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 4 | 4.0081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 5 | 3.7882 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 6 | 4.1718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 7 | 4.113 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 8 | 3.9639 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 9 | 4.1295 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 10 | 3.7866 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 11 | 3.7851 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 12 | 4.014 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 13 | 4.0102 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 14 | 3.7401 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 15 | 3.8153 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 16 | 3.964 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 17 | 3.7772 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 18 | 3.7583 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 19 | 3.9221 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 20 | 4.2389 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 21 | 3.9808 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 22 | 3.7397 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 23 | 4.0824 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 24 | 3.8823 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 25 | 3.8026 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 26 | 3.8626 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 27 | 3.5779 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 28 | 3.8977 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 29 | 4.0747 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 30 | 3.9885 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 31 | 4.1072 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 32 | 3.9705 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 33 | 3.7713 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 34 | 3.9808 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 35 | 3.9073 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 36 | 3.7446 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 37 | 3.806 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 38 | 4.1863 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 39 | 4.04 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 40 | 3.6149 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 41 | 4.003 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 42 | 4.1151 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 43 | 3.8648 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 44 | 4.0313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 45 | 4.0424 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 46 | 4.0674 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 47 | 3.7952 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 48 | 3.6196 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 49 | 4.1432 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 50 | 4.1028 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 1 | 2.7625 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 2 | 2.6016 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 3 | 2.7316 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 4 | 2.9015 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 5 | 2.7184 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 6 | 3.0424 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 7 | 2.994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 8 | 2.8654 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 9 | 3.0097 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 10 | 2.7126 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 11 | 2.7139 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 12 | 2.9119 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 13 | 2.907 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 14 | 2.6786 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 15 | 2.7392 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 16 | 2.8682 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 17 | 2.7064 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 18 | 2.694 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 19 | 2.8313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 20 | 3.1059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 21 | 2.8821 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 22 | 2.6768 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 23 | 2.9715 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 24 | 2.7975 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 25 | 2.7313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 26 | 2.7794 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 27 | 2.5392 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 28 | 2.8075 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 29 | 2.9622 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 30 | 2.886 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 31 | 2.992 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 32 | 2.8754 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 33 | 2.7027 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 34 | 2.8818 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 35 | 2.8201 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 36 | 2.6803 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 37 | 2.7331 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 38 | 3.0576 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 39 | 2.9296 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 40 | 2.5698 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 41 | 2.9021 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 42 | 2.9994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 43 | 2.7808 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 44 | 2.9254 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 45 | 2.9347 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 46 | 2.9527 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 47 | 2.7227 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 48 | 2.572 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 49 | 3.0211 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 50 | 2.9871 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 1 | 6.1314 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 2 | 5.9017 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 3 | 6.1036 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 4 | 6.3517 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 5 | 6.0476 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 6 | 6.5804 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 7 | 6.4717 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 8 | 6.2956 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 9 | 6.4889 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 10 | 6.0762 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 11 | 6.0538 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 12 | 6.3582 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 13 | 6.3527 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 14 | 5.9828 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 15 | 6.1083 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 16 | 6.266 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 17 | 6.0479 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 18 | 6.0122 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 19 | 6.2252 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 20 | 6.6222 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 21 | 6.3113 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 22 | 6.008 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 23 | 6.4018 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 24 | 6.185 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 25 | 6.0653 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 26 | 6.1594 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 27 | 5.7962 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 28 | 6.2161 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 29 | 6.4368 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 30 | 6.3215 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 31 | 6.46 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 32 | 6.3053 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 33 | 6.0466 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 34 | 6.2965 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 35 | 6.2059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 36 | 6.0003 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 37 | 6.0736 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 38 | 6.5794 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 39 | 6.4098 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 40 | 5.8456 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 41 | 6.3218 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 42 | 6.4972 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 43 | 6.1726 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 44 | 6.3667 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 45 | 6.4028 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 46 | 6.4302 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 47 | 6.0819 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 48 | 5.8664 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 49 | 6.5079 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 50 | 6.4631 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 1 | 1.274 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 2 | 1.1749 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 3 | 1.2372 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 4 | 1.3573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 5 | 1.2762 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 6 | 1.3692 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 7 | 1.4052 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 8 | 1.3118 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 9 | 1.4289 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 10 | 1.237 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 11 | 1.2627 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 12 | 1.3352 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 13 | 1.3367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 14 | 1.256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 15 | 1.2581 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 16 | 1.3608 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 17 | 1.2573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 18 | 1.2698 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 19 | 1.3413 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 20 | 1.473 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 21 | 1.3367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 22 | 1.2288 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 23 | 1.4603 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 24 | 1.2908 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 25 | 1.2816 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 26 | 1.2876 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 27 | 1.1544 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 28 | 1.2984 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 29 | 1.3734 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 30 | 1.3428 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 31 | 1.4145 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 32 | 1.3149 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 33 | 1.2407 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 34 | 1.3694 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 35 | 1.323 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 36 | 1.2423 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 37 | 1.2816 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 38 | 1.4154 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 39 | 1.3295 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 40 | 1.1625 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 41 | 1.3732 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 42 | 1.3657 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 43 | 1.2701 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 44 | 1.3677 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 45 | 1.3405 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 46 | 1.3662 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 47 | 1.2503 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 48 | 1.1461 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 49 | 1.4292 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 50 | 1.3869 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 1 | 9.8437 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 2 | 9.5459 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 3 | 9.8932 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 4 | 10.126 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 5 | 9.5765 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 6 | 10.824 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 7 | 10.349 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 8 | 10.186 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 9 | 10.303 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 10 | 9.7943 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 11 | 9.6367 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 12 | 10.305 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 13 | 10.268 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 14 | 9.4734 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 15 | 9.8168 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 16 | 9.9105 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 17 | 9.6294 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 18 | 9.4875 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 19 | 9.8319 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 20 | 10.571 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 21 | 10.135 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 22 | 9.6421 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 23 | 9.9187 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 24 | 9.935 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 25 | 9.6158 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 26 | 9.8582 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 27 | 9.3117 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 28 | 9.9604 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 29 | 10.365 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 30 | 10.122 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 31 | 10.291 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 32 | 10.221 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 33 | 9.7137 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 34 | 9.9477 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 35 | 9.8718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 36 | 9.5687 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 37 | 9.6299 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 38 | 10.637 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 39 | 10.449 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 40 | 9.4331 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 41 | 10.02 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 42 | 10.605 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 43 | 9.9711 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 44 | 10.187 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 45 | 10.405 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 46 | 10.355 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 47 | 9.7704 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 48 | 9.5566 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 49 | 10.361 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 50 | 10.409 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | tt | 469.96 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ss_cold | 556.09 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ff_hot | 442.5 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | sf_cold | 823.99 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | fs_hot | 349.17 | mV | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | tt | 0.7966 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ss_cold | 0.9303 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ff_hot | 0.5514 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | sf_cold | 0.9257 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | fs_hot | 0.719 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | tt | 0.7837 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ss_cold | 0.9181 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ff_hot | 0.5367 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | sf_cold | 0.911 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | fs_hot | 0.7495 | V | command (model_read) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | -8.7044 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | 20.76 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | -8.7474 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 19.633 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | -9.7545 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 23.004 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | -8.0697 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 19.237 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | -9.147 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 21.622 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 1 | 3.8598 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 2 | 3.792 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 3 | 4.0138 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 4 | 4.0356 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 5 | 3.8309 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 6 | 3.6998 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 7 | 3.9837 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 8 | 3.5947 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 9 | 4.0038 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 10 | 3.6433 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 11 | 4.011 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 12 | 4.0082 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 13 | 3.6101 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 14 | 3.9273 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 15 | 3.9805 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 16 | 4.1081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 17 | 3.7596 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 18 | 3.8594 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 19 | 3.9672 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 20 | 4.1802 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 21 | 3.7727 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 22 | 3.623 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 23 | 3.6284 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 24 | 3.7832 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 25 | 4.014 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 26 | 3.8815 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 27 | 3.9618 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 28 | 4.0111 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 29 | 4.1416 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 30 | 3.8718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 31 | 3.5519 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 32 | 3.7935 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 33 | 3.7865 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 34 | 3.9335 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 35 | 4.2371 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 36 | 4.029 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 37 | 3.955 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 38 | 3.8029 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 39 | 3.8394 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 40 | 3.7422 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 41 | 3.7522 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 42 | 4.2062 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 43 | 4.0112 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 44 | 3.8216 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 45 | 3.6191 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 46 | 3.9022 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 47 | 3.6357 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 48 | 3.5978 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 49 | 4.0023 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 50 | 3.5099 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 1 | 2.776 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 2 | 2.7161 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 3 | 2.9055 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 4 | 2.9256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 5 | 2.7537 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 6 | 2.6446 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 7 | 2.8827 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 8 | 2.5556 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 9 | 2.9004 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 10 | 2.5916 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 11 | 2.908 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 12 | 2.9049 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 13 | 2.5708 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 14 | 2.8355 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 15 | 2.8835 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 16 | 2.9916 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 17 | 2.6937 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 18 | 2.7792 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 19 | 2.8693 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 20 | 3.051 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 21 | 2.7033 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 22 | 2.5769 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 23 | 2.5801 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 24 | 2.7146 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 25 | 2.909 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 26 | 2.7975 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 27 | 2.8652 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 28 | 2.9059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 29 | 3.0191 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 30 | 2.7914 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 31 | 2.5209 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 32 | 2.7229 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 33 | 2.716 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 34 | 2.8397 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 35 | 3.1013 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 36 | 2.9234 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 37 | 2.8601 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 38 | 2.7298 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 39 | 2.7626 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 40 | 2.6759 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 41 | 2.686 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 42 | 3.0755 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 43 | 2.9051 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 44 | 2.7458 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 45 | 2.5762 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 46 | 2.814 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 47 | 2.5891 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 48 | 2.5571 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 49 | 2.9003 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 50 | 2.4817 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 1 | 6.1545 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 2 | 6.0958 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 3 | 6.3703 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 4 | 6.3794 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 5 | 6.1192 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 6 | 5.9451 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 7 | 6.3083 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 8 | 5.7954 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 9 | 6.325 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 10 | 5.9035 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 11 | 6.3766 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 12 | 6.3403 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 13 | 5.8158 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 14 | 6.2373 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 15 | 6.2949 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 16 | 6.4448 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 17 | 6.0322 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 18 | 6.1518 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 19 | 6.2958 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 20 | 6.5592 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 21 | 6.0657 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 22 | 5.8524 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 23 | 5.8611 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 24 | 6.0519 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 25 | 6.3585 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 26 | 6.1935 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 27 | 6.2707 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 28 | 6.3536 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 29 | 6.5115 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 30 | 6.1623 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 31 | 5.7419 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 32 | 6.0567 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 33 | 6.0573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 34 | 6.2438 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 35 | 6.6443 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 36 | 6.3594 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 37 | 6.2838 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 38 | 6.0739 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 39 | 6.1368 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 40 | 6.0255 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 41 | 6.0231 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 42 | 6.6086 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 43 | 6.3621 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 44 | 6.1081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 45 | 5.8346 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 46 | 6.2049 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 47 | 5.863 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 48 | 5.8134 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 49 | 6.336 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 50 | 5.7127 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 1 | 1.2819 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 2 | 1.2216 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 3 | 1.3404 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 4 | 1.3803 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 5 | 1.2745 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 6 | 1.2276 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 7 | 1.356 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 8 | 1.1874 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 9 | 1.3679 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 10 | 1.1556 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 11 | 1.2994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 12 | 1.3507 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 13 | 1.1942 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 14 | 1.31 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 15 | 1.3552 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 16 | 1.4357 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 17 | 1.2339 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 18 | 1.2937 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 19 | 1.3209 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 20 | 1.4361 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 21 | 1.2199 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 22 | 1.1745 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 23 | 1.175 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 24 | 1.2558 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 25 | 1.3479 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 26 | 1.2789 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 27 | 1.3596 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 28 | 1.3422 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 29 | 1.4323 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 30 | 1.2916 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 31 | 1.1707 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 32 | 1.2827 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 33 | 1.2644 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 34 | 1.3273 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 35 | 1.445 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 36 | 1.3864 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 37 | 1.3068 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 38 | 1.2793 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 39 | 1.2671 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 40 | 1.2318 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 41 | 1.2258 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 42 | 1.4292 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 43 | 1.3332 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 44 | 1.249 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 45 | 1.1932 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 46 | 1.3111 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 47 | 1.1896 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 48 | 1.1775 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 49 | 1.3404 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 50 | 1.1168 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 1 | 9.8671 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 2 | 9.9162 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 3 | 10.256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 4 | 10.128 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 5 | 9.7927 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 6 | 9.4691 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 7 | 10.027 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 8 | 9.1823 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 9 | 10.046 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 10 | 9.6188 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 11 | 10.502 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 12 | 10.174 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 13 | 9.2421 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 14 | 10.026 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 15 | 10.027 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 16 | 10.157 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 17 | 9.7018 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 18 | 9.823 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 19 | 10.153 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 20 | 10.484 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 21 | 9.8502 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 22 | 9.389 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 23 | 9.4144 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 24 | 9.6816 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 25 | 10.219 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 26 | 10.012 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 27 | 9.9072 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 28 | 10.233 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 29 | 10.346 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 30 | 9.8886 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 31 | 9.0975 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 32 | 9.5689 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 33 | 9.6444 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 34 | 9.9513 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 35 | 10.711 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 36 | 10.076 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 37 | 10.184 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 38 | 9.6299 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 39 | 9.8875 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 40 | 9.6313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 41 | 9.7047 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 42 | 10.665 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 43 | 10.287 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 44 | 9.8894 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 45 | 9.2777 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 46 | 9.9066 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 47 | 9.3766 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 48 | 9.2685 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 49 | 10.208 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 50 | 9.2191 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | tt | 465.95 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ss_cold | 534.68 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ff_hot | 436.18 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | sf_cold | 846.68 | mV | command (model_read) | met on the schematic | run 1 |
+| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | fs_hot | 333.9 | mV | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | tt | 0.8079 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ss_cold | 0.9364 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ff_hot | 0.5628 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | sf_cold | 0.948 | V | command (model_read) | met on the schematic | run 1 |
+| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | fs_hot | 0.7343 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | tt | 0.7923 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ss_cold | 0.9262 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ff_hot | 0.5373 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | sf_cold | 0.9364 | V | command (model_read) | met on the schematic | run 1 |
+| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | fs_hot | 0.7586 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | tt | 0.3689 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | ss_cold | 0.4749 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | ff_hot | 0.3254 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | sf_cold | 0.4833 | V | command (model_read) | met on the schematic | run 1 |
 | model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | fs_hot | 0.2207 | V | command (model_read) | met on the schematic | run 1 |
-| model_standby_ua | Real-number model's standby current: the blocks' leakage counted as the macro holds them | at most 1 | ff_hot | 0.12614 | uA | command (model_read) | met on the schematic | run 1 |
+| model_standby_ua | Real-number model's standby current: the blocks' leakage counted as the macro holds them | at most 1 | ff_hot | 0.02333 | uA | command (model_read) | met on the schematic | run 1 |
 | column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | tt vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
 | column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | ss_cold vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
 | column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | ff_hot vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |

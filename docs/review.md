@@ -15,8 +15,8 @@ plan are in `docs/design_review.rst`, and their rows are R2.1 and R2.2 below.
 | DR2 half-selected pairs in coupling writes | divided wordlines (four segments a row); rw_coupled writes each pair's two word groups back to back with opposite data and reads every word at the end; scripts/segments.py reports the highest unaddressed segment of every cycle | benches/rw_coupled.sp, benches/rw_normal.sp, benches/func_tt.sp; rows segments_isolated_coupled, segments_isolated_normal | rw_coupled 16 of 16 words at every corner (1.14 V); highest unaddressed segment 0.011 of the rail (fs_hot, coupling) and 0.016 (tt, normal), limit 0.1 |
 | DR3 inputs and column select move while the wordline is high | edge-triggered input registers at CLK rise; bench inputs launched by kit flip-flops on CLK rise; segments.py: the highest segment when PREB or a CSEL crosses 50%; sequences: write-write (every bench), write then read of the same pair's other word and of another pair (rw_coupled's first reads), read-read | benches/bench_io.spice, benches/stimulus.py; row select_quiet_coupled | highest segment at a PREB or CSEL change 25.5 mV at ss_cold, 1.14 V (limit 114 mV, 0.1 of the rail); rw_coupled and rw_normal read every word correctly at every corner |
 | DR4 self-timed wordline loop without memory | read-done latch (NAND set-reset, set by the chain in a read only, cleared while CLK is low) that cuts WLEN and holds SAE; segments.py counts segment and SAE pulses per read and write, and Q moves in a write | xschem/eggtwin_ctrl.sch; rows pulses_coupled, pulses_coupled_write, pulses_normal, pulses_normal_write; benches/energy.sp at 5 MHz | 0 bad reads and 0 bad writes at every corner, both modes; read energy 0.986 pJ at tt, 1.2 V (limit 2) |
-| DR5 standby leakage of short PMOS | cell pull-up 0.42/1.5 um; the standby bench prints each block's current beside the total | benches/standby.sp (eggtwin_macro's supply pins VDDA, VDDD, VDDC, VDDS) | ff_hot, 1.26 V, 70 C: total 0.241 uA (limit 1, stretch 0.3); array 0.0074, decoder and timing chain 0.186, control 0.0040, slices 0.043 uA |
-| DR6 the inverter chain does not track the cell | chain from the dummy segment's far end (the dummy segment: one segment driver per row, its far end loaded as a real segment); the chain itself now two inverters, the dummy segment setting the delay (R4); the access benches print the least data-line split at SAE (split_mv), project rows split_at_sae_coupled and split_at_sae_normal | xschem/eggtwin_delay.sch, netlist/eggtwin_core.spice, benches/access.sp, benches/access_normal.sp | CI run Z (see below): least split at SAE 236.3 mV coupled and 275.4 mV normal, both at fs_hot (limit 100); at ss_cold, 1.14 V 571.3 mV (extracted column). The crossings: docs/crossings.md |
+| DR5 standby leakage of short PMOS | cell pull-up 0.42/1.5 um; every PMOS that is off in standby with the full rail across it high-threshold or long (R6); the standby bench prints each block's current beside the total | benches/standby.sp (eggtwin_macro's supply pins VDDA, VDDD, VDDC, VDDS) | run Y: ff_hot, 1.26 V, 70 C: total 0.0197 uA (limit 1, stretch 0.3); array 0.0086, decoder and timing chain 0.0035, control 0.0053, slices 0.0023 uA (extracted column). At first: total 0.241 uA, decoder 0.186 |
+| DR6 the inverter chain does not track the cell | chain from the dummy segment's far end (one segment driver loaded as a real segment); the chain two inverters as fast as their loads allow (MN1 1.68 um, MP2 a long 6.72/0.25 um standard-threshold PMOS) and 4x and 8x SAE gates; the address decode settles before the window (R4); the access benches print the least data-line split at SAE (split_mv) at trtol=1, project rows split_at_sae_coupled and split_at_sae_normal | xschem/eggtwin_delay.sch, xschem/eggtwin_ctrl.sch, netlist/eggtwin_core.spice, benches/access.sp, benches/access_normal.sp | run Y: least split at SAE 271.0 mV coupled and 306.3 mV normal, both at fs_hot (limit 100); coupled 614.3 mV at ss_cold and 1045.4 mV at sf_cold (extracted column): the chain does not track the cell at 0 C (signoff/pending: sense_timing). The crossings: docs/crossings.md, from the tree of commit ba4fb9a |
 | DR7 write through the column path at sf_cold | tri-state write driver (both data lines driven), 2 um stacks, 1 um transmission gates; rw_coupled writes at sf_cold; write-trip bench benches/write_trip.sp and project row write_trip | xschem/eggtwin_wdrv.sch, xschem/eggtwin_muxleg.sch; benches/rw_coupled.sp, benches/write_trip.sp | CI run Z: rw_coupled 16 of 16 words at every corner; write_trip at most 10.8 mV (fs_hot, 50 samples, limit 100) |
 | DR8 the margin ratio arithmetic | rsnm at tt, 1.2 V with the link 1, 2 and 3 times the pull-down, both lobes, ratio printed | `make review` (scripts/review_runs.py link-sweep) | tt, 1.2 V, schematic, pull-down 0.84 um: k = 1: coupled 201.9 mV, normal 164.0 mV, ratio 1.231; k = 2 (chosen, 1.68 um): 205.7, 164.0, 1.254; k = 3: 206.7, 164.0, 1.260. The link moves the ratio little because the read disturb is small; the ratio was won by a weak pull-up and an access device wider than the pull-down (docs/failures.md) |
 | DR9 the model's access time counted decode twice | the model's access time is the sum of five stages, each timed by the block bench that owns it (CLK to WLEN, WLEN to the dummy segment's far end, chain to SAE, amplifier, output); decode and the bitline split lie inside the chain's window and only decide pass or fail | model/eggtwin.sv, benches/model/blocks.sp, scripts/model_params.py; row model_access_agree | CI run Z: the model against the transistors (extracted column) 0.81 % at tt, 10.14 % at ss_cold, 0.33 % at ff_hot, 4.12 % at sf_cold, 4.79 % at fs_hot (limit 15 %) |
@@ -55,9 +55,9 @@ the other blocks are schematic.
 | R1 no bench wrote a 0 over a 1 | every cell of every macro bench and of retention starts at the complement of its first write (coupled pairs consistent); every read's word differs from the previous read's in every bit; tests/test_stimulus.py checks both from the committed stimulus. The slip: tests/faults/write_one_only.patch (write driver that cannot drive 0), a recorded run, not applied by CI (it would rerun the macro at every corner) | patch applied to a copy of the project, then `signoff sim signoff/eggtwin.toml rw_coupled --corner tt -j 1` and the same for rw_normal (schematic, bitcell pull-down 0.84 um at the time) | with the slip: rw_coupled 0 of 16 words (every word read 1111, at 1.14 and 1.2 V), rw_normal 0 of 16; the clean copy: 16 of 16 in both. The patch was later rewritten for the write driver's redrawn sheet (its gates joined by wires, not labels; the netlist with the slip is the same); it has not been run again since |
 | R2 normal-mode read margin at the high rail | pull-down 0.84 -> 1.12 um (access 1.0, pull-up 0.42/1.5 um); project row rsnm_normal (benches/rsnm_normal.sp): normal-mode read SNM at vddn 1.62 and 1.98 V, every corner, 50 samples, mean - 3 sigma, at least 50 mV (since run Z's stage, both ends of the rail in one run on the same cells: rows rsnm_normal at 1.98 V and rsnm_normal_low at 1.62 V; run Z 106.8 and 130.8 mV at ff_hot) | `signoff sim signoff/eggtwin.toml rsnm rsnm_normal` at every corner, schematic cell, for pull-down 1.0, 1.12 and 1.26 um | chosen 1.12 um: rsnm_normal 100.6 mV (ff_hot, 1.98 V, the worst), margin_ratio 1.229, rsnm_coupled 135.9 mV (sf_cold); 1.0 um gave 71.6 mV, 1.239, 126.8 mV; 1.26 um 129.2 mV, 1.218, 144.6 mV; the 0.84 um cell 20.2 mV. The planted halved pull-down now fails rsnm_normal (it still passes rsnm_coupled at 62.6 mV), as a slip in both the sheet and the layout's size table |
 | R3 access timed on one polarity, not through the drawn column | access reads address 56 (pair 7, the far end of the drawn column's bitlines; word group 0, column 0) after a read of the complement, once with every Q rising and once falling; t_access_ns is the worse, read_ok needs both; the split at SAE is taken by scripts/access.py from saved waves (a failed read prints read_ok = 0 and no longer voids the run); access_normal does the same in normal mode on row 15; the energy reads alternate between words of word group 0 | `signoff sim signoff/eggtwin.toml access --corner ss_cold -j 1` (extracted column) | 18.08 ns at 1.14 V (rising Q the worse, 16.13 ns falling); read at 1.0 V correct, 66.9 ns |
-| R4 SAE fires on fully discharged data lines | sense amplifier offset bench benches/sa_offset.sp and project row sa_offset (mean + 3 sigma, 50 samples, at most 50 mV); amplifier re-sized (input pair 6/0.3 um, latch 4/0.3 um NMOS and 3.36/0.35 um low-threshold PMOS, each pair at twice its earlier area), its output path inverters driving Q with a keeper; the drawn amplifier redrawn four times (docs/failures.md); the sense-enable chain cut to two inverters (WL to SAE 2.0 ns at ss_cold, 1.14 V, was 2.4 ns); project rows split_at_sae_coupled and split_at_sae_normal (at least 100 mV, every corner) | CI run Z; `python3 scripts/plots.py run access_ss_cold` (extracted column) | sa_offset at most 21.6 mV (ff_hot; 17.8 to 21.6 mV over the corners, mean + 3 sigma of 50 samples; 53.6 mV before the pairs were doubled). Least split at SAE 236.3 mV (fs_hot); at ss_cold 571.3 mV at 1.14 V; access at ss_cold 14.77 ns at 1.14 V, read correct at 1.0 V (read_1v0). SAE is not yet placed at the amplifier's need: the floor is the dummy segment and the two kit gates after the chain (signoff/pending: sense_timing) |
+| R4 SAE fires on fully discharged data lines | sense amplifier offset bench benches/sa_offset.sp and project row sa_offset (mean + 3 sigma, 50 samples, at most 50 mV); amplifier re-sized (input pair 6/0.3 um, latch 4/0.3 um NMOS and 3.36/0.35 um low-threshold PMOS), its output path one stage to Q on each side (MQP driven by ON1, MQN by O2) with a gated keeper; predecoder sized so that a selected RWLB falls before the word select; the decode-ready replica a reset register that makes the slower clock-to-Q edge in every cycle, loaded as an address register; the sense-enable buffer and SAE gates faster; project rows split_at_sae_coupled and split_at_sae_normal (at least 100 mV, every corner); the access decks at trtol=1, since the default step control gave a split at SAE four times too large at ss_cold (docs/failures.md) | run Y; `signoff sim signoff/eggtwin.toml access` and `model_read` runs named in docs/failures.md | sa_offset at most 23.0 mV (ff_hot). Least split at SAE 271.0 mV (fs_hot); 614.3 mV at ss_cold and 1045.4 mV at sf_cold, 1.14 V; access at ss_cold 13.46 ns at 1.14 V and 53.4 ns at 1.0 V (read_1v0), both at trtol=1 (run Z's 14.77 ns was at the default step control). SAE is not yet placed at the amplifier's need at 0 C (signoff/pending: sense_timing). CLK to WLEN: the replica now holds every cycle to the slower edge, so it was not shortened |
 | R5 coverage | project row rw_coupled_own_vdd (rw_coupled at the corner's own vdd, tt 1.2 V and ff_hot 1.26 V); rw_coupled writes pair 1 with A2 = 1 and reads it with A2 = 0, and pair 5 the reverse; successive reads expect different words | `signoff sim signoff/eggtwin.toml rw_coupled --corner ff_hot` (schematic column at the time) | 16 of 16 at 1.26 and 1.14 V at ff_hot, and at 1.2 and 1.14 V at tt |
-| R6 short PMOS off in standby | every PMOS of the predecoder, word select and delay chain is pfet_01v8_hvt; the segment drivers' series pull-ups 2.0/0.18 um; the standby bench prints each block's current | CI run Z (standby at ff_hot, 1.26 V, 70 C, extracted column); the same deck on the kit's other model set (libs.tech/ngspice, ff), run by hand on the amplifier before its pairs were doubled | 0.099 uA (array 0.0086, decoder 0.0032, was 0.186; control 0.0041, slices 0.083); on the other model set 0.174 uA (slices 0.146). The slices' PMOS do not follow the rule yet (signoff/pending: standby_rule) |
+| R6 short PMOS off in standby | every PMOS of the predecoder, word select and delay chain is pfet_01v8_hvt or long (the chain's output PMOS 6.72/0.25 um); the segment drivers' series pull-ups 2.0/0.18 um, two in series; in the slices the write driver's MIP and the amplifier's MIV2P, MQP and MKFP high-threshold, MKBP 1.0 um long; left standard: PMOS that are off with no voltage across them (the write driver's MU0, MU1, MV0, MV1 and the mux leg's MP1, MP2: both ends at the precharged rail), where a high-threshold device would weaken the write; the standby bench prints each block's current | run Y (standby at ff_hot, 1.26 V, 70 C, extracted column) | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023; run Z: 0.099 uA, slices 0.083). The kit's other model set (libs.tech/ngspice) was not run again on this design |
 | R7 a figure refused as not printed in mV | rw_coupled's bench lists seg_select_worst_mv in as_printed | the sign-off's rw_coupled runs | select_quiet_coupled is judged at every corner |
 | R8 two folders for documents | doc/design_review.rst moved to docs/ | | one folder, docs/ |
 
@@ -72,6 +72,12 @@ column_rw 4 of 4 words and bitcell_rsnm at least 171.7 mV (sf_cold) at every
 corner, extracted; the planted layout fault (row 15 not turned) fails LVS.
 
 ## The model, the controller and the planted faults
+
+Run Y is CI (`.ci/run`) on a clean clone of commit c091c78, read from its
+run folders (SIGNOFF PASS on both configurations, 1694 s on 8 cores, 205.5
+core-minutes). The rows above that name run Y take their figures from it;
+the model rows below still name run Z, and run Y's model figures are in the
+README's results table (model_access_agree 0.39 to 8.47 %).
 
 Run Z is CI (`.ci/run`) on a clean clone of commit ba4fb9a, read from its
 run folders (SIGNOFF PASS on both configurations, 1701 s on 8 cores, 168
