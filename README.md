@@ -111,8 +111,8 @@ commits after c091c78 change documents, pictures and one comment's place on
 the sense amplifier's sheet, no netlist.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
-in `docs/crossings.md`, with the command of every run; they were run on the
-tree of commit ba4fb9a and not again on this stage's design (signoff/pending). The layout:
+in `docs/crossings.md`, with the command of every run, run on the tree of
+commit 128b170 (this design; outside CI). The layout:
 `docs/img/eggtwin_colio.png` and `docs/img/eggtwin_bitcell.png`
 (`docs/img/plot_layout.py`).
 

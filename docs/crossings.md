@@ -13,55 +13,55 @@ its own corner or rail says so in its text).
 
 | command | printed |
 |---|---|
-| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_ss_cold_temp70_vddn1.62` | access_normal ss_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.923, edge6_read_ok=1, edge6_split_mv=281.16, edge8_t_access_ns=2.7351, edge8_read_ok=1, edge8_split_mv=391.01, t_access_ns=2.923, read_ok=1, split_mv=281.16; row split_at_sae_normal, met on the schematic: 281.16 mV (at least 100) at ss_cold temp=70.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_ss_cold_temp70_vddn1.98` | access_normal ss_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.9093, edge6_read_ok=1, edge6_split_mv=265.93, edge8_t_access_ns=1.759, edge8_read_ok=1, edge8_split_mv=461.81, t_access_ns=1.9093, read_ok=1, split_mv=265.93; row split_at_sae_normal, met on the schematic: 265.93 mV (at least 100) at ss_cold temp=70.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_sf_cold_temp70_vddn1.62` | access_normal sf_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.5195, edge6_read_ok=1, edge6_split_mv=485, edge8_t_access_ns=2.1982, edge8_read_ok=1, edge8_split_mv=525.45, t_access_ns=2.5195, read_ok=1, split_mv=485; row split_at_sae_normal, met on the schematic: 485 mV (at least 100) at sf_cold temp=70.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_sf_cold_temp70_vddn1.98` | access_normal sf_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.7222, edge6_read_ok=1, edge6_split_mv=496.07, edge8_t_access_ns=1.5336, edge8_read_ok=1, edge8_split_mv=457.53, t_access_ns=1.7222, read_ok=1, split_mv=457.53; row split_at_sae_normal, met on the schematic: 457.53 mV (at least 100) at sf_cold temp=70.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_ff_hot_temp0_vddn1.62` | access_normal ff_hot temp=0.0 vddn=1.62: edge6_t_access_ns=1.9924, edge6_read_ok=1, edge6_split_mv=300.05, edge8_t_access_ns=1.8141, edge8_read_ok=1, edge8_split_mv=547.62, t_access_ns=1.9924, read_ok=1, split_mv=300.05; row split_at_sae_normal, met on the schematic: 300.05 mV (at least 100) at ff_hot temp=0.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_ff_hot_temp0_vddn1.98` | access_normal ff_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.4814, edge6_read_ok=1, edge6_split_mv=492.71, edge8_t_access_ns=1.3353, edge8_read_ok=1, edge8_split_mv=540.85, t_access_ns=1.4814, read_ok=1, split_mv=492.71; row split_at_sae_normal, met on the schematic: 492.71 mV (at least 100) at ff_hot temp=0.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.62 --samples 0 -j 2 --out build/crossings/access_normal_fs_hot_temp0_vddn1.62` | access_normal fs_hot temp=0.0 vddn=1.62: edge6_t_access_ns=2.5181, edge6_read_ok=1, edge6_split_mv=409.97, edge8_t_access_ns=2.2136, edge8_read_ok=1, edge8_split_mv=419.22, t_access_ns=2.5181, read_ok=1, split_mv=409.97; row split_at_sae_normal, met on the schematic: 409.97 mV (at least 100) at fs_hot temp=0.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.98 --samples 0 -j 2 --out build/crossings/access_normal_fs_hot_temp0_vddn1.98` | access_normal fs_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.6335, edge6_read_ok=1, edge6_split_mv=434.17, edge8_t_access_ns=1.4574, edge8_read_ok=1, edge8_split_mv=414.21, t_access_ns=1.6335, read_ok=1, split_mv=414.21; row split_at_sae_normal, met on the schematic: 414.21 mV (at least 100) at fs_hot temp=0.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_ss_cold_temp70_vdd1.14` | access ss_cold temp=70.0 vdd=1.14: edge6_t_access_ns=9.3682, edge6_read_ok=1, edge6_split_mv=469.97, edge8_t_access_ns=9.0305, edge8_read_ok=1, edge8_split_mv=423.17, t_access_ns=9.3682, read_ok=1, split_mv=423.17; row access_ns, met on the schematic: 9.3682 ns (at most 20) at ss_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 423.17 mV (at least 100) at ss_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_ss_cold_temp70_vdd1.26` | access ss_cold temp=70.0 vdd=1.26: edge6_t_access_ns=6.2358, edge6_read_ok=1, edge6_split_mv=433.57, edge8_t_access_ns=5.714, edge8_read_ok=1, edge8_split_mv=449.92, t_access_ns=6.2358, read_ok=1, split_mv=433.57; row access_ns, met on the schematic: 6.2358 ns (at most 20) at ss_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 433.57 mV (at least 100) at ss_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_sf_cold_temp70_vdd1.14` | access sf_cold temp=70.0 vdd=1.14: edge6_t_access_ns=7.9245, edge6_read_ok=1, edge6_split_mv=695.41, edge8_t_access_ns=7.3582, edge8_read_ok=1, edge8_split_mv=522.78, t_access_ns=7.9245, read_ok=1, split_mv=522.78; row access_ns, met on the schematic: 7.9245 ns (at most 20) at sf_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 522.78 mV (at least 100) at sf_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_sf_cold_temp70_vdd1.26` | access sf_cold temp=70.0 vdd=1.26: edge6_t_access_ns=4.9364, edge6_read_ok=1, edge6_split_mv=536.66, edge8_t_access_ns=4.5872, edge8_read_ok=1, edge8_split_mv=591.32, t_access_ns=4.9364, read_ok=1, split_mv=536.66; row access_ns, met on the schematic: 4.9364 ns (at most 20) at sf_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 536.66 mV (at least 100) at sf_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_ff_hot_temp0_vdd1.14` | access ff_hot temp=0.0 vdd=1.14: edge6_t_access_ns=6.2573, edge6_read_ok=1, edge6_split_mv=484.34, edge8_t_access_ns=5.9327, edge8_read_ok=1, edge8_split_mv=668.35, t_access_ns=6.2573, read_ok=1, split_mv=484.34; row access_ns, met on the schematic: 6.2573 ns (at most 20) at ff_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 484.34 mV (at least 100) at ff_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_ff_hot_temp0_vdd1.26` | access ff_hot temp=0.0 vdd=1.26: edge6_t_access_ns=4.0805, edge6_read_ok=1, edge6_split_mv=467.9, edge8_t_access_ns=3.7674, edge8_read_ok=1, edge8_split_mv=655.41, t_access_ns=4.0805, read_ok=1, split_mv=467.9; row access_ns, met on the schematic: 4.0805 ns (at most 20) at ff_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 467.9 mV (at least 100) at ff_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.14 --samples 0 -j 2 --out build/crossings/access_fs_hot_temp0_vdd1.14` | access fs_hot temp=0.0 vdd=1.14: edge6_t_access_ns=8.1762, edge6_read_ok=1, edge6_split_mv=435.3, edge8_t_access_ns=7.5644, edge8_read_ok=1, edge8_split_mv=386.47, t_access_ns=8.1762, read_ok=1, split_mv=386.47; row access_ns, met on the schematic: 8.1762 ns (at most 20) at fs_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 386.47 mV (at least 100) at fs_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.26 --samples 0 -j 2 --out build/crossings/access_fs_hot_temp0_vdd1.26` | access fs_hot temp=0.0 vdd=1.26: edge6_t_access_ns=5.2472, edge6_read_ok=1, edge6_split_mv=391.91, edge8_t_access_ns=4.7439, edge8_read_ok=1, edge8_split_mv=296.03, t_access_ns=5.2472, read_ok=1, split_mv=296.03; row access_ns, met on the schematic: 5.2472 ns (at most 20) at fs_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 296.03 mV (at least 100) at fs_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.14` | sa_offset ss_cold temp=70.0 vdd=1.14 mismatch: qend=2.5159e-07..1.14(sigma 0.566), tsae=3.0534e-09..3.1102e-09(sigma 1.65e-11), splitv=-0.011742..0.67801(sigma 0.168), sa_need0_mv=-9.4591..18.594(sigma 9.38), sa_need1_mv=-18.594..9.4591(sigma 9.38), sa_offset_mv=0.33236..18.594(sigma 6.19); row sa_offset, met on the schematic: 25.86372 mV (at most 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.282 to 25.864 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.26` | sa_offset ss_cold temp=70.0 vdd=1.26 mismatch: qend=2.2481e-07..1.26(sigma 0.632), tsae=2.9596e-09..2.9941e-09(sigma 9.81e-12), splitv=-0.01432..1.0026(sigma 0.288), sa_need0_mv=-8.7982..19.461(sigma 9.59), sa_need1_mv=-19.461..8.7982(sigma 9.59), sa_offset_mv=0.76343..19.461(sigma 6.48); row sa_offset, met on the schematic: 27.05386 mV (at most 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -11.796 to 27.054 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_ss_cold_temp70_vdd1.14` | write_trip ss_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=5.6365..6.3802(sigma 0.237), wt_dl_mv=2.6114..2.9932(sigma 0.108), wt_node_mv=7.0678..8.0214(sigma 0.31); row write_trip, met on the schematic: 6.380197 mV (at most 100) at ss_cold temp=70.0 vdd=1.14 sample 6; 10 values from 5.6365 to 6.3802 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_ss_cold_temp70_vdd1.26` | write_trip ss_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=8.6851..9.5246(sigma 0.267), wt_dl_mv=4.068..4.5064(sigma 0.124), wt_node_mv=10.902..11.975(sigma 0.349); row write_trip, met on the schematic: 9.524585 mV (at most 100) at ss_cold temp=70.0 vdd=1.26 sample 6; 10 values from 8.6851 to 9.5246 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_ss_cold_temp70_vdd1.14` | rsnm ss_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=197.13..228.53(sigma 11.2), snm_coupled_lobe2_mv=211.67..245.84(sigma 9.95), snm_coupled_mv=197.13..224.41(sigma 9.77), snm_normal_lobe1_mv=160.59..191.49(sigma 11.6), snm_normal_lobe2_mv=174.08..208.09(sigma 10.9), snm_normal_mv=160.59..188.69(sigma 9.44), snm_ratio=1.1853..1.2628(sigma 0.0238); rsnm ss_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=220.51, snm_coupled_lobe2_mv=220.51, snm_coupled_mv=220.51, snm_normal_lobe1_mv=186.33, snm_normal_lobe2_mv=186.33, snm_normal_mv=186.33, snm_ratio=1.1834; row rsnm_coupled, met: 185.0013 mV (at least 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 185 to 243.64; row margin_ratio, missed: 1.183393 x (at least 1.2) at ss_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_ss_cold_temp70_vdd1.26` | rsnm ss_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=224.57..258.7(sigma 11.4), snm_coupled_lobe2_mv=240.23..273.17(sigma 9.47), snm_coupled_mv=224.57..252.61(sigma 9.68), snm_normal_lobe1_mv=176.81..210.32(sigma 11.9), snm_normal_lobe2_mv=191.41..225.52(sigma 10.7), snm_normal_mv=176.81..205.35(sigma 9.67), snm_ratio=1.2235..1.2912(sigma 0.0221); rsnm ss_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=249.53, snm_coupled_lobe2_mv=249.53, snm_coupled_mv=249.53, snm_normal_lobe1_mv=203.67, snm_normal_lobe2_mv=203.67, snm_normal_mv=203.67, snm_ratio=1.2252; row rsnm_coupled, met: 214.1082 mV (at least 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 214.11 to 272.19; row margin_ratio, met: 1.225184 x (at least 1.2) at ss_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_ss_cold_temp70_vdd1.14` | retention ss_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1396..1.141(sigma 0.000484), qb=-0.00010794..0.00012613(sigma 7.35e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_ss_cold_temp70_vdd1.26` | retention ss_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2599..1.2607(sigma 0.000276), qb=-3.9819e-05..5.9689e-05(sigma 2.98e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ss_cold --at temp=70 --samples 10 -j 3 --out build/crossings/rsnm_normal_ss_cold_temp70` | rsnm_normal ss_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=179.53..229.35(sigma 15.5), snm_normal_hi_lobe2_mv=200.62..238.56(sigma 11.6), snm_normal_hi_mv=179.53..225.88(sigma 12.5), snm_normal_lo_lobe1_mv=196.6..239.7(sigma 13.8), snm_normal_lo_lobe2_mv=215.03..251.22(sigma 11), snm_normal_lo_mv=196.6..234.75(sigma 11); row rsnm_normal, met: 167.5691 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 167.57 to 242.44; row rsnm_normal_low, met: 185.3684 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 185.37 to 251.47 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.14` | sa_offset sf_cold temp=70.0 vdd=1.14 mismatch: qend=2.6069e-07..1.14(sigma 0.562), tsae=2.9914e-09..3.022e-09(sigma 9.24e-12), splitv=-0.013587..1.0017(sigma 0.289), sa_need0_mv=-8.5023..19.083(sigma 9.38), sa_need1_mv=-19.083..8.5023(sigma 9.38), sa_offset_mv=0.42721..19.083(sigma 6.32); row sa_offset, met on the schematic: 26.2798 mV (at most 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.65 to 26.28 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.26` | sa_offset sf_cold temp=70.0 vdd=1.26 mismatch: qend=2.9147e-07..1.26(sigma 0.633), tsae=2.9151e-09..2.9363e-09(sigma 6.22e-12), splitv=-0.014865..1.2153(sigma 0.367), sa_need0_mv=-9.1145..20.426(sigma 10.1), sa_need1_mv=-20.426..9.1145(sigma 10.1), sa_offset_mv=0.32618..20.426(sigma 6.88); row sa_offset, met on the schematic: 28.60824 mV (at most 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.648 to 28.608 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_sf_cold_temp70_vdd1.14` | write_trip sf_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=3.352..3.7774(sigma 0.147), wt_dl_mv=1.6214..1.863(sigma 0.0741), wt_node_mv=4.1763..4.781(sigma 0.195); row write_trip, met on the schematic: 3.777439 mV (at most 100) at sf_cold temp=70.0 vdd=1.14 sample 9; 10 values from 3.352 to 3.7774 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_sf_cold_temp70_vdd1.26` | write_trip sf_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=5.9587..6.4949(sigma 0.188), wt_dl_mv=2.8923..3.2062(sigma 0.0943), wt_node_mv=7.4364..8.2075(sigma 0.248); row write_trip, met on the schematic: 6.494944 mV (at most 100) at sf_cold temp=70.0 vdd=1.26 sample 6; 10 values from 5.9587 to 6.4949 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_sf_cold_temp70_vdd1.14` | rsnm sf_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=137.27..172.51(sigma 11.1), snm_coupled_lobe2_mv=153.96..181.26(sigma 8.21), snm_coupled_mv=137.27..167.99(sigma 9.46), snm_normal_lobe1_mv=93.902..129.53(sigma 11.8), snm_normal_lobe2_mv=109.76..140.68(sigma 9.58), snm_normal_mv=93.902..122.95(sigma 9.55), snm_ratio=1.3424..1.4757(sigma 0.044); rsnm sf_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=163.37, snm_coupled_lobe2_mv=163.37, snm_coupled_mv=163.37, snm_normal_lobe1_mv=120.87, snm_normal_lobe2_mv=120.87, snm_normal_mv=120.87, snm_ratio=1.3516; row rsnm_coupled, met: 128.3591 mV (at least 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 128.36 to 185.14; row margin_ratio, met: 1.351631 x (at least 1.2) at sf_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_sf_cold_temp70_vdd1.26` | rsnm sf_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=160.99..198.35(sigma 11.6), snm_coupled_lobe2_mv=178.96..205.59(sigma 8.15), snm_coupled_mv=160.99..194.5(sigma 9.71), snm_normal_lobe1_mv=106.53..144.19(sigma 12.1), snm_normal_lobe2_mv=123.25..154.31(sigma 9.52), snm_normal_mv=106.53..137.98(sigma 9.75), snm_ratio=1.3907..1.5197(sigma 0.0435); rsnm sf_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=188.2, snm_coupled_lobe2_mv=188.2, snm_coupled_mv=188.2, snm_normal_lobe1_mv=134.47, snm_normal_lobe2_mv=134.47, snm_normal_mv=134.47, snm_ratio=1.3995; row rsnm_coupled, met: 152.5714 mV (at least 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 152.57 to 210.83; row margin_ratio, met: 1.399549 x (at least 1.2) at sf_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_sf_cold_temp70_vdd1.14` | retention sf_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1391..1.1403(sigma 0.000412), qb=-0.00018327..0.00014841(sigma 0.000105), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_sf_cold_temp70_vdd1.26` | retention sf_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2597..1.2601(sigma 0.000107), qb=6.4404e-07..4.3979e-05(sigma 1.68e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner sf_cold --at temp=70 --samples 10 -j 3 --out build/crossings/rsnm_normal_sf_cold_temp70` | rsnm_normal sf_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=96.271..147.65(sigma 15.7), snm_normal_hi_lobe2_mv=118.18..154.57(sigma 11.3), snm_normal_hi_mv=96.271..145.06(sigma 12.8), snm_normal_lo_lobe1_mv=118.78..164.58(sigma 14.1), snm_normal_lo_lobe2_mv=138.55..172.74(sigma 10.4), snm_normal_lo_mv=118.78..160.48(sigma 11.3); row rsnm_normal, met: 84.52457 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 84.525 to 161.23; row rsnm_normal_low, met: 108.3224 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 108.32 to 176.24 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.14` | sa_offset ff_hot temp=0.0 vdd=1.14 mismatch: qend=1.3752e-07..1.14(sigma 0.572), tsae=2.9384e-09..2.9713e-09(sigma 9.44e-12), splitv=-0.011929..1.0446(sigma 0.3), sa_need0_mv=-9.8104..19.157(sigma 9.58), sa_need1_mv=-19.157..9.8104(sigma 9.58), sa_offset_mv=0.10782..19.157(sigma 6.27); row sa_offset, met on the schematic: 26.31368 mV (at most 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.297 to 26.314 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.26` | sa_offset ff_hot temp=0.0 vdd=1.26 mismatch: qend=1.6791e-07..1.26(sigma 0.632), tsae=2.8839e-09..2.9057e-09(sigma 6.16e-12), splitv=-0.015067..1.2467(sigma 0.383), sa_need0_mv=-9.7253..20.295(sigma 10.1), sa_need1_mv=-20.295..9.7253(sigma 10.1), sa_offset_mv=0.53091..20.295(sigma 6.75); row sa_offset, met on the schematic: 28.33928 mV (at most 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.183 to 28.339 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_ff_hot_temp0_vdd1.14` | write_trip ff_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=2.5523..2.9575(sigma 0.138), wt_dl_mv=1.236..1.4587(sigma 0.0696), wt_node_mv=3.1736..3.7413(sigma 0.183); row write_trip, met on the schematic: 2.957512 mV (at most 100) at ff_hot temp=0.0 vdd=1.14 sample 9; 10 values from 2.5523 to 2.9575 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_ff_hot_temp0_vdd1.26` | write_trip ff_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=5.0781..5.6004(sigma 0.182), wt_dl_mv=2.4756..2.777(sigma 0.092), wt_node_mv=6.3265..7.0756(sigma 0.241); row write_trip, met on the schematic: 5.600438 mV (at most 100) at ff_hot temp=0.0 vdd=1.26 sample 9; 10 values from 5.0781 to 5.6004 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_ff_hot_temp0_vdd1.14` | rsnm ff_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=164.47..195.8(sigma 10.8), snm_coupled_lobe2_mv=179.1..210.42(sigma 9.16), snm_coupled_mv=164.47..190.67(sigma 9.32), snm_normal_lobe1_mv=124.7..155.78(sigma 11.4), snm_normal_lobe2_mv=138.41..171.11(sigma 10.4), snm_normal_mv=124.7..152.7(sigma 9.37), snm_ratio=1.2487..1.3446(sigma 0.0318); rsnm ff_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=187.94, snm_coupled_lobe2_mv=187.94, snm_coupled_mv=187.94, snm_normal_lobe1_mv=150.11, snm_normal_lobe2_mv=150.11, snm_normal_mv=150.11, snm_ratio=1.252; row rsnm_coupled, met: 153.593 mV (at least 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 153.59 to 209.5; row margin_ratio, met: 1.252036 x (at least 1.2) at ff_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_ff_hot_temp0_vdd1.26` | rsnm ff_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=194.54..227.97(sigma 10.8), snm_coupled_lobe2_mv=209.99..239.47(sigma 8.59), snm_coupled_mv=194.54..221.01(sigma 9.14), snm_normal_lobe1_mv=141.92..174.4(sigma 11.5), snm_normal_lobe2_mv=156.23..188.56(sigma 10.2), snm_normal_mv=141.92..169.98(sigma 9.41), snm_ratio=1.2973..1.3914(sigma 0.031); rsnm ff_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=219.05, snm_coupled_lobe2_mv=219.05, snm_coupled_mv=219.05, snm_normal_lobe1_mv=167.83, snm_normal_lobe2_mv=167.83, snm_normal_mv=167.83, snm_ratio=1.3052; row rsnm_coupled, met: 185.2151 mV (at least 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 185.22 to 240.05; row margin_ratio, met: 1.305167 x (at least 1.2) at ff_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_ff_hot_temp0_vdd1.14` | retention ff_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1398..1.1403(sigma 0.000148), qb=-1.92e-05..8.5754e-05(sigma 3.13e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_ff_hot_temp0_vdd1.26` | retention ff_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 8.5e-07), qb=2.4086e-06..5.064e-06(sigma 8.47e-07), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ff_hot --at temp=0 --samples 10 -j 3 --out build/crossings/rsnm_normal_ff_hot_temp0` | rsnm_normal ff_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=165.31..212.47(sigma 14.9), snm_normal_hi_lobe2_mv=185.38..222.02(sigma 11.3), snm_normal_hi_mv=165.31..209.45(sigma 11.9), snm_normal_lo_lobe1_mv=175.08..215.14(sigma 13.1), snm_normal_lo_lobe2_mv=192.41..226.98(sigma 10.5), snm_normal_lo_mv=175.08..210.2(sigma 10.3); row rsnm_normal, met: 153.9881 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 153.99 to 225.44; row rsnm_normal_low, met: 164.5569 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 164.56 to 226.64 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.14` | sa_offset fs_hot temp=0.0 vdd=1.14 mismatch: qend=8.5634e-08..1.14(sigma 0.572), tsae=2.9997e-09..3.0802e-09(sigma 2.23e-11), splitv=-0.012838..0.64231(sigma 0.155), sa_need0_mv=-8.4591..19.253(sigma 9.29), sa_need1_mv=-19.253..8.4591(sigma 9.29), sa_offset_mv=0.35853..19.253(sigma 6.36); row sa_offset, met on the schematic: 26.50579 mV (at most 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -11.662 to 26.506 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.26` | sa_offset fs_hot temp=0.0 vdd=1.26 mismatch: qend=8.9528e-08..1.26(sigma 0.633), tsae=2.9241e-09..2.9638e-09(sigma 1.1e-11), splitv=-0.013531..1.0605(sigma 0.302), sa_need0_mv=-8.7314..19.862(sigma 9.76), sa_need1_mv=-19.862..8.7314(sigma 9.76), sa_offset_mv=0.76085..19.862(sigma 6.74); row sa_offset, met on the schematic: 27.99714 mV (at most 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -12.416 to 27.997 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_fs_hot_temp0_vdd1.14` | write_trip fs_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=5.0125..5.8459(sigma 0.262), wt_dl_mv=2.3..2.7047(sigma 0.115), wt_node_mv=6.2784..7.3188(sigma 0.341); row write_trip, met on the schematic: 5.845945 mV (at most 100) at fs_hot temp=0.0 vdd=1.14 sample 6; 10 values from 5.0125 to 5.8459 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_fs_hot_temp0_vdd1.26` | write_trip fs_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=8.0903..8.9928(sigma 0.285), wt_dl_mv=3.79..4.2494(sigma 0.13), wt_node_mv=10.141..11.284(sigma 0.373); row write_trip, met on the schematic: 8.992831 mV (at most 100) at fs_hot temp=0.0 vdd=1.26 sample 6; 10 values from 8.0903 to 8.9928 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_fs_hot_temp0_vdd1.14` | rsnm fs_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=210.69..241.02(sigma 11.4), snm_coupled_lobe2_mv=225.64..262.36(sigma 10.8), snm_coupled_mv=210.69..240.39(sigma 10.3), snm_normal_lobe1_mv=184.29..214.38(sigma 11.4), snm_normal_lobe2_mv=198.05..232.22(sigma 11.1), snm_normal_mv=184.29..213.32(sigma 9.28), snm_ratio=1.118..1.1944(sigma 0.0236); rsnm fs_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=233.83, snm_coupled_lobe2_mv=233.83, snm_coupled_mv=233.83, snm_normal_lobe1_mv=210.42, snm_normal_lobe2_mv=210.42, snm_normal_mv=210.42, snm_ratio=1.1112; row rsnm_coupled, met: 197.4402 mV (at least 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 197.44 to 259.15; row margin_ratio, missed: 1.111211 x (at least 1.2) at fs_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_fs_hot_temp0_vdd1.26` | rsnm fs_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=244.02..274.9(sigma 11.3), snm_coupled_lobe2_mv=258.22..294.25(sigma 10.5), snm_coupled_mv=244.02..272.45(sigma 9.91), snm_normal_lobe1_mv=205.29..236.09(sigma 11.5), snm_normal_lobe2_mv=219.1..253.49(sigma 11.1), snm_normal_mv=205.29..234.23(sigma 9.45), snm_ratio=1.1563..1.2251(sigma 0.0215); rsnm fs_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=266.82, snm_coupled_lobe2_mv=266.82, snm_coupled_mv=266.82, snm_normal_lobe1_mv=231.45, snm_normal_lobe2_mv=231.45, snm_normal_mv=231.45, snm_ratio=1.1528; row rsnm_coupled, met: 231.2513 mV (at least 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 231.25 to 290.71; row margin_ratio, missed: 1.152821 x (at least 1.2) at fs_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_fs_hot_temp0_vdd1.14` | retention fs_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1398..1.1405(sigma 0.000202), qb=-7.1714e-05..9.7897e-05(sigma 6.16e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_fs_hot_temp0_vdd1.26` | retention fs_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 1.18e-05), qb=5.0453e-08..6.1877e-06(sigma 1.8e-06), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner fs_hot --at temp=0 --samples 10 -j 3 --out build/crossings/rsnm_normal_fs_hot_temp0` | rsnm_normal fs_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=245.18..290.1(sigma 14.5), snm_normal_hi_lobe2_mv=264.1..302.54(sigma 11.8), snm_normal_hi_mv=245.18..286.15(sigma 11.6), snm_normal_lo_lobe1_mv=247.16..284.42(sigma 12.8), snm_normal_lo_lobe2_mv=263.07..299.54(sigma 11.3), snm_normal_lo_mv=247.16..278.73(sigma 10.2); row rsnm_normal, met: 233.3353 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 233.34 to 302.86; row rsnm_normal_low, met: 235.3125 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 235.31 to 296.63 |
+| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_ss_cold_temp70_vdd1.14` | access ss_cold temp=70.0 vdd=1.14: edge6_t_access_ns=8.3065, edge6_read_ok=1, edge6_split_mv=276.43, edge8_t_access_ns=8.2755, edge8_read_ok=1, edge8_split_mv=308.79, t_access_ns=8.3065, read_ok=1, split_mv=276.43; row access_ns, met on the schematic: 8.3065 ns (at most 20) at ss_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 276.43 mV (at least 100) at ss_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_ss_cold_temp70_vdd1.26` | access ss_cold temp=70.0 vdd=1.26: edge6_t_access_ns=5.4077, edge6_read_ok=1, edge6_split_mv=287.59, edge8_t_access_ns=5.3966, edge8_read_ok=1, edge8_split_mv=317.77, t_access_ns=5.4077, read_ok=1, split_mv=287.59; row access_ns, met on the schematic: 5.4077 ns (at most 20) at ss_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 287.59 mV (at least 100) at ss_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.14` | sa_offset ss_cold temp=70.0 vdd=1.14 mismatch: qend=-0.016207..1.14(sigma 0.567), tsae=3.0532e-09..3.1104e-09(sigma 1.65e-11), splitv=-0.012756..0.66557(sigma 0.168), sa_need0_mv=-12.736..19.598(sigma 10.4), sa_need1_mv=-19.598..12.736(sigma 10.4), sa_offset_mv=0.2347..19.598(sigma 5.97); row sa_offset, met on the schematic: 27.11411 mV (at most 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -8.7142 to 27.114 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.26` | sa_offset ss_cold temp=70.0 vdd=1.26 mismatch: qend=-3.5188e-08..1.26(sigma 0.622), tsae=2.9595e-09..2.9942e-09(sigma 9.81e-12), splitv=-0.014158..0.99765(sigma 0.287), sa_need0_mv=-13.804..20.408(sigma 10.8), sa_need1_mv=-20.408..13.804(sigma 10.8), sa_offset_mv=0.85835..20.408(sigma 6.48); row sa_offset, met on the schematic: 29.14711 mV (at most 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.7403 to 29.147 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_ss_cold_temp70_vdd1.14` | write_trip ss_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=5.4917..6.103(sigma 0.208), wt_dl_mv=2.6145..2.9823(sigma 0.119), wt_node_mv=7.102..7.7955(sigma 0.239); row write_trip, met on the schematic: 6.102961 mV (at most 100) at ss_cold temp=70.0 vdd=1.14 sample 3; 10 values from 5.4917 to 6.103 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_ss_cold_temp70_vdd1.26` | write_trip ss_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=8.5072..9.2171(sigma 0.239), wt_dl_mv=4.0744..4.4934(sigma 0.136), wt_node_mv=10.948..11.724(sigma 0.272); row write_trip, met on the schematic: 9.2171 mV (at most 100) at ss_cold temp=70.0 vdd=1.26 sample 3; 10 values from 8.5072 to 9.2171 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_ss_cold_temp70_vdd1.14` | rsnm ss_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=197.13..228.53(sigma 11.2), snm_coupled_lobe2_mv=211.67..245.84(sigma 9.95), snm_coupled_mv=197.13..224.41(sigma 9.77), snm_normal_lobe1_mv=160.59..191.49(sigma 11.6), snm_normal_lobe2_mv=174.08..208.09(sigma 10.9), snm_normal_mv=160.59..188.69(sigma 9.44), snm_ratio=1.1853..1.2628(sigma 0.0238); rsnm ss_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=220.51, snm_coupled_lobe2_mv=220.51, snm_coupled_mv=220.51, snm_normal_lobe1_mv=186.33, snm_normal_lobe2_mv=186.33, snm_normal_mv=186.33, snm_ratio=1.1834; row rsnm_coupled, met: 185.0013 mV (at least 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 185 to 243.64; row margin_ratio, missed: 1.183393 x (at least 1.2) at ss_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_ss_cold_temp70_vdd1.26` | rsnm ss_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=224.57..258.7(sigma 11.4), snm_coupled_lobe2_mv=240.23..273.17(sigma 9.47), snm_coupled_mv=224.57..252.61(sigma 9.68), snm_normal_lobe1_mv=176.81..210.32(sigma 11.9), snm_normal_lobe2_mv=191.41..225.52(sigma 10.7), snm_normal_mv=176.81..205.35(sigma 9.67), snm_ratio=1.2235..1.2912(sigma 0.0221); rsnm ss_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=249.53, snm_coupled_lobe2_mv=249.53, snm_coupled_mv=249.53, snm_normal_lobe1_mv=203.67, snm_normal_lobe2_mv=203.67, snm_normal_mv=203.67, snm_ratio=1.2252; row rsnm_coupled, met: 214.1082 mV (at least 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 214.11 to 272.19; row margin_ratio, met: 1.225184 x (at least 1.2) at ss_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_ss_cold_temp70_vdd1.14` | retention ss_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1408..1.1411(sigma 8.23e-05), qb=-0.00069386..0.00037935(sigma 0.000431), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_ss_cold_temp70_vdd1.26` | retention ss_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2601..1.2602(sigma 1.71e-05), qb=-0.00021078..0.00035579(sigma 0.000183), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_ss_cold_temp70_vddn1.62` | access_normal ss_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.553, edge6_read_ok=1, edge6_split_mv=307.9, edge8_t_access_ns=2.5676, edge8_read_ok=1, edge8_split_mv=354.28, t_access_ns=2.5676, read_ok=1, split_mv=307.9; row split_at_sae_normal, met on the schematic: 307.9 mV (at least 100) at ss_cold temp=70.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_ss_cold_temp70_vddn1.98` | access_normal ss_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.7361, edge6_read_ok=1, edge6_split_mv=349.09, edge8_t_access_ns=1.743, edge8_read_ok=1, edge8_split_mv=410.55, t_access_ns=1.743, read_ok=1, split_mv=349.09; row split_at_sae_normal, met on the schematic: 349.09 mV (at least 100) at ss_cold temp=70.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ss_cold --at temp=70 --samples 10 -j 6 --out build/crossings/rsnm_normal_ss_cold_temp70` | rsnm_normal ss_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=179.53..229.35(sigma 15.5), snm_normal_hi_lobe2_mv=200.62..238.56(sigma 11.6), snm_normal_hi_mv=179.53..225.88(sigma 12.5), snm_normal_lo_lobe1_mv=196.6..239.7(sigma 13.8), snm_normal_lo_lobe2_mv=215.03..251.22(sigma 11), snm_normal_lo_mv=196.6..234.75(sigma 11); row rsnm_normal, met: 167.5691 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 167.57 to 242.44; row rsnm_normal_low, met: 185.3684 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 185.37 to 251.47 |
+| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_sf_cold_temp70_vdd1.14` | access sf_cold temp=70.0 vdd=1.14: edge6_t_access_ns=6.7914, edge6_read_ok=1, edge6_split_mv=503.21, edge8_t_access_ns=6.6837, edge8_read_ok=1, edge8_split_mv=561.91, t_access_ns=6.7914, read_ok=1, split_mv=503.21; row access_ns, met on the schematic: 6.7914 ns (at most 20) at sf_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 503.21 mV (at least 100) at sf_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_sf_cold_temp70_vdd1.26` | access sf_cold temp=70.0 vdd=1.26: edge6_t_access_ns=4.4206, edge6_read_ok=1, edge6_split_mv=427.28, edge8_t_access_ns=4.3617, edge8_read_ok=1, edge8_split_mv=480.18, t_access_ns=4.4206, read_ok=1, split_mv=427.28; row access_ns, met on the schematic: 4.4206 ns (at most 20) at sf_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 427.28 mV (at least 100) at sf_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.14` | sa_offset sf_cold temp=70.0 vdd=1.14 mismatch: qend=-3.404e-08..1.14(sigma 0.571), tsae=2.9912e-09..3.0217e-09(sigma 9.22e-12), splitv=-0.013421..0.99187(sigma 0.288), sa_need0_mv=-13.814..20.086(sigma 10.9), sa_need1_mv=-20.086..13.814(sigma 10.9), sa_offset_mv=0.17943..20.086(sigma 6.39); row sa_offset, met on the schematic: 28.80571 mV (at most 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -9.5415 to 28.806 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.26` | sa_offset sf_cold temp=70.0 vdd=1.26 mismatch: qend=-5.3137e-09..1.26(sigma 0.627), tsae=2.915e-09..2.9364e-09(sigma 6.22e-12), splitv=-0.014899..1.2126(sigma 0.367), sa_need0_mv=-14.572..21.414(sigma 11.8), sa_need1_mv=-21.414..14.572(sigma 11.8), sa_offset_mv=0.98566..21.414(sigma 6.84); row sa_offset, met on the schematic: 31.10721 mV (at most 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.9528 to 31.107 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_sf_cold_temp70_vdd1.14` | write_trip sf_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=3.328..3.6987(sigma 0.141), wt_dl_mv=1.6123..1.8686(sigma 0.0817), wt_node_mv=4.162..4.686(sigma 0.172); row write_trip, met on the schematic: 3.69867 mV (at most 100) at sf_cold temp=70.0 vdd=1.14 sample 4; 10 values from 3.328 to 3.6987 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_sf_cold_temp70_vdd1.26` | write_trip sf_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=5.9081..6.3898(sigma 0.179), wt_dl_mv=2.8843..3.2105(sigma 0.104), wt_node_mv=7.4291..8.0801(sigma 0.216); row write_trip, met on the schematic: 6.389842 mV (at most 100) at sf_cold temp=70.0 vdd=1.26 sample 4; 10 values from 5.9081 to 6.3898 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_sf_cold_temp70_vdd1.14` | rsnm sf_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=137.27..172.51(sigma 11.1), snm_coupled_lobe2_mv=153.96..181.26(sigma 8.21), snm_coupled_mv=137.27..167.99(sigma 9.46), snm_normal_lobe1_mv=93.902..129.53(sigma 11.8), snm_normal_lobe2_mv=109.76..140.68(sigma 9.58), snm_normal_mv=93.902..122.95(sigma 9.55), snm_ratio=1.3424..1.4757(sigma 0.044); rsnm sf_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=163.37, snm_coupled_lobe2_mv=163.37, snm_coupled_mv=163.37, snm_normal_lobe1_mv=120.87, snm_normal_lobe2_mv=120.87, snm_normal_mv=120.87, snm_ratio=1.3516; row rsnm_coupled, met: 128.3591 mV (at least 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 128.36 to 185.14; row margin_ratio, met: 1.351631 x (at least 1.2) at sf_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_sf_cold_temp70_vdd1.26` | rsnm sf_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=160.99..198.35(sigma 11.6), snm_coupled_lobe2_mv=178.96..205.59(sigma 8.15), snm_coupled_mv=160.99..194.5(sigma 9.71), snm_normal_lobe1_mv=106.53..144.19(sigma 12.1), snm_normal_lobe2_mv=123.25..154.31(sigma 9.52), snm_normal_mv=106.53..137.98(sigma 9.75), snm_ratio=1.3907..1.5197(sigma 0.0435); rsnm sf_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=188.2, snm_coupled_lobe2_mv=188.2, snm_coupled_mv=188.2, snm_normal_lobe1_mv=134.47, snm_normal_lobe2_mv=134.47, snm_normal_mv=134.47, snm_ratio=1.3995; row rsnm_coupled, met: 152.5714 mV (at least 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 152.57 to 210.83; row margin_ratio, met: 1.399549 x (at least 1.2) at sf_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_sf_cold_temp70_vdd1.14` | retention sf_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1411..1.1414(sigma 0.000122), qb=-0.00078079..0.00066515(sigma 0.000484), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_sf_cold_temp70_vdd1.26` | retention sf_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2601..1.2602(sigma 1.74e-05), qb=-0.00030391..7.9513e-05(sigma 0.000119), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_sf_cold_temp70_vddn1.62` | access_normal sf_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.1219, edge6_read_ok=1, edge6_split_mv=342.28, edge8_t_access_ns=2.1081, edge8_read_ok=1, edge8_split_mv=403.08, t_access_ns=2.1219, read_ok=1, split_mv=342.28; row split_at_sae_normal, met on the schematic: 342.28 mV (at least 100) at sf_cold temp=70.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_sf_cold_temp70_vddn1.98` | access_normal sf_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.4689, edge6_read_ok=1, edge6_split_mv=383.22, edge8_t_access_ns=1.4674, edge8_read_ok=1, edge8_split_mv=460.93, t_access_ns=1.4689, read_ok=1, split_mv=383.22; row split_at_sae_normal, met on the schematic: 383.22 mV (at least 100) at sf_cold temp=70.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner sf_cold --at temp=70 --samples 10 -j 6 --out build/crossings/rsnm_normal_sf_cold_temp70` | rsnm_normal sf_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=96.271..147.65(sigma 15.7), snm_normal_hi_lobe2_mv=118.18..154.57(sigma 11.3), snm_normal_hi_mv=96.271..145.06(sigma 12.8), snm_normal_lo_lobe1_mv=118.78..164.58(sigma 14.1), snm_normal_lo_lobe2_mv=138.55..172.74(sigma 10.4), snm_normal_lo_mv=118.78..160.48(sigma 11.3); row rsnm_normal, met: 84.52457 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 84.525 to 161.23; row rsnm_normal_low, met: 108.3224 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 108.32 to 176.24 |
+| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_ff_hot_temp0_vdd1.14` | access ff_hot temp=0.0 vdd=1.14: edge6_t_access_ns=5.6662, edge6_read_ok=1, edge6_split_mv=473.43, edge8_t_access_ns=5.6241, edge8_read_ok=1, edge8_split_mv=535.43, t_access_ns=5.6662, read_ok=1, split_mv=473.43; row access_ns, met on the schematic: 5.6662 ns (at most 20) at ff_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 473.43 mV (at least 100) at ff_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_ff_hot_temp0_vdd1.26` | access ff_hot temp=0.0 vdd=1.26: edge6_t_access_ns=3.6748, edge6_read_ok=1, edge6_split_mv=409.2, edge8_t_access_ns=3.6532, edge8_read_ok=1, edge8_split_mv=443.68, t_access_ns=3.6748, read_ok=1, split_mv=409.2; row access_ns, met on the schematic: 3.6748 ns (at most 20) at ff_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 409.2 mV (at least 100) at ff_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.14` | sa_offset ff_hot temp=0.0 vdd=1.14 mismatch: qend=-1.1167e-08..1.14(sigma 0.571), tsae=2.9383e-09..2.9715e-09(sigma 9.44e-12), splitv=-0.013588..1.0338(sigma 0.3), sa_need0_mv=-11.953..19.703(sigma 10.4), sa_need1_mv=-19.703..11.953(sigma 10.4), sa_offset_mv=0.61451..19.703(sigma 5.91); row sa_offset, met on the schematic: 26.99951 mV (at most 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -8.4899 to 27 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.26` | sa_offset ff_hot temp=0.0 vdd=1.26 mismatch: qend=-1.6799e-08..1.26(sigma 0.631), tsae=2.8838e-09..2.9058e-09(sigma 6.16e-12), splitv=-0.014867..1.2451(sigma 0.384), sa_need0_mv=-13.713..20.736(sigma 11.1), sa_need1_mv=-20.736..13.713(sigma 11.1), sa_offset_mv=0.66409..20.736(sigma 6.45); row sa_offset, met on the schematic: 29.31595 mV (at most 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.3754 to 29.316 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_ff_hot_temp0_vdd1.14` | write_trip ff_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=2.5327..2.8803(sigma 0.132), wt_dl_mv=1.2253..1.4655(sigma 0.0764), wt_node_mv=3.1555..3.6524(sigma 0.162); row write_trip, met on the schematic: 2.880274 mV (at most 100) at ff_hot temp=0.0 vdd=1.14 sample 4; 10 values from 2.5327 to 2.8803 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_ff_hot_temp0_vdd1.26` | write_trip ff_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=5.0409..5.5033(sigma 0.175), wt_dl_mv=2.465..2.7837(sigma 0.102), wt_node_mv=6.3129..6.9553(sigma 0.211); row write_trip, met on the schematic: 5.503268 mV (at most 100) at ff_hot temp=0.0 vdd=1.26 sample 4; 10 values from 5.0409 to 5.5033 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_ff_hot_temp0_vdd1.14` | rsnm ff_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=164.47..195.8(sigma 10.8), snm_coupled_lobe2_mv=179.1..210.42(sigma 9.16), snm_coupled_mv=164.47..190.67(sigma 9.32), snm_normal_lobe1_mv=124.7..155.78(sigma 11.4), snm_normal_lobe2_mv=138.41..171.11(sigma 10.4), snm_normal_mv=124.7..152.7(sigma 9.37), snm_ratio=1.2487..1.3446(sigma 0.0318); rsnm ff_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=187.94, snm_coupled_lobe2_mv=187.94, snm_coupled_mv=187.94, snm_normal_lobe1_mv=150.11, snm_normal_lobe2_mv=150.11, snm_normal_mv=150.11, snm_ratio=1.252; row rsnm_coupled, met: 153.593 mV (at least 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 153.59 to 209.5; row margin_ratio, met: 1.252036 x (at least 1.2) at ff_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_ff_hot_temp0_vdd1.26` | rsnm ff_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=194.54..227.97(sigma 10.8), snm_coupled_lobe2_mv=209.99..239.47(sigma 8.59), snm_coupled_mv=194.54..221.01(sigma 9.14), snm_normal_lobe1_mv=141.92..174.4(sigma 11.5), snm_normal_lobe2_mv=156.23..188.56(sigma 10.2), snm_normal_mv=141.92..169.98(sigma 9.41), snm_ratio=1.2973..1.3914(sigma 0.031); rsnm ff_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=219.05, snm_coupled_lobe2_mv=219.05, snm_coupled_mv=219.05, snm_normal_lobe1_mv=167.83, snm_normal_lobe2_mv=167.83, snm_normal_mv=167.83, snm_ratio=1.3052; row rsnm_coupled, met: 185.2151 mV (at least 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 185.22 to 240.05; row margin_ratio, met: 1.305167 x (at least 1.2) at ff_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_ff_hot_temp0_vdd1.14` | retention ff_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1403..1.1405(sigma 5.92e-05), qb=-0.00019289..0.00066637(sigma 0.000253), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_ff_hot_temp0_vdd1.26` | retention ff_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 4.84e-06), qb=7.8117e-06..2.7276e-05(sigma 5.26e-06), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_ff_hot_temp0_vddn1.62` | access_normal ff_hot temp=0.0 vddn=1.62: edge6_t_access_ns=1.7833, edge6_read_ok=1, edge6_split_mv=343.09, edge8_t_access_ns=1.7767, edge8_read_ok=1, edge8_split_mv=406.03, t_access_ns=1.7833, read_ok=1, split_mv=343.09; row split_at_sae_normal, met on the schematic: 343.09 mV (at least 100) at ff_hot temp=0.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_ff_hot_temp0_vddn1.98` | access_normal ff_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.2411, edge6_read_ok=1, edge6_split_mv=390.16, edge8_t_access_ns=1.237, edge8_read_ok=1, edge8_split_mv=473.36, t_access_ns=1.2411, read_ok=1, split_mv=390.16; row split_at_sae_normal, met on the schematic: 390.16 mV (at least 100) at ff_hot temp=0.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ff_hot --at temp=0 --samples 10 -j 6 --out build/crossings/rsnm_normal_ff_hot_temp0` | rsnm_normal ff_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=165.31..212.47(sigma 14.9), snm_normal_hi_lobe2_mv=185.38..222.02(sigma 11.3), snm_normal_hi_mv=165.31..209.45(sigma 11.9), snm_normal_lo_lobe1_mv=175.08..215.14(sigma 13.1), snm_normal_lo_lobe2_mv=192.41..226.98(sigma 10.5), snm_normal_lo_mv=175.08..210.2(sigma 10.3); row rsnm_normal, met: 153.9881 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 153.99 to 225.44; row rsnm_normal_low, met: 164.5569 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 164.56 to 226.64 |
+| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_fs_hot_temp0_vdd1.14` | access fs_hot temp=0.0 vdd=1.14: edge6_t_access_ns=7.1528, edge6_read_ok=1, edge6_split_mv=272.41, edge8_t_access_ns=7.1518, edge8_read_ok=1, edge8_split_mv=297.67, t_access_ns=7.1528, read_ok=1, split_mv=272.41; row access_ns, met on the schematic: 7.1528 ns (at most 20) at fs_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 272.41 mV (at least 100) at fs_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_fs_hot_temp0_vdd1.26` | access fs_hot temp=0.0 vdd=1.26: edge6_t_access_ns=4.5333, edge6_read_ok=1, edge6_split_mv=289.45, edge8_t_access_ns=4.5412, edge8_read_ok=1, edge8_split_mv=319.07, t_access_ns=4.5412, read_ok=1, split_mv=289.45; row access_ns, met on the schematic: 4.5412 ns (at most 20) at fs_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 289.45 mV (at least 100) at fs_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.14` | sa_offset fs_hot temp=0.0 vdd=1.14 mismatch: qend=-5.2264e-08..1.14(sigma 0.573), tsae=2.9996e-09..3.0803e-09(sigma 2.23e-11), splitv=-0.012986..0.63685(sigma 0.154), sa_need0_mv=-10.274..19.806(sigma 9.77), sa_need1_mv=-19.806..10.274(sigma 9.77), sa_offset_mv=0.99916..19.806(sigma 5.87); row sa_offset, met on the schematic: 26.52335 mV (at most 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -8.696 to 26.523 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.26` | sa_offset fs_hot temp=0.0 vdd=1.26 mismatch: qend=-6.0154e-08..1.26(sigma 0.632), tsae=2.9241e-09..2.9639e-09(sigma 1.1e-11), splitv=-0.014243..1.0532(sigma 0.302), sa_need0_mv=-12.257..20.305(sigma 10.5), sa_need1_mv=-20.305..12.257(sigma 10.5), sa_offset_mv=0.87767..20.305(sigma 6.24); row sa_offset, met on the schematic: 28.21637 mV (at most 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.2153 to 28.216 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_fs_hot_temp0_vdd1.14` | write_trip fs_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=4.8436..5.5066(sigma 0.221), wt_dl_mv=2.3029..2.6915(sigma 0.126), wt_node_mv=6.3211..7.0468(sigma 0.251); row write_trip, met on the schematic: 5.506648 mV (at most 100) at fs_hot temp=0.0 vdd=1.14 sample 3; 10 values from 4.8436 to 5.5066 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_fs_hot_temp0_vdd1.26` | write_trip fs_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=7.8997..8.648(sigma 0.25), wt_dl_mv=3.7953..4.2359(sigma 0.143), wt_node_mv=10.191..11.004(sigma 0.284); row write_trip, met on the schematic: 8.648039 mV (at most 100) at fs_hot temp=0.0 vdd=1.26 sample 3; 10 values from 7.8997 to 8.648 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_fs_hot_temp0_vdd1.14` | rsnm fs_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=210.69..241.02(sigma 11.4), snm_coupled_lobe2_mv=225.64..262.36(sigma 10.8), snm_coupled_mv=210.69..240.39(sigma 10.3), snm_normal_lobe1_mv=184.29..214.38(sigma 11.4), snm_normal_lobe2_mv=198.05..232.22(sigma 11.1), snm_normal_mv=184.29..213.32(sigma 9.28), snm_ratio=1.118..1.1944(sigma 0.0236); rsnm fs_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=233.83, snm_coupled_lobe2_mv=233.83, snm_coupled_mv=233.83, snm_normal_lobe1_mv=210.42, snm_normal_lobe2_mv=210.42, snm_normal_mv=210.42, snm_ratio=1.1112; row rsnm_coupled, met: 197.4402 mV (at least 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 197.44 to 259.15; row margin_ratio, missed: 1.111211 x (at least 1.2) at fs_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_fs_hot_temp0_vdd1.26` | rsnm fs_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=244.02..274.9(sigma 11.3), snm_coupled_lobe2_mv=258.22..294.25(sigma 10.5), snm_coupled_mv=244.02..272.45(sigma 9.91), snm_normal_lobe1_mv=205.29..236.09(sigma 11.5), snm_normal_lobe2_mv=219.1..253.49(sigma 11.1), snm_normal_mv=205.29..234.23(sigma 9.45), snm_ratio=1.1563..1.2251(sigma 0.0215); rsnm fs_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=266.82, snm_coupled_lobe2_mv=266.82, snm_coupled_mv=266.82, snm_normal_lobe1_mv=231.45, snm_normal_lobe2_mv=231.45, snm_normal_mv=231.45, snm_ratio=1.1528; row rsnm_coupled, met: 231.2513 mV (at least 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 231.25 to 290.71; row margin_ratio, missed: 1.152821 x (at least 1.2) at fs_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_fs_hot_temp0_vdd1.14` | retention fs_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1401..1.1402(sigma 2.83e-05), qb=-0.00041904..0.00026444(sigma 0.000227), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_fs_hot_temp0_vdd1.26` | retention fs_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 6.75e-07), qb=-3.1984e-05..0.00019149(sigma 6.56e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_fs_hot_temp0_vddn1.62` | access_normal fs_hot temp=0.0 vddn=1.62: edge6_t_access_ns=2.0871, edge6_read_ok=1, edge6_split_mv=316.72, edge8_t_access_ns=2.0914, edge8_read_ok=1, edge8_split_mv=362.42, t_access_ns=2.0914, read_ok=1, split_mv=316.72; row split_at_sae_normal, met on the schematic: 316.72 mV (at least 100) at fs_hot temp=0.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_fs_hot_temp0_vddn1.98` | access_normal fs_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.4049, edge6_read_ok=1, edge6_split_mv=355.31, edge8_t_access_ns=1.4078, edge8_read_ok=1, edge8_split_mv=417.2, t_access_ns=1.4078, read_ok=1, split_mv=355.31; row split_at_sae_normal, met on the schematic: 355.31 mV (at least 100) at fs_hot temp=0.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner fs_hot --at temp=0 --samples 10 -j 6 --out build/crossings/rsnm_normal_fs_hot_temp0` | rsnm_normal fs_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=245.18..290.1(sigma 14.5), snm_normal_hi_lobe2_mv=264.1..302.54(sigma 11.8), snm_normal_hi_mv=245.18..286.15(sigma 11.6), snm_normal_lo_lobe1_mv=247.16..284.42(sigma 12.8), snm_normal_lo_lobe2_mv=263.07..299.54(sigma 11.3), snm_normal_lo_mv=247.16..278.73(sigma 10.2); row rsnm_normal, met: 233.3353 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 233.34 to 302.86; row rsnm_normal_low, met: 235.3125 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 235.31 to 296.63 |
