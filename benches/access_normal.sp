@@ -21,11 +21,9 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
 * The run ends with the last timed read's cycle (t_read_end, one period after
 * its CLK edge): the stimulus's closing idle cycle is not simulated.
-* Step control: trtol=1. With ngspice's default (7) the steps grew to 2.5 ns
-* through a read at ss_cold (685 time points in the run): split at SAE 707 mV
-* and access 13.53 ns, against 160.6 mV and 12.72 ns with steps of at most
-* 50 ps; trtol=1 gives 169.8 mV and 12.74 ns at 1.6 times the run time
-* (docs/failures.md, "Timing benches on too coarse a time step").
+* Step control: trtol=1, as benches/access.sp (the default let the steps grow
+* to 2.5 ns through a coupling-mode read; docs/failures.md, "Timing benches on
+* too coarse a time step").
 .options trtol=1
 .tran 10n {t_read_end} uic
 .control

@@ -140,7 +140,8 @@ C {lab_pin.sym} 1350 1700 0 0 {name=l103 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 1430 1700 0 1 {name=l104 sig_type=std_logic lab=TL2}
 T {the address register's load on the replica register: a 4x and a 2x
 inverter (about 10 um of gate, with the XOR input 11 um), as A5's register
-drives the predecoder's inverter and two NOR2s (10.7 um); without it the replica's clock-to-Q led RA5's by
+drives the predecoder's inverter and two NOR2s (10.7 um). Without it, and
+with a buf_1 in the XOR's place, the replica's clock-to-Q led RA5's by
 0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB} 510 1650 0 0 0.25 0.25 {}
 C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
