@@ -13,5 +13,6 @@
 .include ../build/xschem/eggtwin_ctrl.spice
 .include ../netlist/eggtwin_col.spice
 .include ../netlist/eggtwin_colio.spice
+.include ../netlist/eggtwin_replica.spice
 .include ../netlist/eggtwin_core.spice
 .include bench_io.spice

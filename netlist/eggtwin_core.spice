@@ -11,7 +11,7 @@ XM CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 VDD VDD VDD VDD VSS eg
 * (VDDA array, VDDD decoder and timing chain, VDDC control, VDDS slices), so
 * that a bench can measure each block's current. eggtwin_core joins them.
 .subckt eggtwin_macro CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 VDDA VDDD VDDC VDDS VSS
-XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE VDDC VSS eggtwin_ctrl
+XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE RDQB VDDC VSS eggtwin_ctrl
 XPRE RA5 RA4 RA3 RA2 CLI RWE RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDD VSS eggtwin_predec
 XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 VDDD VSS eggtwin_wlsel
 * wordline segments
@@ -80,8 +80,8 @@ XWL15_1 RWLB15 WSELB1 WL15_1 VDDD VSS eggtwin_wldrv
 XWL15_2 RWLB15 WSELB2 WL15_2 VDDD VSS eggtwin_wldrv
 XWL15_3 RWLB15 WSELB3 WL15_3 VDDD VSS eggtwin_wldrv
 * dummy segment: the far end WLD of a segment driven like the others (a
-* DSELB line loaded by sixteen NOR2 inputs, four cells' access gates), from
-* which the sense-enable chain starts and the phase logic times CLK fall.
+* DSELB line loaded by sixteen NOR2 inputs, four cells' access gates), by
+* which the phase logic times CLK fall (WEN and PREB wait for it to fall).
 * The dummy cells' bitlines are their own: tied to the rail they would draw a
 * read current through every cycle's dummy pulse (0.6 pC a read at 1.2 V).
 XDW0 VSS DSELB WLD VDDD VSS eggtwin_wldrv
@@ -98,13 +98,22 @@ XDW10 VDDD DSELB DWL10 VDDD VSS eggtwin_wldrv
 XDW11 VDDD DSELB DWL11 VDDD VSS eggtwin_wldrv
 XDW12 VDDD DSELB DWL12 VDDD VSS eggtwin_wldrv
 XDW13 VDDD DSELB DWL13 VDDD VSS eggtwin_wldrv
-XDW14 VDDD DSELB DWL14 VDDD VSS eggtwin_wldrv
-XDW15 VDDD DSELB DWL15 VDDD VSS eggtwin_wldrv
 XDC0 DBL0 DBLB0 WLD VSS DQ0 DQB0 DX0 VDDA VSS eggtwin_bitcell
 XDC1 DBL1 DBLB1 WLD VSS DQ1 DQB1 DX1 VDDA VSS eggtwin_bitcell
 XDC2 DBL2 DBLB2 WLD VSS DQ2 DQB2 DX2 VDDA VSS eggtwin_bitcell
 XDC3 DBL3 DBLB3 WLD VSS DQ3 DQB3 DX3 VDDA VSS eggtwin_bitcell
-XDLY WLD CHN VDDD VSS eggtwin_delay
+* replica row and replica bitline (design review R9): the replica row RWL is
+* two segment drivers in parallel (each with a real segment's load of four
+* cells' access gates), selected by RDQB (low in a read) and timed by DSELB
+* as every segment is by its word select, so RWL rises with the addressed
+* segment, in reads only; the two take the places of two of DSELB's
+* sixteen dummy loads, so DSELB still carries a word select's load. The
+* replica's eight cells discharge RBL, and the chain (eggtwin_delay) and
+* the control's set NAND raise SAE once RBL has fallen by about |Vtp|.
+XRW0 RDQB DSELB RWL VDDD VSS eggtwin_wldrv
+XRW1 RDQB DSELB RWL VDDD VSS eggtwin_wldrv
+XRPL RWL CLI PREB RBL VDDA VSS eggtwin_replica
+XDLY RBL CHN VDDD VSS eggtwin_delay
 * array: column 4c + b; slice b's data lines DL[b], DLB[b]
 XIO0 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL0 DLB0 RD0 WEN SAE Q0 VDDA VDDS VSS eggtwin_colio
 XCOL1 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL1 DLB1 VDDA VSS eggtwin_col
@@ -195,6 +204,11 @@ CWWL15_1 WL15_1 VSS 1.3f
 CWWL15_2 WL15_2 VSS 1.3f
 CWWL15_3 WL15_3 VSS 1.3f
 CWWLD WLD VSS 1.3f
+* the replica row (two segments' length), the replica bitline's periphery
+* wiring (the drawn column's BL wiring less its sixteen cells' own), RDQB
+CWRWL RWL VSS 2.6f
+CWRBL RBL VSS 3f
+CWRDQB RDQB VSS 2f
 CWRWLB0 RWLB0 VSS 5f
 CWRWLB1 RWLB1 VSS 5f
 CWRWLB2 RWLB2 VSS 5f

@@ -40,8 +40,9 @@ C {opin.sym} 0 1120 0 0 {name=p29 lab=WLEN}
 C {opin.sym} 0 1160 0 0 {name=p30 lab=WEN}
 C {opin.sym} 0 1200 0 0 {name=p31 lab=PREB}
 C {opin.sym} 0 1240 0 0 {name=p32 lab=SAE}
-C {iopin.sym} 0 1280 0 0 {name=p33 lab=VDD}
-C {iopin.sym} 0 1320 0 0 {name=p34 lab=VSS}
+C {opin.sym} 0 1280 0 0 {name=p35 lab=RDQB}
+C {iopin.sym} 0 1320 0 0 {name=p33 lab=VDD}
+C {iopin.sym} 0 1360 0 0 {name=p34 lab=VSS}
 C {sky130_stdcells/clkbuf_4.sym} 350 40 0 0 {name=XCK VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 310 40 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 390 40 0 1 {name=l2 sig_type=std_logic lab=CKI}
@@ -179,27 +180,46 @@ C {sky130_stdcells/inv_1.sym} 1390 810 0 0 {name=XWB VGND=VSS VNB=VSS VPB=VDD VP
 C {lab_pin.sym} 1350 810 0 0 {name=l64 sig_type=std_logic lab=RWE}
 C {lab_pin.sym} 1430 810 0 1 {name=l65 sig_type=std_logic lab=RWEB}
 T {read qualifier: enabled and not a write, static through the cycle} 1550 765 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_1.sym} 2450 810 0 0 {name=XRQ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_2.sym} 2450 810 0 0 {name=XRQ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2390 790 0 0 {name=l66 sig_type=std_logic lab=RCE}
 C {lab_pin.sym} 2390 830 0 0 {name=l67 sig_type=std_logic lab=RWEB}
-C {lab_pin.sym} 2510 810 0 1 {name=l68 sig_type=std_logic lab=RDQ}
-T {read qualifier RD = CE and !WE} 2610 765 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_4.sym} 3450 810 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3390 790 0 0 {name=l69 sig_type=std_logic lab=CHN}
-C {lab_pin.sym} 3390 830 0 0 {name=l70 sig_type=std_logic lab=RDQ}
-C {lab_pin.sym} 3510 810 0 1 {name=l71 sig_type=std_logic lab=SETB}
-T {set of the read-done latch, active low: the chain's output in a read;
-nand2_4, since it drives the nand2_8 that drives SAE} 3610 765 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_8.sym} 350 990 0 0 {name=XRL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 290 970 0 0 {name=l72 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 290 1010 0 0 {name=l73 sig_type=std_logic lab=RDB}
-C {lab_pin.sym} 410 990 0 1 {name=l74 sig_type=std_logic lab=SAE}
-T {read-done latch, NAND set-reset: RDONE rises with SETB low; RDB (cleared by
-CLK low) holds it until CLK falls. It cuts WLEN and holds SAE, which breaks
-the loop WLEN, chain, SAE. RDONE is SAE itself: an 8x NAND drives the four
-sense amplifiers' tails and resets (15 um of gate) and 42 um of wire; the
-4x NAND took 1.3 ns to raise SAE at ss, 0 C, 1.14 V (its PMOS are
-high-threshold), a delay that the cell's read current does not track} 510 890 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2510 810 0 1 {name=l68 sig_type=std_logic lab=RDQB}
+T {RDQB = !(CE and !WE), low in a read: the replica row's select (its two
+segment drivers' RWLB input), so the replica bitline discharges in reads
+alone and SAE fires in no write. 2x: two segment-driver inputs (4.8 um of
+gate); it settles about 4 ns before WLEN rises at ss, 0 C, 1.14 V} 2610 765 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 330 1000 0 0 {name=MSP1 L=0.18 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 310 1000 0 0 {name=l72 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 350 970 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 350 1000 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 350 1030 0 1 {name=l90 sig_type=std_logic lab=SAE}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 730 1000 0 0 {name=MSP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 710 1000 0 0 {name=l91 sig_type=std_logic lab=RDB}
+C {lab_pin.sym} 750 970 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 750 1000 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 750 1030 0 1 {name=l94 sig_type=std_logic lab=SAE}
+C {sky130_fd_pr/nfet_01v8.sym} 330 1120 0 0 {name=MSN1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 310 1120 0 0 {name=l95 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 350 1090 0 1 {name=l96 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 350 1120 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 350 1150 0 1 {name=l98 sig_type=std_logic lab=SEN}
+C {sky130_fd_pr/nfet_01v8.sym} 730 1120 0 0 {name=MSN2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 710 1120 0 0 {name=l99 sig_type=std_logic lab=RDB}
+C {lab_pin.sym} 750 1090 0 1 {name=l100 sig_type=std_logic lab=SEN}
+C {lab_pin.sym} 750 1120 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 1150 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {read-done latch, NAND set-reset: SAE (RDONE) rises when the chain output CHN
+falls (the replica bitline crossed, in a read only); RDB (cleared by CLK
+low) holds it until CLK falls. It cuts WLEN and holds SAE, which breaks the
+loop WLEN, chain, SAE. The set NAND is drawn from devices: MSP1 raises SAE
+(four sense amplifiers' tails and resets, 15 um of gate, and 42 um of wire)
+and is the last gate between the replica and the amplifiers, so it is wide
+and standard-threshold: 32/0.18 um gives 0.26 ns CHN to SAE at ss, 0 C,
+1.14 V, where the kit's high-threshold 8x NAND gave 0.8 ns, a delay that the
+cell does not track; 0.18 um long, as the segment drivers' PMOS, since it
+is off in standby with the full rail across it (0.6 nA at ff, 70 C, 1.26 V).
+MSP2 (RDB) only holds SAE up: high-threshold, 1 um. MSN1, MSN2 reset SAE
+after CLK falls: 2 um} 510 890 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1390 990 0 0 {name=XRL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1330 970 0 0 {name=l75 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1330 1010 0 0 {name=l76 sig_type=std_logic lab=CKI}

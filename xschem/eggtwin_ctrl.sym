@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 360 80 360 {}
-L 4 -80 -20 -80 360 {}
-L 4 80 -20 80 360 {}
+L 4 -80 380 80 380 {}
+L 4 -80 -20 -80 380 {}
+L 4 80 -20 80 380 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CLK dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=CE dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=WE dir=in}
@@ -43,8 +43,9 @@ B 5 97.5 237.5 102.5 242.5 {name=WLEN dir=out}
 B 5 97.5 257.5 102.5 262.5 {name=WEN dir=out}
 B 5 97.5 277.5 102.5 282.5 {name=PREB dir=out}
 B 5 97.5 297.5 102.5 302.5 {name=SAE dir=out}
-B 5 97.5 317.5 102.5 322.5 {name=VDD dir=inout}
-B 5 97.5 337.5 102.5 342.5 {name=VSS dir=inout}
+B 5 97.5 317.5 102.5 322.5 {name=RDQB dir=out}
+B 5 97.5 337.5 102.5 342.5 {name=VDD dir=inout}
+B 5 97.5 357.5 102.5 362.5 {name=VSS dir=inout}
 L 4 -100 0 -80 0 {}
 T {CLK} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
@@ -110,8 +111,10 @@ T {PREB} 75 274 0 1 0.2 0.2 {}
 L 4 80 300 100 300 {}
 T {SAE} 75 294 0 1 0.2 0.2 {}
 L 4 80 320 100 320 {}
-T {VDD} 75 314 0 1 0.2 0.2 {}
+T {RDQB} 75 314 0 1 0.2 0.2 {}
 L 4 80 340 100 340 {}
-T {VSS} 75 334 0 1 0.2 0.2 {}
+T {VDD} 75 334 0 1 0.2 0.2 {}
+L 4 80 360 100 360 {}
+T {VSS} 75 354 0 1 0.2 0.2 {}
 T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
 T {@name} -80 -60 0 0 0.2 0.2 {}

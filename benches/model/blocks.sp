@@ -12,8 +12,10 @@
 * blocks that own it: CLK -> WLEN (eggtwin_ctrl: clock buffer, registers,
 * decode-ready replica, WLEN gate), WLEN -> WLD (eggtwin_wlsel and the dummy
 * segment: DSELB, one eggtwin_wldrv with four cells' gates at its far end),
-* WLD -> SAE (eggtwin_delay and the ctrl's SAE gate and read-done latch,
-* SAE loaded by the four sense amplifiers), and the addressed segment WL14_0
+* WLD -> SAE (the replica row, which rises with the dummy segment, the
+* replica bitline eggtwin_replica, eggtwin_delay and the ctrl's set NAND and
+* read-done latch, SAE loaded by the four sense amplifiers), and the
+* addressed segment WL14_0
 * (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four cells)
 * against WLD: the cell's read window runs
 * from WL14_0 to SAE. Coupling mode, address 56 (pair 7, word group 0), a
@@ -30,6 +32,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/netlist/eggtwin_col.spice
+.include $ROOT/netlist/eggtwin_replica.spice
 VS VDD 0 PWL(0 0 4n {vdd} 75n {vdd} 77n {0.85*vdd} 180n {0.85*vdd} 182n {0.7*vdd})
 VCLKV CLKV 0 PWL(0 0 10n 0 10.2n 1 25n 1 25.2n 0 40n 0 40.2n 1 70n 1 70.2n 0 90n 0 90.2n 1 175n 1 175.2n 0 200n 0 200.2n 1)
 BCLK SCLK 0 V=v(clkv)*v(vdd)
@@ -50,7 +53,7 @@ RD3 0 D3 1k
 RD2 0 D2 1k
 RD1 0 D1 1k
 RD0 0 D0 1k
-XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE VDD 0 eggtwin_ctrl
+XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE RDQB VDD 0 eggtwin_ctrl
 XPRE RA5 RA4 RA3 RA2 CLI RWE RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDD 0 eggtwin_predec
 XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 VDD 0 eggtwin_wlsel
 * word group 0's segments (the load of WSELB0, and every wordline of the
@@ -89,13 +92,15 @@ XDW10 VDD DSELB DWL10 VDD 0 eggtwin_wldrv
 XDW11 VDD DSELB DWL11 VDD 0 eggtwin_wldrv
 XDW12 VDD DSELB DWL12 VDD 0 eggtwin_wldrv
 XDW13 VDD DSELB DWL13 VDD 0 eggtwin_wldrv
-XDW14 VDD DSELB DWL14 VDD 0 eggtwin_wldrv
-XDW15 VDD DSELB DWL15 VDD 0 eggtwin_wldrv
 XDC0 DBL0 DBLB0 WLD 0 DQ0 DQB0 DX0 VDD 0 eggtwin_bitcell
 XDC1 DBL1 DBLB1 WLD 0 DQ1 DQB1 DX1 VDD 0 eggtwin_bitcell
 XDC2 DBL2 DBLB2 WLD 0 DQ2 DQB2 DX2 VDD 0 eggtwin_bitcell
 XDC3 DBL3 DBLB3 WLD 0 DQ3 DQB3 DX3 VDD 0 eggtwin_bitcell
-XDLY WLD CHN VDD 0 eggtwin_delay
+* the replica row, replica bitline and chain, as in eggtwin_core
+XRW0 RDQB DSELB RWL VDD 0 eggtwin_wldrv
+XRW1 RDQB DSELB RWL VDD 0 eggtwin_wldrv
+XRPL RWL CLI PREB RBL VDD 0 eggtwin_replica
+XDLY RBL CHN VDD 0 eggtwin_delay
 * the addressed segment's four cells (word group 0, row 14; the drawn column's
 * cell is column 0's), the four amplifiers on SAE and PREB (column 0's the
 * schematic one here: the drawn amplifier's inputs load SAE alike), and the
@@ -130,6 +135,9 @@ CWWL14_1 WL14_1 0 1.3f
 CWWL14_2 WL14_2 0 1.3f
 CWWL14_3 WL14_3 0 1.3f
 CWWLD WLD 0 1.3f
+CWRWL RWL 0 2.6f
+CWRBL RBL 0 3f
+CWRDQB RDQB 0 2f
 CWRWLB14 RWLB14 0 5f
 CWWSELB0 WSELB0 0 4.6f
 CWWSELB1 WSELB1 0 4.6f

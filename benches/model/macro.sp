@@ -10,6 +10,7 @@
 .include $SIGNOFF_NETLIST
 .include kitcells.spice
 .include $ROOT/netlist/eggtwin_col.spice
+.include $ROOT/netlist/eggtwin_replica.spice
 .include $ROOT/netlist/eggtwin_core.spice
 .include $ROOT/benches/bench_io.spice
 .include $ROOT/benches/stim/model.spice
