@@ -9,7 +9,8 @@ pair's storage nodes together, so that a read sees two pull-downs against one
 access device; the macro then holds half as many words at a lower rail.
 
 Every figure below names its view (schematic, extracted layout, or model) and
-the run that made it.
+the run that made it. The full per-corner results of the sign-off are in
+[results.md](results.md), generated from the run that it names.
 
 ## Modes
 
@@ -52,6 +53,57 @@ front of the macro):
 | FAIL | out | high from the first read that differs from its expected word |
 | PASS | out | DONE and not FAIL |
 | FADDR[5:0] | out | the macro address of the first failing read (A[2] = 0 in coupling mode); 0 while none failed |
+
+## Default conditions
+
+A figure holds at these conditions unless its line names others:
+
+| condition | default |
+|---|---|
+| mode | coupling mode (CL high) at vdd; normal mode (CL low) at vddn |
+| corners | the sign-off's five (see "Operating conditions"), each at its own temperature, vdd and vddn; a row with a fixed rail (for example 1.14 V) is held at that rail at every corner |
+| devices | nominal; rows with mismatch say how many samples (fixed seeds) |
+| clock | 5 MHz in coupling mode, 20 MHz in normal mode, 50 % duty, 0.2 ns edges, CLK through 50 ohm |
+| inputs | CE, WE, A, D from kit flip-flops (sky130_fd_sc_hd__dfrtp_1) launched at the CLK rise before, through 1 kohm, 0.2 ns edges |
+| outputs | each Q loaded by a kit flip-flop's D (sky130_fd_sc_hd__dfxtp_1) and 10 fF |
+| view "extracted" | the macro with the drawn column eggtwin_colio and the drawn bitcell from their extracted netlists (capacitance only; every other column's cells are the drawn bitcell's), the other blocks from their schematics with estimated wire loads |
+| view "schematic" | the drawn cells' schematics in place of their extracted netlists |
+| view "model" | the real-number model (model/eggtwin.sv) with parameters from the block benches |
+
+## Main figures
+
+Run CI: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
+`signoff run signoff/column.toml`) on a clean clone of commit c091c78; both
+configurations SIGNOFF PASS. Each figure is the worst over the corners and
+samples of its row; every corner and sample is in [results.md](results.md).
+
+| figure (row) | condition | value | limit | view | run |
+|---|---|---|---|---|---|
+| words written and read back, both modes (func_tt) | tt, 16 words at 1.8 V normal and 16 at 1.2 V coupling | 32 | at least 32 | extracted | CI |
+| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | CI |
+| the same at the corner's own vdd (rw_coupled_own_vdd, project row) | tt 1.2 V, ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | CI |
+| words written and read back, normal mode (rw_normal, project row) | every corner, vddn, 20 MHz | 16 of 16 | at least 16 | extracted | CI |
+| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 13.46 ns | at most 20 ns | extracted | CI |
+| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct (53.4 ns in run A, "Timing") | a correct read | extracted | CI |
+| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | CI |
+| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | CI |
+| normal-mode read margin, mean - 3 sigma, 50 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 106.8 / 130.8 mV | at least 50 mV | extracted bitcell | CI |
+| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | CI |
+| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023); the control's share was not a settled current (see "Standby current") | at most 1 uA (stretch 0.3 uA) | extracted | CI |
+| read energy per access (read_energy_pj) | tt, 1.2 V | 1.877 pJ | at most 2 pJ | extracted | CI |
+| split that the amplifier needs, mean + 3 sigma, 50 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 23.0 mV | at most 50 mV | extracted | CI |
+| data-line split at SAE, least of both polarities (split_at_sae_coupled / _normal, project rows) | every corner; least at fs_hot | 271.0 mV (1.14 V) / 306.3 mV (vddn) | at least 100 mV | extracted | CI |
+| bitline level that flips a coupled pair against two pull-ups, 50 samples (write_trip, project row) | every corner; most at fs_hot | 10.7 mV | at most 100 mV | extracted | CI |
+| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot | 0.014 / 0.017 | at most 0.1 | extracted | CI |
+| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | CI |
+| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 1.5 mV | at most 114 mV | extracted | CI |
+| model's access time against the transistors (model_access_agree, project row) | every corner; most at ss_cold | 8.47 % (0.39 to 8.47 %) | at most 15 % | model against extracted | CI |
+| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 333.9 mV (fs_hot); 0.948 V, 0.936 V, 0.483 V (sf_cold); 0.023 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | CI |
+| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | CI |
+| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | CI |
+| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | CI |
+| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | CI |
+| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | CI |
 
 ## Timing
 
@@ -255,527 +307,14 @@ compared with the transistors.
 | critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2235.5 um2 (CI on a clean clone of commit c091c78, `signoff run signoff/column.toml`) | drawn layout |
 | macro | not known: only the critical column and the bitcell are drawn; the 256 cells alone take 256 x 22.02 = 5637 um2 | |
 
-## Results of the sign-off
+## Full results
 
-The rows of the sign-off, every corner and point, generated from the
-sign-off's values by `scripts/datasheet.py` from the run folders of CI
-(`.ci/run` on a clean clone, copied into build/signoff/):
-
-    python3 scripts/datasheet.py \
-      --source build/signoff/eggtwin signoff/eggtwin.toml "CI (.ci/run) on a clean clone of commit c091c78" \
-      --source build/signoff/column signoff/column.toml "CI (.ci/run) on a clean clone of commit c091c78"
-
-A row's status is the one that the sign-off gave it; every row is met.
-signoff calls every row of the macro's configuration
-(kind models) "met on the schematic", whatever it simulated; the view column
-says which netlists each row's run used.
-
-<!-- results: begin -->
-Generated by scripts/datasheet.py from the sign-off's values; do not edit this block by hand.
-Runs:
-- run 1: CI (.ci/run) on a clean clone of commit c091c78 (`/work/ci-clone/build/signoff/eggtwin/spec/values.csv`, configuration `signoff/eggtwin.toml`)
-- run 2: CI (.ci/run) on a clean clone of commit c091c78 (`/work/ci-clone/build/signoff/column/spec/values.csv`, configuration `signoff/column.toml`)
-
-| row | what | limit | corner and point | value | unit | view | row's status | run |
-|---|---|---|---|---|---|---|---|---|
-| func_tt | Words written and read back at typical: 16 in normal mode at 1.8 V, 16 in coupling mode at 1.2 V | at least 32 | tt | 32 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | tt vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | ss_cold vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | ff_hot vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | sf_cold vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled | Coupling mode, 1.14 V, 5 MHz: words of 16 written and read back correctly | at least 16 | fs_hot vdd=1.14 | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| access_ns | Coupling-mode read access, clock edge to valid output, slow, 1.14 V, 0 C | at most 20 | ss_cold vdd=1.14 | 13.46 | ns | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | tt vdd=1.14, 3sigma of 50 samples | 176.02 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | tt vdd=1.14, 3sigma of 50 samples | 220.87 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 193.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 239.01 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 154.01 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 198.96 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 141.35 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 185.69 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 203.32 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_coupled | Read SNM of a coupled pair at 1.14 V, mean - 3 sigma, worst corner, with mismatch | at least 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 249.74 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| margin_ratio | Coupling-mode read SNM over the same cell's normal-mode read SNM, 1.2 V, typical | at least 1.2 | tt vdd=1.2 | 1.2292 | x | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 1 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 2 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 3 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 4 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 5 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 6 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 7 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 8 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 9 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 10 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 11 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 12 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 13 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 14 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 15 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 16 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 17 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | tt vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 1 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 2 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 3 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 4 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 5 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 6 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 7 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 8 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 9 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 10 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 11 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 12 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 13 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 14 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 15 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 16 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 17 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ss_cold vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 1 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 2 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 3 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 4 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 5 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 6 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 7 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 8 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 9 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 10 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 11 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 12 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 13 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 14 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 15 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 16 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 17 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | ff_hot vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 1 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 2 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 3 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 4 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 5 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 6 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 7 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 8 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 9 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 10 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 11 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 12 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 13 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 14 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 15 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 16 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 17 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | sf_cold vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 1 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 2 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 3 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 4 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 5 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 6 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 7 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 8 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 9 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 10 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 11 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 12 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 13 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 14 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 15 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 16 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 17 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 18 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 19 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| retention_0v7 | Coupled pair held at 0.7 V keeps its data and reads back at 1.14 V, with mismatch | at least 1 | fs_hot vdd=1.14 sample 20 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| standby_ua | Macro standby current, coupling mode, clock stopped, fast, 1.26 V, 70 C | at most 1 | ff_hot | 0.019703 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| read_energy_pj | Read energy per access, typical, 1.2 V | at most 2 | tt vdd=1.2 | 1.8765 | pJ | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| read_1v0 | Coupling-mode read at 1.0 V, slow, 0 C (stretch) | at least 1 | ss_cold vdd=1.0 | 1 | pass | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
-| standby_300na | Macro standby current, stretch bound (stretch) | at most 0.3 | ff_hot | 0.019703 | uA | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic (stretch) | run 1 |
-| cell_area | 7T bitcell area, from its layout (stretch) | no limit | the bounding box of eggtwin_bitcell | 22.02 | um2 | layout | measured (stretch) | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | tt | 6.0081 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ss_cold | 8.4711 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | ff_hot | 0.3879 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | sf_cold | 5.3635 | % | command (model) | met on the schematic | run 1 |
-| model_access_agree | Real-number model's access time against the transistors, each corner | at most 15 | fs_hot | 6.0904 | % | command (model) | met on the schematic | run 1 |
-| logic_bench | March C- controller: self-checking bench around the model | at most 0 | tt | 0 | failures | command (logic) | met | run 1 |
-| logic_reset | March C- controller: outputs unknown after reset, Icarus | at most 0 | tt | 0 | outputs | command (logic) | met | run 1 |
-| flow_period | March C- controller: clock period closed in the flow (20 MHz) | at most 50 | tt | 50 | ns | command (flow) | met | run 1 |
-| flow_setup_slack | March C- controller: worst setup slack, slow and fast, 5% derate | at least 0 | tt | 4.2108 | ns | command (flow) | met | run 1 |
-| flow_hold_slack | March C- controller: worst hold slack, slow and fast, 5% derate | at least 0 | tt | 0.1897 | ns | command (flow) | met | run 1 |
-| flow_violations | March C- controller: routing and DRC violations after the flow | at most 0 | tt | 0 | violations | command (flow) | met | run 1 |
-| rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | tt | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | ss_cold | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | ff_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | sf_cold | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_normal | Normal mode at each corner's vddn, 20 MHz: words of 16 written and read back (every row, every word group) | at least 16 | fs_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | tt vdd=1.14 | 0.0105 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ss_cold vdd=1.14 | 0.0079 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | ff_hot vdd=1.14 | 0.01181 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | sf_cold vdd=1.14 | 0.00576 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_coupled | Highest unaddressed wordline segment during a cycle, as a share of the rail, coupling mode | at most 0.1 | fs_hot vdd=1.14 | 0.01436 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | tt | 0.01525 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ss_cold | 0.01509 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | ff_hot | 0.01643 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | sf_cold | 0.01321 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| segments_isolated_normal | Highest unaddressed wordline segment during a cycle, as a share of the rail, normal mode | at most 0.1 | fs_hot | 0.01714 | x rail | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | tt vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | ss_cold vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | ff_hot vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | sf_cold vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled | Reads without exactly one segment pulse and one SAE pulse, coupling mode | at most 0 | fs_hot vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, coupling mode | at most 0 | tt vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, coupling mode | at most 0 | ss_cold vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, coupling mode | at most 0 | ff_hot vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, coupling mode | at most 0 | sf_cold vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_coupled_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, coupling mode | at most 0 | fs_hot vdd=1.14 | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal | Reads without exactly one segment pulse and one SAE pulse, normal mode | at most 0 | tt | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal | Reads without exactly one segment pulse and one SAE pulse, normal mode | at most 0 | ss_cold | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal | Reads without exactly one segment pulse and one SAE pulse, normal mode | at most 0 | ff_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal | Reads without exactly one segment pulse and one SAE pulse, normal mode | at most 0 | sf_cold | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal | Reads without exactly one segment pulse and one SAE pulse, normal mode | at most 0 | fs_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | tt | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | ss_cold | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | ff_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | sf_cold | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| pulses_normal_write | Writes with a missing or extra segment pulse, an SAE pulse, or a Q that moved, normal mode | at most 0 | fs_hot | 0 | cycles | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | tt vdd=1.14 | 1.111 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ss_cold vdd=1.14 | 0.565 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | ff_hot vdd=1.14 | 0.963 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | sf_cold vdd=1.14 | 0.67 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| select_quiet_coupled | Highest segment when PREB or a column select changes, coupling mode (0.1 of the 1.14 V rail) | at most 114 | fs_hot vdd=1.14 | 1.493 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled_own_vdd | Coupling mode at the corner's own vdd (1.2 V tt, 1.26 V ff_hot), 5 MHz: words of 16 written and read back | at least 16 | tt | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rw_coupled_own_vdd | Coupling mode at the corner's own vdd (1.2 V tt, 1.26 V ff_hot), 5 MHz: words of 16 written and read back | at least 16 | ff_hot | 16 | words | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | tt vdd=1.14 | 372.06 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ss_cold vdd=1.14 | 614.29 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | ff_hot vdd=1.14 | 290.62 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | sf_cold vdd=1.14 | 1045.4 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_coupled | Least data-line split at SAE (half the rail), coupling mode, drawn column, pair 7, both polarities | at least 100 | fs_hot vdd=1.14 | 270.95 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | tt | 344.1 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ss_cold | 318.63 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | ff_hot | 380.35 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | sf_cold | 416.03 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| split_at_sae_normal | Least data-line split at SAE (half the rail), normal mode at vddn, drawn column, row 15, both polarities | at least 100 | fs_hot | 306.33 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 168.96 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 234.25 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 219.22 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 283.48 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 106.81 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 173.17 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 139.19 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 203.9 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 189.13 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal | Normal-mode read SNM of one cell at vddn 1.98 V (the rail's upper end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 255.39 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 181.27 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | tt, 3sigma of 50 samples | 239.73 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 219.94 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ss_cold, 3sigma of 50 samples | 277.48 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 130.79 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | ff_hot, 3sigma of 50 samples | 190.92 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 148.07 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | sf_cold, 3sigma of 50 samples | 204.26 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 205.69 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| rsnm_normal_low | Normal-mode read SNM of one cell at vddn 1.62 V (the rail's lower end), mean - 3 sigma, every corner, with mismatch | at least 50 | fs_hot, 3sigma of 50 samples | 266.49 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | -8.7044 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | tt vdd=1.14, 3sigma of 50 samples | 20.76 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | -8.7474 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ss_cold vdd=1.14, 3sigma of 50 samples | 19.633 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | -9.7545 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | ff_hot vdd=1.14, 3sigma of 50 samples | 23.004 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | -8.0697 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | sf_cold vdd=1.14, 3sigma of 50 samples | 19.237 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | -9.147 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| sa_offset | Data-line split that the sense amplifier needs at SAE to read both values (slice 0 with its real data lines), mean + 3 sigma, every corner, with mismatch | at most 50 | fs_hot vdd=1.14, 3sigma of 50 samples | 21.622 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 1 | 3.8598 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 2 | 3.792 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 3 | 4.0138 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 4 | 4.0356 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 5 | 3.8309 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 6 | 3.6998 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 7 | 3.9837 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 8 | 3.5947 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 9 | 4.0038 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 10 | 3.6433 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 11 | 4.011 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 12 | 4.0082 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 13 | 3.6101 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 14 | 3.9273 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 15 | 3.9805 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 16 | 4.1081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 17 | 3.7596 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 18 | 3.8594 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 19 | 3.9672 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 20 | 4.1802 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 21 | 3.7727 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 22 | 3.623 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 23 | 3.6284 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 24 | 3.7832 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 25 | 4.014 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 26 | 3.8815 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 27 | 3.9618 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 28 | 4.0111 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 29 | 4.1416 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 30 | 3.8718 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 31 | 3.5519 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 32 | 3.7935 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 33 | 3.7865 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 34 | 3.9335 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 35 | 4.2371 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 36 | 4.029 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 37 | 3.955 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 38 | 3.8029 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 39 | 3.8394 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 40 | 3.7422 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 41 | 3.7522 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 42 | 4.2062 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 43 | 4.0112 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 44 | 3.8216 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 45 | 3.6191 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 46 | 3.9022 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 47 | 3.6357 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 48 | 3.5978 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 49 | 4.0023 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | tt vdd=1.14 sample 50 | 3.5099 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 1 | 2.776 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 2 | 2.7161 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 3 | 2.9055 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 4 | 2.9256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 5 | 2.7537 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 6 | 2.6446 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 7 | 2.8827 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 8 | 2.5556 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 9 | 2.9004 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 10 | 2.5916 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 11 | 2.908 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 12 | 2.9049 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 13 | 2.5708 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 14 | 2.8355 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 15 | 2.8835 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 16 | 2.9916 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 17 | 2.6937 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 18 | 2.7792 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 19 | 2.8693 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 20 | 3.051 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 21 | 2.7033 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 22 | 2.5769 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 23 | 2.5801 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 24 | 2.7146 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 25 | 2.909 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 26 | 2.7975 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 27 | 2.8652 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 28 | 2.9059 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 29 | 3.0191 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 30 | 2.7914 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 31 | 2.5209 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 32 | 2.7229 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 33 | 2.716 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 34 | 2.8397 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 35 | 3.1013 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 36 | 2.9234 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 37 | 2.8601 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 38 | 2.7298 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 39 | 2.7626 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 40 | 2.6759 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 41 | 2.686 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 42 | 3.0755 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 43 | 2.9051 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 44 | 2.7458 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 45 | 2.5762 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 46 | 2.814 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 47 | 2.5891 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 48 | 2.5571 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 49 | 2.9003 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ss_cold vdd=1.14 sample 50 | 2.4817 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 1 | 6.1545 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 2 | 6.0958 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 3 | 6.3703 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 4 | 6.3794 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 5 | 6.1192 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 6 | 5.9451 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 7 | 6.3083 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 8 | 5.7954 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 9 | 6.325 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 10 | 5.9035 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 11 | 6.3766 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 12 | 6.3403 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 13 | 5.8158 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 14 | 6.2373 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 15 | 6.2949 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 16 | 6.4448 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 17 | 6.0322 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 18 | 6.1518 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 19 | 6.2958 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 20 | 6.5592 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 21 | 6.0657 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 22 | 5.8524 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 23 | 5.8611 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 24 | 6.0519 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 25 | 6.3585 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 26 | 6.1935 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 27 | 6.2707 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 28 | 6.3536 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 29 | 6.5115 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 30 | 6.1623 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 31 | 5.7419 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 32 | 6.0567 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 33 | 6.0573 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 34 | 6.2438 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 35 | 6.6443 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 36 | 6.3594 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 37 | 6.2838 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 38 | 6.0739 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 39 | 6.1368 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 40 | 6.0255 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 41 | 6.0231 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 42 | 6.6086 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 43 | 6.3621 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 44 | 6.1081 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 45 | 5.8346 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 46 | 6.2049 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 47 | 5.863 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 48 | 5.8134 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 49 | 6.336 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | ff_hot vdd=1.14 sample 50 | 5.7127 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 1 | 1.2819 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 2 | 1.2216 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 3 | 1.3404 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 4 | 1.3803 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 5 | 1.2745 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 6 | 1.2276 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 7 | 1.356 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 8 | 1.1874 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 9 | 1.3679 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 10 | 1.1556 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 11 | 1.2994 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 12 | 1.3507 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 13 | 1.1942 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 14 | 1.31 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 15 | 1.3552 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 16 | 1.4357 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 17 | 1.2339 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 18 | 1.2937 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 19 | 1.3209 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 20 | 1.4361 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 21 | 1.2199 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 22 | 1.1745 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 23 | 1.175 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 24 | 1.2558 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 25 | 1.3479 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 26 | 1.2789 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 27 | 1.3596 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 28 | 1.3422 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 29 | 1.4323 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 30 | 1.2916 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 31 | 1.1707 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 32 | 1.2827 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 33 | 1.2644 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 34 | 1.3273 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 35 | 1.445 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 36 | 1.3864 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 37 | 1.3068 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 38 | 1.2793 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 39 | 1.2671 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 40 | 1.2318 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 41 | 1.2258 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 42 | 1.4292 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 43 | 1.3332 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 44 | 1.249 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 45 | 1.1932 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 46 | 1.3111 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 47 | 1.1896 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 48 | 1.1775 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 49 | 1.3404 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | sf_cold vdd=1.14 sample 50 | 1.1168 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 1 | 9.8671 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 2 | 9.9162 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 3 | 10.256 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 4 | 10.128 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 5 | 9.7927 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 6 | 9.4691 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 7 | 10.027 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 8 | 9.1823 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 9 | 10.046 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 10 | 9.6188 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 11 | 10.502 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 12 | 10.174 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 13 | 9.2421 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 14 | 10.026 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 15 | 10.027 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 16 | 10.157 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 17 | 9.7018 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 18 | 9.823 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 19 | 10.153 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 20 | 10.484 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 21 | 9.8502 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 22 | 9.389 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 23 | 9.4144 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 24 | 9.6816 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 25 | 10.219 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 26 | 10.012 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 27 | 9.9072 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 28 | 10.233 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 29 | 10.346 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 30 | 9.8886 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 31 | 9.0975 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 32 | 9.5689 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 33 | 9.6444 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 34 | 9.9513 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 35 | 10.711 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 36 | 10.076 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 37 | 10.184 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 38 | 9.6299 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 39 | 9.8875 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 40 | 9.6313 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 41 | 9.7047 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 42 | 10.665 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 43 | 10.287 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 44 | 9.8894 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 45 | 9.2777 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 46 | 9.9066 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 47 | 9.3766 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 48 | 9.2685 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 49 | 10.208 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| write_trip | Bitline driven low by the write driver and mux leg against a coupled pair's two pull-ups (pair held), coupling mode, 1.14 V, every corner, with mismatch | at most 100 | fs_hot vdd=1.14 sample 50 | 9.2191 | mV | extracted (eggtwin_bitcell, eggtwin_colio; other cells schematic) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | tt | 465.95 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ss_cold | 534.68 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | ff_hot | 436.18 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | sf_cold | 846.68 | mV | command (model_read) | met on the schematic | run 1 |
-| model_split_at_sae | Real-number model's data-line split at SAE at the corner's rail, drawn column, pair 7, from the block benches | at least 100 | fs_hot | 333.9 | mV | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | tt | 0.8079 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ss_cold | 0.9364 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | ff_hot | 0.5628 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | sf_cold | 0.948 | V | command (model_read) | met on the schematic | run 1 |
-| model_read_rail | Real-number model's lowest rail at which reads work at 5 MHz (split at SAE above the amplifier's need, SAE before CLK falls) | at most 1.14 | fs_hot | 0.7343 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | tt | 0.7923 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ss_cold | 0.9262 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | ff_hot | 0.5373 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | sf_cold | 0.9364 | V | command (model_read) | met on the schematic | run 1 |
-| model_write_rail | Real-number model's lowest rail at which the coupled write flips the pair before CLK falls at 5 MHz | at most 1.14 | fs_hot | 0.7586 | V | command (model_read) | met on the schematic | run 1 |
-| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | tt | 0.3689 | V | command (model_read) | met on the schematic | run 1 |
-| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | ss_cold | 0.4749 | V | command (model_read) | met on the schematic | run 1 |
-| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | ff_hot | 0.3254 | V | command (model_read) | met on the schematic | run 1 |
-| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | sf_cold | 0.4833 | V | command (model_read) | met on the schematic | run 1 |
-| model_hold_rail | Real-number model's rail below which the coupled pair loses its word (hold margin zero, nominal) | at most 0.7 | fs_hot | 0.2207 | V | command (model_read) | met on the schematic | run 1 |
-| model_standby_ua | Real-number model's standby current: the blocks' leakage counted as the macro holds them | at most 1 | ff_hot | 0.02333 | uA | command (model_read) | met on the schematic | run 1 |
-| column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | tt vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | ss_cold vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | ff_hot vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | sf_cold vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| column_rw | Drawn critical column, coupling mode, 1.14 V, 5 MHz: pairs 0 and 7 each written with 1 and 0 and read back | at least 4 | fs_hot vdd=1.14 | 4 | words | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| bitcell_rsnm | Drawn bitcell: read SNM of a coupled pair of drawn cells at 1.14 V, nominal, every corner | at least 50 | tt vdd=1.14 | 205.85 | mV | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| bitcell_rsnm | Drawn bitcell: read SNM of a coupled pair of drawn cells at 1.14 V, nominal, every corner | at least 50 | ss_cold vdd=1.14 | 223.01 | mV | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| bitcell_rsnm | Drawn bitcell: read SNM of a coupled pair of drawn cells at 1.14 V, nominal, every corner | at least 50 | ff_hot vdd=1.14 | 184.26 | mV | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| bitcell_rsnm | Drawn bitcell: read SNM of a coupled pair of drawn cells at 1.14 V, nominal, every corner | at least 50 | sf_cold vdd=1.14 | 171.68 | mV | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-| bitcell_rsnm | Drawn bitcell: read SNM of a coupled pair of drawn cells at 1.14 V, nominal, every corner | at least 50 | fs_hot vdd=1.14 | 233.39 | mV | extracted (eggtwin_bitcell, eggtwin_colio, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dfxtp_1; other cells schematic) | met | run 2 |
-<!-- results: end -->
+Every row of the sign-off at every corner and point, with its limit, view,
+status and run, is in [results.md](results.md), generated by
+`scripts/datasheet.py` from the sign-off's values of the run that it names
+(today CI on a clean clone of commit c091c78; its header gives the command).
+The datasheet repeats none of it: the main figures above are read from the
+same run.
 
 ## What is not verified
 

@@ -1,9 +1,3 @@
 # Test datasheet
 
-Text before the block.
-
-<!-- results: begin -->
-old block
-<!-- results: end -->
-
-Text after the block.
+Text of the datasheet; the full table is in [results.md](results.md).
