@@ -211,11 +211,18 @@ def energy():
     return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads_], 200.0, 400.0)]
 
 
+#: ns with the clock stopped at the end of the standby bench: the nodes that
+#: no device holds settle through leakage alone (the segment drivers' N1 for
+#: about 60 us at ff, 70 C); the bench (benches/standby.sp) averages the last
+#: half and compares it with the quarter before, its header says why 256 us.
+STANDBY_TAIL = 256000.0
+
+
 def standby():
     """Coupling mode: one word of every pair written (pair p in word group
     p % 4, so that every word group and every row pair is written, 0110 and
     1001 by turns) and read back once, the clock then stopped low with CE
-    low. The standby current is taken from the end of the run. Every pair
+    low for STANDBY_TAIL. The standby current is taken from the end of the run. Every pair
     holds one value on both rows, so that no link carries a fight current:
     the words written are written to both rows of their pair, and the cells
     never written start alike on both rows (follow()). Writing all 32 words
@@ -223,7 +230,7 @@ def standby():
     same kind of state: pairs in agreement, both values present."""
     addresses = [word(p, p % 4, True) for p in range(8)]
     datas = [(0b0110 if p % 2 else 0b1001) for p in range(8)]
-    return [Segment("vdd", 1, writes(addresses, datas) + [Access(1, 0, addresses[0], datas[0])], 50.0, 1000.0)]
+    return [Segment("vdd", 1, writes(addresses, datas) + [Access(1, 0, addresses[0], datas[0])], 50.0, STANDBY_TAIL)]
 
 
 def mode_change():

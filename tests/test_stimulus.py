@@ -219,3 +219,18 @@ def test_energy_reads_alternate_through_the_drawn_column():
     reads = [a for a in words("energy", 1) if not a.we]
     assert len(reads) == 8 and all(a.addr & 3 == 0 for a in reads)
     assert all(a.data ^ b.data == 0b1111 for a, b in zip(reads, reads[1:]))
+
+
+def test_standby_stops_the_clock_low_for_its_whole_tail():
+    """The standby bench's tail (benches/standby.sp averages its second
+    quarter and its second half) is STANDBY_TAIL long, CLK and CE are low
+    through it, and the run lasts past its end."""
+    text = (STIM / "standby.spice").read_text()
+    params = dict(re.findall(r"(\w+)=([\d.]+)n", re.search(r"(?m)^\.param t_read_first=.*$", text).group(0)))
+    tail_from, tail_to = float(params["t_tail_from"]), float(params["t_tail_to"])
+    assert tail_to - tail_from == stimulus.STANDBY_TAIL
+    assert float(re.search(r"(?m)^\.param tstop=([\d.]+)n$", text).group(1)) > tail_to
+    for pin in ("SCLK", "SCE"):
+        points = re.search(rf"(?m)^VS\w+ {pin} 0 PWL\((.*)\)$", text).group(1).split()
+        last_time, last_value = float(points[-2].rstrip("n")), points[-1]
+        assert last_value == "0" and last_time < tail_from, pin
