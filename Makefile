@@ -18,7 +18,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist clean deps test signoff stim review crossings layout plots mode-change sheet-pictures
+.PHONY: all netlist clean deps test signoff stim review crossings layout plots mode-change sheet-pictures standby-ngspice
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -84,6 +84,15 @@ plots: deps netlist layout
 mode-change: netlist
 	$(PYTHON) scripts/mode_change.py
 
+# The standby bench on the kit's other model set (libs.tech/ngspice), outside
+# CI: signoff's run at ff_hot (ff, 70 C, 1.26 V, drawn column extracted), then
+# the same run.sp with the other set's .lib call in place of its models
+# (benches/standby_ngspice.py). Two macro runs, one after the other.
+STANDBY_NGSPICE := build/standby_ngspice
+standby-ngspice: netlist layout
+	signoff sim signoff/eggtwin.toml standby --corner ff_hot -j 1 --out $(STANDBY_NGSPICE)/signoff
+	$(PYTHON) benches/standby_ngspice.py $(STANDBY_NGSPICE)/signoff/spec/standby/ff_hot $(STANDBY_NGSPICE)/ngspice
+
 # Pictures of the redrawn sheets (docs/img/CELL_sheet.png), outside CI:
 # xschem draws each under a virtual X display (xvfb-run, Debian package xvfb).
 SHEET_PICTURES := $(patsubst %,docs/img/%_sheet.png,eggtwin_bitcell eggtwin_sense eggtwin_muxleg eggtwin_wldrv eggtwin_precharge eggtwin_wdrv)
@@ -100,7 +109,7 @@ docs/img/%_sheet.png: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "$@ not written" >&2; exit 1; }
 
 clean:
-	rm -rf build/xschem build/review build/layout build/plots build/mode_change
+	rm -rf build/xschem build/review build/layout build/plots build/mode_change build/standby_ngspice
 
 # The March C- controller (rtl/eggtwin_bist.sv): its Icarus benches around the
 # model (build/logic/) and the kit's stock OpenROAD flow (build/flow/), as the
