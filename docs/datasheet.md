@@ -89,7 +89,7 @@ samples of its row; every corner and sample is in [results.md](results.md).
 | coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | CI |
 | normal-mode read margin, mean - 3 sigma, 50 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 106.8 / 130.8 mV | at least 50 mV | extracted bitcell | CI |
 | data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | CI |
-| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023); the control's share was not a settled current (see "Standby current") | at most 1 uA (stretch 0.3 uA) | extracted | CI |
+| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023) on the bench before the settled one: its control share was the average of a numerical ringing; the settled bench gives 0.0139 uA (run D, "Standby current") | at most 1 uA (stretch 0.3 uA) | extracted | CI |
 | read energy per access (read_energy_pj) | tt, 1.2 V | 1.877 pJ | at most 2 pJ | extracted | CI |
 | split that the amplifier needs, mean + 3 sigma, 50 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 23.0 mV | at most 50 mV | extracted | CI |
 | data-line split at SAE, least of both polarities (split_at_sae_coupled / _normal, project rows) | every corner; least at fs_hot | 271.0 mV (1.14 V) / 306.3 mV (vddn) | at least 100 mV | extracted | CI |
@@ -164,30 +164,71 @@ sign-off's rows rsnm_coupled, rsnm_normal (1.98 V) and rsnm_normal_low
 ## Standby current
 
 Coupling mode, clock stopped low, CE low, wordlines low, bitlines precharged,
-controller excluded, every pair written:
+controller excluded, every pair written. The bench (benches/standby.sp)
+writes one word of every pair, reads once, stops the clock and averages each
+block's supply current over the second half of a 256 us tail; the change
+from the tail's second quarter to its second half (d) and the same per
+microsecond (slope) say how far the figure still is from settled, and the
+project row standby_settled holds the largest block's change to 2 % of the
+total at ff, 70 C.
+
+Settled, at every corner (view: extracted; run D: `signoff sim
+signoff/eggtwin.toml standby --corner C -j 1`, one corner a run, on the tree
+of commit b33ef03, this design):
+
+| corner | macro | array | decoder and timing chain | control | slices | largest change, share of the macro |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 2.62 nA | 1.94 nA | 0.20 nA | 0.31 nA | 0.17 nA | 0.29 % (decoder) |
+| ss, 1.14 V, 0 C | 2.38 nA | 1.76 nA | 0.18 nA | 0.29 nA | 0.15 nA | 0.30 % (slices) |
+| ff, 1.26 V, 70 C | 13.89 nA | 8.71 nA | 3.11 nA | 1.26 nA | 0.81 nA | 0.13 % (decoder) |
+| sf, 1.14 V, 0 C | 2.45 nA | 1.81 nA | 0.18 nA | 0.30 nA | 0.16 nA | 0.21 % (slices) |
+| fs, 1.14 V, 70 C | 6.58 nA | 2.19 nA | 3.16 nA | 0.96 nA | 0.28 nA | 0.11 % (slices) |
+
+d and slope of each block (nA; nA/us) in the same runs:
+
+| corner | array | decoder and timing chain | control | slices |
+|---|---|---|---|---|
+| tt | +0.0000; +1.4e-7 | -0.0076; -7.9e-5 | -0.0003; -2.7e-6 | -0.0062; -6.4e-5 |
+| ss_cold | +0.0000; +2.9e-7 | -0.0041; -4.3e-5 | -0.0001; -5.4e-7 | -0.0071; -7.4e-5 |
+| ff_hot | -0.0002; -1.7e-6 | +0.0175; +1.8e-4 | +0.0061; +6.4e-5 | -0.0005; -4.9e-6 |
+| sf_cold | +0.0001; +1.2e-6 | -0.0022; -2.3e-5 | -0.0001; -9.1e-7 | -0.0050; -5.3e-5 |
+| fs_hot | -0.0002; -1.8e-6 | -0.0037; -3.9e-5 | -0.0012; -1.2e-5 | -0.0071; -7.4e-5 |
+
+Limit 1 uA at ff, 1.26 V, 70 C; stretch 300 nA. The row standby_ua of CI on
+commit c091c78 (0.0197 uA, "Main figures") came from the bench before this
+one: a 1 us tail under the plain trapezoidal rule, on which the run rang from
+step to step after the clock stopped (about 90 uA either way in the control
+block's supply at ff, 0 C), and the window's average of that ringing stood in
+for the control block's current (5.3 nA at 70 C; 4.9 nA at 0 C and -0.5 nA at
+27 C in run B below). The bench now damps the trapezoidal rule (xmu=0.4).
+The slowest node is N1 of every wordline segment driver (eggtwin_wldrv,
+between its two series pull-ups, both off in standby): nothing drives it
+while the clock is stopped, and it climbs on the pull-ups' leakage to where
+they balance, at ff, 70 C from 0.89 V 16 us after the stop to 1.186 V by
+50 us, the decoder's current with it from 1.9 to 3.1 nA; at ss, 0 C it still
+climbs after 4 ms without moving the current. Every PMOS that is off in
+standby with the full rail across it is high-threshold or long (design
+review DR5), the slices' too.
+
+On the kit's other model set (libs.tech/ngspice; ff section, with typical
+resistors and capacitors; 70 C, 1.26 V) the same run.sp gives 35.78 nA: array
+9.29, decoder and timing chain 17.60, control 7.75, slices 1.14 nA (largest
+change 0.02 % of the total), against 13.89 nA on the set that the sign-off
+simulates (most of the difference in the decoder, 17.60 against 3.11 nA). Run E:
+`make standby-ngspice` (signoff's run at ff_hot, then
+`python3 benches/standby_ngspice.py` on its run.sp with the other set's .lib
+call in place of its models; outside CI), on the tree of commit ab1a2be.
 
 ![Standby current against temperature, ff, 1.26 V](img/standby_vs_temp.png)
 
-| temperature | macro | array | decoder and timing chain | control | slices |
-|---|---|---|---|---|---|
-| 0 C | 9.8 nA | 2.0 nA | 1.5 nA | 4.9 nA (not settled) | 1.3 nA |
-| 27 C | 4.9 nA | 2.4 nA | 1.8 nA | -0.5 nA (not settled) | 1.2 nA |
-| 70 C | 19.7 nA | 8.7 nA | 3.6 nA | 5.3 nA | 2.1 nA |
-
-Limit 1 uA at ff, 1.26 V, 70 C; stretch 300 nA. View: schematic. Run B:
-`python3 scripts/plots.py run standby_ff` (`signoff sim signoff/eggtwin.toml
-standby --corner ff_hot --samples 0 --schematic --at temp=0,27,70 -j 1`) on
-the tree of commit b7350fe (the design of c091c78; CI on that commit, with
-the column extracted, gave 19.7 nA at 70 C). The bench writes one word of
-every pair before the clock stops, the word group changing from pair to
-pair so that every group is written; the cells that no write reaches start
-with both rows alike. Every PMOS that is off in standby with the full rail
-across it is high-threshold or long (design review DR5), the slices' too.
-At 0 C and 27 C the control block's current has not settled at the end of
-the 1 us with the clock stopped (its supply still being charged back, 4.9
-nA at 0 C and -0.5 nA at 27 C), so the totals there are not settled
-figures; the cause is not analysed. On the kit's other model set
-(libs.tech/ngspice) this design was not run.
+The picture is run B: `python3 scripts/plots.py run standby_ff`
+(`signoff sim signoff/eggtwin.toml standby --corner ff_hot --samples 0
+--schematic --at temp=0,27,70 -j 1`) on the tree of commit b7350fe (the
+design of c091c78), view schematic, on the bench before this one (1 us tail,
+plain trapezoidal rule): its control block's points are not settled
+currents (4.9 nA at 0 C, -0.5 nA at 27 C, 5.3 nA at 70 C), so neither are
+its totals (9.8, 4.9 and 19.7 nA). It is to be drawn again from the bench
+above.
 
 ## Mode change and stored data
 
@@ -325,6 +366,13 @@ same run.
   the controller is not timed there.
 - The controller is not in the transistor benches; the standby figure
   excludes it.
+- Standby at corners other than ff_hot: run D only (outside CI; CI judges
+  standby_ua and standby_settled at ff_hot). The segment drivers' N1 still
+  climbs at the end of the tail at 0 C; one 4 ms tail at ss, 0 C (outside
+  the bench, Gear integration) moved the total by 0.8 % from 64 us to 4 ms
+  (2.392 to 2.373 nA).
+  The standby picture is from the bench before this one, with unsettled
+  points at 0 C and 27 C.
 - Only the critical column and the bitcell are drawn; the other blocks are
   simulated from their schematics with estimated wire loads.
 - Setup and hold times of the macro's inputs are not characterised.
