@@ -20,16 +20,17 @@
 * settle about as 1/t. Each block's current (array, decoder and timing chain,
 * control, slices) is averaged over two windows of the tail, its second
 * quarter and its second half; the second is the figure (i_*_ua, their sum
-* i_standby_ua), and the change between them (the windows doubling) is about
-* what a 1/t decay still has to lose after the figure's window. d_*_na is
+* i_standby_ua); for a current that decays as 1/t the change between them
+* (each window twice the one before) equals what the figure's window still
+* holds above the settled current (a faster decay leaves less). d_*_na is
 * that change, slope_*_na_us the same per microsecond between the windows'
 * midpoints, settle_pct the largest block's change as a share of the total
 * (the row standby_settled, at most 2 %). At ff, 70 C a tail of 64 us leaves
 * the decoder moving by 6.7 % of the total, 128 us by 1.95 %, 256 us by
 * 0.12 %: 256 us is the shorter doubling with margin. The time step is
-* limited to a 64th of the tail and grows with it, so the tail costs about
-* 110 of the run's 870 time steps (a 2 ms tail at ff, 70 C, step limit 31 us,
-* cut its step again and again and ran past 8 minutes).
+* limited to a 64th of the tail and grows with it, so the tail costs 86 to
+* 108 of the run's 830 to 870 time steps (a 2 ms tail at ff, 70 C, step
+* limit 31 us, cut its step again and again and ran past 8 minutes).
 *
 * xmu=0.4 (damped trapezoidal integration): under the plain trapezoidal
 * rule the run rang from step to step once the clock stopped (about 90 uA
