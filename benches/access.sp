@@ -21,15 +21,23 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
-* The run ends with the last timed read's cycle (t_read_end, one period after
-* its CLK edge): the stimulus's closing idle cycle is not simulated.
+* Simulated: eight cycles of 200 ns and the lead-in, 1.61 us. Two idle
+* cycles (the first would do: the macro's first clock edge captures the
+* launch flip-flops' reset state; the second keeps the timed reads at CLK
+* edges 6 and 8, whose figures scripts/plots.py reads by name), the six
+* accesses above (the least that times a rising and a falling read at 56,
+* the first after an address change, with every written cell flipping both
+* ways), and the run ends at the last read's CLK fall (t_read_end less half
+* a period, 100 ns): both timed reads are over within the high phase (at
+* most about 54 ns, ss_cold at 1.0 V) and the precharge after it is no part
+* of a figure.
 * Step control: trtol=1. With ngspice's default (7) the steps grew to 2.5 ns
 * through a read at ss_cold (685 time points in the run): split at SAE 707 mV
 * and access 13.53 ns, against 160.6 mV and 12.72 ns with steps of at most
 * 50 ps; trtol=1 gives 169.8 mV and 12.74 ns at 1.6 times the run time
 * (docs/failures.md, "Timing benches on too coarse a time step").
 .options trtol=1
-.tran 10n {t_read_end} uic
+.tran 10n {t_read_end - 100n} uic
 .control
 run
 wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3)

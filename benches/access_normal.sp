@@ -19,13 +19,15 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
-* The run ends with the last timed read's cycle (t_read_end, one period after
-* its CLK edge): the stimulus's closing idle cycle is not simulated.
+* Simulated: eight cycles of 50 ns and the lead-in, 0.41 us: two idle
+* cycles and the six accesses, as benches/access.sp; the run ends at the last read's
+* CLK fall (t_read_end less half a period, 25 ns), within which both timed
+* reads are over (about 2 ns at tt).
 * Step control: trtol=1, as benches/access.sp (the default let the steps grow
 * to 2.5 ns through a coupling-mode read; docs/failures.md, "Timing benches on
 * too coarse a time step").
 .options trtol=1
-.tran 10n {t_read_end} uic
+.tran 10n {t_read_end - 25n} uic
 .control
 run
 wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3)

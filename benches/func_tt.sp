@@ -10,6 +10,11 @@
 * each Q loaded by a kit flip-flop's D and 10 fF. scripts/words.py counts the
 * words read back correctly from the waves written below, and scripts/segments.py
 * judges the wordline segments, SAE, PREB and CSEL of every cycle.
+* Simulated: 67 cycles of 50 ns, the lead-in and the 60 ns mode change, 3.5
+* us: in each mode one idle cycle (after the power-up, and after the mode
+* change), its 16 writes and 16 reads; one idle cycle closes the normal-mode
+* part, so that the launch flip-flops hold CE low while the clock is stopped;
+* the run ends with the last read's cycle.
 .param vdd=1.2 vddn=1.8
 .include macro.spice
 .include stim/func_tt.spice

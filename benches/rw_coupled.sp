@@ -11,6 +11,11 @@
 * flip-flop's D and 10 fF. scripts/words.py counts the words read back
 * correctly from the waves written below, and scripts/segments.py judges the
 * wordline segments, SAE, PREB and CSEL of every cycle.
+* Simulated: 33 cycles of 200 ns and the lead-in, 6.7 us: one idle cycle (the
+* macro's first clock edge captures the launch flip-flops' reset state, then
+* a whole cycle with CE low follows the power-up), the 16 writes and the 16
+* reads that the rows count; the run ends with the last read's cycle (no
+* closing idle cycle: its words are sampled at 0.95 of their cycle).
 .param vdd=1.2 vddn=1.8
 .include macro.spice
 .include stim/rw_coupled.spice

@@ -8,6 +8,8 @@
 * each Q loaded by a kit flip-flop's D and 10 fF. scripts/words.py counts the
 * words read back correctly from the waves written below, and scripts/segments.py
 * judges the wordline segments, SAE, PREB and CSEL of every cycle.
+* Simulated: 33 cycles of 50 ns and the lead-in, 1.69 us: one idle cycle,
+* the 16 writes and the 16 reads, as benches/rw_coupled.sp.
 .param vdd=1.2 vddn=1.8
 .include macro.spice
 .include stim/rw_normal.spice

@@ -24,11 +24,20 @@
 * For each polarity: first no wordline pulse (no split); if Q is right
 * there, that value needs no split of its own, and its need is the other
 * value's threshold seen from its side (minus the other's need).
-* Otherwise the full pulse (wlamp = 1) must read right, and a bisection on wlamp (8 steps) finds the lowest pulse
-* that reads right 4.6 ns after SAE starts (a slow resolution is no error
-* here; benches/access.sp times the read); the split at SAE for that pulse
-* (DLB - DL when reading 0, DL - DLB when reading 1) is the split that value
-* needs. Printed per sample (all in mV):
+* Otherwise a bisection on wlamp finds the lowest pulse that reads right
+* 4.6 ns after SAE starts (a slow resolution is no error here;
+* benches/access.sp times the read); the split at SAE for that pulse (DLB -
+* DL when reading 0, DL - DLB when reading 1) is the split that value needs.
+* The bisection stops when that split and the split of the highest pulse
+* that read wrong lie within 1 mV, or after 8 steps (a pulse step of 1/256
+* of the rail); only when no pulse of the bisection read right is the full
+* pulse (wlamp = 1) run, which must read right.
+* Transients a sample (7.3 ns each): one with no pulse for the value that
+* the latch gives alone (and one more when that run leaves the other value
+* to search as well), then at most 8 for the other value; 6 to 9 in all
+* (ff_hot, 3 samples), against 10 to 11 with a full pulse before an 8-step
+* bisection. The row takes 20 samples a corner (signoff/eggtwin.toml).
+* Printed per sample (all in mV):
 *   sa_need0_mv, sa_need1_mv  split needed to read 0 and to read 1
 *                             (negative: read right against that split)
 *   sa_offset_mv              the larger of the two: the input offset with
@@ -111,46 +120,63 @@ while pol < 2
     destroy $pn
   end
   if early eq 0
-    * the full pulse: a sample that cannot read even there fails its row
-    alterparam wlamp = 1
-    reset
-    tran 20p 7.3n
-    meas tran qend find v(q) at=7.2n
-    meas tran tsae when v(sae)=$&half rise=1
-    let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
-    meas tran splitv find sp at=$&tsae
-    set pn = $curplot
-    setplot const
-    let qhi = {$pn}.qend gt half
-    let best = {$pn}.splitv + 1
-    let late = qhi eq pol
-    destroy $pn
-    if late
-      let best = best - 1
-      let lo = 0
-      let hi = 1
-      let step = 0
-      while step < 8
-        let mid = (lo + hi) / 2
-        alterparam wlamp = $&mid
-        reset
-        tran 20p 7.3n
-        meas tran qend find v(q) at=7.2n
-        meas tran tsae when v(sae)=$&half rise=1
-        let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
-        meas tran splitv find sp at=$&tsae
-        set pn = $curplot
-        setplot const
-        let qhi = {$pn}.qend gt half
-        if qhi eq pol
-          let hi = mid
-          let best = {$pn}.splitv
-        else
-          let lo = mid
-        end
-        destroy $pn
-        let step = step + 1
+    * bisection on wlamp: the lowest pulse that reads right. It stops when
+    * the splits at SAE of the lowest pulse that read right and the highest
+    * that read wrong lie within 1 mV (the need is then known to 1 mV), or
+    * after 8 steps (a pulse step of 1/256 of the rail)
+    let lo = 0
+    let hi = 1
+    let slo = -1
+    let shi = 1
+    let found = 0
+    let step = 0
+    while step < 8
+      let mid = (lo + hi) / 2
+      alterparam wlamp = $&mid
+      reset
+      tran 20p 7.3n
+      meas tran qend find v(q) at=7.2n
+      meas tran tsae when v(sae)=$&half rise=1
+      let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
+      meas tran splitv find sp at=$&tsae
+      set pn = $curplot
+      setplot const
+      let qhi = {$pn}.qend gt half
+      if qhi eq pol
+        let hi = mid
+        let best = {$pn}.splitv
+        let shi = best
+        let found = 1
+      else
+        let lo = mid
+        let slo = {$pn}.splitv
       end
+      destroy $pn
+      let step = step + 1
+      if found
+        if shi - slo le 1e-3
+          let step = 8
+        end
+      end
+    end
+    if found eq 0
+      * no pulse up to 255/256 of the rail read right: the full pulse must (a
+      * sample that cannot read even there fails its row)
+      alterparam wlamp = 1
+      reset
+      tran 20p 7.3n
+      meas tran qend find v(q) at=7.2n
+      meas tran tsae when v(sae)=$&half rise=1
+      let sp = (1 - 2 * pol) * (v(dlb) - v(dl))
+      meas tran splitv find sp at=$&tsae
+      set pn = $curplot
+      setplot const
+      let qhi = {$pn}.qend gt half
+      let best = {$pn}.splitv + 1
+      if qhi eq pol
+        let best = best - 1
+      end
+      destroy $pn
     end
   end
   if pol eq 0

@@ -60,6 +60,18 @@ class Segment:
     period: float = 200.0  # ns
     tail: float = 0.0  # ns with the clock stopped low after the last cycle
     mixed: bool = False  # pairs may enter this coupling-mode segment holding two values
+    #: idle cycles before the accesses (None: two in the first segment, one
+    #: after a mode change) and after them. One idle cycle before is the
+    #: least: the macro's first rise captures the launch flip-flops' reset
+    #: state (an idle cycle), then a whole cycle with CE low follows the
+    #: power-up. None after is the least in a bench's last segment; a
+    #: segment followed by a mode change keeps one, so that the launch
+    #: flip-flops hold an idle cycle while the clock is stopped.
+    lead: int = None
+    trail: int = 1
+    #: reads left out of the energy window (t_read_first, n_reads): the
+    #: first read's outputs start from the power-up state, not from a read
+    uncounted: int = 0
 
 
 def word(pair_or_row, group, coupling):
@@ -116,8 +128,8 @@ def func_tt():
             cdata.append(d if c == over[0] else d ^ 0b1111)
     nreads = alternating(zip(normal, ndata))
     creads = alternating(zip(coupled, cdata), nreads[-1][1])
-    return [Segment("vddn", 0, writes(normal, ndata) + reads(nreads), 50.0),
-            Segment("vdd", 1, writes(coupled, cdata) + reads(creads), 50.0)]
+    return [Segment("vddn", 0, writes(normal, ndata) + reads(nreads), 50.0, lead=1),
+            Segment("vdd", 1, writes(coupled, cdata) + reads(creads), 50.0, trail=0)]
 
 
 def rw_coupled():
@@ -146,7 +158,8 @@ def rw_coupled():
     order = [14] + [k ^ 1 for k in range(14)] + [15]
     written = [a | (0b100 if a >> 3 == 1 else 0) for a in addresses]
     read = [a | (0b100 if a >> 3 == 5 else 0) for a in addresses]
-    return [Segment("vdd", 1, writes(written, datas) + reads((read[k], datas[k]) for k in order), 200.0)]
+    return [Segment("vdd", 1, writes(written, datas) + reads((read[k], datas[k]) for k in order), 200.0,
+                    lead=1, trail=0)]
 
 
 def rw_normal():
@@ -158,7 +171,8 @@ def rw_normal():
     addresses = [word(r, (r // 2) % 4, False) for r in range(16)]
     datas = [0b0110 if r % 2 == 0 else 0b1001 for r in range(16)]
     datas = [d ^ (0b1111 if r % 4 >= 2 else 0) for d, r in zip(datas, range(16))]
-    return [Segment("vddn", 0, writes(addresses, datas) + reads(alternating(zip(addresses, datas))), 50.0)]
+    return [Segment("vddn", 0, writes(addresses, datas) + reads(alternating(zip(addresses, datas))), 50.0,
+                    lead=1, trail=0)]
 
 
 #: The worst address of the drawn column (word group 0, column 0 = bit 0): pair
@@ -167,7 +181,9 @@ def rw_normal():
 WORST_COUPLED = word(7, 0, True)
 WORST_NORMAL = word(15, 0, False)
 #: The CLK edges (counted from 1, the two idle cycles first) of the access
-#: benches' timed reads: every Q rising, then every Q falling.
+#: benches' timed reads: every Q rising, then every Q falling. The access
+#: benches keep two idle cycles before their accesses, so that the figures
+#: keep their names (edge6_..., edge8_..., read by scripts/plots.py).
 ACCESS_EDGES = (6, 8)
 
 
@@ -183,32 +199,38 @@ def access():
     """Coupling mode, 5 MHz, through the drawn column at its worst address 56
     (pair 7, word group 0): a read where every Q rises after a read of the
     complement, and one where every Q falls (after a write of 0000 over 1111)."""
-    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 200.0)]
+    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 200.0, lead=2, trail=0)]
 
 
 def access_normal():
     """Normal mode at vddn, 20 MHz, through the drawn column at its worst row
     15 (address 60, word group 0): every Q rising after a read of the
     complement, then every Q falling, as in access."""
-    return [Segment("vddn", 0, timed_reads(WORST_NORMAL, word(0, 0, False)), 50.0)]
+    return [Segment("vddn", 0, timed_reads(WORST_NORMAL, word(0, 0, False)), 50.0, lead=2, trail=0)]
 
 
 def model():
     """Coupling mode, 60 ns cycles: the reads of access (address 56, every Q
-    rising, then every Q falling), for the model bench's transistor side. The
+    rising, then every Q falling), for the model bench's transistor side, one
+    idle cycle before them (the timed reads at CLK edges 5 and 7). The
     short period keeps the run short; the high phase (30 ns) still holds the
     slowest read (about 18 ns at ss_cold, 1.14 V, extracted column) and the
     low phase the precharge."""
-    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 60.0)]
+    return [Segment("vdd", 1, timed_reads(WORST_COUPLED, word(0, 0, True)), 60.0, lead=1, trail=0)]
 
 
 def energy():
     """Coupling mode, 5 MHz: write two words of word group 0 (through the drawn
-    column), pair 7's and pair 0's, then eight reads alternating between them
-    (every Q bit toggles at every read), for the charge per read."""
+    column), pair 7's and pair 0's, then three reads alternating between them
+    (every Q bit toggles at every read), for the charge per read. The first
+    read sets the outputs from their power-up state and is not counted; the
+    two counted reads hold both words, both ends of the bitlines and every Q
+    bit rising once and falling once. The clock then stops low for the
+    leakage (400 ns, the deck averages the last 200 ns)."""
     a, b = word(7, 0, True), word(0, 0, True)
-    reads_ = [Access(1, 0, a if k % 2 == 0 else b, 0b1010 if k % 2 == 0 else 0b0101) for k in range(8)]
-    return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads_], 200.0, 400.0)]
+    reads_ = [Access(1, 0, a if k % 2 == 0 else b, 0b1010 if k % 2 == 0 else 0b0101) for k in range(3)]
+    return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads_], 200.0, 400.0,
+                    lead=1, trail=0, uncounted=1)]
 
 
 def standby():
@@ -362,8 +384,12 @@ def build(name, segments):
                 step(pin, t + RAMP, level(seg.rail, pwl[pin][-1][1] != "0"))
             t += RAMP + GAP / 2
             rail_now = seg.rail
-        # two idle cycles at the start flush the launch flip-flops' power-up state
-        cycles = [IDLE] * (2 if number == 0 else 1) + [*seg.accesses, IDLE]
+        # idle cycles before the accesses (Segment.lead) and after them
+        lead = seg.lead if seg.lead is not None else (2 if number == 0 else 1)
+        if lead < 1 or (seg.trail < 1 and number + 1 < len(segments)):
+            raise StimulusError(f"segment {number}: at least one idle cycle before the accesses, and one "
+                                "after them before a mode change")
+        cycles = [IDLE] * lead + [*seg.accesses] + [IDLE] * seg.trail
         half = seg.period / 2
         t += half  # the first access reaches the flip-flops half a period before the idle rise
         for k, acc in enumerate(cycles):
@@ -387,7 +413,7 @@ def build(name, segments):
             cycles_out.append(f"{rise:.3f} {rail_now} {seg.cl} {acc.ce} {acc.we} {acc.addr} {acc.data}")
             if acc.ce and not acc.we:
                 expect.append(f"{rise + 0.95 * seg.period:.3f} {rail_now} {acc.data:04b} {acc.addr}")
-        reads = [t + k * seg.period for k, acc in enumerate(cycles) if acc.ce and not acc.we]
+        reads = [t + k * seg.period for k, acc in enumerate(cycles) if acc.ce and not acc.we][seg.uncounted:]
         t += len(cycles) * seg.period
         windows = {"t_read_first": reads[0] if reads else 0, "t_read_end": reads[-1] + seg.period if reads else 0,
                    "n_reads": len(reads), "t_tail_from": t, "t_tail_to": t + seg.tail}

@@ -217,5 +217,60 @@ def test_access_times_both_polarities_at_the_worst_address_of_the_drawn_column(n
 
 def test_energy_reads_alternate_through_the_drawn_column():
     reads = [a for a in words("energy", 1) if not a.we]
-    assert len(reads) == 8 and all(a.addr & 3 == 0 for a in reads)
+    assert len(reads) == 3 and all(a.addr & 3 == 0 for a in reads)
     assert all(a.data ^ b.data == 0b1111 for a, b in zip(reads, reads[1:]))
+    # the counted reads (all but the first, whose outputs start from the
+    # power-up state) hold both words: pair 7 and pair 0, every bit both ways
+    assert {a.addr >> 3 for a in reads[1:]} == {0, 7}
+
+
+def stim_params(name):
+    text = (STIM / f"{name}.spice").read_text()
+    return dict(re.findall(r"(\w+)=([\d.]+)n?\b", re.search(r"^\.param t_read_first.*$", text, re.M).group(0)))
+
+
+def test_energy_window_holds_the_counted_reads():
+    params = stim_params("energy")
+    rises = [float(line.split()[0]) for line in (STIM / "energy.access").read_text().splitlines()
+             if line and not line.startswith("#") and line.split()[3:5] == ["1", "0"]]
+    assert int(params["n_reads"]) == 2 == len(rises) - 1
+    assert float(params["t_read_first"]) == rises[1]
+    assert float(params["t_read_end"]) == rises[-1] + 200.0
+    assert float(params["t_tail_to"]) - float(params["t_tail_from"]) == 400.0
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_one_idle_cycle_before_the_accesses_and_none_after_the_last(name):
+    """Idle cycles are simulated only where they are needed: one at the start
+    (the macro's first edge captures the launch flip-flops' reset state), two
+    in the access benches (their timed reads stay at CLK edges 6 and 8, whose
+    figures keep their names), one
+    after a mode change and one before it; the standby bench keeps its own."""
+    lines = cycles(name)
+    lead = next(k for k, c in enumerate(lines) if c[2])
+    if name == "standby":
+        return
+    assert lead == (2 if name in ("access", "access_normal") else 1), name
+    assert lines[-1][2] == 1, f"{name}: a closing idle cycle"
+    for k, (before, after) in enumerate(zip(lines, lines[1:])):
+        if before[0] != after[0]:                        # a mode change: idle on both sides
+            assert not before[2] and not after[2] and lines[k + 2][2], name
+
+
+@pytest.mark.parametrize("deck, name, half", [("access.sp", "access", 100), ("access_normal.sp", "access_normal", 25),
+                                              ("model/macro.sp", "model", 30)])
+def test_timing_decks_end_at_the_last_reads_clk_fall(deck, name, half):
+    segment = stimulus.BENCHES[name]()[-1]
+    assert segment.period / 2 == half
+    text = (ROOT / "benches" / deck).read_text()
+    assert re.search(rf"^\.tran 10n {{t_read_end - {half}n}} uic$", text, re.M), deck
+    assert re.search(r"^\.options trtol=1$", text, re.M), deck
+
+
+def test_the_lead_and_trail_rules_are_enforced():
+    acc = [stimulus.Access(1, 1, 0, 0b0101)]
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.build("x", [stimulus.Segment("vdd", 1, acc, lead=0)])
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.build("x", [stimulus.Segment("vddn", 0, acc, 50.0, trail=0),
+                             stimulus.Segment("vdd", 1, [stimulus.Access(1, 0, 0, 0b0101)], trail=0)])

@@ -15,8 +15,8 @@ benches/model/ with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT put in, and:
 2. writes the model's parameters from the block benches
    (scripts/model_params.py, params.txt);
 3. runs the model in Icarus on the access reads (model_tb.sv, at vdd);
-4. with --macro, times the transistors' reads (scripts/access.py, edges 6
-   and 8 of stim/model.spice) and prints the agreement
+4. with --macro, times the transistors' reads (scripts/access.py, edges 5
+   and 7 of stim/model.spice) and prints the agreement
    (scripts/model_agree.py).
 
 Prints the model's access_ns, split_mv, read_ok, read_failures,
@@ -153,7 +153,7 @@ def main(argv):
     if macro:
         finish(jobs["macro.sp"], "macro.sp", out, ["macro_access.txt"])
         spice = run([py, ROOT / "scripts" / "access.py", "macro_access.txt", "--vdd", str(vdd),
-                     "--edge", "6", "--expect", "1111", "--edge", "8", "--expect", "0000"], out)
+                     "--edge", "5", "--expect", "1111", "--edge", "7", "--expect", "0000"], out)
         (out / "spice_access.log").write_text(spice)
         lines = run([py, ROOT / "scripts" / "model_agree.py", "model.log", "spice_access.log"], out).splitlines() + \
             [line for line in lines if not line.startswith("access_ns") and not line.startswith("split_mv")]
