@@ -1,16 +1,22 @@
 * energy: read energy per access, coupling mode, 5 MHz, from the macro's supply charge
 * Two words of word group 0 written (pair 7's and pair 0's: the reads go
-* through the drawn column), then three reads alternating between them (every
+* through the drawn column), then eight reads alternating between them (every
 * Q bit toggles at every read). Every cell starts at the complement of its
-* first write. The first read takes the outputs from their power-up state and
-* is not counted; the charge drawn by all four blocks over the two counted
-* read cycles (t_read_first to t_read_end: pair 0 read after pair 7 and pair 7
-* after pair 0, every Q bit rising once and falling once), less their leakage
-* over the same time (taken with the clock stopped at the end), times the
-* rail, over two: e_read_pj, and each block's share. The
+* first write. The charge drawn by all four blocks over the eight read cycles,
+* less their leakage over the same time (taken with the clock stopped at the
+* end), times the rail, over eight: e_read_pj, and each block's share. The
 * clock, registers and control of each read cycle are counted. Inputs from
 * kit flip-flops launched at CLK rise (their own supply is not counted); each
 * Q loaded by a kit flip-flop's D and 10 fF.
+* Simulated: 13 cycles of 200 ns (two idle, two writes, eight reads, one
+* idle) and the lead-in, then 400 ns with the clock stopped, 3.1 us. Not
+* shorter: the blocks' supply currents swing both ways through a cycle (over
+* two reads at tt the integral of |i| is 4 to 15 times the net charge of a
+* block), so the charge per read is a small difference that the eight-read
+* average steadies; with three reads, two counted, the same measure gave
+* 2.111 pJ at tt, 1.2 V against 1.877 pJ (docs/failures.md, "Read energy
+* from a short window"). Run at every corner at its own rail (rows
+* read_energy_pj and read_energy_all).
 .param vdd=1.2 vddn=1.8
 .csparam rail={vdd}
 .include macro.spice
@@ -21,10 +27,6 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
-* Simulated: six cycles of 200 ns (one idle, two writes, three reads) and the
-* lead-in, then 400 ns with the clock stopped, 1.71 us; the leakage is the
-* average of the last 200 ns, as before. Run at every corner at its own rail
-* (rows read_energy_pj and read_energy_all).
 .tran 10n {tstop} uic
 .control
 run

@@ -69,9 +69,6 @@ class Segment:
     #: flip-flops hold an idle cycle while the clock is stopped.
     lead: int = None
     trail: int = 1
-    #: reads left out of the energy window (t_read_first, n_reads): the
-    #: first read's outputs start from the power-up state, not from a read
-    uncounted: int = 0
 
 
 def word(pair_or_row, group, coupling):
@@ -221,16 +218,11 @@ def model():
 
 def energy():
     """Coupling mode, 5 MHz: write two words of word group 0 (through the drawn
-    column), pair 7's and pair 0's, then three reads alternating between them
-    (every Q bit toggles at every read), for the charge per read. The first
-    read sets the outputs from their power-up state and is not counted; the
-    two counted reads hold both words, both ends of the bitlines and every Q
-    bit rising once and falling once. The clock then stops low for the
-    leakage (400 ns, the deck averages the last 200 ns)."""
+    column), pair 7's and pair 0's, then eight reads alternating between them
+    (every Q bit toggles at every read), for the charge per read."""
     a, b = word(7, 0, True), word(0, 0, True)
-    reads_ = [Access(1, 0, a if k % 2 == 0 else b, 0b1010 if k % 2 == 0 else 0b0101) for k in range(3)]
-    return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads_], 200.0, 400.0,
-                    lead=1, trail=0, uncounted=1)]
+    reads_ = [Access(1, 0, a if k % 2 == 0 else b, 0b1010 if k % 2 == 0 else 0b0101) for k in range(8)]
+    return [Segment("vdd", 1, [Access(1, 1, a, 0b1010), Access(1, 1, b, 0b0101), *reads_], 200.0, 400.0)]
 
 
 def standby():
@@ -413,7 +405,7 @@ def build(name, segments):
             cycles_out.append(f"{rise:.3f} {rail_now} {seg.cl} {acc.ce} {acc.we} {acc.addr} {acc.data}")
             if acc.ce and not acc.we:
                 expect.append(f"{rise + 0.95 * seg.period:.3f} {rail_now} {acc.data:04b} {acc.addr}")
-        reads = [t + k * seg.period for k, acc in enumerate(cycles) if acc.ce and not acc.we][seg.uncounted:]
+        reads = [t + k * seg.period for k, acc in enumerate(cycles) if acc.ce and not acc.we]
         t += len(cycles) * seg.period
         windows = {"t_read_first": reads[0] if reads else 0, "t_read_end": reads[-1] + seg.period if reads else 0,
                    "n_reads": len(reads), "t_tail_from": t, "t_tail_to": t + seg.tail}

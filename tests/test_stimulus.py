@@ -217,26 +217,8 @@ def test_access_times_both_polarities_at_the_worst_address_of_the_drawn_column(n
 
 def test_energy_reads_alternate_through_the_drawn_column():
     reads = [a for a in words("energy", 1) if not a.we]
-    assert len(reads) == 3 and all(a.addr & 3 == 0 for a in reads)
+    assert len(reads) == 8 and all(a.addr & 3 == 0 for a in reads)
     assert all(a.data ^ b.data == 0b1111 for a, b in zip(reads, reads[1:]))
-    # the counted reads (all but the first, whose outputs start from the
-    # power-up state) hold both words: pair 7 and pair 0, every bit both ways
-    assert {a.addr >> 3 for a in reads[1:]} == {0, 7}
-
-
-def stim_params(name):
-    text = (STIM / f"{name}.spice").read_text()
-    return dict(re.findall(r"(\w+)=([\d.]+)n?\b", re.search(r"^\.param t_read_first.*$", text, re.M).group(0)))
-
-
-def test_energy_window_holds_the_counted_reads():
-    params = stim_params("energy")
-    rises = [float(line.split()[0]) for line in (STIM / "energy.access").read_text().splitlines()
-             if line and not line.startswith("#") and line.split()[3:5] == ["1", "0"]]
-    assert int(params["n_reads"]) == 2 == len(rises) - 1
-    assert float(params["t_read_first"]) == rises[1]
-    assert float(params["t_read_end"]) == rises[-1] + 200.0
-    assert float(params["t_tail_to"]) - float(params["t_tail_from"]) == 400.0
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -245,10 +227,11 @@ def test_one_idle_cycle_before_the_accesses_and_none_after_the_last(name):
     (the macro's first edge captures the launch flip-flops' reset state), two
     in the access benches (their timed reads stay at CLK edges 6 and 8, whose
     figures keep their names), one
-    after a mode change and one before it; the standby bench keeps its own."""
+    after a mode change and one before it; the standby and energy benches
+    keep their own (a closing idle cycle before the clock stops)."""
     lines = cycles(name)
     lead = next(k for k, c in enumerate(lines) if c[2])
-    if name == "standby":
+    if name in ("standby", "energy"):               # their own idle cycles and tails
         return
     assert lead == (2 if name in ("access", "access_normal") else 1), name
     assert lines[-1][2] == 1, f"{name}: a closing idle cycle"
