@@ -30,7 +30,10 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * (segments_isolated_coupled and select_quiet_coupled failed in CI); the same
 * run at trtol=1, 2 and 3 gives 0.009, 0.007 and 0.006 of the rail and no
 * select fault, at 743, 574 and 492 s against about 380 s (docs/failures.md,
-* "A segment pulse that the time step made").
+* "A segment pulse that the time step made"). On the stimulus of 33 cycles,
+* sf_cold, 1.14 V: the default gave 0.558 of the rail and 395 mV at a select
+* change again (both rows failed; 387 s), trtol=3 0.0058 of the rail and
+* 0.67 mV (523 s).
 .options trtol=3
 .tran 10n {tstop} uic
 .control
