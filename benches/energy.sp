@@ -8,6 +8,15 @@
 * clock, registers and control of each read cycle are counted. Inputs from
 * kit flip-flops launched at CLK rise (their own supply is not counted); each
 * Q loaded by a kit flip-flop's D and 10 fF.
+* Simulated: 13 cycles of 200 ns (two idle, two writes, eight reads, one
+* idle) and the lead-in, then 400 ns with the clock stopped, 3.1 us. Not
+* shorter: the blocks' supply currents swing both ways through a cycle (over
+* two reads at tt the integral of |i| is 4 to 15 times the net charge of a
+* block), so the charge per read is a small difference that the eight-read
+* average steadies; with three reads, two counted, the same measure gave
+* 2.111 pJ at tt, 1.2 V against 1.877 pJ (docs/failures.md, "Read energy
+* from a short window"). Run at every corner at its own rail (rows
+* read_energy_pj and read_energy_all).
 .param vdd=1.2 vddn=1.8
 .csparam rail={vdd}
 .include macro.spice

@@ -234,3 +234,41 @@ def test_standby_stops_the_clock_low_for_its_whole_tail():
         points = re.search(rf"(?m)^VS\w+ {pin} 0 PWL\((.*)\)$", text).group(1).split()
         last_time, last_value = float(points[-2].rstrip("n")), points[-1]
         assert last_value == "0" and last_time < tail_from, pin
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_one_idle_cycle_before_the_accesses_and_none_after_the_last(name):
+    """Idle cycles are simulated only where they are needed: one at the start
+    (the macro's first edge captures the launch flip-flops' reset state), two
+    in the access benches (their timed reads stay at CLK edges 6 and 8, whose
+    figures keep their names), one
+    after a mode change and one before it; the standby and energy benches
+    keep their own (a closing idle cycle before the clock stops)."""
+    lines = cycles(name)
+    lead = next(k for k, c in enumerate(lines) if c[2])
+    if name in ("standby", "energy"):               # their own idle cycles and tails
+        return
+    assert lead == (2 if name in ("access", "access_normal") else 1), name
+    assert lines[-1][2] == 1, f"{name}: a closing idle cycle"
+    for k, (before, after) in enumerate(zip(lines, lines[1:])):
+        if before[0] != after[0]:                        # a mode change: idle on both sides
+            assert not before[2] and not after[2] and lines[k + 2][2], name
+
+
+@pytest.mark.parametrize("deck, name, half", [("access.sp", "access", 100), ("access_normal.sp", "access_normal", 25),
+                                              ("model/macro.sp", "model", 30)])
+def test_timing_decks_end_at_the_last_reads_clk_fall(deck, name, half):
+    segment = stimulus.BENCHES[name]()[-1]
+    assert segment.period / 2 == half
+    text = (ROOT / "benches" / deck).read_text()
+    assert re.search(rf"^\.tran 10n {{t_read_end - {half}n}} uic$", text, re.M), deck
+    assert re.search(r"^\.options trtol=1$", text, re.M), deck
+
+
+def test_the_lead_and_trail_rules_are_enforced():
+    acc = [stimulus.Access(1, 1, 0, 0b0101)]
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.build("x", [stimulus.Segment("vdd", 1, acc, lead=0)])
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.build("x", [stimulus.Segment("vddn", 0, acc, 50.0, trail=0),
+                             stimulus.Segment("vdd", 1, [stimulus.Access(1, 0, 0, 0b0101)], trail=0)])
