@@ -232,12 +232,17 @@ puts "bitcell: W $W H $Hc area [expr {$W * $Hc}]"
 # eggtwin_colio: 16 cells, rows 2p (as drawn) and 2p+1 (turned by 180
 # degrees) form pair p. Row 0 sits on the periphery, so pair 7 (rows 14 and
 # 15) is the farthest from the sense amplifier: the worst address of the
-# benches. VSS rails meet a strap on the left, VDD (VDDA) rails one on the
-# right; both go down to the periphery on metal 3.
+# benches. The array stands on the periphery's axis of symmetry xa (the
+# amplifier's), so that BL and BLB come down mirror images of each other.
+# VSS rails meet a strap on the left, VDD (VDDA) rails one on the right;
+# under row 0 each strap runs out on metal 2 to its metal-3 drop, the two
+# runs mirror images about xa.
 # =====================================================================
+set xa 7.91                    ;# the periphery's axis
+set x0 [expr {$xa - $hw}]      ;# the array's left edge
 load eggtwin_colio -silent
 for {set r 0} {$r < 16} {incr r} {
-  box 0um [g [expr {$r * $Hc}]]um 0um [g [expr {$r * $Hc}]]um
+  box [g $x0]um [g [expr {$r * $Hc}]]um [g $x0]um [g [expr {$r * $Hc}]]um
   if {$r % 2 == 0} { getcell eggtwin_bitcell } else { getcell eggtwin_bitcell 180 }
   identify XC$r
 }
@@ -247,30 +252,36 @@ for {set r 0} {$r < 16} {incr r} {
   set y0 [expr {$r * $Hc}]
   if {$r % 2 == 0} {
     set yv [expr {$y0 + 0.14}]; set ys [expr {$y0 + 1.0}]
-    set xw [expr {$xc - $xwp}]; set yw [expr {$y0 + $ywl}]
+    set xw [expr {$xa - $xwp}]; set yw [expr {$y0 + $ywl}]
   } else {
     set yv [expr {$y0 + $Hc - 0.14}]; set ys [expr {$y0 + $Hc - 1.0}]
-    set xw [expr {$xc + $xwp}]; set yw [expr {$y0 + $Hc - $ywl}]
+    set xw [expr {$xa + $xwp}]; set yw [expr {$y0 + $Hc - $ywl}]
   }
-  P m1 -0.55 [expr {$ys - 0.14}] 0 [expr {$ys + 0.14}]
-  P via -0.48 [expr {$ys - 0.13}] -0.22 [expr {$ys + 0.13}]
+  P m1 [expr {$x0 - 0.55}] [expr {$ys - 0.14}] $x0 [expr {$ys + 0.14}]
+  P via [expr {$x0 - 0.48}] [expr {$ys - 0.13}] [expr {$x0 - 0.22}] [expr {$ys + 0.13}]
   P m1 [expr {$xw - 0.15}] [expr {$yw - 0.15}] [expr {$xw + 0.15}] [expr {$yw + 0.15}]
   L WL$r m1 [expr {$xw - 0.1}] [expr {$yw - 0.1}] [expr {$xw + 0.1}] [expr {$yw + 0.1}]
 }
 # VDD rails: one at each pair boundary and at both ends of the column
+set x1 [expr {$x0 + $W}]
 for {set p 0} {$p <= 8} {incr p} {
   set yb [expr {2 * $p * $Hc}]
   set ya [expr {max(0, $yb - 0.3)}]; set yc [expr {min($ytopa, $yb + 0.3)}]
   set ym [expr {($ya + $yc) / 2.0}]
-  P m1 $W $ya [expr {$W + 0.55}] $yc
-  P via [expr {$W + 0.22}] [expr {$ym - 0.13}] [expr {$W + 0.48}] [expr {$ym + 0.13}]
+  P m1 $x1 $ya [expr {$x1 + 0.55}] $yc
+  P via [expr {$x1 + 0.22}] [expr {$ym - 0.13}] [expr {$x1 + 0.48}] [expr {$ym + 0.13}]
 }
-P m2 -0.51 -0.6 -0.19 [expr {$ytopa - 0.5}]
-P m2 [expr {$W + 0.19}] -0.6 [expr {$W + 0.51}] $ytopa
-L CL m2 [expr {$xc - 0.1}] 0.4 [expr {$xc + 0.1}] 0.6
+P m2 [expr {$x0 - 0.51}] -0.6 [expr {$x0 - 0.19}] [expr {$ytopa - 0.5}]
+P m2 [expr {$x1 + 0.19}] -0.6 [expr {$x1 + 0.51}] $ytopa
+# the straps' runs under row 0 to the VSS drop (left) and VDDA drop (right)
+set xVSS -0.35
+set xVDDA [expr {2 * $xa - $xVSS}]
+P m2 [expr {$xVSS - 0.185}] -0.6 [expr {$x0 - 0.19}] -0.3
+P m2 [expr {$x1 + 0.19}] -0.6 [expr {$xVDDA + 0.185}] -0.3
+L CL m2 [expr {$xa - 0.1}] 0.4 [expr {$xa + 0.1}] 0.6
 # bitlines continue below row 0 to their metal-3 drops
-set xBL [expr {$xc - $xbl}]
-set xBLB [expr {$xc + $xbl}]
+set xBL [expr {$xa - $xbl}]
+set xBLB [expr {$xa + $xbl}]
 foreach x [list $xBL $xBLB] { P m2 [expr {$x - 0.13}] -0.6 [expr {$x + 0.13}] 0 }
 
 # =====================================================================
@@ -352,59 +363,90 @@ proc row {x yr items} {
   }
   return $pins
 }
-# The channel under a row: one metal-2 track a net, in the order listed;
-# each pin drops to its track on metal 1. Returns {net ytrack} pairs.
+# The channel under a row: one metal-2 track a net, in the order listed; an
+# entry of two nets (a net and its mirror image, whose spans do not overlap)
+# puts both on one track. Each pin drops to its track on metal 1; a pin of
+# a net in mates whose mirror image has the deeper track in this channel runs
+# on down to that depth, so that both carry the same metal 1 past the same
+# tracks. Returns {net ytrack} pairs.
 proc channel {yr pins order reach} {
-  global tp
+  global tp mates
   set tracks {}
+  set depth {}
   set k 0
-  foreach net $order {
+  foreach entry $order { foreach net $entry { dict set depth $net [expr {$yr - 0.6 - $tp * $k}] }; incr k }
+  set k 0
+  foreach entry $order {
     set yt [expr {$yr - 0.6 - $tp * $k}]
-    set xs {}
-    foreach pin $pins {
-      lassign $pin n x ytop
-      if {$n ne $net} continue
-      lappend xs $x
-      P m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] $ytop
-      P via [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+    foreach net $entry {
+      set yd $yt
+      if {[dict exists $mates $net] && [dict exists $depth [dict get $mates $net]]} {
+        set yd [expr {min($yt, [dict get $depth [dict get $mates $net]])}]
+      }
+      set xs {}
+      foreach pin $pins {
+        lassign $pin n x ytop
+        if {$n ne $net} continue
+        lappend xs $x
+        P m1 [expr {$x - 0.13}] [expr {$yd - 0.16}] [expr {$x + 0.13}] $ytop
+        P via [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+      }
+      if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+      if {[llength $xs] == 0} { error "net $net has no pin in this row" }
+      set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+      P m2 $xa [expr {$yt - 0.14}] $xb [expr {$yt + 0.14}]
+      puts "track $net [g $xa] [g $xb] [g $yt]"
+      global ports
+      if {$net in $ports} {
+        L $net m2 [expr {$xa + 0.1}] [expr {$yt - 0.1}] [expr {$xa + 0.3}] [expr {$yt + 0.1}]
+        set ports [lsearch -all -inline -not -exact $ports $net]
+      }
+      lappend tracks $net $yt
     }
-    if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
-    if {[llength $xs] == 0} { error "net $net has no pin in this row" }
-    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-    P m2 $xa [expr {$yt - 0.14}] $xb [expr {$yt + 0.14}]
-    puts "track $net [g $xa] [g $xb] [g $yt]"
-    global ports
-    if {$net in $ports} {
-      L $net m2 [expr {$xa + 0.1}] [expr {$yt - 0.1}] [expr {$xa + 0.3}] [expr {$yt + 0.1}]
-      set ports [lsearch -all -inline -not -exact $ports $net]
-    }
-    lappend tracks $net $yt
     incr k
   }
+  set nets [concat {*}$order]
   foreach pin $pins {
-    if {[lindex $pin 0] ni $order} { error "pin net [lindex $pin 0] has no track" }
+    if {[lindex $pin 0] ni $nets} { error "pin net [lindex $pin 0] has no track" }
   }
   return $tracks
 }
-
-# rows (nets in the column's own names; the blocks' inner nets prefixed)
-set rowA {
-  {ntap VDDA}
-  {p pre_p VDDA PREB BL} {p pre_eq BL PREB BLB} {p pre_p BLB PREB VDDA}
-  {p mux_p BL CSELB DL} {p mux_p BLB CSELB DLB}
-  {n mux_n DL CSEL BL} {n mux_n DLB CSEL BLB}
-  {ptap VSS}
+# A row's width as row draws it (to centre a row on the axis)
+proc rowwidth {items} {
+  global S
+  set x 0.0; set last ""
+  foreach it $items {
+    set k [lindex $it 0]
+    set well [expr {$k in {p ntap} ? "p" : "n"}]
+    if {$last ne ""} { set x [expr {$x + ($well eq $last ? 0.3 : 0.62)}] }
+    if {$k in {p n}} { set x [expr {$x + 0.96 + [lindex $S([lindex $it 1]) 1]}] } else { set x [expr {$x + 0.41}] }
+    set last $well
+  }
+  return $x
 }
+
+# rows (nets in the column's own names; the blocks' inner nets prefixed).
+# Rows A and B are mirrored about the axis xa, the BL and DL half on the
+# left, the BLB and DLB half on the right, so that each data line and each
+# bitline has the same devices, pins and tracks as its mirror image.
+# Row A: the mux legs outermost, then the precharge, the equaliser on the
+# axis; a well tap each side.
+set rowA {
+  {ptap VSS} {n mux_n DL CSEL BL} {ntap VDDA}
+  {p mux_p DL CSELB BL} {p pre_p VDDA PREB BL}
+  {p pre_eq BL PREB BLB}
+  {p pre_p BLB PREB VDDA} {p mux_p BLB CSELB DLB}
+  {ntap VDDA} {n mux_n BLB CSEL DLB} {ptap VSS}
+}
+# Row B: the write driver's two legs mirror images (DL's gates on WD_DB,
+# DLB's on D), the data inverter's devices on the left and the write-enable
+# inverter's on the right, the amplifier's DL-DLB equaliser on the axis.
 set rowB {
-  {ntap VDDS}
-  {p wd_ip VDDS D WD_DB} {p wd_ep VDDS WEN WD_WENB}
-  {p wd_v VDDS WD_DB WD_P0} {p wd_u WD_P0 WD_WENB DL}
-  {p wd_v VDDS D WD_P1} {p wd_u WD_P1 WD_WENB DLB}
+  {ptap VSS} {n wd_in VSS D WD_DB} {n wd_d VSS WD_DB WD_N0} {n wd_w WD_N0 WEN DL}
+  {ntap VDDS} {p wd_ip VDDS D WD_DB} {p wd_v VDDS WD_DB WD_P0} {p wd_u WD_P0 WD_WENB DL}
   {p sa_pde DL PREB DLB}
-  {n wd_in VSS D WD_DB} {n wd_en VSS WEN WD_WENB}
-  {n wd_d VSS WD_DB WD_N0} {n wd_w WD_N0 WEN DL}
-  {n wd_d VSS D WD_N1} {n wd_w WD_N1 WEN DLB}
-  {ptap VSS}
+  {p wd_u DLB WD_WENB WD_P1} {p wd_v WD_P1 D VDDS} {p wd_ep WD_WENB WEN VDDS} {ntap VDDS}
+  {n wd_w DLB WEN WD_N1} {n wd_d WD_N1 D VSS} {n wd_en WD_WENB WEN VSS} {ptap VSS}
 }
 # sense amplifier, PMOS: the whole row mirrored about its middle: DL
 # precharge, resets, latch pair MP1 | MP2 each with a dummy on its outer
@@ -446,47 +488,57 @@ set rowE2 {
   {n sa_kgn VSS SA_ON1 SA_KN} {n sa_ivn SA_O2 SA_ON2 VSS}
   {n sa_qn VSS SA_O2 Q} {n sa_kfn VSS Q SA_QK} {n sa_kbn SA_KN SA_QK Q}
 }
-# The amplifier's rows share one axis of symmetry xc: row C (precharges,
+# The amplifier's rows share one axis of symmetry xc (the array's xa), and
+# rows A and B are centred on it: row C (precharges,
 # resets, dummies, MP1 | MP2) is centred on it as drawn from x 0; row D
 # (dummies, MN1 MI1 | MI2 MN2) is moved under it (its mirrored part is centred
 # 6.65 from its start), and rows E1 and E2 start at xe, so that the two
 # devices that load ON1 and ON2 (the first two of each, gates 1.265 and
 # 2.675 from xe) sit either side of xc.
-set xc 7.91
+set xc $xa
 if {![info exists trimA]} { set trimA 0.0 }
 if {![info exists trimON1]} { set trimON1 2.0 }
 set xe [expr {$xc - 1.97}]
-set rowx [dict create A 0 B 0 C 0 D [expr {$xc - 6.65}] E1 $xe E2 $xe]
+set rowx [dict create A [expr {$xc - [rowwidth $rowA] / 2.0}] B [expr {$xc - [rowwidth $rowB] / 2.0}] \
+  C 0 D [expr {$xc - 6.65}] E1 $xe E2 $xe]
 # metal-3 drops: x of each net shared by channels (and the array's); the
 # output stage's at a gate or drain of its own (device k at xe + 0.71 + 1.41 k)
 proc xk {k off} { global xe; return [expr {$xe + 0.71 + 1.41 * $k + $off}] }
 # The amplifier's drops mirror each other about xc, 0.705 apart: ON1 | ON2
 # (straight down to their buffers' gates), then A | B, DL | DLB, and VDDS
-# outside each data line (a net may drop at more than one x); SAE and PREB
-# outermost, beside VDDS only: an edge of either beside one data line alone
-# kicks that line (PREB there gave the data lines 20 mV apart at SAE).
+# outside each data line (a net may drop at more than one x); PREB outside
+# VDDS on both sides, and SAE outside PREB on the left: an edge of either
+# beside one data line alone kicks that line (PREB there gave the data lines
+# 20 mV apart at SAE). BL | BLB and the supplies' drops mirror each other
+# about xc as well.
 proc xs {k} { global xc; return [expr {$xc + 0.705 * $k}] }
-set spine [dict create VSS -0.35 VDDA [expr {$W + 0.35}] BL $xBL BLB $xBLB \
-  SAE [xs -5] VDDS [list [xs -4] [xs 4]] DL [xs -3] SA_A [xs -2] SA_ON1 [xk 0 0.555] \
-  SA_ON2 [xk 1 0.555] SA_B [xs 2] DLB [xs 3] PREB [xs 5] \
+set spine [dict create VSS $xVSS VDDA $xVDDA BL $xBL BLB $xBLB \
+  SAE [xs -6] VDDS [list [xs -4] [xs 4]] DL [xs -3] SA_A [xs -2] SA_ON1 [xk 0 0.555] \
+  SA_ON2 [xk 1 0.555] SA_B [xs 2] DLB [xs 3] PREB [list [xs -5] [xs 5]] \
   SA_O2 [expr {$xc - 1.41}] Q [expr {$xc + 1.41}] SA_QK [xk 3 0.965]]
 # track orders: no two nets that swing apart (ON1 and ON2, L1 and L2, a net
 # and its inverse) on neighbouring tracks of the amplifier's channels; in
 # the amplifier's own channels (C, D) each half's nets have the same kind of
 # neighbour as the other half's (DL | A | ON1 and ON2 | B | DLB between
 # supply tracks), and SAE lies beside neither half, whose rise would kick
-# one input or one drain node only
+# one input or one drain node only. In the mirrored rows' channels (A, B)
+# a net and its mirror image share a track (BL | BLB, DL | DLB, the write
+# driver's inner nodes), and DL | DLB runs between two supply tracks that
+# span both halves alike.
 set orders [dict create \
-  A {BL BLB PREB CSELB CSEL VDDA DL DLB VSS} \
-  B {VDDS D WEN WD_DB WD_WENB WD_P0 WD_P1 DL PREB DLB WD_N0 WD_N1 VSS} \
+  A {{BL BLB} CSELB CSEL PREB VDDA {DL DLB} VSS} \
+  B {VDDS {WD_P0 WD_P1} WD_DB WD_WENB D WEN {WD_N0 WD_N1} VDDS {DL DLB} VSS PREB} \
   C {PREB SAE VDDS DL SA_A SA_ON1 VDDS SA_ON2 SA_B DLB VDDS} \
   D {SAE SA_T VSS DL SA_A SA_ON1 VSS SA_ON2 SA_B DLB VSS} \
   E1 {VDDS SA_O2 SA_ON1 SA_ON2 Q SA_QK SA_KP} \
   E2 {SA_O2 SA_ON1 SA_ON2 Q VSS SA_QK SA_KN}]
 # Matching trims: a track carried on past its last pin to x, where the
-# extraction shows one half of the amplifier lighter than its mirror image
-set trim [dict create C [dict create SA_A $trimA SA_ON1 $trimON1]]
+# extraction shows one half of the amplifier lighter than its mirror image;
+# VDDA's track in channel A carried to the mirror image of its drop
+set trim [dict create A [dict create VDDA $xVSS] C [dict create SA_A $trimA SA_ON1 $trimON1]]
 set yr -2.5
+# mirror images whose pins' stubs and drops reach the same depth
+set mates [dict create DL DLB DLB DL]
 # ports labelled on the first track of their net
 set ports {PREB CSEL CSELB DL DLB D WEN SAE Q VDDA VDDS VSS}
 set drops {}
@@ -500,7 +552,7 @@ foreach name {A B C D E1 E2} {
   set pins [row [dict get $rowx $name] $yr $items]
   set order [dict get $orders $name]
   set reach {}
-  foreach n $order { if {[dict exists $spine $n]} { foreach x [dict get $spine $n] { dict lappend reach $n $x } } }
+  foreach n [concat {*}$order] { if {[dict exists $spine $n]} { foreach x [dict get $spine $n] { dict lappend reach $n $x } } }
   if {[dict exists $trim $name]} { dict for {n x} [dict get $trim $name] { dict lappend reach $n $x } }
   set tr [channel $yr $pins $order $reach]
   foreach {n yt} $tr { if {[dict exists $spine $n]} { dict lappend drops $n $yt } }
@@ -512,11 +564,15 @@ dict lappend drops VSS -0.45
 dict lappend drops VDDA -0.45
 dict lappend drops BL -0.45
 dict lappend drops BLB -0.45
+# DL's and DLB's drops span the same height (the lower track's), so that
+# each carries the same length of metal 3 past the same channels
 set spans {}
 dict for {n ys} $drops {
+ set yall $ys
+ if {[dict exists $mates $n]} { lappend yall {*}[dict get $drops [dict get $mates $n]] }
  foreach x [dict get $spine $n] {
   if {[llength $ys] < 2} { error "net $n drops to one channel only" }
-  set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+  set ya [tcl::mathfunc::min {*}$yall]; set yb [tcl::mathfunc::max {*}$yall]
   foreach {m xm ma mb} $spans {
     if {abs($x - $xm) < 0.63 && $ya < $mb + 0.63 && $yb > $ma - 0.63} { error "drops $n and $m meet" }
   }
