@@ -234,9 +234,10 @@ puts "bitcell: W $W H $Hc area [expr {$W * $Hc}]"
 # 15) is the farthest from the sense amplifier: the worst address of the
 # benches. The array stands on the periphery's axis of symmetry xa (the
 # amplifier's), so that BL and BLB come down mirror images of each other.
-# VSS rails meet a strap on the left, VDD (VDDA) rails one on the right;
-# under row 0 each strap runs out on metal 2 to its metal-3 drop, the two
-# runs mirror images about xa.
+# Each side has a VDD (VDDA) strap next to the cells and a VSS strap
+# outside it, mirror images about xa, so that BL and BLB see the same
+# supplies; under row 0 the VDDA straps drop on metal 3, and the VSS straps
+# run out on metal 2 to their metal-3 drops.
 # =====================================================================
 set xa 7.91                    ;# the periphery's axis
 set x0 [expr {$xa - $hw}]      ;# the array's left edge
@@ -257,8 +258,10 @@ for {set r 0} {$r < 16} {incr r} {
     set yv [expr {$y0 + $Hc - 0.14}]; set ys [expr {$y0 + $Hc - 1.0}]
     set xw [expr {$xa + $xwp}]; set yw [expr {$y0 + $Hc - $ywl}]
   }
-  P m1 [expr {$x0 - 0.55}] [expr {$ys - 0.14}] $x0 [expr {$ys + 0.14}]
-  P via [expr {$x0 - 0.48}] [expr {$ys - 0.13}] [expr {$x0 - 0.22}] [expr {$ys + 0.13}]
+  P m1 [expr {$x0 - 1.05}] [expr {$ys - 0.14}] $x0 [expr {$ys + 0.14}]
+  P via [expr {$x0 - 0.98}] [expr {$ys - 0.13}] [expr {$x0 - 0.72}] [expr {$ys + 0.13}]
+  P m1 [expr {$x0 + $W}] [expr {$ys - 0.14}] [expr {$x0 + $W + 1.05}] [expr {$ys + 0.14}]
+  P via [expr {$x0 + $W + 0.72}] [expr {$ys - 0.13}] [expr {$x0 + $W + 0.98}] [expr {$ys + 0.13}]
   P m1 [expr {$xw - 0.15}] [expr {$yw - 0.15}] [expr {$xw + 0.15}] [expr {$yw + 0.15}]
   L WL$r m1 [expr {$xw - 0.1}] [expr {$yw - 0.1}] [expr {$xw + 0.1}] [expr {$yw + 0.1}]
 }
@@ -270,14 +273,21 @@ for {set p 0} {$p <= 8} {incr p} {
   set ym [expr {($ya + $yc) / 2.0}]
   P m1 $x1 $ya [expr {$x1 + 0.55}] $yc
   P via [expr {$x1 + 0.22}] [expr {$ym - 0.13}] [expr {$x1 + 0.48}] [expr {$ym + 0.13}]
+  P m1 [expr {$x0 - 0.55}] $ya $x0 $yc
+  P via [expr {$x0 - 0.48}] [expr {$ym - 0.13}] [expr {$x0 - 0.22}] [expr {$ym + 0.13}]
 }
-P m2 [expr {$x0 - 0.51}] -0.6 [expr {$x0 - 0.19}] [expr {$ytopa - 0.5}]
-P m2 [expr {$x1 + 0.19}] -0.6 [expr {$x1 + 0.51}] $ytopa
-# the straps' runs under row 0 to the VSS drop (left) and VDDA drop (right)
+# VDDA straps (inner) and VSS straps (outer)
+foreach {a b} [list [expr {$x0 - 0.51}] [expr {$x0 - 0.19}] [expr {$x1 + 0.19}] [expr {$x1 + 0.51}]] {
+  P m2 $a -0.6 $b $ytopa
+}
+foreach {a b} [list [expr {$x0 - 1.01}] [expr {$x0 - 0.69}] [expr {$x1 + 0.69}] [expr {$x1 + 1.01}]] {
+  P m2 $a -0.6 $b [expr {$ytopa - 0.5}]
+}
+# the VSS straps' runs under row 0 to the VSS drops, mirror images
 set xVSS -0.35
-set xVDDA [expr {2 * $xa - $xVSS}]
-P m2 [expr {$xVSS - 0.185}] -0.6 [expr {$x0 - 0.19}] -0.3
-P m2 [expr {$x1 + 0.19}] -0.6 [expr {$xVDDA + 0.185}] -0.3
+set xVSSr [expr {2 * $xa - $xVSS}]
+P m2 [expr {$xVSS - 0.185}] -0.6 [expr {$x0 - 0.69}] -0.3
+P m2 [expr {$x1 + 0.69}] -0.6 [expr {$xVSSr + 0.185}] -0.3
 L CL m2 [expr {$xa - 0.1}] 0.4 [expr {$xa + 0.1}] 0.6
 # bitlines continue below row 0 to their metal-3 drops
 set xBL [expr {$xa - $xbl}]
@@ -512,7 +522,7 @@ proc xk {k off} { global xe; return [expr {$xe + 0.71 + 1.41 * $k + $off}] }
 # 20 mV apart at SAE). BL | BLB and the supplies' drops mirror each other
 # about xc as well.
 proc xs {k} { global xc; return [expr {$xc + 0.705 * $k}] }
-set spine [dict create VSS $xVSS VDDA $xVDDA BL $xBL BLB $xBLB \
+set spine [dict create VSS $xVSS VDDA [list [expr {$x0 - 0.35}] [expr {$x1 + 0.35}]] BL $xBL BLB $xBLB \
   SAE [xs -6] VDDS [list [xs -4] [xs 4]] DL [xs -3] SA_A [xs -2] SA_ON1 [xk 0 0.555] \
   SA_ON2 [xk 1 0.555] SA_B [xs 2] DLB [xs 3] PREB [list [xs -5] [xs 5]] \
   SA_O2 [expr {$xc - 1.41}] Q [expr {$xc + 1.41}] SA_QK [xk 3 0.965]]
@@ -526,7 +536,7 @@ set spine [dict create VSS $xVSS VDDA $xVDDA BL $xBL BLB $xBLB \
 # driver's inner nodes), and DL | DLB runs between two supply tracks that
 # span both halves alike.
 set orders [dict create \
-  A {{BL BLB} CSELB CSEL PREB VDDA {DL DLB} VSS} \
+  A {{BL BLB} VDDA CSELB CSEL PREB VSS {DL DLB} VSS} \
   B {VDDS {WD_P0 WD_P1} WD_DB WD_WENB D WEN {WD_N0 WD_N1} VDDS {DL DLB} VSS PREB} \
   C {PREB SAE VDDS DL SA_A SA_ON1 VDDS SA_ON2 SA_B DLB VDDS} \
   D {SAE SA_T VSS DL SA_A SA_ON1 VSS SA_ON2 SA_B DLB VSS} \
@@ -534,8 +544,8 @@ set orders [dict create \
   E2 {SA_O2 SA_ON1 SA_ON2 Q VSS SA_QK SA_KN}]
 # Matching trims: a track carried on past its last pin to x, where the
 # extraction shows one half of the amplifier lighter than its mirror image;
-# VDDA's track in channel A carried to the mirror image of its drop
-set trim [dict create A [dict create VDDA $xVSS] C [dict create SA_A $trimA SA_ON1 $trimON1]]
+# VSS's tracks in channel A carried to the right-hand VSS strap's drop
+set trim [dict create A [dict create VSS $xVSSr] C [dict create SA_A $trimA SA_ON1 $trimON1]]
 set yr -2.5
 # mirror images whose pins' stubs and drops reach the same depth
 set mates [dict create DL DLB DLB DL]
@@ -562,6 +572,10 @@ foreach name {A B C D E1 E2} {
 }
 dict lappend drops VSS -0.45
 dict lappend drops VDDA -0.45
+# the right-hand VSS strap's drop, to channel A's VSS tracks only
+dict set spine VSS_R $xVSSr
+dict set drops VSS_R [list -0.45]
+foreach {n yt} $TA { if {$n eq "VSS"} { dict lappend drops VSS_R $yt } }
 dict lappend drops BL -0.45
 dict lappend drops BLB -0.45
 # DL's and DLB's drops span the same height (the lower track's), so that
