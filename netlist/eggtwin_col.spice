@@ -26,8 +26,14 @@ XC15 BLB BL WL15 CL Q15 QB15 QB14 VDD VSS eggtwin_bitcell
 XPRE BL BLB PREB VDD eggtwin_precharge
 XMUX BL BLB DL DLB CSEL CSELB VDD VSS eggtwin_muxleg
 * estimated wire load, taken from the drawn column (layout/eggtwin_colio.tcl,
-* C-only extraction by signoff run signoff/column.toml): BL 16.7 fF and BLB
-* 17.2 fF of wiring over 16 cells of 4.685 um, the precharge and the mux leg
-CWBL BL VSS 16.7f
-CWBLB BLB VSS 17.2f
+* C-only extraction by `signoff run signoff/column.toml -j 2` on the tree of
+* commit 412f79a): the periphery's share only, since the sixteen cells here
+* are the extracted bitcell, which carries its own wiring. The drawn column's
+* BL holds 8 cells' BL pins and 8 turned cells' BLB pins (BLB the same):
+*   the cell's own C on its pins (its extraction): BL 0.874 fF, BLB 0.817 fF
+*   16 cells: 8 x (0.874 + 0.817) = 13.53 fF
+*   BL:  15.86 - 13.53 = 2.34 fF    BLB: 15.87 - 13.53 = 2.34 fF
+* (precharge, mux leg, the drops to them, and the coupling between cells)
+CWBL BL VSS 2.34f
+CWBLB BLB VSS 2.34f
 .ends
