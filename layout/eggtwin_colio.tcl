@@ -378,8 +378,9 @@ proc row {x yr items} {
 # puts both on one track. Each pin drops to its track on metal 1; a pin of
 # a net in mates whose mirror image has the deeper track in this channel runs
 # on down to that depth, so that both carry the same metal 1 past the same
-# tracks. Returns {net ytrack} pairs.
-proc channel {yr pins order reach} {
+# tracks, or as many tracks past its own as ext gives for it. Returns {net
+# ytrack} pairs.
+proc channel {yr pins order reach {ext {}}} {
   global tp mates
   set tracks {}
   set depth {}
@@ -393,6 +394,7 @@ proc channel {yr pins order reach} {
       if {[dict exists $mates $net] && [dict exists $depth [dict get $mates $net]]} {
         set yd [expr {min($yt, [dict get $depth [dict get $mates $net]])}]
       }
+      if {[dict exists $ext $net]} { set yd [expr {$yt - $tp * [dict get $ext $net]}] }
       set xs {}
       foreach pin $pins {
         lassign $pin n x ytop
@@ -546,6 +548,11 @@ set orders [dict create \
 # extraction shows one half of the amplifier lighter than its mirror image;
 # VSS's tracks in channel A carried to the right-hand VSS strap's drop
 set trim [dict create A [dict create VSS $xVSSr] C [dict create SA_A $trimA SA_ON1 $trimON1]]
+# In channel D, DL's gate stub carried to DLB's depth (6 tracks past its
+# own) gave DL 0.23 fF more than DLB in the C-only extraction, and no
+# extension 0.29 fF less: three tracks past its own match the two (15.16 fF
+# each).
+set stubext [dict create D [dict create DL 3]]
 set yr -2.5
 # mirror images whose pins' stubs and drops reach the same depth
 set mates [dict create DL DLB DLB DL]
@@ -564,7 +571,9 @@ foreach name {A B C D E1 E2} {
   set reach {}
   foreach n [concat {*}$order] { if {[dict exists $spine $n]} { foreach x [dict get $spine $n] { dict lappend reach $n $x } } }
   if {[dict exists $trim $name]} { dict for {n x} [dict get $trim $name] { dict lappend reach $n $x } }
-  set tr [channel $yr $pins $order $reach]
+  set ext {}
+  if {[dict exists $stubext $name]} { set ext [dict get $stubext $name] }
+  set tr [channel $yr $pins $order $reach $ext]
   foreach {n yt} $tr { if {[dict exists $spine $n]} { dict lappend drops $n $yt } }
   set T$name $tr
   set ylast [expr {$yr - 0.6 - $tp * ([llength $order] - 1) - 0.14}]
