@@ -13,7 +13,7 @@ XM CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 VDD VDD VDD VDD VSS eg
 .subckt eggtwin_macro CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 VDDA VDDD VDDC VDDS VSS
 XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE RDQB VDDC VSS eggtwin_ctrl
 XPRE RA5 RA4 RA3 RA2 CLI RWE RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDD VSS eggtwin_predec
-XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 VDDD VSS eggtwin_wlsel
+XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CHN VDDD VSS eggtwin_wlsel
 * wordline segments
 XWL0_0 RWLB0 WSELB0 WL0_0 VDDD VSS eggtwin_wldrv
 XWL0_1 RWLB0 WSELB1 WL0_1 VDDD VSS eggtwin_wldrv
@@ -238,14 +238,20 @@ CWWSELB3 WSELB3 VSS 4.6f
 CWCSEL3 CSEL3 VSS 5f
 CWCSELB3 CSELB3 VSS 5f
 CWDSELB DSELB VSS 4.6f
+* data lines: 5 fF each for the run across the array to the slice's other
+* three mux legs; slices 1 to 3 (schematic amplifier and driver, no wiring of
+* their own) also carry the drawn slice's own data-line wiring, DL 15.16 fF
+* and DLB 15.16 fF (the drawn column's extraction, signoff run
+* signoff/column.toml, commit 4118a07), which slice 0's extracted netlist
+* holds itself: 5 + 15.16 = 20.16 fF
 CWDL0 DL0 VSS 5f
 CWDLB0 DLB0 VSS 5f
-CWDL1 DL1 VSS 5f
-CWDLB1 DLB1 VSS 5f
-CWDL2 DL2 VSS 5f
-CWDLB2 DLB2 VSS 5f
-CWDL3 DL3 VSS 5f
-CWDLB3 DLB3 VSS 5f
+CWDL1 DL1 VSS 20.16f
+CWDLB1 DLB1 VSS 20.16f
+CWDL2 DL2 VSS 20.16f
+CWDLB2 DLB2 VSS 20.16f
+CWDL3 DL3 VSS 20.16f
+CWDLB3 DLB3 VSS 20.16f
 CWPREB PREB VSS 10f
 CWSAE SAE VSS 5f
 CWWEN WEN VSS 5f

@@ -7,7 +7,9 @@ E {}
 T {eggtwin_wlsel: word-group select. CSEL[c] decodes A[1:0] for the column mux;
 WSELB[c] = NAND(WLEN, CSEL[c]) enables the segments of word group c.
 DSELB is the same NAND with its select tied high: it drives the dummy segment
-that starts the sense-enable chain and times the phase logic.
+that times the phase logic and the replica row. WSELB[c] also falls with
+CHN (the wordline cut at the chain's output); DSELB does not, so the replica
+row stays up and its bitline crosses cleanly.
 Every PMOS is the kit's high-threshold pfet_01v8_hvt: many are off in
 standby with the full rail across them (9.4 pA/um off at ff, 70 C, 1.26 V
 against 7.3 nA/um for pfet_01v8).} -200 -150 0 0 0.35 0.35 {}
@@ -27,8 +29,9 @@ C {opin.sym} 0 480 0 0 {name=p13 lab=CSELB0}
 C {opin.sym} 0 520 0 0 {name=p14 lab=CSELB1}
 C {opin.sym} 0 560 0 0 {name=p15 lab=CSELB2}
 C {opin.sym} 0 600 0 0 {name=p16 lab=CSELB3}
-C {iopin.sym} 0 640 0 0 {name=p17 lab=VDD}
-C {iopin.sym} 0 680 0 0 {name=p18 lab=VSS}
+C {ipin.sym} 0 640 0 0 {name=p40 lab=CHN}
+C {iopin.sym} 0 680 0 0 {name=p17 lab=VDD}
+C {iopin.sym} 0 720 0 0 {name=p18 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 40 0 0 {name=MIA1P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 70 0 1 {name=l1 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 290 40 0 0 {name=l2 sig_type=std_logic lab=A1}
@@ -123,9 +126,27 @@ T {WSELB NAND2 stack: WLEN, the late input, next to the output} 1830 365 0 0 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 2490 400 0 0 {name=MS0N2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2510 370 0 1 {name=l61 sig_type=std_logic lab=NS0}
 C {lab_pin.sym} 2470 400 0 0 {name=l62 sig_type=std_logic lab=CSEL0}
-C {lab_pin.sym} 2510 430 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2510 430 0 1 {name=l63 sig_type=std_logic lab=NC0}
 C {lab_pin.sym} 2510 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {WSELB NAND2 stack} 2650 365 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 400 0 0 {name=MS0N3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2910 370 0 1 {name=lc01 sig_type=std_logic lab=NC0}
+C {lab_pin.sym} 2870 400 0 0 {name=lc02 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 2910 430 0 1 {name=lc03 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2910 400 0 1 {name=lc04 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3290 400 0 0 {name=MS0P3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3310 430 0 1 {name=lc05 sig_type=std_logic lab=WSELB0}
+C {lab_pin.sym} 3270 400 0 0 {name=lc06 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 3310 370 0 1 {name=lc07 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3310 400 0 1 {name=lc08 sig_type=std_logic lab=VDD}
+T {wordline cut: CHN (the sense-enable chain's output, low once the replica
+bitline has crossed, in reads only) is the third NAND input, so the
+addressed segments fall about when SAE rises instead of after the read-done
+latch, WLEN and this NAND (1.5 to 3 ns later): the bitlines and data lines
+stop at a partial swing (read energy, design review R10). MS0N3 3 um at the
+foot of the stack (CHN is high before WLEN rises); MS0P3 2 um standard
+threshold: it is off in standby with the output high (no voltage across
+it)} 3450 365 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 520 0 0 {name=MD1P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 550 0 1 {name=l65 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 290 520 0 0 {name=l66 sig_type=std_logic lab=A1B}
@@ -196,9 +217,19 @@ T {as MS0N1} 1830 725 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2490 760 0 0 {name=MS1N2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2510 730 0 1 {name=l109 sig_type=std_logic lab=NS1}
 C {lab_pin.sym} 2470 760 0 0 {name=l110 sig_type=std_logic lab=CSEL1}
-C {lab_pin.sym} 2510 790 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2510 790 0 1 {name=l111 sig_type=std_logic lab=NC1}
 C {lab_pin.sym} 2510 760 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {as MS0N2} 2650 725 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 760 0 0 {name=MS1N3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2910 730 0 1 {name=lc11 sig_type=std_logic lab=NC1}
+C {lab_pin.sym} 2870 760 0 0 {name=lc12 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 2910 790 0 1 {name=lc13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2910 760 0 1 {name=lc14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3290 760 0 0 {name=MS1P3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3310 790 0 1 {name=lc15 sig_type=std_logic lab=WSELB1}
+C {lab_pin.sym} 3270 760 0 0 {name=lc16 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 3310 730 0 1 {name=lc17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3310 760 0 1 {name=lc18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 880 0 0 {name=MD2P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 910 0 1 {name=l113 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 290 880 0 0 {name=l114 sig_type=std_logic lab=A1}
@@ -269,9 +300,19 @@ T {as MS0N1} 1830 1085 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2490 1120 0 0 {name=MS2N2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2510 1090 0 1 {name=l157 sig_type=std_logic lab=NS2}
 C {lab_pin.sym} 2470 1120 0 0 {name=l158 sig_type=std_logic lab=CSEL2}
-C {lab_pin.sym} 2510 1150 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2510 1150 0 1 {name=l159 sig_type=std_logic lab=NC2}
 C {lab_pin.sym} 2510 1120 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {as MS0N2} 2650 1085 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 1120 0 0 {name=MS2N3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2910 1090 0 1 {name=lc21 sig_type=std_logic lab=NC2}
+C {lab_pin.sym} 2870 1120 0 0 {name=lc22 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 2910 1150 0 1 {name=lc23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2910 1120 0 1 {name=lc24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3290 1120 0 0 {name=MS2P3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3310 1150 0 1 {name=lc25 sig_type=std_logic lab=WSELB2}
+C {lab_pin.sym} 3270 1120 0 0 {name=lc26 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 3310 1090 0 1 {name=lc27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3310 1120 0 1 {name=lc28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1240 0 0 {name=MD3P1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1270 0 1 {name=l161 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 290 1240 0 0 {name=l162 sig_type=std_logic lab=A1}
@@ -342,9 +383,19 @@ T {as MS0N1} 1830 1445 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2490 1480 0 0 {name=MS3N2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2510 1450 0 1 {name=l205 sig_type=std_logic lab=NS3}
 C {lab_pin.sym} 2470 1480 0 0 {name=l206 sig_type=std_logic lab=CSEL3}
-C {lab_pin.sym} 2510 1510 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2510 1510 0 1 {name=l207 sig_type=std_logic lab=NC3}
 C {lab_pin.sym} 2510 1480 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {as MS0N2} 2650 1445 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 1480 0 0 {name=MS3N3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2910 1450 0 1 {name=lc31 sig_type=std_logic lab=NC3}
+C {lab_pin.sym} 2870 1480 0 0 {name=lc32 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 2910 1510 0 1 {name=lc33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2910 1480 0 1 {name=lc34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3290 1480 0 0 {name=MS3P3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3310 1510 0 1 {name=lc35 sig_type=std_logic lab=WSELB3}
+C {lab_pin.sym} 3270 1480 0 0 {name=lc36 sig_type=std_logic lab=CHN}
+C {lab_pin.sym} 3310 1450 0 1 {name=lc37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3310 1480 0 1 {name=lc38 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 310 1600 0 0 {name=MSDP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 330 1630 0 1 {name=l209 sig_type=std_logic lab=DSELB}
 C {lab_pin.sym} 290 1600 0 0 {name=l210 sig_type=std_logic lab=WLEN}
@@ -367,6 +418,14 @@ T {as MS0N1} 1830 1565 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2490 1600 0 0 {name=MSDN2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2510 1570 0 1 {name=l221 sig_type=std_logic lab=NSD}
 C {lab_pin.sym} 2470 1600 0 0 {name=l222 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2510 1630 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2510 1630 0 1 {name=l223 sig_type=std_logic lab=NCD}
 C {lab_pin.sym} 2510 1600 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {as MS0N2, held on} 2650 1565 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 1600 0 0 {name=MSDN3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2910 1570 0 1 {name=lcd1 sig_type=std_logic lab=NCD}
+C {lab_pin.sym} 2870 1600 0 0 {name=lcd2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2910 1630 0 1 {name=lcd3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2910 1600 0 1 {name=lcd4 sig_type=std_logic lab=VSS}
+T {as MS0N3, held on: DSELB falls through the same three-device stack as a
+word select, so the replica row rises with the addressed segment (without
+it the replica fired 0.2 ns early at fs, 70 C: split 83 mV)} 3050 1565 0 0 0.25 0.25 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 300 80 300 {}
-L 4 -80 -20 -80 300 {}
-L 4 80 -20 80 300 {}
+L 4 -80 320 80 320 {}
+L 4 -80 -20 -80 320 {}
+L 4 80 -20 80 320 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=A1 dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=A0 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=WLEN dir=in}
@@ -27,8 +27,9 @@ B 5 97.5 177.5 102.5 182.5 {name=CSELB0 dir=out}
 B 5 97.5 197.5 102.5 202.5 {name=CSELB1 dir=out}
 B 5 97.5 217.5 102.5 222.5 {name=CSELB2 dir=out}
 B 5 97.5 237.5 102.5 242.5 {name=CSELB3 dir=out}
-B 5 97.5 257.5 102.5 262.5 {name=VDD dir=inout}
-B 5 97.5 277.5 102.5 282.5 {name=VSS dir=inout}
+B 5 97.5 257.5 102.5 262.5 {name=CHN dir=in}
+B 5 97.5 277.5 102.5 282.5 {name=VDD dir=inout}
+B 5 97.5 297.5 102.5 302.5 {name=VSS dir=inout}
 L 4 -100 0 -80 0 {}
 T {A1} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
@@ -62,8 +63,10 @@ T {CSELB2} 75 214 0 1 0.2 0.2 {}
 L 4 80 240 100 240 {}
 T {CSELB3} 75 234 0 1 0.2 0.2 {}
 L 4 80 260 100 260 {}
-T {VDD} 75 254 0 1 0.2 0.2 {}
+T {CHN} 75 254 0 1 0.2 0.2 {}
 L 4 80 280 100 280 {}
-T {VSS} 75 274 0 1 0.2 0.2 {}
+T {VDD} 75 274 0 1 0.2 0.2 {}
+L 4 80 300 100 300 {}
+T {VSS} 75 294 0 1 0.2 0.2 {}
 T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
 T {@name} -80 -60 0 0 0.2 0.2 {}

@@ -55,7 +55,7 @@ RD1 0 D1 1k
 RD0 0 D0 1k
 XCTL CLK CE WE CL A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLD CHN RA5 RA4 RA3 RA2 RA1 RA0 RWE RD3 RD2 RD1 RD0 CLI WLEN WEN PREB SAE RDQB VDD 0 eggtwin_ctrl
 XPRE RA5 RA4 RA3 RA2 CLI RWE RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDD 0 eggtwin_predec
-XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 VDD 0 eggtwin_wlsel
+XSEL RA1 RA0 WLEN WSELB0 WSELB1 WSELB2 WSELB3 DSELB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CHN VDD 0 eggtwin_wlsel
 * word group 0's segments (the load of WSELB0, and every wordline of the
 * four columns of group 0), and row 14's other segments (the load of RWLB14)
 XWL0_0 RWLB0 WSELB0 WL0_0 VDD 0 eggtwin_wldrv

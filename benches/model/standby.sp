@@ -41,7 +41,7 @@ RPD1 0 PD1 1k
 RPD0 0 PD0 1k
 XPCTL PCLK PCE PWE PCL PA5 PA4 PA3 PA2 PA1 PA0 PD3 PD2 PD1 PD0 PWLD PCHN YRA5 YRA4 YRA3 YRA2 YRA1 YRA0 YRWE YRD3 YRD2 YRD1 YRD0 YCLI YWLEN YWEN YPREB YSAE YRDQB VP 0 eggtwin_ctrl
 XPPRE YRA5 YRA4 YRA3 YRA2 YCLI YRWE YRWLB0 YRWLB1 YRWLB2 YRWLB3 YRWLB4 YRWLB5 YRWLB6 YRWLB7 YRWLB8 YRWLB9 YRWLB10 YRWLB11 YRWLB12 YRWLB13 YRWLB14 YRWLB15 VP 0 eggtwin_predec
-XPSEL YRA1 YRA0 YWLEN YWSELB0 YWSELB1 YWSELB2 YWSELB3 YDSELB YCSEL0 YCSEL1 YCSEL2 YCSEL3 YCSELB0 YCSELB1 YCSELB2 YCSELB3 VP 0 eggtwin_wlsel
+XPSEL YRA1 YRA0 YWLEN YWSELB0 YWSELB1 YWSELB2 YWSELB3 YDSELB YCSEL0 YCSEL1 YCSEL2 YCSEL3 YCSELB0 YCSELB1 YCSELB2 YCSELB3 PCHN VP 0 eggtwin_wlsel
 * the replica bitline (its row low in standby) and the chain, on VP: one each
 XPRPL 0 PCL YPREB PRBL VP 0 eggtwin_replica
 XPDLY PRBL PCHN VP 0 eggtwin_delay
