@@ -37,6 +37,10 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * 50 ps; trtol=1 gives 169.8 mV and 12.74 ns at 1.6 times the run time
 * (docs/failures.md, "Timing benches on too coarse a time step").
 .options trtol=1
+* Device bypass: on the tree of commit 3dd42f5 at ss_cold it moved t_access
+* from 13.4595 to 13.445 ns and the split from 614.29 to 611.58 mV, at 132 s
+* against 168 s a run.
+.options bypass=1
 .tran 10n {t_read_end - 100n} uic
 .control
 run

@@ -27,6 +27,8 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * to 2.5 ns through a coupling-mode read; docs/failures.md, "Timing benches on
 * too coarse a time step").
 .options trtol=1
+* Device bypass, as the access bench.
+.options bypass=1
 .tran 10n {t_read_end - 25n} uic
 .control
 run

@@ -35,6 +35,12 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * change again (both rows failed; 387 s), trtol=3 0.0058 of the rail and
 * 0.67 mV (523 s).
 .options trtol=3
+* Device bypass (ngspice skips a device's evaluation where its terminals moved
+* less than the tolerances): rw_coupled at sf_cold, 1.14 V, on the tree of
+* commit bece709, 16 of 16 words, no bad cycle, highest unaddressed segment
+* 0.0059 of the rail, select 0.49 mV, in about 420 s a run against 523 s
+* without it (signoff sim, outside CI).
+.options bypass=1
 .tran 10n {tstop} uic
 .control
 run

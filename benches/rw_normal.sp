@@ -19,6 +19,9 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
+* Device bypass, as rw_coupled (about a fifth of the run's time; the figures
+* are words read and segment levels).
+.options bypass=1
 .tran 10n {tstop} uic
 .control
 run
