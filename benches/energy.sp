@@ -27,6 +27,13 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
+* Step control: trtol=1, as the access bench. With ngspice's default the
+* steps grew to about 0.5 ns through a read and the replica row and the
+* addressed segment, 50 ps apart, fell into one step: four of the eight
+* reads came out wrong at tt (docs/failures.md, "A read resolved wrong on too
+* coarse a time step"); at trtol=1 all eight are right and the energy is
+* 1.953 pJ at tt, 1.2 V and 2.445 pJ at ff_hot, 1.26 V (commit c3b23c1).
+.options trtol=1
 .tran 10n {tstop} uic
 .control
 run

@@ -536,3 +536,136 @@ from there each note says where the drawn column is extracted.
   trtol=1 took 743 s). The other read-back benches, which passed, keep the
   default.
 
+
+## Sense timing: a chain that did not follow the cell (design review R9)
+Three attempts at a replica start, each run on a read-path deck made for
+the purpose and kept outside the project (the macro's control, predecoder,
+word select, word group 0's segments, the drawn column extracted and three
+schematic slices, one read of pair 7 after an idle cycle, both polarities,
+trtol=1 as the access bench; its figures agree with `signoff sim
+signoff/eggtwin.toml access` within 3 mV on the same netlists), at the five
+corners and in normal mode at vddn:
+- Attempt 1: four replica cells on the dummy segment's far end, a replica
+  line of a bitline's load (30 fF estimated) and the kit's 4x and 8x SAE
+  NANDs. Least split at SAE 808 mV (tt) to 1126 mV (ss_cold). Cause: the
+  detector and the kit's NANDs took 0.75 ns at tt and 1.4 ns at ss, 0 C
+  after the replica crossed; their high-threshold PMOS are slowest cold,
+  while the data lines split at 0.5 to 1 mV/ps.
+- Attempt 2: the replica row raised from WLEN by a buffer, so that it leads
+  the addressed segment by the chain's delay, the replica behind a mux leg
+  (a replica data line, as the amplifier sees), and the SAE set NAND drawn
+  from standard-threshold devices. 35 to 130 mV: the lead was 0.3 ns at
+  tt and 1.0 ns at ss, 0 C (the word select and segment drivers are the
+  slow gates cold), so the split tracked the decoder, not the cell; and with
+  a 0.25 um standard-threshold PMOS as the SAE driver (3.2 uA/um at sf, 0 C,
+  1.14 V, against 8.2 uA/um at 0.18 um and 14 at 0.15 um) SAE took 0.8 ns to
+  rise at sf_cold, which gave 664 mV there.
+- Attempt 3 (built): the replica row is two segment drivers in parallel
+  (each with a segment's load), selected in reads and timed by the dummy
+  select as every segment is by its word select; eight replica cells on a
+  bitline's sixteen cells; the detector on the replica bitline itself (the
+  mux leg made the replica lag at the slow corners); detector 12/0.18 um,
+  buffer and SAE PMOS 32/0.18 um standard threshold. 125 to 197 mV over the
+  five corners, both modes, both polarities, and 128 to 169 mV at the four
+  crossings (ss and sf at 70 C, ff and fs at 0 C, 1.14 V).
+Fix: attempt 3 (netlist/eggtwin_replica.spice, xschem/eggtwin_delay.sch,
+the set NAND in xschem/eggtwin_ctrl.sch, the replica row in
+netlist/eggtwin_core.spice).
+
+## A wordline cut too slow to save energy
+- Seen: with the replica, read energy at tt, 1.2 V rose to 2.029 pJ (limit
+  2; `signoff sim signoff/eggtwin.toml energy --corner tt` on commit
+  bece709) and 2.673 pJ at ff_hot, 1.26 V: the wordline fell 1.6 ns (tt)
+  to 3.1 ns (ss, 0 C) after SAE, through the read-done latch, the WLEN
+  gate and inverter, the word select and the segment driver, so the
+  bitlines and data lines swung fully after SAE anyway, and the replica
+  line, row and SAE driver added their own charge.
+- Cause: the cut went through five gates, two with high-threshold PMOS
+  (WLENB and WSELB rising).
+- Fix: the chain's output CHN is a third input of every word-select NAND:
+  the addressed segments fall about when SAE rises (tt: the bitline stops at
+  0.40 V instead of 0 V). Energy 1.945 pJ at tt (`signoff sim` on the tree
+  of commit c3b23c1 less the dummy-select stack below). The first version
+  left the dummy select on its two-device stack while the word selects had
+  three, so the replica row rose 0.2 ns before the addressed segment at fs,
+  70 C (split 83 mV, under the 100 mV floor); the dummy select's stack now
+  has the same third device, held on.
+
+## Standby current: a numerical ringing and a slow inner node (design review R13)
+- Seen: the standby bench (1 us with the clock stopped, the last 200 ns
+  averaged) gave the control block -2.55 nA at tt and -1.89 nA at fs_hot, and
+  more at 0 C than at 27 C.
+- Cause: under the plain trapezoidal rule the run rang from step to step
+  once the clock stopped (about +-90 uA on the control block's supply at ff,
+  0 C) on the kit flip-flops' internal nodes, which carry no junction area;
+  the window's average of that ringing stood in for a leakage current. And
+  N1 of every segment driver (between its two series pull-ups, both off in
+  standby) climbs on leakage alone for about 50 us at ff, 70 C (0.89 to
+  1.19 V), the decoder's current rising with it (1.9 to 3.1 nA).
+- Fix: damped trapezoidal integration (`.options xmu=0.4`) and a tail of
+  256 us, each block averaged over the tail's second half and compared with
+  its second quarter (benches/standby.sp; project row standby_settled, at
+  most 2 %); at ff_hot a 64 us tail left the decoder moving 6.7 % of the
+  total, 128 us 1.95 %, 256 us 0.12 %. A 2 ms tail with a 31 us step limit
+  stalled (over 8 minutes); the 256 us tail has a 4 us limit (tail / 64).
+
+## Read energy from a short window
+- Seen: the energy bench cut to three reads (two counted, no closing idle
+  cycle) gave 2.111 pJ at tt, 1.2 V against 1.877 pJ with eight (commit
+  c6602ac of the CI-cost work).
+- Cause: each block's supply current swings both ways within a cycle, and
+  the read before the clock stops draws more than the others; a window of
+  two reads does not average it out.
+- Fix: eight reads and the closing idle cycle kept (benches/energy.sp).
+
+## Runs killed for memory while working
+- Seen: several macro runs ended "ngspice exit code -9" (the kernel's
+  out-of-memory killer) while other simulations held about 18 GB.
+- Cause: a macro deck holds about 2.5 GB; ten at once do not fit in 23 GB.
+- Fix: none in the project (.ci/run already sizes its parallel runs by the
+  memory available); runs while working are kept to a few at once.
+
+## Drawn column: data lines and bitlines not alike (design review R16)
+- Seen: extraction of commit 3dd42f5: DL 13.97 against DLB 16.02 fF (to VSS
+  1.81 against 2.97), BL 16.67 against 17.49 fF (to VSS 5.76 against 3.52);
+  the drawn slice split 372.1 mV reading 1111 and 424.2 mV reading 0000 (tt,
+  1.14 V, access bench).
+- Cause: rows A (precharge, mux legs) and B (write driver) were drawn left
+  to right, not mirrored: DLB lay beside a VSS track and DL beside none,
+  DLB's metal-3 drop ran 2.1 um further and crossed DL's and PREB's tracks,
+  PREB dropped on DLB's side only, DLB's pin stubs in the amplifier's
+  channels ran six tracks deeper than DL's, and the VSS strap lay beside BL
+  and the VDDA strap beside BLB.
+- Fix: the array on the amplifier's axis, rows A and B mirrored about it,
+  mirror-image nets on shared tracks, equal drops, PREB dropped on both
+  sides, DL's stubs matched to DLB's, a VDDA and a VSS strap alike on each
+  side (layout/eggtwin_colio.tcl): DL/DLB 15.156/15.161 fF, BL/BLB
+  15.864/15.865 fF, the drawn slice 424.7/420.6 mV at tt, 1.14 V with the
+  chain of that time (`signoff run signoff/column.toml -j 2` and `signoff
+  sim signoff/eggtwin.toml access --corner tt`, commit 4118a07). The column
+  grows from 2235.5 to 2351.8 um2.
+
+## The schematic columns counted their bitline wiring twice (design review R15)
+- Seen: netlist/eggtwin_col.spice added the drawn column's whole BL and BLB
+  wiring (16.7 and 17.2 fF) to sixteen extracted bitcells that carry their
+  own; at tt, 1.14 V the 0000 read's least split came from a schematic slice
+  (396.5 mV) and not from the drawn one (424.2 mV).
+- Cause: the extracted bitcell carries 0.874 and 0.817 fF on its BL and BLB
+  pins.
+- Fix: only the periphery's share, 15.86 - 8 x (0.874 + 0.817) = 2.34 fF on
+  each line (commit 7f73748). Then the schematic slices' data lines carried
+  5 fF against the drawn slice's 15.16 + 5 fF, so they split far more than
+  the drawn one (690 against 421 mV at tt, 1.14 V, same run); they now carry
+  the drawn slice's data-line wiring as well (20.16 fF, netlist/eggtwin_core.spice).
+
+## A read resolved wrong on too coarse a time step
+- Seen: the energy bench at tt, 1.2 V (`signoff sim signoff/eggtwin.toml
+  energy --corner tt` on commit c3b23c1) read four of its eight words wrong:
+  every read of address 0 left Q0 at 0. Its deck ran at ngspice's default
+  step control, with steps of about 0.5 ns through the read; the replica
+  row and the addressed segment, 50 ps apart, landed in one step, and SAE
+  met a 20 mV split.
+- Cause: the solution, not the circuit: the same run folder at trtol=1
+  reads address 0 right (split about 170 mV at SAE, Q0 high 1.2 ns after
+  it). With SAE placed on a split of about 150 mV a read's outcome hangs on
+  tens of picoseconds, which the default step control does not resolve.
