@@ -30,5 +30,11 @@ XR12 RBL VDD RWL CL RQ12 VDD RQB13 VDD VSS eggtwin_bitcell
 XR13 VDD RBL VSS CL VDD RQB13 VDD VDD VSS eggtwin_bitcell
 XR14 RBL VDD RWL CL RQ14 VDD RQB15 VDD VSS eggtwin_bitcell
 XR15 VDD RBL VSS CL VDD RQB15 VDD VDD VSS eggtwin_bitcell
+* three precharges: the replica line swings fully in every read (a bitline
+* only to about 0.4 V below the rail, cut at SAE), and SAE is reset only once
+* the line is back: with one, the line took 13 ns to recharge at sf, 0 C,
+* 0.97 V (the model's block bench) and the next read found SAE still high
 XPRE RBL VDD PREB VDD eggtwin_precharge
+XPRE2 RBL VDD PREB VDD eggtwin_precharge
+XPRE3 RBL VDD PREB VDD eggtwin_precharge
 .ends

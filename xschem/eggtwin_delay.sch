@@ -37,12 +37,14 @@ C {lab_pin.sym} 610 70 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 610 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {0.42/1.0 um: weak, so that the detector's threshold sits high; it
 resets N1 once RBL is precharged, long before the next cycle} 750 5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 230 160 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 230 160 0 0 {name=MP2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 190 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 210 160 0 0 {name=l10 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 250 130 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 160 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {reset only (OUT back high after the precharge); on in standby, so short} 390 125 0 0 0.25 0.25 {}
+T {reset only (OUT back high after the precharge), into the set NAND's and
+the four word selects' gates (about 80 fF): 4 um, or the next read finds SAE
+still high at 0.97 V, sf, 0 C; on in standby, so short} 390 125 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 590 160 0 0 {name=MN2 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 610 130 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 570 160 0 0 {name=l14 sig_type=std_logic lab=N1}

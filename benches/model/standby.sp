@@ -58,6 +58,10 @@ XSSA SDL SDLB YSAE YPREB SQ VSL 0 eggtwin_sense
 + v(xs0.q14)={vdd} v(xs0.qb14)=0 v(xs0.q15)=0 v(xs0.qb15)={vdd}
 .save i(vp) i(vwa) i(vwd0) i(vwdn) i(vco) i(vsl) v(xs0.q14) v(xs0.qb14)
 .control
+* damped trapezoidal integration, as benches/standby.sp: with the plain rule
+* the control's kit flip-flops rang from step to step and the figure at 990 ns
+* read +1.49 uA at tt (the supply taking current back); damped, -1.75 nA
+option xmu=0.4
 tran 10n 1u
 meas tran ip find i(vp) at=990n
 meas tran iwa find i(vwa) at=990n

@@ -39,7 +39,9 @@ datasheet (docs/datasheet.md). What is not met stands in `signoff/pending`.
                                 | RWLB[15:0]    | WSELB[3:0]     |
           +---------------------v---------------v---------+      |
           | 64 x eggtwin_wldrv (NOR2): segment WL[r][c]   |      |
-          | dummy segment WLD -> eggtwin_delay -> CHN     |      |
+          | dummy segment WLD (phase logic); replica row  |      |
+          | RWL -> eggtwin_replica (RBL) -> eggtwin_delay |      |
+          | -> CHN (set of SAE; cuts the WSELB)           |      |
           +----------------------+------------------------+      |
                                  | four segments a row           |
    +-----------------------------v-------------------------------v--+
@@ -57,6 +59,16 @@ wordline (no half-selected cell). Row r = A[5:2]; in coupling mode pair
 p = A[5:3], a read raises the pair's even row, a write both rows. The odd row
 of a pair is the leaf turned by 180 degrees, so one link joins the two
 BL-side nodes and the other the two BLB-side nodes.
+
+A read is timed by a replica bitline (design review R9): a line of sixteen
+of the array's own cells, eight of them wired to hold 0 and raised by a
+replica row (two segment drivers timed by the dummy word select, selected
+in reads), discharges about eight times faster than a read cell's bitline;
+once it is |Vtp| below the rail the chain (eggtwin_delay) and the control's
+set NAND raise SAE, so the data lines split by about 150 mV at every corner
+and in both modes, and the chain's output CHN also cuts the addressed
+segments through their word selects. In coupling mode the replica's pairs
+are linked by CL as the array's are.
 
 ## Results
 

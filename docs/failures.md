@@ -669,3 +669,43 @@ netlist/eggtwin_core.spice).
   reads address 0 right (split about 170 mV at SAE, Q0 high 1.2 ns after
   it). With SAE placed on a split of about 150 mV a read's outcome hangs on
   tens of picoseconds, which the default step control does not resolve.
+
+## Read energy at the hot fast corner (design review R10)
+- Seen: the project row read_energy_all (at most 2 pJ at every corner at its
+  own rail) on the design before the replica: 2.471 pJ at ff_hot, 1.26 V and
+  2.051 pJ at fs_hot (`signoff sim signoff/eggtwin.toml energy`, commit
+  766549a); with the replica and the old cut 2.673 pJ at ff_hot (commit
+  bece709); with the cut at the chain's output 2.517 pJ (commit c3b23c1,
+  default step control).
+- Cause: at ff, 70 C the four slices draw 0.98 pJ a read against 0.68 pJ at
+  tt, 1.2 V: the amplifiers' internal nodes and output stage (input pair
+  6.0/0.3 um and latch 4.0/0.3 and 3.36/0.35 um for offset, 8 um output
+  PMOS), the data lines' precharge and the kick of the amplifier into them,
+  charged at 1.26 V; the control's clock and fourteen registers draw 0.71 pJ.
+  Part of the first figures was a numerical ringing in the quiet half of each
+  cycle (about +-40 uA from step to step on the slices' supply at ff_hot,
+  150 fC a cycle of its net), which trtol=1 removes.
+- Attempts: the replica's earlier SAE (the bitlines swung fully anyway
+  through the slow cut), the cut at the chain's output (array 0.28 to 0.21
+  pJ at tt), the step control at trtol=1 (the ringing gone): 2.445 pJ at
+  ff_hot, 1.953 pJ at tt (commit c3b23c1 with the energy deck at trtol=1).
+  Unmet at ff_hot; listed in signoff/pending with its best figure.
+
+## CI over its core-time budget again (design review R12)
+- Seen: CI on a clean clone of commit c091c78 took 205.5 core-minutes
+  (budget 120, for a 2-core machine within CI's 2 hours).
+- Cause: the cost is each clock edge's device evaluation in the macro decks
+  (rw_coupled 7 runs of about 450 s, rw_normal 5 of 250 s, the access decks,
+  the model's transistor deck, func_tt), not the simulated nanoseconds:
+  cutting idle cycles bought 3 to 5 %.
+- Attempts: samples sized to their figures (sa_offset, rsnm_normal and
+  write_trip 20 a corner; sa_offset's bisection stops at a 1 mV bracket),
+  idle cycles cut, the timing decks end at the last read's CLK fall (about
+  206 to 185 core-minutes, estimated from one run of each bench); device
+  bypass in the read-back and access decks (rw_coupled at sf_cold about 420
+  s against 523 s, figures unchanged) and rw_coupled_own_vdd at ff_hot alone
+  (tt's 1.2 V is func_tt's coupling half). Added at the same time: the model's
+  transistor deck at trtol=1 (design review R11), the energy deck at trtol=1
+  (a correct read needs it) and at four more corners (read_energy_all), one
+  more planted fault. The README gives the measured figure of the last CI;
+  unmet, listed in signoff/pending.
