@@ -22,6 +22,14 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * Device bypass, as rw_coupled (about a fifth of the run's time; the figures
 * are words read and segment levels).
 .options bypass=1
+* Step control: trtol=1, as the access decks. At ngspice's default, CI on a
+* clean clone of commit 6a9bd7a read 14 of 16 words at sf_cold (addresses 27
+* and 41, the three schematic slices): with SAE placed on a split of about
+* 150 mV the steps were too coarse for the race between the replica row and
+* the addressed segment (docs/failures.md, "A read resolved wrong on too
+* coarse a time step"); the same run folder at trtol=3 reads 16 of 16 (343 s,
+* outside CI), and trtol=1 is the access decks' setting.
+.options trtol=1
 .tran 10n {tstop} uic
 .control
 run

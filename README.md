@@ -77,50 +77,58 @@ eggtwin_colio and the drawn bitcell from their extracted netlists (C only;
 every column's cells are the drawn bitcell's) and the other blocks from their
 schematics with estimated wire loads; "schematic" means the drawn cells'
 schematics; "model" the real-number model with parameters from the block
-benches. Run: CI (`.ci/run`) on a clean clone of commit c091c78, read from its
-run folders (`build/signoff/*/spec/`); the datasheet's table is generated
-from the same run. signoff's own table says "met on the schematic" for every
-row of this kind-models configuration, whatever netlists a row simulated.
+benches. Run V: CI (`.ci/run`) on a clean clone of commit 6a9bd7a, read from
+its run folders (`build/signoff/*/spec/`); docs/results.md is generated from
+it. signoff's own table says "met on the schematic" for every row of this
+kind-models configuration, whatever netlists a row simulated. Run V ended
+SIGNOFF FAIL on eggtwin: rw_normal read 14 of 16 words at sf_cold, on ngspice's
+default step control (the same run's access_normal, at trtol=1, split every
+slice by at least 184 mV there); the commits after it run rw_normal at
+trtol=1 (docs/failures.md, "A read resolved wrong on too coarse a time
+step") and change documents only. read_energy_all is open (signoff/pending).
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
 | func_tt: words written and read back at typical, both modes | at least 32 | 32 | tt | extracted |
 | rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | every corner | extracted |
-| rw_coupled_own_vdd (project row): tt 1.2 V, ff_hot 1.26 V | at least 16 | 16 | tt, ff_hot | extracted |
-| rw_normal (project row): normal mode at vddn, 20 MHz | at least 16 | 16 at every corner | every corner | extracted |
-| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 13.46 ns | ss_cold, 1.14 V | extracted |
-| read_1v0 (stretch) | a correct read | correct (53.4 ns) | ss_cold, 1.0 V | extracted |
+| rw_coupled_own_vdd (project row): ff_hot 1.26 V (tt 1.2 V: func_tt's coupling half) | at least 16 | 16 | ff_hot | extracted |
+| rw_normal (project row): normal mode at vddn, 20 MHz | at least 16 | 16 at tt, ss_cold, ff_hot, fs_hot; 14 at sf_cold (default step control; rerun at trtol=1 after run V) | every corner | extracted |
+| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 12.47 ns (Q falling 12.28 ns); was 13.46 ns | ss_cold, 1.14 V | extracted |
+| read_1v0 (stretch) | a correct read | correct (48.1 ns) | ss_cold, 1.0 V | extracted |
 | rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 141.4 mV | sf_cold, the worst | extracted bitcell |
 | margin_ratio | at least 1.2 | 1.229 | tt, 1.2 V | extracted bitcell |
-| rsnm_normal / rsnm_normal_low (project rows): normal-mode read SNM at vddn 1.98 / 1.62 V, the same 50 samples | at least 50 mV | 106.8 mV / 130.8 mV | ff_hot, the worst | extracted bitcell |
+| rsnm_normal / rsnm_normal_low (project rows): normal-mode read SNM at vddn 1.98 / 1.62 V, 20 samples | at least 50 mV | 99.0 mV / 124.3 mV | ff_hot, the worst | extracted bitcell |
 | retention_0v7: pair held at 0.7 V, 20 samples | every sample | every sample at every corner | every corner | extracted, with mismatch |
-| standby_ua / standby_300na (stretch) | at most 1 / 0.3 uA | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023) | ff_hot, 1.26 V, 70 C | extracted |
-| read_energy_pj | at most 2 pJ | 1.877 pJ | tt, 1.2 V | extracted |
-| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 50 samples | at most 50 mV | 23.0 mV | ff_hot, the worst | extracted |
-| split_at_sae_coupled / _normal (project rows) | at least 100 mV | 271.0 mV / 306.3 mV (coupled: 614.3 at ss_cold, 1045.4 at sf_cold) | fs_hot, the least | extracted |
-| write_trip (project row): bitline against two pull-ups, 50 samples | at most 100 mV | 10.7 mV | fs_hot, the worst | extracted |
-| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.014 (coupling) and 0.017 (normal) of the rail, both fs_hot; no bad read or write; highest segment at a PREB or CSEL change 1.5 mV (fs_hot, bound 114) | every corner | extracted |
-| model_access_agree: the model's access time against the transistors | at most 15 % | 8.47 % (ss_cold); 0.39 to 8.47 % | every corner | model against extracted (the transistor side at ngspice's default step control) |
-| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 333.9 mV (fs_hot), 0.948 V, 0.936 V, 0.483 V (sf_cold), 0.023 uA (ff_hot) | every corner | model |
+| standby_ua / standby_300na (stretch), standby_settled (project row) | at most 1 / 0.3 uA; 2 % | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008); largest block's change over the tail 0.11 % | ff_hot, 1.26 V, 70 C | extracted |
+| read_energy_pj | at most 2 pJ | 1.975 pJ (array 0.211, decoder 0.482, control 0.611, slices 0.671) | tt, 1.2 V | extracted |
+| read_energy_all (project row): at the corner's rail | at most 2 pJ | 1.770 (ss_cold), 1.719 (sf_cold), 2.229 (fs_hot), 2.476 pJ (ff_hot): unmet at fs_hot and ff_hot | every corner | extracted |
+| sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 20 samples | at most 50 mV | 17.8 mV | ff_hot, the worst | extracted |
+| split_at_sae_coupled / _normal (project rows): least over both polarities and the four slices | 100 to 250 mV | coupled 147.0 (ss_cold) to 163.8 mV; normal 184.2 (fs_hot) to 207.3 mV (ff_hot); were 271.0 to 1045.4 mV | every corner | extracted |
+| write_trip (project row): bitline against two pull-ups, 20 samples | at most 100 mV | 11.0 mV | fs_hot, the worst | extracted |
+| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.0123 (coupling) and 0.0155 (normal) of the rail, both fs_hot; no bad read or write; highest segment at a PREB or CSEL change 1.5 mV (fs_hot, bound 114) | every corner | extracted |
+| model_access_agree: the model's access time against the transistors (both at trtol=1) | at most 15 % | 3.15 to 6.43 % (tt the most) | every corner | model against extracted |
+| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 193.1 mV (ff_hot), 0.940 V, 0.936 V, 0.483 V (sf_cold), 0.024 uA (ff_hot); the model's split reads about twice the transistors' (signoff/pending: model_split) | every corner | model |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | Icarus, around the model |
 | flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 50 ns, 0, 0, 0 | 50 ns, +4.21 ns, +0.19 ns, 0 | slow and fast, 5 % derate | stock OpenROAD flow, sky130hd |
 | column_rw (column.toml) | at least 4 | 4 at every corner | every corner | extracted |
 | bitcell_rsnm (column.toml) | at least 50 mV | 171.7 mV | sf_cold, the worst | extracted |
-| cell_area | reported | 22.02 um2; column 2235.5 um2 | | drawn layout |
-| planted faults | each caught | odd_row_mirrored (access_ns), halved_pulldown, select_nmos_minimum (through the model), march_count_short; odd_row_unturned_layout (column) | | |
+| cell_area | reported | 22.02 um2; column 2351.8 um2 | | drawn layout |
+| planted faults | each caught | odd_row_mirrored and replica_undischarged (access_ns), halved_pulldown (rsnm_normal), select_nmos_minimum (through the model), march_count_short; odd_row_unturned_layout (column) | | |
 
-CI's cost: that run took 1694 s on 8 cores (`time bash .ci/run`, with
-`CI=true` and an empty HOME, nothing else running; eight runs at once) and
-205.5 core-minutes (the machine's CPU time over the run, from /proc/stat):
-within the 30 minutes, over the 3 hours that CI is given (signoff/pending:
-ci_time). Its parts: tests 19 s, the sign-off's rows 1452 s, the planted
-faults 218 s, the column beside them. The rise from 171 core-minutes (CI on
-commit 6eb681b) comes from the timing benches' finer step control
-(docs/failures.md) and a slower machine: the model bench of that commit at
-ss_cold took 177 s alone against 125 s in its CI. On two cores it is at
-least 103 minutes, within CI's 2 hours; a 2-core machine was not tried. The
-commits after c091c78 change documents, pictures and one comment's place on
-the sense amplifier's sheet, no netlist.
+Access at ss_cold, 1.14 V (run V): 12.47 ns against 13.46 ns before the
+replica; the aim of 10 ns is not reached. CLK to WLEN stays about 7.6 ns
+(the kit's registers and the high-threshold predecoder, with the
+decode-ready replica's margin); a 16x clock buffer, a drawn WLEN inverter
+and wider segment pull-ups were worth 0.8 to 1.1 ns on a read-path deck but
+cost read energy, which has no margin left at tt.
+
+CI's cost: run V took 1849 s on 8 cores (`time bash .ci/run`, `CI=true`,
+an empty HOME, nothing else running; eight runs at once) and 199.8
+core-minutes (the machine's CPU time over the run, from /proc/stat): over
+the 25 minutes on 8 cores and the 120 core-minutes asked (signoff/pending:
+ci_time); on two cores at least 100 minutes, within CI's 2 hours, not tried.
+The rows took 1425 s, the planted faults 404 s. rw_normal at trtol=1 adds
+about 10 core-minutes.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run, run on the tree of
@@ -159,7 +167,8 @@ outside CI; writes `docs/crossings.md`), `make logic` (the controller's
 bench and reset test in Icarus), `make flow` (the controller through the
 kit's stock OpenROAD flow, into `build/flow/`), `make logic-gates` (the logic
 benches on the flow's routed netlist), `make plots` (the datasheet's
-simulations and plots, outside CI), `make mode-change` (the mode-change run
+simulations and plots, outside CI), `make standby-ngspice` (the standby bench
+on the kit's other model set, outside CI), `make mode-change` (the mode-change run
 of the datasheet), `make sheet-pictures` (pictures of the xschem sheets). CI is `.ci/run`: it runs
 `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending`, and fails on a failed test or SIGNOFF FAIL.
@@ -169,7 +178,7 @@ of the datasheet), `make sheet-pictures` (pictures of the xschem sheets). CI is 
 | folder | what |
 |---|---|
 | `xschem/` | leaf cells, one schematic a block, with the reason for each size beside the device |
-| `netlist/` | hand-written levels: `eggtwin_col` (a schematic column with its wire load), `eggtwin_colio` (the drawn column's schematic, no wire load), `eggtwin_core` (and `eggtwin_macro`, the same with a supply pin per block) |
+| `netlist/` | hand-written levels: `eggtwin_col` (a schematic column with its wire load), `eggtwin_colio` (the drawn column's schematic, no wire load), `eggtwin_replica` (the replica bitline that starts the sense-enable chain), `eggtwin_core` (and `eggtwin_macro`, the same with a supply pin per block) |
 | `model/` | `eggtwin.sv`: the real-number model of the macro |
 | `rtl/` | `eggtwin_bist.sv`: the March C- controller |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and the script around it |

@@ -72,55 +72,61 @@ A figure holds at these conditions unless its line names others:
 
 ## Main figures
 
-Run CI: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
-`signoff run signoff/column.toml`) on a clean clone of commit c091c78; both
-configurations SIGNOFF PASS. Each figure is the worst over the corners and
+Run V: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
+`signoff run signoff/column.toml`) on a clean clone of commit 6a9bd7a;
+column SIGNOFF PASS, eggtwin SIGNOFF FAIL on rw_normal at sf_cold (14 of 16
+words on ngspice's default step control; the deck runs at trtol=1 since) and
+with read_energy_all open. Each figure is the worst over the corners and
 samples of its row; every corner and sample is in [results.md](results.md).
 
 | figure (row) | condition | value | limit | view | run |
 |---|---|---|---|---|---|
-| words written and read back, both modes (func_tt) | tt, 16 words at 1.8 V normal and 16 at 1.2 V coupling | 32 | at least 32 | extracted | CI |
-| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | CI |
-| the same at the corner's own vdd (rw_coupled_own_vdd, project row) | tt 1.2 V, ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | CI |
-| words written and read back, normal mode (rw_normal, project row) | every corner, vddn, 20 MHz | 16 of 16 | at least 16 | extracted | CI |
-| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 13.46 ns | at most 20 ns | extracted | CI |
-| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct (53.4 ns in run A, "Timing") | a correct read | extracted | CI |
-| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | CI |
-| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | CI |
-| normal-mode read margin, mean - 3 sigma, 50 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 106.8 / 130.8 mV | at least 50 mV | extracted bitcell | CI |
-| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | CI |
-| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0197 uA (array 0.0086, decoder 0.0035, control 0.0053, slices 0.0023) on the bench before the settled one: its control share was the average of a numerical ringing; the settled bench gives 0.0139 uA (run D, "Standby current") | at most 1 uA (stretch 0.3 uA) | extracted | CI |
-| read energy per access (read_energy_pj) | tt, 1.2 V | 1.877 pJ | at most 2 pJ | extracted | CI |
-| split that the amplifier needs, mean + 3 sigma, 50 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 23.0 mV | at most 50 mV | extracted | CI |
-| data-line split at SAE, least of both polarities (split_at_sae_coupled / _normal, project rows) | every corner; least at fs_hot | 271.0 mV (1.14 V) / 306.3 mV (vddn) | at least 100 mV | extracted | CI |
-| bitline level that flips a coupled pair against two pull-ups, 50 samples (write_trip, project row) | every corner; most at fs_hot | 10.7 mV | at most 100 mV | extracted | CI |
-| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot | 0.014 / 0.017 | at most 0.1 | extracted | CI |
-| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | CI |
-| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 1.5 mV | at most 114 mV | extracted | CI |
-| model's access time against the transistors (model_access_agree, project row) | every corner; most at ss_cold | 8.47 % (0.39 to 8.47 %) | at most 15 % | model against extracted | CI |
-| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 333.9 mV (fs_hot); 0.948 V, 0.936 V, 0.483 V (sf_cold); 0.023 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | CI |
-| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | CI |
-| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | CI |
-| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | CI |
-| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | CI |
-| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | CI |
+| words written and read back, both modes (func_tt) | tt, 16 words at 1.8 V normal and 16 at 1.2 V coupling | 32 | at least 32 | extracted | V |
+| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | V |
+| the same at ff_hot's own vdd (rw_coupled_own_vdd, project row) | ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | V |
+| words written and read back, normal mode (rw_normal, project row) | every corner, vddn, 20 MHz | 16 of 16 but 14 at sf_cold (default step control) | at least 16 | extracted | V |
+| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 12.47 ns | at most 20 ns | extracted | V |
+| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct, 48.1 ns | a correct read | extracted | V |
+| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | V |
+| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | V |
+| normal-mode read margin, mean - 3 sigma, 20 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 99.0 / 124.3 mV | at least 50 mV | extracted bitcell | V |
+| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | V |
+| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008) | at most 1 uA (stretch 0.3 uA) | extracted | V |
+| read energy per access (read_energy_pj) | tt, 1.2 V | 1.975 pJ | at most 2 pJ | extracted | V |
+| read energy at the corner's rail (read_energy_all, project row) | ss_cold, sf_cold, fs_hot, ff_hot | 1.770, 1.719, 2.229, 2.476 pJ | at most 2 pJ | extracted | V (unmet at fs_hot and ff_hot) |
+| split that the amplifier needs, mean + 3 sigma, 20 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 17.8 mV | at most 50 mV | extracted | V |
+| data-line split at SAE, least of both polarities and four slices (split_at_sae_coupled / _normal, project rows) | every corner | 147.0 to 163.8 mV (1.14 V) / 184.2 to 207.3 mV (vddn) | 100 to 250 mV | extracted | V |
+| bitline level against two pull-ups, 20 samples (write_trip, project row) | every corner; most at fs_hot | 11.0 mV | at most 100 mV | extracted | V |
+| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot | 0.0123 / 0.0155 | at most 0.1 | extracted | V |
+| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | V |
+| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 1.5 mV | at most 114 mV | extracted | V |
+| model's access time against the transistors, both at trtol=1 (model_access_agree, project row) | every corner; most at tt | 6.43 % (3.15 to 6.43 %) | at most 15 % | model against extracted | V |
+| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 193.1 mV (ff_hot); 0.940 V, 0.936 V, 0.483 V (sf_cold); 0.024 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | V |
+| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | V |
+| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | V |
+| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | V |
+| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | V |
+| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | V |
 
 ## Timing
 
 One access a clock cycle. CLK rise: the registers capture CE, WE, A, D; the
 bitline precharge releases; the addressed wordline segment rises. A read fires
-the sense amplifiers from a delay chain started by a dummy segment; the result
-is latched onto Q and the wordline is cut. CLK fall: the wordline falls, then
+the sense amplifiers from a chain started by a replica bitline (eight cells of
+fixed data on a line of a bitline's load, raised by a replica row with the
+addressed segment), when the data lines have split by about 150 mV; the same
+signal cuts the addressed segments, and the result is latched onto Q. CLK fall: the wordline falls, then
 the bitlines, data lines and sense amplifiers precharge.
 
 | figure | condition | value | view, run |
 |---|---|---|---|
-| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column | ss, 0 C, 1.14 V, coupling mode | 13.46 ns (Q rising; Q falling 13.25 ns); limit 20 ns | extracted column and bitcell, other blocks schematic, trtol=1; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit b7350fe (the design of c091c78) |
-| the same, against the rail | ss, 0 C | 53.38 ns at 1.0 V (Q falling 51.84 ns), 24.09 ns at 1.07 V, 13.46 ns at 1.14 V, 9.29 ns at 1.2 V, 6.90 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
+| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column, design before the replica bitline | ss, 0 C, 1.14 V, coupling mode | 13.46 ns (Q rising; Q falling 13.25 ns); limit 20 ns | extracted column and bitcell, other blocks schematic, trtol=1; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit b7350fe (the design of c091c78) |
+| read access as above, this design (replica bitline) | ss, 0 C, 1.14 V and 1.0 V | 12.47 ns (Q falling 12.28 ns) at 1.14 V, split at SAE 147.0 / 147.1 mV; 48.09 ns at 1.0 V, split 150.7 / 149.0 mV | extracted, trtol=1; run V (bench access) |
+| the same, against the rail, design before the replica bitline (the curve below) | ss, 0 C | 53.38 ns at 1.0 V (Q falling 51.84 ns), 24.09 ns at 1.07 V, 13.46 ns at 1.14 V, 9.29 ns at 1.2 V, 6.90 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
 | read access at each corner's rail, Q rising then falling, the worse | every corner, coupling mode | see "Real-number model" below (the model bench's transistor side) | extracted column |
 | setup and hold of CE, WE, A, D to CLK rise | every corner | not characterised; the controller launches them at CLK fall (half a cycle of setup and of hold) | |
 
-Below the coupling-mode rail the read slows fast: in run A the data lines'
+On the design before the replica bitline, below the coupling-mode rail the read slowed fast: in run A the data lines'
 split at SAE on the rising read was 957.8 mV at 1.0 V, 803.2 mV at 1.07 V,
 614.3 mV at 1.14 V, 501.4 mV at 1.2 V and 421.3 mV at 1.26 V, every read
 correct; a read at 1.0 V (the stretch row read_1v0) takes 53 ns. The
@@ -345,7 +351,7 @@ compared with the transistors.
 | item | area | view, run |
 |---|---|---|
 | bitcell (7T) | 22.02 um2 (4.70 x 4.685 um) | drawn layout (layout/eggtwin_colio.tcl); `signoff run signoff/column.toml --only lvs` |
-| critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2235.5 um2 (CI on a clean clone of commit c091c78, `signoff run signoff/column.toml`) | drawn layout |
+| critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | 2351.8 um2 (run V, `signoff run signoff/column.toml`; 2235.5 um2 before the data lines were balanced) | drawn layout |
 | macro | not known: only the critical column and the bitcell are drawn; the 256 cells alone take 256 x 22.02 = 5637 um2 | |
 
 ## Full results

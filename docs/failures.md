@@ -669,6 +669,13 @@ netlist/eggtwin_core.spice).
   reads address 0 right (split about 170 mV at SAE, Q0 high 1.2 ns after
   it). With SAE placed on a split of about 150 mV a read's outcome hangs on
   tens of picoseconds, which the default step control does not resolve.
+  The same in rw_normal: CI on a clean clone of commit 6a9bd7a read 14 of
+  16 words at sf_cold (addresses 27 and 41 wrong in the three schematic
+  slices) while that run's access_normal, at trtol=1, split every slice by
+  at least 184 mV there; the rw_normal run folder at trtol=3 reads 16 of 16.
+- Fix: the energy and rw_normal decks at trtol=1, as the access decks
+  (rw_coupled already ran at trtol=3, func_tt at tt reads 32 of 32 at the
+  default).
 
 ## Read energy at the hot fast corner (design review R10)
 - Seen: the project row read_energy_all (at most 2 pJ at every corner at its

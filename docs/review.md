@@ -99,19 +99,19 @@ at sf_cold (docs/failures.md).
 
 The repairs of *Design review of the plan*, section "Review of the second
 and third stages". Run V is CI (`.ci/run`) on a clean clone of commit
-2ad3f5e (@VERDICT@); its figures are read from its run folders and its
+2ad3f5e (column SIGNOFF PASS; eggtwin SIGNOFF FAIL on rw_normal at sf_cold, 14 of 16 words on ngspice's default step control, since run at trtol=1, and read_energy_all open; 1849 s on 8 cores, 199.8 core-minutes); its figures are read from its run folders and its
 per-corner table is docs/results.md. `signoff sim` runs are single benches
 at one corner, from the project root. R17 (a dynamic write margin) belongs
 to the stage that draws the periphery.
 
 | repair | what changed | run | result |
 |---|---|---|---|
-| R9 the sense amplifier not timed by the cell | a replica bitline (netlist/eggtwin_replica.spice: sixteen of the array's cells on a line, eight of them wired to hold 0, linked by CL as the array's pairs) raised by a replica row of two segment drivers selected in reads (RDQB) and timed by the dummy word select; the chain (xschem/eggtwin_delay.sch) a detector at about VDD - \|Vtp\| and a buffer; the SAE set NAND of the control drawn from devices (32/0.18 um standard-threshold PMOS); the wordline cut at the chain's output (CHN into each word select); split rows capped at 250 mV; planted fault replica_undischarged (the replica's cells wired to the other value) on access_ns. Three attempts: docs/failures.md, "Sense timing: a chain that did not follow the cell" | run V: access and access_normal at every corner, the fault's run | @R9@ |
-| access (CLK to WLEN) | not shortened: a 16x clock buffer, a drawn WLEN inverter and 3 um segment pull-ups gave 0.8 to 1.1 ns at ss_cold on the read-path deck but cost read energy, which had no margin left (docs/failures.md, "Read energy at the hot fast corner"); the decode-ready replica keeps a 1.5 ns margin over the predecoder's select edge at ss_cold | run V, access at ss_cold | @ACC@ |
-| R10 read energy | the cut at the chain's output (the bitlines stop at about 0.4 V below the rail instead of 0 V at tt); project row read_energy_all (at most 2 pJ at ss_cold, ff_hot, sf_cold, fs_hot at their rails; tt is read_energy_pj); the energy deck at trtol=1 | run V, energy at every corner | @R10@ |
-| R11 the model's agreement at the access bench's step control | the transistor deck of the model bench (benches/model/macro.sp) at trtol=1, one idle cycle, ending at the last read's CLK fall | `signoff sim signoff/eggtwin.toml model --corner ss_cold` before and after (commits 3dd42f5, 766549a); run V | access_err_pct at ss_cold 8.47 % to 0.91 % on the design before the replica (transistors 14.71 to 13.343 ns, model 13.464 ns); run V: @R11@ |
-| R12 CI cost | samples sized to their figures (sa_offset, rsnm_normal, write_trip 20 a corner; sa_offset's bisection stops at a 1 mV bracket), idle cycles cut, timing decks end at the last read's CLK fall, device bypass in the read-back and access decks, rw_coupled_own_vdd at ff_hot alone; planted faults still caught (odd_row_mirrored on the new access deck, halved_pulldown at 20 samples, write_one_only on rw_normal with `--schematic`: 0 of 16) | run V (`time bash .ci/run`, /proc/stat) | @R12@ |
-| R13 standby settled | the clock stopped for 256 us, each block averaged over the tail's second half and compared with its second quarter (d_*_na, slope_*_na_us, settle_pct), damped trapezoidal integration (xmu=0.4); project row standby_settled (at most 2 %, ff_hot); `make standby-ngspice` runs the deck on the kit's other model set | `signoff sim signoff/eggtwin.toml standby --corner C` at every corner (tree b33ef03, before the replica) and `make standby-ngspice` (tree ab1a2be); run V at ff_hot | settled 2.38 to 13.89 nA at the five corners, every block's change at most 0.30 % of the total; the control's 9.8 nA at 0 C was the average of a numerical ringing; the slow node is N1 of the segment drivers' series pull-ups; the other model set 35.78 nA at ff, 70 C, 1.26 V (31.6 nA in the review, on the old bench); run V: @R13@ |
+| R9 the sense amplifier not timed by the cell | a replica bitline (netlist/eggtwin_replica.spice: sixteen of the array's cells on a line, eight of them wired to hold 0, linked by CL as the array's pairs) raised by a replica row of two segment drivers selected in reads (RDQB) and timed by the dummy word select; the chain (xschem/eggtwin_delay.sch) a detector at about VDD - \|Vtp\| and a buffer; the SAE set NAND of the control drawn from devices (32/0.18 um standard-threshold PMOS); the wordline cut at the chain's output (CHN into each word select); split rows capped at 250 mV; planted fault replica_undischarged (the replica's cells wired to the other value) on access_ns. Three attempts: docs/failures.md, "Sense timing: a chain that did not follow the cell" | run V: access and access_normal at every corner, the fault's run | least split at SAE, both polarities and all four slices: coupling 147.0 (ss_cold) to 163.8 mV, normal 184.2 (fs_hot) to 207.3 mV (were 271.0 to 1045.4 mV); 150.7 / 149.0 mV at ss_cold, 1.0 V; the read-path deck gave 128 to 169 mV at the four crossings at 1.14 V; replica_undischarged caught (access_ns has no value) |
+| access (CLK to WLEN) | not shortened: a 16x clock buffer, a drawn WLEN inverter and 3 um segment pull-ups gave 0.8 to 1.1 ns at ss_cold on the read-path deck but cost read energy, which had no margin left (docs/failures.md, "Read energy at the hot fast corner"); the decode-ready replica keeps a 1.5 ns margin over the predecoder's select edge at ss_cold | run V, access at ss_cold | 12.47 ns at ss_cold, 1.14 V (was 13.46 ns; aim 10 ns not reached): CLK to WLEN about 7.6 ns, WLEN to the segment 1.6 ns, segment to SAE about 1.2 ns, SAE to Q about 1.8 ns (read-path deck, ss_cold) |
+| R10 read energy | the cut at the chain's output (the bitlines stop at about 0.4 V below the rail instead of 0 V at tt); project row read_energy_all (at most 2 pJ at ss_cold, ff_hot, sf_cold, fs_hot at their rails; tt is read_energy_pj); the energy deck at trtol=1 | run V, energy at every corner | read_energy_pj 1.975 pJ at tt (limit 2); read_energy_all 1.770 (ss_cold), 1.719 (sf_cold), 2.229 (fs_hot), 2.476 pJ (ff_hot): unmet at the hot corners, listed in signoff/pending; the aim of 1.2 pJ at tt is not reached |
+| R11 the model's agreement at the access bench's step control | the transistor deck of the model bench (benches/model/macro.sp) at trtol=1, one idle cycle, ending at the last read's CLK fall | `signoff sim signoff/eggtwin.toml model --corner ss_cold` before and after (commits 3dd42f5, 766549a); run V | access_err_pct at ss_cold 8.47 % to 0.91 % on the design before the replica (transistors 14.71 to 13.343 ns, model 13.464 ns); run V: 3.15 to 6.43 % at the five corners (ss_cold 3.15 %: model 12.862 ns, transistors 12.469 ns) |
+| R12 CI cost | samples sized to their figures (sa_offset, rsnm_normal, write_trip 20 a corner; sa_offset's bisection stops at a 1 mV bracket), idle cycles cut, timing decks end at the last read's CLK fall, device bypass in the read-back and access decks, rw_coupled_own_vdd at ff_hot alone; planted faults still caught (odd_row_mirrored on the new access deck, halved_pulldown at 20 samples, write_one_only on rw_normal with `--schematic`: 0 of 16) | run V (`time bash .ci/run`, /proc/stat) | 1849 s on 8 cores and 199.8 core-minutes: over both budgets (25 minutes, 120 core-minutes); signoff/pending ci_time, attempts in docs/failures.md |
+| R13 standby settled | the clock stopped for 256 us, each block averaged over the tail's second half and compared with its second quarter (d_*_na, slope_*_na_us, settle_pct), damped trapezoidal integration (xmu=0.4); project row standby_settled (at most 2 %, ff_hot); `make standby-ngspice` runs the deck on the kit's other model set | `signoff sim signoff/eggtwin.toml standby --corner C` at every corner (tree b33ef03, before the replica) and `make standby-ngspice` (tree ab1a2be); run V at ff_hot | settled 2.38 to 13.89 nA at the five corners, every block's change at most 0.30 % of the total; the control's 9.8 nA at 0 C was the average of a numerical ringing; the slow node is N1 of the segment drivers' series pull-ups; the other model set 35.78 nA at ff, 70 C, 1.26 V (31.6 nA in the review, on the old bench); run V: 0.0150 uA at ff_hot (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008), largest block's change 0.11 % |
 | R14 datasheet | docs/datasheet.md carries pins, conditions, main figures with their run and view, curves, timing and what is not verified; the per-corner table is docs/results.md, written whole by scripts/datasheet.py (its header gives the command and runs) | `make test` (tests/test_datasheet.py); results.md regenerated from run V | datasheet 22 KB (was 161 KB) |
 | R15 wire loads of the schematic columns | CWBL/CWBLB 16.7/17.2 fF to 2.34/2.34 fF, the drawn column's extracted BL/BLB (15.86/15.87 fF) less sixteen cells' own (8 x (0.874 + 0.817) = 13.53 fF); slices 1 to 3 carry the drawn slice's data-line wiring (5 + 15.16 fF) | `signoff run signoff/column.toml -j 2` (commit 412f79a) and `signoff sim signoff/eggtwin.toml access --corner tt` (commit 4118a07) | the least split came from the drawn slice again (schematic slices 690 against the drawn 421 mV before the data-line load was added) |
-| R16 balance of the drawn column | layout/eggtwin_colio.tcl: array on the amplifier's axis, rows A and B mirrored, mirror-image nets on shared tracks, equal drops, PREB dropped on both sides, DL's stubs matched, a VDDA and a VSS strap alike on each side | `signoff run signoff/column.toml -j 2` (SIGNOFF PASS) and the access bench at tt, commit 4118a07 | DL/DLB 15.156/15.161 fF (were 13.97/16.02), to VSS 3.242/3.272 (were 1.81/2.97); BL/BLB 15.864/15.865 fF (were 16.67/17.49); drawn slice 424.7/420.6 mV reading 1111/0000 at tt, 1.14 V (were 372.1/424.2) with the chain of that time; run V: @R16@ |
+| R16 balance of the drawn column | layout/eggtwin_colio.tcl: array on the amplifier's axis, rows A and B mirrored, mirror-image nets on shared tracks, equal drops, PREB dropped on both sides, DL's stubs matched, a VDDA and a VSS strap alike on each side | `signoff run signoff/column.toml -j 2` (SIGNOFF PASS) and the access bench at tt, commit 4118a07 | DL/DLB 15.156/15.161 fF (were 13.97/16.02), to VSS 3.242/3.272 (were 1.81/2.97); BL/BLB 15.864/15.865 fF (were 16.67/17.49); drawn slice 424.7/420.6 mV reading 1111/0000 at tt, 1.14 V (were 372.1/424.2) with the chain of that time; run V: least split over the four slices 147.0 / 147.1 mV for the two polarities at ss_cold (the drawn slice and the schematic ones alike) |
