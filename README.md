@@ -128,7 +128,7 @@ core-minutes (the machine's CPU time over the run, from /proc/stat): over
 the 25 minutes on 8 cores and the 120 core-minutes asked (signoff/pending:
 ci_time); on two cores at least 100 minutes, within CI's 2 hours, not tried.
 The rows took 1425 s, the planted faults 404 s. rw_normal at trtol=1 adds
-about 10 core-minutes.
+about 20 core-minutes (525 s a run at sf_cold against about 250 s).
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run, run on the tree of
