@@ -6,7 +6,9 @@ S {}
 E {}
 T {eggtwin_ctrl: input registers, decode-ready replica, phase logic,
 read-done latch, sense-enable gating and the CL buffer. Kit cells
-(sky130_fd_sc_hd), whose PMOS are high-threshold: little standby current.} -200 -130 0 0 0.35 0.35 {}
+(sky130_fd_sc_hd), whose PMOS are high-threshold: little standby current;
+the latch's set NAND (SAE) is drawn from devices, since it lies on the
+read path after the replica (below).} -200 -130 0 0 0.35 0.35 {}
 T {Kit cells: VGND = VSS, VNB = VSS, VPB = VDD, VPWR = VDD} -200 -40 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=CE}
