@@ -13,55 +13,55 @@ its own corner or rail says so in its text).
 
 | command | printed |
 |---|---|
-| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_ss_cold_temp70_vdd1.14` | access ss_cold temp=70.0 vdd=1.14: edge6_t_access_ns=8.3065, edge6_read_ok=1, edge6_split_mv=276.43, edge8_t_access_ns=8.2755, edge8_read_ok=1, edge8_split_mv=308.79, t_access_ns=8.3065, read_ok=1, split_mv=276.43; row access_ns, met on the schematic: 8.3065 ns (at most 20) at ss_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 276.43 mV (at least 100) at ss_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_ss_cold_temp70_vdd1.26` | access ss_cold temp=70.0 vdd=1.26: edge6_t_access_ns=5.4077, edge6_read_ok=1, edge6_split_mv=287.59, edge8_t_access_ns=5.3966, edge8_read_ok=1, edge8_split_mv=317.77, t_access_ns=5.4077, read_ok=1, split_mv=287.59; row access_ns, met on the schematic: 5.4077 ns (at most 20) at ss_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 287.59 mV (at least 100) at ss_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.14` | sa_offset ss_cold temp=70.0 vdd=1.14 mismatch: qend=-0.016207..1.14(sigma 0.567), tsae=3.0532e-09..3.1104e-09(sigma 1.65e-11), splitv=-0.012756..0.66557(sigma 0.168), sa_need0_mv=-12.736..19.598(sigma 10.4), sa_need1_mv=-19.598..12.736(sigma 10.4), sa_offset_mv=0.2347..19.598(sigma 5.97); row sa_offset, met on the schematic: 27.11411 mV (at most 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -8.7142 to 27.114 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.26` | sa_offset ss_cold temp=70.0 vdd=1.26 mismatch: qend=-3.5188e-08..1.26(sigma 0.622), tsae=2.9595e-09..2.9942e-09(sigma 9.81e-12), splitv=-0.014158..0.99765(sigma 0.287), sa_need0_mv=-13.804..20.408(sigma 10.8), sa_need1_mv=-20.408..13.804(sigma 10.8), sa_offset_mv=0.85835..20.408(sigma 6.48); row sa_offset, met on the schematic: 29.14711 mV (at most 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.7403 to 29.147 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_ss_cold_temp70_vdd1.14` | write_trip ss_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=5.4917..6.103(sigma 0.208), wt_dl_mv=2.6145..2.9823(sigma 0.119), wt_node_mv=7.102..7.7955(sigma 0.239); row write_trip, met on the schematic: 6.102961 mV (at most 100) at ss_cold temp=70.0 vdd=1.14 sample 3; 10 values from 5.4917 to 6.103 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_ss_cold_temp70_vdd1.26` | write_trip ss_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=8.5072..9.2171(sigma 0.239), wt_dl_mv=4.0744..4.4934(sigma 0.136), wt_node_mv=10.948..11.724(sigma 0.272); row write_trip, met on the schematic: 9.2171 mV (at most 100) at ss_cold temp=70.0 vdd=1.26 sample 3; 10 values from 8.5072 to 9.2171 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_ss_cold_temp70_vdd1.14` | rsnm ss_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=197.13..228.53(sigma 11.2), snm_coupled_lobe2_mv=211.67..245.84(sigma 9.95), snm_coupled_mv=197.13..224.41(sigma 9.77), snm_normal_lobe1_mv=160.59..191.49(sigma 11.6), snm_normal_lobe2_mv=174.08..208.09(sigma 10.9), snm_normal_mv=160.59..188.69(sigma 9.44), snm_ratio=1.1853..1.2628(sigma 0.0238); rsnm ss_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=220.51, snm_coupled_lobe2_mv=220.51, snm_coupled_mv=220.51, snm_normal_lobe1_mv=186.33, snm_normal_lobe2_mv=186.33, snm_normal_mv=186.33, snm_ratio=1.1834; row rsnm_coupled, met: 185.0013 mV (at least 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 185 to 243.64; row margin_ratio, missed: 1.183393 x (at least 1.2) at ss_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_ss_cold_temp70_vdd1.26` | rsnm ss_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=224.57..258.7(sigma 11.4), snm_coupled_lobe2_mv=240.23..273.17(sigma 9.47), snm_coupled_mv=224.57..252.61(sigma 9.68), snm_normal_lobe1_mv=176.81..210.32(sigma 11.9), snm_normal_lobe2_mv=191.41..225.52(sigma 10.7), snm_normal_mv=176.81..205.35(sigma 9.67), snm_ratio=1.2235..1.2912(sigma 0.0221); rsnm ss_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=249.53, snm_coupled_lobe2_mv=249.53, snm_coupled_mv=249.53, snm_normal_lobe1_mv=203.67, snm_normal_lobe2_mv=203.67, snm_normal_mv=203.67, snm_ratio=1.2252; row rsnm_coupled, met: 214.1082 mV (at least 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 214.11 to 272.19; row margin_ratio, met: 1.225184 x (at least 1.2) at ss_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_ss_cold_temp70_vdd1.14` | retention ss_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1408..1.1411(sigma 8.23e-05), qb=-0.00069386..0.00037935(sigma 0.000431), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_ss_cold_temp70_vdd1.26` | retention ss_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2601..1.2602(sigma 1.71e-05), qb=-0.00021078..0.00035579(sigma 0.000183), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_ss_cold_temp70_vddn1.62` | access_normal ss_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.553, edge6_read_ok=1, edge6_split_mv=307.9, edge8_t_access_ns=2.5676, edge8_read_ok=1, edge8_split_mv=354.28, t_access_ns=2.5676, read_ok=1, split_mv=307.9; row split_at_sae_normal, met on the schematic: 307.9 mV (at least 100) at ss_cold temp=70.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_ss_cold_temp70_vddn1.98` | access_normal ss_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.7361, edge6_read_ok=1, edge6_split_mv=349.09, edge8_t_access_ns=1.743, edge8_read_ok=1, edge8_split_mv=410.55, t_access_ns=1.743, read_ok=1, split_mv=349.09; row split_at_sae_normal, met on the schematic: 349.09 mV (at least 100) at ss_cold temp=70.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ss_cold --at temp=70 --samples 10 -j 6 --out build/crossings/rsnm_normal_ss_cold_temp70` | rsnm_normal ss_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=179.53..229.35(sigma 15.5), snm_normal_hi_lobe2_mv=200.62..238.56(sigma 11.6), snm_normal_hi_mv=179.53..225.88(sigma 12.5), snm_normal_lo_lobe1_mv=196.6..239.7(sigma 13.8), snm_normal_lo_lobe2_mv=215.03..251.22(sigma 11), snm_normal_lo_mv=196.6..234.75(sigma 11); row rsnm_normal, met: 167.5691 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 167.57 to 242.44; row rsnm_normal_low, met: 185.3684 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 185.37 to 251.47 |
-| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_sf_cold_temp70_vdd1.14` | access sf_cold temp=70.0 vdd=1.14: edge6_t_access_ns=6.7914, edge6_read_ok=1, edge6_split_mv=503.21, edge8_t_access_ns=6.6837, edge8_read_ok=1, edge8_split_mv=561.91, t_access_ns=6.7914, read_ok=1, split_mv=503.21; row access_ns, met on the schematic: 6.7914 ns (at most 20) at sf_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 503.21 mV (at least 100) at sf_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_sf_cold_temp70_vdd1.26` | access sf_cold temp=70.0 vdd=1.26: edge6_t_access_ns=4.4206, edge6_read_ok=1, edge6_split_mv=427.28, edge8_t_access_ns=4.3617, edge8_read_ok=1, edge8_split_mv=480.18, t_access_ns=4.4206, read_ok=1, split_mv=427.28; row access_ns, met on the schematic: 4.4206 ns (at most 20) at sf_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 427.28 mV (at least 100) at sf_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.14` | sa_offset sf_cold temp=70.0 vdd=1.14 mismatch: qend=-3.404e-08..1.14(sigma 0.571), tsae=2.9912e-09..3.0217e-09(sigma 9.22e-12), splitv=-0.013421..0.99187(sigma 0.288), sa_need0_mv=-13.814..20.086(sigma 10.9), sa_need1_mv=-20.086..13.814(sigma 10.9), sa_offset_mv=0.17943..20.086(sigma 6.39); row sa_offset, met on the schematic: 28.80571 mV (at most 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -9.5415 to 28.806 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.26` | sa_offset sf_cold temp=70.0 vdd=1.26 mismatch: qend=-5.3137e-09..1.26(sigma 0.627), tsae=2.915e-09..2.9364e-09(sigma 6.22e-12), splitv=-0.014899..1.2126(sigma 0.367), sa_need0_mv=-14.572..21.414(sigma 11.8), sa_need1_mv=-21.414..14.572(sigma 11.8), sa_offset_mv=0.98566..21.414(sigma 6.84); row sa_offset, met on the schematic: 31.10721 mV (at most 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.9528 to 31.107 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_sf_cold_temp70_vdd1.14` | write_trip sf_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=3.328..3.6987(sigma 0.141), wt_dl_mv=1.6123..1.8686(sigma 0.0817), wt_node_mv=4.162..4.686(sigma 0.172); row write_trip, met on the schematic: 3.69867 mV (at most 100) at sf_cold temp=70.0 vdd=1.14 sample 4; 10 values from 3.328 to 3.6987 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_sf_cold_temp70_vdd1.26` | write_trip sf_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=5.9081..6.3898(sigma 0.179), wt_dl_mv=2.8843..3.2105(sigma 0.104), wt_node_mv=7.4291..8.0801(sigma 0.216); row write_trip, met on the schematic: 6.389842 mV (at most 100) at sf_cold temp=70.0 vdd=1.26 sample 4; 10 values from 5.9081 to 6.3898 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_sf_cold_temp70_vdd1.14` | rsnm sf_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=137.27..172.51(sigma 11.1), snm_coupled_lobe2_mv=153.96..181.26(sigma 8.21), snm_coupled_mv=137.27..167.99(sigma 9.46), snm_normal_lobe1_mv=93.902..129.53(sigma 11.8), snm_normal_lobe2_mv=109.76..140.68(sigma 9.58), snm_normal_mv=93.902..122.95(sigma 9.55), snm_ratio=1.3424..1.4757(sigma 0.044); rsnm sf_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=163.37, snm_coupled_lobe2_mv=163.37, snm_coupled_mv=163.37, snm_normal_lobe1_mv=120.87, snm_normal_lobe2_mv=120.87, snm_normal_mv=120.87, snm_ratio=1.3516; row rsnm_coupled, met: 128.3591 mV (at least 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 128.36 to 185.14; row margin_ratio, met: 1.351631 x (at least 1.2) at sf_cold temp=70.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_sf_cold_temp70_vdd1.26` | rsnm sf_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=160.99..198.35(sigma 11.6), snm_coupled_lobe2_mv=178.96..205.59(sigma 8.15), snm_coupled_mv=160.99..194.5(sigma 9.71), snm_normal_lobe1_mv=106.53..144.19(sigma 12.1), snm_normal_lobe2_mv=123.25..154.31(sigma 9.52), snm_normal_mv=106.53..137.98(sigma 9.75), snm_ratio=1.3907..1.5197(sigma 0.0435); rsnm sf_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=188.2, snm_coupled_lobe2_mv=188.2, snm_coupled_mv=188.2, snm_normal_lobe1_mv=134.47, snm_normal_lobe2_mv=134.47, snm_normal_mv=134.47, snm_ratio=1.3995; row rsnm_coupled, met: 152.5714 mV (at least 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 152.57 to 210.83; row margin_ratio, met: 1.399549 x (at least 1.2) at sf_cold temp=70.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_sf_cold_temp70_vdd1.14` | retention sf_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1411..1.1414(sigma 0.000122), qb=-0.00078079..0.00066515(sigma 0.000484), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_sf_cold_temp70_vdd1.26` | retention sf_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2601..1.2602(sigma 1.74e-05), qb=-0.00030391..7.9513e-05(sigma 0.000119), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_sf_cold_temp70_vddn1.62` | access_normal sf_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.1219, edge6_read_ok=1, edge6_split_mv=342.28, edge8_t_access_ns=2.1081, edge8_read_ok=1, edge8_split_mv=403.08, t_access_ns=2.1219, read_ok=1, split_mv=342.28; row split_at_sae_normal, met on the schematic: 342.28 mV (at least 100) at sf_cold temp=70.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_sf_cold_temp70_vddn1.98` | access_normal sf_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.4689, edge6_read_ok=1, edge6_split_mv=383.22, edge8_t_access_ns=1.4674, edge8_read_ok=1, edge8_split_mv=460.93, t_access_ns=1.4689, read_ok=1, split_mv=383.22; row split_at_sae_normal, met on the schematic: 383.22 mV (at least 100) at sf_cold temp=70.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner sf_cold --at temp=70 --samples 10 -j 6 --out build/crossings/rsnm_normal_sf_cold_temp70` | rsnm_normal sf_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=96.271..147.65(sigma 15.7), snm_normal_hi_lobe2_mv=118.18..154.57(sigma 11.3), snm_normal_hi_mv=96.271..145.06(sigma 12.8), snm_normal_lo_lobe1_mv=118.78..164.58(sigma 14.1), snm_normal_lo_lobe2_mv=138.55..172.74(sigma 10.4), snm_normal_lo_mv=118.78..160.48(sigma 11.3); row rsnm_normal, met: 84.52457 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 84.525 to 161.23; row rsnm_normal_low, met: 108.3224 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 108.32 to 176.24 |
-| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_ff_hot_temp0_vdd1.14` | access ff_hot temp=0.0 vdd=1.14: edge6_t_access_ns=5.6662, edge6_read_ok=1, edge6_split_mv=473.43, edge8_t_access_ns=5.6241, edge8_read_ok=1, edge8_split_mv=535.43, t_access_ns=5.6662, read_ok=1, split_mv=473.43; row access_ns, met on the schematic: 5.6662 ns (at most 20) at ff_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 473.43 mV (at least 100) at ff_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_ff_hot_temp0_vdd1.26` | access ff_hot temp=0.0 vdd=1.26: edge6_t_access_ns=3.6748, edge6_read_ok=1, edge6_split_mv=409.2, edge8_t_access_ns=3.6532, edge8_read_ok=1, edge8_split_mv=443.68, t_access_ns=3.6748, read_ok=1, split_mv=409.2; row access_ns, met on the schematic: 3.6748 ns (at most 20) at ff_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 409.2 mV (at least 100) at ff_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.14` | sa_offset ff_hot temp=0.0 vdd=1.14 mismatch: qend=-1.1167e-08..1.14(sigma 0.571), tsae=2.9383e-09..2.9715e-09(sigma 9.44e-12), splitv=-0.013588..1.0338(sigma 0.3), sa_need0_mv=-11.953..19.703(sigma 10.4), sa_need1_mv=-19.703..11.953(sigma 10.4), sa_offset_mv=0.61451..19.703(sigma 5.91); row sa_offset, met on the schematic: 26.99951 mV (at most 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -8.4899 to 27 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.26` | sa_offset ff_hot temp=0.0 vdd=1.26 mismatch: qend=-1.6799e-08..1.26(sigma 0.631), tsae=2.8838e-09..2.9058e-09(sigma 6.16e-12), splitv=-0.014867..1.2451(sigma 0.384), sa_need0_mv=-13.713..20.736(sigma 11.1), sa_need1_mv=-20.736..13.713(sigma 11.1), sa_offset_mv=0.66409..20.736(sigma 6.45); row sa_offset, met on the schematic: 29.31595 mV (at most 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.3754 to 29.316 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_ff_hot_temp0_vdd1.14` | write_trip ff_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=2.5327..2.8803(sigma 0.132), wt_dl_mv=1.2253..1.4655(sigma 0.0764), wt_node_mv=3.1555..3.6524(sigma 0.162); row write_trip, met on the schematic: 2.880274 mV (at most 100) at ff_hot temp=0.0 vdd=1.14 sample 4; 10 values from 2.5327 to 2.8803 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_ff_hot_temp0_vdd1.26` | write_trip ff_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=5.0409..5.5033(sigma 0.175), wt_dl_mv=2.465..2.7837(sigma 0.102), wt_node_mv=6.3129..6.9553(sigma 0.211); row write_trip, met on the schematic: 5.503268 mV (at most 100) at ff_hot temp=0.0 vdd=1.26 sample 4; 10 values from 5.0409 to 5.5033 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_ff_hot_temp0_vdd1.14` | rsnm ff_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=164.47..195.8(sigma 10.8), snm_coupled_lobe2_mv=179.1..210.42(sigma 9.16), snm_coupled_mv=164.47..190.67(sigma 9.32), snm_normal_lobe1_mv=124.7..155.78(sigma 11.4), snm_normal_lobe2_mv=138.41..171.11(sigma 10.4), snm_normal_mv=124.7..152.7(sigma 9.37), snm_ratio=1.2487..1.3446(sigma 0.0318); rsnm ff_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=187.94, snm_coupled_lobe2_mv=187.94, snm_coupled_mv=187.94, snm_normal_lobe1_mv=150.11, snm_normal_lobe2_mv=150.11, snm_normal_mv=150.11, snm_ratio=1.252; row rsnm_coupled, met: 153.593 mV (at least 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 153.59 to 209.5; row margin_ratio, met: 1.252036 x (at least 1.2) at ff_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_ff_hot_temp0_vdd1.26` | rsnm ff_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=194.54..227.97(sigma 10.8), snm_coupled_lobe2_mv=209.99..239.47(sigma 8.59), snm_coupled_mv=194.54..221.01(sigma 9.14), snm_normal_lobe1_mv=141.92..174.4(sigma 11.5), snm_normal_lobe2_mv=156.23..188.56(sigma 10.2), snm_normal_mv=141.92..169.98(sigma 9.41), snm_ratio=1.2973..1.3914(sigma 0.031); rsnm ff_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=219.05, snm_coupled_lobe2_mv=219.05, snm_coupled_mv=219.05, snm_normal_lobe1_mv=167.83, snm_normal_lobe2_mv=167.83, snm_normal_mv=167.83, snm_ratio=1.3052; row rsnm_coupled, met: 185.2151 mV (at least 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 185.22 to 240.05; row margin_ratio, met: 1.305167 x (at least 1.2) at ff_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_ff_hot_temp0_vdd1.14` | retention ff_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1403..1.1405(sigma 5.92e-05), qb=-0.00019289..0.00066637(sigma 0.000253), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_ff_hot_temp0_vdd1.26` | retention ff_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 4.84e-06), qb=7.8117e-06..2.7276e-05(sigma 5.26e-06), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_ff_hot_temp0_vddn1.62` | access_normal ff_hot temp=0.0 vddn=1.62: edge6_t_access_ns=1.7833, edge6_read_ok=1, edge6_split_mv=343.09, edge8_t_access_ns=1.7767, edge8_read_ok=1, edge8_split_mv=406.03, t_access_ns=1.7833, read_ok=1, split_mv=343.09; row split_at_sae_normal, met on the schematic: 343.09 mV (at least 100) at ff_hot temp=0.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_ff_hot_temp0_vddn1.98` | access_normal ff_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.2411, edge6_read_ok=1, edge6_split_mv=390.16, edge8_t_access_ns=1.237, edge8_read_ok=1, edge8_split_mv=473.36, t_access_ns=1.2411, read_ok=1, split_mv=390.16; row split_at_sae_normal, met on the schematic: 390.16 mV (at least 100) at ff_hot temp=0.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ff_hot --at temp=0 --samples 10 -j 6 --out build/crossings/rsnm_normal_ff_hot_temp0` | rsnm_normal ff_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=165.31..212.47(sigma 14.9), snm_normal_hi_lobe2_mv=185.38..222.02(sigma 11.3), snm_normal_hi_mv=165.31..209.45(sigma 11.9), snm_normal_lo_lobe1_mv=175.08..215.14(sigma 13.1), snm_normal_lo_lobe2_mv=192.41..226.98(sigma 10.5), snm_normal_lo_mv=175.08..210.2(sigma 10.3); row rsnm_normal, met: 153.9881 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 153.99 to 225.44; row rsnm_normal_low, met: 164.5569 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 164.56 to 226.64 |
-| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.14 --samples 0 -j 6 --out build/crossings/access_fs_hot_temp0_vdd1.14` | access fs_hot temp=0.0 vdd=1.14: edge6_t_access_ns=7.1528, edge6_read_ok=1, edge6_split_mv=272.41, edge8_t_access_ns=7.1518, edge8_read_ok=1, edge8_split_mv=297.67, t_access_ns=7.1528, read_ok=1, split_mv=272.41; row access_ns, met on the schematic: 7.1528 ns (at most 20) at fs_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 272.41 mV (at least 100) at fs_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.26 --samples 0 -j 6 --out build/crossings/access_fs_hot_temp0_vdd1.26` | access fs_hot temp=0.0 vdd=1.26: edge6_t_access_ns=4.5333, edge6_read_ok=1, edge6_split_mv=289.45, edge8_t_access_ns=4.5412, edge8_read_ok=1, edge8_split_mv=319.07, t_access_ns=4.5412, read_ok=1, split_mv=289.45; row access_ns, met on the schematic: 4.5412 ns (at most 20) at fs_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 289.45 mV (at least 100) at fs_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.14` | sa_offset fs_hot temp=0.0 vdd=1.14 mismatch: qend=-5.2264e-08..1.14(sigma 0.573), tsae=2.9996e-09..3.0803e-09(sigma 2.23e-11), splitv=-0.012986..0.63685(sigma 0.154), sa_need0_mv=-10.274..19.806(sigma 9.77), sa_need1_mv=-19.806..10.274(sigma 9.77), sa_offset_mv=0.99916..19.806(sigma 5.87); row sa_offset, met on the schematic: 26.52335 mV (at most 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -8.696 to 26.523 |
-| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.26` | sa_offset fs_hot temp=0.0 vdd=1.26 mismatch: qend=-6.0154e-08..1.26(sigma 0.632), tsae=2.9241e-09..2.9639e-09(sigma 1.1e-11), splitv=-0.014243..1.0532(sigma 0.302), sa_need0_mv=-12.257..20.305(sigma 10.5), sa_need1_mv=-20.305..12.257(sigma 10.5), sa_offset_mv=0.87767..20.305(sigma 6.24); row sa_offset, met on the schematic: 28.21637 mV (at most 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -9.2153 to 28.216 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/write_trip_fs_hot_temp0_vdd1.14` | write_trip fs_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=4.8436..5.5066(sigma 0.221), wt_dl_mv=2.3029..2.6915(sigma 0.126), wt_node_mv=6.3211..7.0468(sigma 0.251); row write_trip, met on the schematic: 5.506648 mV (at most 100) at fs_hot temp=0.0 vdd=1.14 sample 3; 10 values from 4.8436 to 5.5066 |
-| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/write_trip_fs_hot_temp0_vdd1.26` | write_trip fs_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=7.8997..8.648(sigma 0.25), wt_dl_mv=3.7953..4.2359(sigma 0.143), wt_node_mv=10.191..11.004(sigma 0.284); row write_trip, met on the schematic: 8.648039 mV (at most 100) at fs_hot temp=0.0 vdd=1.26 sample 3; 10 values from 7.8997 to 8.648 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/rsnm_fs_hot_temp0_vdd1.14` | rsnm fs_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=210.69..241.02(sigma 11.4), snm_coupled_lobe2_mv=225.64..262.36(sigma 10.8), snm_coupled_mv=210.69..240.39(sigma 10.3), snm_normal_lobe1_mv=184.29..214.38(sigma 11.4), snm_normal_lobe2_mv=198.05..232.22(sigma 11.1), snm_normal_mv=184.29..213.32(sigma 9.28), snm_ratio=1.118..1.1944(sigma 0.0236); rsnm fs_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=233.83, snm_coupled_lobe2_mv=233.83, snm_coupled_mv=233.83, snm_normal_lobe1_mv=210.42, snm_normal_lobe2_mv=210.42, snm_normal_mv=210.42, snm_ratio=1.1112; row rsnm_coupled, met: 197.4402 mV (at least 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 197.44 to 259.15; row margin_ratio, missed: 1.111211 x (at least 1.2) at fs_hot temp=0.0 vdd=1.14 |
-| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/rsnm_fs_hot_temp0_vdd1.26` | rsnm fs_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=244.02..274.9(sigma 11.3), snm_coupled_lobe2_mv=258.22..294.25(sigma 10.5), snm_coupled_mv=244.02..272.45(sigma 9.91), snm_normal_lobe1_mv=205.29..236.09(sigma 11.5), snm_normal_lobe2_mv=219.1..253.49(sigma 11.1), snm_normal_mv=205.29..234.23(sigma 9.45), snm_ratio=1.1563..1.2251(sigma 0.0215); rsnm fs_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=266.82, snm_coupled_lobe2_mv=266.82, snm_coupled_mv=266.82, snm_normal_lobe1_mv=231.45, snm_normal_lobe2_mv=231.45, snm_normal_mv=231.45, snm_ratio=1.1528; row rsnm_coupled, met: 231.2513 mV (at least 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 231.25 to 290.71; row margin_ratio, missed: 1.152821 x (at least 1.2) at fs_hot temp=0.0 vdd=1.26 |
-| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 6 --out build/crossings/retention_fs_hot_temp0_vdd1.14` | retention fs_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1401..1.1402(sigma 2.83e-05), qb=-0.00041904..0.00026444(sigma 0.000227), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 6 --out build/crossings/retention_fs_hot_temp0_vdd1.26` | retention fs_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 6.75e-07), qb=-3.1984e-05..0.00019149(sigma 6.56e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.62 --samples 0 -j 6 --out build/crossings/access_normal_fs_hot_temp0_vddn1.62` | access_normal fs_hot temp=0.0 vddn=1.62: edge6_t_access_ns=2.0871, edge6_read_ok=1, edge6_split_mv=316.72, edge8_t_access_ns=2.0914, edge8_read_ok=1, edge8_split_mv=362.42, t_access_ns=2.0914, read_ok=1, split_mv=316.72; row split_at_sae_normal, met on the schematic: 316.72 mV (at least 100) at fs_hot temp=0.0 vddn=1.62 |
-| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.98 --samples 0 -j 6 --out build/crossings/access_normal_fs_hot_temp0_vddn1.98` | access_normal fs_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.4049, edge6_read_ok=1, edge6_split_mv=355.31, edge8_t_access_ns=1.4078, edge8_read_ok=1, edge8_split_mv=417.2, t_access_ns=1.4078, read_ok=1, split_mv=355.31; row split_at_sae_normal, met on the schematic: 355.31 mV (at least 100) at fs_hot temp=0.0 vddn=1.98 |
-| `signoff sim signoff/eggtwin.toml rsnm_normal --corner fs_hot --at temp=0 --samples 10 -j 6 --out build/crossings/rsnm_normal_fs_hot_temp0` | rsnm_normal fs_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=245.18..290.1(sigma 14.5), snm_normal_hi_lobe2_mv=264.1..302.54(sigma 11.8), snm_normal_hi_mv=245.18..286.15(sigma 11.6), snm_normal_lo_lobe1_mv=247.16..284.42(sigma 12.8), snm_normal_lo_lobe2_mv=263.07..299.54(sigma 11.3), snm_normal_lo_mv=247.16..278.73(sigma 10.2); row rsnm_normal, met: 233.3353 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 233.34 to 302.86; row rsnm_normal_low, met: 235.3125 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 235.31 to 296.63 |
+| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.14 --samples 0 -j 3 --out build/crossings/access_ss_cold_temp70_vdd1.14` | access ss_cold temp=70.0 vdd=1.14: edge6_t_access_ns=7.8667, edge6_read_ok=1, edge6_split_mv=153.83, edge8_t_access_ns=7.885, edge8_read_ok=1, edge8_split_mv=154.58, t_access_ns=7.885, read_ok=1, split_mv=153.83; row access_ns, met on the schematic: 7.885 ns (at most 20) at ss_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 153.83 mV (at least 100, at most 250) at ss_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner ss_cold --at temp=70 --at vdd=1.26 --samples 0 -j 3 --out build/crossings/access_ss_cold_temp70_vdd1.26` | access ss_cold temp=70.0 vdd=1.26: edge6_t_access_ns=5.1649, edge6_read_ok=1, edge6_split_mv=162.33, edge8_t_access_ns=5.1518, edge8_read_ok=1, edge8_split_mv=162.29, t_access_ns=5.1649, read_ok=1, split_mv=162.29; row access_ns, met on the schematic: 5.1649 ns (at most 20) at ss_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 162.29 mV (at least 100, at most 250) at ss_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.14` | sa_offset ss_cold temp=70.0 vdd=1.14 mismatch: qend=-2.18e-08..1.14(sigma 0.568), tsae=3.0497e-09..3.1069e-09(sigma 1.63e-11), splitv=0.00075981..0.19097(sigma 0.0539), sa_need0_mv=-12.622..11.947(sigma 6.91), sa_need1_mv=-11.947..12.622(sigma 6.91), sa_offset_mv=3.8165..12.622(sigma 3.06); row sa_offset, met on the schematic: 17.28461 mV (at most 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -1.0667 to 17.285 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_ss_cold_temp70_vdd1.26` | sa_offset ss_cold temp=70.0 vdd=1.26 mismatch: qend=-1.9985e-08..1.26(sigma 0.625), tsae=2.9573e-09..2.992e-09(sigma 9.87e-12), splitv=-0.0014293..0.36345(sigma 0.0875), sa_need0_mv=-12.606..12.593(sigma 7.31), sa_need1_mv=-12.593..12.606(sigma 7.31), sa_offset_mv=4.4062..12.606(sigma 3.12); row sa_offset, met on the schematic: 18.41691 mV (at most 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from -0.29448 to 18.417 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_ss_cold_temp70_vdd1.14` | write_trip ss_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=5.6376..6.5045(sigma 0.258), wt_dl_mv=2.645..2.8396(sigma 0.0649), wt_node_mv=7.158..8.1853(sigma 0.3); row write_trip, met on the schematic: 6.504492 mV (at most 100) at ss_cold temp=70.0 vdd=1.14 sample 4; 10 values from 5.6376 to 6.5045 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_ss_cold_temp70_vdd1.26` | write_trip ss_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=8.6785..9.6456(sigma 0.288), wt_dl_mv=4.1064..4.329(sigma 0.0746), wt_node_mv=10.997..12.146(sigma 0.336); row write_trip, met on the schematic: 9.645595 mV (at most 100) at ss_cold temp=70.0 vdd=1.26 sample 4; 10 values from 8.6785 to 9.6456 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_ss_cold_temp70_vdd1.14` | rsnm ss_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=197.13..228.53(sigma 11.2), snm_coupled_lobe2_mv=211.67..245.84(sigma 9.95), snm_coupled_mv=197.13..224.41(sigma 9.77), snm_normal_lobe1_mv=160.59..191.49(sigma 11.6), snm_normal_lobe2_mv=174.08..208.09(sigma 10.9), snm_normal_mv=160.59..188.69(sigma 9.44), snm_ratio=1.1853..1.2628(sigma 0.0238); rsnm ss_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=220.51, snm_coupled_lobe2_mv=220.51, snm_coupled_mv=220.51, snm_normal_lobe1_mv=186.33, snm_normal_lobe2_mv=186.33, snm_normal_mv=186.33, snm_ratio=1.1834; row rsnm_coupled, met: 185.0013 mV (at least 50) at ss_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 185 to 243.64; row margin_ratio, missed: 1.183393 x (at least 1.2) at ss_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_ss_cold_temp70_vdd1.26` | rsnm ss_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=224.57..258.7(sigma 11.4), snm_coupled_lobe2_mv=240.23..273.17(sigma 9.47), snm_coupled_mv=224.57..252.61(sigma 9.68), snm_normal_lobe1_mv=176.81..210.32(sigma 11.9), snm_normal_lobe2_mv=191.41..225.52(sigma 10.7), snm_normal_mv=176.81..205.35(sigma 9.67), snm_ratio=1.2235..1.2912(sigma 0.0221); rsnm ss_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=249.53, snm_coupled_lobe2_mv=249.53, snm_coupled_mv=249.53, snm_normal_lobe1_mv=203.67, snm_normal_lobe2_mv=203.67, snm_normal_mv=203.67, snm_ratio=1.2252; row rsnm_coupled, met: 214.1082 mV (at least 50) at ss_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 214.11 to 272.19; row margin_ratio, met: 1.225184 x (at least 1.2) at ss_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_ss_cold_temp70_vdd1.14` | retention ss_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1407..1.1411(sigma 0.000129), qb=-0.00055413..0.00017566(sigma 0.000222), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner ss_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_ss_cold_temp70_vdd1.26` | retention ss_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2601..1.2601(sigma 1.76e-05), qb=1.6194e-06..0.0003989(sigma 0.000139), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ss_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.62 --samples 0 -j 3 --out build/crossings/access_normal_ss_cold_temp70_vddn1.62` | access_normal ss_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.483, edge6_read_ok=1, edge6_split_mv=181.06, edge8_t_access_ns=2.4894, edge8_read_ok=1, edge8_split_mv=181.9, t_access_ns=2.4894, read_ok=1, split_mv=181.06; row split_at_sae_normal, met on the schematic: 181.06 mV (at least 100, at most 250) at ss_cold temp=70.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ss_cold --at temp=70 --at vddn=1.98 --samples 0 -j 3 --out build/crossings/access_normal_ss_cold_temp70_vddn1.98` | access_normal ss_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.6838, edge6_read_ok=1, edge6_split_mv=198.71, edge8_t_access_ns=1.6892, edge8_read_ok=1, edge8_split_mv=201.35, t_access_ns=1.6892, read_ok=1, split_mv=198.71; row split_at_sae_normal, met on the schematic: 198.71 mV (at least 100, at most 250) at ss_cold temp=70.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ss_cold --at temp=70 --samples 10 -j 3 --out build/crossings/rsnm_normal_ss_cold_temp70` | rsnm_normal ss_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=179.53..229.35(sigma 15.5), snm_normal_hi_lobe2_mv=200.62..238.56(sigma 11.6), snm_normal_hi_mv=179.53..225.88(sigma 12.5), snm_normal_lo_lobe1_mv=196.6..239.7(sigma 13.8), snm_normal_lo_lobe2_mv=215.03..251.22(sigma 11), snm_normal_lo_mv=196.6..234.75(sigma 11); row rsnm_normal, met: 167.5691 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 167.57 to 242.44; row rsnm_normal_low, met: 185.3684 mV (at least 50) at ss_cold temp=70.0, 3sigma of 10 samples; 2 values from 185.37 to 251.47 |
+| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.14 --samples 0 -j 3 --out build/crossings/access_sf_cold_temp70_vdd1.14` | access sf_cold temp=70.0 vdd=1.14: edge6_t_access_ns=6.3439, edge6_read_ok=1, edge6_split_mv=153.94, edge8_t_access_ns=6.2557, edge8_read_ok=1, edge8_split_mv=154.65, t_access_ns=6.3439, read_ok=1, split_mv=153.94; row access_ns, met on the schematic: 6.3439 ns (at most 20) at sf_cold temp=70.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 153.94 mV (at least 100, at most 250) at sf_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner sf_cold --at temp=70 --at vdd=1.26 --samples 0 -j 3 --out build/crossings/access_sf_cold_temp70_vdd1.26` | access sf_cold temp=70.0 vdd=1.26: edge6_t_access_ns=4.1572, edge6_read_ok=1, edge6_split_mv=164.24, edge8_t_access_ns=4.106, edge8_read_ok=1, edge8_split_mv=165.39, t_access_ns=4.1572, read_ok=1, split_mv=164.24; row access_ns, met on the schematic: 4.1572 ns (at most 20) at sf_cold temp=70.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 164.24 mV (at least 100, at most 250) at sf_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.14` | sa_offset sf_cold temp=70.0 vdd=1.14 mismatch: qend=-2.4542e-10..1.14(sigma 0.55), tsae=2.988e-09..3.0183e-09(sigma 9.09e-12), splitv=-0.0012988..0.024112(sigma 0.00648), sa_need0_mv=-12.462..12.645(sigma 7.21), sa_need1_mv=-12.645..12.462(sigma 7.21), sa_offset_mv=4.5672..12.645(sigma 3.04); row sa_offset, met on the schematic: 18.08007 mV (at most 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from -0.17813 to 18.08 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_sf_cold_temp70_vdd1.26` | sa_offset sf_cold temp=70.0 vdd=1.26 mismatch: qend=-2.4616e-09..1.26(sigma 0.619), tsae=2.9129e-09..2.9343e-09(sigma 6.2e-12), splitv=-0.001384..0.065429(sigma 0.0162), sa_need0_mv=-12.176..14.428(sigma 7.63), sa_need1_mv=-14.428..12.176(sigma 7.63), sa_offset_mv=5.8501..14.428(sigma 3.13); row sa_offset, met on the schematic: 19.5574 mV (at most 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 0.79723 to 19.557 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_sf_cold_temp70_vdd1.14` | write_trip sf_cold temp=70.0 vdd=1.14 mismatch: wt_bl_mv=3.4066..3.8722(sigma 0.144), wt_dl_mv=1.6472..1.7876(sigma 0.0452), wt_node_mv=4.289..4.8451(sigma 0.172); row write_trip, met on the schematic: 3.872245 mV (at most 100) at sf_cold temp=70.0 vdd=1.14 sample 4; 10 values from 3.4066 to 3.8722 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_sf_cold_temp70_vdd1.26` | write_trip sf_cold temp=70.0 vdd=1.26 mismatch: wt_bl_mv=6.0144..6.6203(sigma 0.186), wt_dl_mv=2.9248..3.1031(sigma 0.0575), wt_node_mv=7.5672..8.2909(sigma 0.221); row write_trip, met on the schematic: 6.620252 mV (at most 100) at sf_cold temp=70.0 vdd=1.26 sample 4; 10 values from 6.0144 to 6.6203 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_sf_cold_temp70_vdd1.14` | rsnm sf_cold temp=70.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=137.27..172.51(sigma 11.1), snm_coupled_lobe2_mv=153.96..181.26(sigma 8.21), snm_coupled_mv=137.27..167.99(sigma 9.46), snm_normal_lobe1_mv=93.902..129.53(sigma 11.8), snm_normal_lobe2_mv=109.76..140.68(sigma 9.58), snm_normal_mv=93.902..122.95(sigma 9.55), snm_ratio=1.3424..1.4757(sigma 0.044); rsnm sf_cold temp=70.0 vdd=1.14: snm_coupled_lobe1_mv=163.37, snm_coupled_lobe2_mv=163.37, snm_coupled_mv=163.37, snm_normal_lobe1_mv=120.87, snm_normal_lobe2_mv=120.87, snm_normal_mv=120.87, snm_ratio=1.3516; row rsnm_coupled, met: 128.3591 mV (at least 50) at sf_cold temp=70.0 vdd=1.14, 3sigma of 10 samples; 2 values from 128.36 to 185.14; row margin_ratio, met: 1.351631 x (at least 1.2) at sf_cold temp=70.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_sf_cold_temp70_vdd1.26` | rsnm sf_cold temp=70.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=160.99..198.35(sigma 11.6), snm_coupled_lobe2_mv=178.96..205.59(sigma 8.15), snm_coupled_mv=160.99..194.5(sigma 9.71), snm_normal_lobe1_mv=106.53..144.19(sigma 12.1), snm_normal_lobe2_mv=123.25..154.31(sigma 9.52), snm_normal_mv=106.53..137.98(sigma 9.75), snm_ratio=1.3907..1.5197(sigma 0.0435); rsnm sf_cold temp=70.0 vdd=1.26: snm_coupled_lobe1_mv=188.2, snm_coupled_lobe2_mv=188.2, snm_coupled_mv=188.2, snm_normal_lobe1_mv=134.47, snm_normal_lobe2_mv=134.47, snm_normal_mv=134.47, snm_ratio=1.3995; row rsnm_coupled, met: 152.5714 mV (at least 50) at sf_cold temp=70.0 vdd=1.26, 3sigma of 10 samples; 2 values from 152.57 to 210.83; row margin_ratio, met: 1.399549 x (at least 1.2) at sf_cold temp=70.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_sf_cold_temp70_vdd1.14` | retention sf_cold temp=70.0 vdd=1.14 mismatch: vr=1.14, qa=1.1409..1.1416(sigma 0.00021), qb=-9.2789e-05..0.0006193(sigma 0.000236), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner sf_cold --at temp=70 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_sf_cold_temp70_vdd1.26` | retention sf_cold temp=70.0 vdd=1.26 mismatch: vr=1.26, qa=1.2601..1.2601(sigma 2.18e-05), qb=-0.00038573..2.013e-05(sigma 0.000179), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at sf_cold temp=70.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.62 --samples 0 -j 3 --out build/crossings/access_normal_sf_cold_temp70_vddn1.62` | access_normal sf_cold temp=70.0 vddn=1.62: edge6_t_access_ns=2.0458, edge6_read_ok=1, edge6_split_mv=187.48, edge8_t_access_ns=2.0353, edge8_read_ok=1, edge8_split_mv=191.27, t_access_ns=2.0458, read_ok=1, split_mv=187.48; row split_at_sae_normal, met on the schematic: 187.48 mV (at least 100, at most 250) at sf_cold temp=70.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner sf_cold --at temp=70 --at vddn=1.98 --samples 0 -j 3 --out build/crossings/access_normal_sf_cold_temp70_vddn1.98` | access_normal sf_cold temp=70.0 vddn=1.98: edge6_t_access_ns=1.4198, edge6_read_ok=1, edge6_split_mv=205.98, edge8_t_access_ns=1.4179, edge8_read_ok=1, edge8_split_mv=210.08, t_access_ns=1.4198, read_ok=1, split_mv=205.98; row split_at_sae_normal, met on the schematic: 205.98 mV (at least 100, at most 250) at sf_cold temp=70.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner sf_cold --at temp=70 --samples 10 -j 3 --out build/crossings/rsnm_normal_sf_cold_temp70` | rsnm_normal sf_cold temp=70.0 mismatch: snm_normal_hi_lobe1_mv=96.271..147.65(sigma 15.7), snm_normal_hi_lobe2_mv=118.18..154.57(sigma 11.3), snm_normal_hi_mv=96.271..145.06(sigma 12.8), snm_normal_lo_lobe1_mv=118.78..164.58(sigma 14.1), snm_normal_lo_lobe2_mv=138.55..172.74(sigma 10.4), snm_normal_lo_mv=118.78..160.48(sigma 11.3); row rsnm_normal, met: 84.52457 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 84.525 to 161.23; row rsnm_normal_low, met: 108.3224 mV (at least 50) at sf_cold temp=70.0, 3sigma of 10 samples; 2 values from 108.32 to 176.24 |
+| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.14 --samples 0 -j 3 --out build/crossings/access_ff_hot_temp0_vdd1.14` | access ff_hot temp=0.0 vdd=1.14: edge6_t_access_ns=5.2704, edge6_read_ok=1, edge6_split_mv=157.63, edge8_t_access_ns=5.217, edge8_read_ok=1, edge8_split_mv=158.79, t_access_ns=5.2704, read_ok=1, split_mv=157.63; row access_ns, met on the schematic: 5.2704 ns (at most 20) at ff_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 157.63 mV (at least 100, at most 250) at ff_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner ff_hot --at temp=0 --at vdd=1.26 --samples 0 -j 3 --out build/crossings/access_ff_hot_temp0_vdd1.26` | access ff_hot temp=0.0 vdd=1.26: edge6_t_access_ns=3.4648, edge6_read_ok=1, edge6_split_mv=164.53, edge8_t_access_ns=3.4345, edge8_read_ok=1, edge8_split_mv=165.11, t_access_ns=3.4648, read_ok=1, split_mv=164.53; row access_ns, met on the schematic: 3.4648 ns (at most 20) at ff_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 164.53 mV (at least 100, at most 250) at ff_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.14` | sa_offset ff_hot temp=0.0 vdd=1.14 mismatch: qend=-5.5819e-09..1.14(sigma 0.573), tsae=2.936e-09..2.9692e-09(sigma 9.46e-12), splitv=-0.0010135..0.33685(sigma 0.0942), sa_need0_mv=-11.74..12.075(sigma 6.85), sa_need1_mv=-12.075..11.74(sigma 6.85), sa_offset_mv=3.9805..12.075(sigma 2.97); row sa_offset, met on the schematic: 17.39435 mV (at most 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -0.42507 to 17.394 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_ff_hot_temp0_vdd1.26` | sa_offset ff_hot temp=0.0 vdd=1.26 mismatch: qend=-1.582e-08..1.26(sigma 0.564), tsae=2.8824e-09..2.9044e-09(sigma 6.18e-12), splitv=-0.0016259..0.022705(sigma 0.00606), sa_need0_mv=-11.934..13.35(sigma 7.27), sa_need1_mv=-13.35..11.934(sigma 7.27), sa_offset_mv=5.0913..13.35(sigma 2.89); row sa_offset, met on the schematic: 18.23657 mV (at most 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 0.90766 to 18.237 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_ff_hot_temp0_vdd1.14` | write_trip ff_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=2.6096..3.0448(sigma 0.135), wt_dl_mv=1.2604..1.3925(sigma 0.0425), wt_node_mv=3.2796..3.8038(sigma 0.161); row write_trip, met on the schematic: 3.044821 mV (at most 100) at ff_hot temp=0.0 vdd=1.14 sample 4; 10 values from 2.6096 to 3.0448 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_ff_hot_temp0_vdd1.26` | write_trip ff_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=5.1411..5.724(sigma 0.18), wt_dl_mv=2.5078..2.6828(sigma 0.0563), wt_node_mv=6.4623..7.1582(sigma 0.214); row write_trip, met on the schematic: 5.724022 mV (at most 100) at ff_hot temp=0.0 vdd=1.26 sample 4; 10 values from 5.1411 to 5.724 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_ff_hot_temp0_vdd1.14` | rsnm ff_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=164.47..195.8(sigma 10.8), snm_coupled_lobe2_mv=179.1..210.42(sigma 9.16), snm_coupled_mv=164.47..190.67(sigma 9.32), snm_normal_lobe1_mv=124.7..155.78(sigma 11.4), snm_normal_lobe2_mv=138.41..171.11(sigma 10.4), snm_normal_mv=124.7..152.7(sigma 9.37), snm_ratio=1.2487..1.3446(sigma 0.0318); rsnm ff_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=187.94, snm_coupled_lobe2_mv=187.94, snm_coupled_mv=187.94, snm_normal_lobe1_mv=150.11, snm_normal_lobe2_mv=150.11, snm_normal_mv=150.11, snm_ratio=1.252; row rsnm_coupled, met: 153.593 mV (at least 50) at ff_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 153.59 to 209.5; row margin_ratio, met: 1.252036 x (at least 1.2) at ff_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_ff_hot_temp0_vdd1.26` | rsnm ff_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=194.54..227.97(sigma 10.8), snm_coupled_lobe2_mv=209.99..239.47(sigma 8.59), snm_coupled_mv=194.54..221.01(sigma 9.14), snm_normal_lobe1_mv=141.92..174.4(sigma 11.5), snm_normal_lobe2_mv=156.23..188.56(sigma 10.2), snm_normal_mv=141.92..169.98(sigma 9.41), snm_ratio=1.2973..1.3914(sigma 0.031); rsnm ff_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=219.05, snm_coupled_lobe2_mv=219.05, snm_coupled_mv=219.05, snm_normal_lobe1_mv=167.83, snm_normal_lobe2_mv=167.83, snm_normal_mv=167.83, snm_ratio=1.3052; row rsnm_coupled, met: 185.2151 mV (at least 50) at ff_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 185.22 to 240.05; row margin_ratio, met: 1.305167 x (at least 1.2) at ff_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_ff_hot_temp0_vdd1.14` | retention ff_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1402..1.1404(sigma 8.23e-05), qb=-0.00026989..0.00030313(sigma 0.000191), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner ff_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_ff_hot_temp0_vdd1.26` | retention ff_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 2.6e-06), qb=5.8964e-06..1.1409e-05(sigma 1.88e-06), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at ff_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.62 --samples 0 -j 3 --out build/crossings/access_normal_ff_hot_temp0_vddn1.62` | access_normal ff_hot temp=0.0 vddn=1.62: edge6_t_access_ns=1.7082, edge6_read_ok=1, edge6_split_mv=182.62, edge8_t_access_ns=1.6983, edge8_read_ok=1, edge8_split_mv=187.49, t_access_ns=1.7082, read_ok=1, split_mv=182.62; row split_at_sae_normal, met on the schematic: 182.62 mV (at least 100, at most 250) at ff_hot temp=0.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner ff_hot --at temp=0 --at vddn=1.98 --samples 0 -j 3 --out build/crossings/access_normal_ff_hot_temp0_vddn1.98` | access_normal ff_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.1937, edge6_read_ok=1, edge6_split_mv=201.98, edge8_t_access_ns=1.1918, edge8_read_ok=1, edge8_split_mv=205.5, t_access_ns=1.1937, read_ok=1, split_mv=201.98; row split_at_sae_normal, met on the schematic: 201.98 mV (at least 100, at most 250) at ff_hot temp=0.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner ff_hot --at temp=0 --samples 10 -j 3 --out build/crossings/rsnm_normal_ff_hot_temp0` | rsnm_normal ff_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=165.31..212.47(sigma 14.9), snm_normal_hi_lobe2_mv=185.38..222.02(sigma 11.3), snm_normal_hi_mv=165.31..209.45(sigma 11.9), snm_normal_lo_lobe1_mv=175.08..215.14(sigma 13.1), snm_normal_lo_lobe2_mv=192.41..226.98(sigma 10.5), snm_normal_lo_mv=175.08..210.2(sigma 10.3); row rsnm_normal, met: 153.9881 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 153.99 to 225.44; row rsnm_normal_low, met: 164.5569 mV (at least 50) at ff_hot temp=0.0, 3sigma of 10 samples; 2 values from 164.56 to 226.64 |
+| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.14 --samples 0 -j 3 --out build/crossings/access_fs_hot_temp0_vdd1.14` | access fs_hot temp=0.0 vdd=1.14: edge6_t_access_ns=6.7901, edge6_read_ok=1, edge6_split_mv=167.15, edge8_t_access_ns=6.8043, edge8_read_ok=1, edge8_split_mv=167.74, t_access_ns=6.8043, read_ok=1, split_mv=167.15; row access_ns, met on the schematic: 6.8043 ns (at most 20) at fs_hot temp=0.0 vdd=1.14; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14; row split_at_sae_coupled, met on the schematic: 167.15 mV (at least 100, at most 250) at fs_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml access --corner fs_hot --at temp=0 --at vdd=1.26 --samples 0 -j 3 --out build/crossings/access_fs_hot_temp0_vdd1.26` | access fs_hot temp=0.0 vdd=1.26: edge6_t_access_ns=4.3368, edge6_read_ok=1, edge6_split_mv=173.9, edge8_t_access_ns=4.345, edge8_read_ok=1, edge8_split_mv=174.68, t_access_ns=4.345, read_ok=1, split_mv=173.9; row access_ns, met on the schematic: 4.345 ns (at most 20) at fs_hot temp=0.0 vdd=1.26; row read_1v0, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26; row split_at_sae_coupled, met on the schematic: 173.9 mV (at least 100, at most 250) at fs_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.14` | sa_offset fs_hot temp=0.0 vdd=1.14 mismatch: qend=-3.5786e-08..1.14(sigma 0.568), tsae=2.9974e-09..3.078e-09(sigma 2.21e-11), splitv=-0.00093544..0.12353(sigma 0.033), sa_need0_mv=-11.737..11.08(sigma 6.7), sa_need1_mv=-11.08..11.737(sigma 6.7), sa_offset_mv=3.594..11.737(sigma 2.93); row sa_offset, met on the schematic: 16.93223 mV (at most 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from -0.67374 to 16.932 |
+| `signoff sim signoff/eggtwin.toml sa_offset --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/sa_offset_fs_hot_temp0_vdd1.26` | sa_offset fs_hot temp=0.0 vdd=1.26 mismatch: qend=-4.0081e-08..1.26(sigma 0.633), tsae=2.9226e-09..2.9624e-09(sigma 1.1e-11), splitv=-0.00026007..0.31171(sigma 0.0885), sa_need0_mv=-12.271..12.501(sigma 7.19), sa_need1_mv=-12.501..12.271(sigma 7.19), sa_offset_mv=4.6466..12.501(sigma 3.11); row sa_offset, met on the schematic: 18.26479 mV (at most 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from -0.41283 to 18.265 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/write_trip_fs_hot_temp0_vdd1.14` | write_trip fs_hot temp=0.0 vdd=1.14 mismatch: wt_bl_mv=5.0028..5.9928(sigma 0.293), wt_dl_mv=2.3349..2.5396(sigma 0.0683), wt_node_mv=6.363..7.5309(sigma 0.338); row write_trip, met on the schematic: 5.992827 mV (at most 100) at fs_hot temp=0.0 vdd=1.14 sample 4; 10 values from 5.0028 to 5.9928 |
+| `signoff sim signoff/eggtwin.toml write_trip --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/write_trip_fs_hot_temp0_vdd1.26` | write_trip fs_hot temp=0.0 vdd=1.26 mismatch: wt_bl_mv=8.0803..9.1304(sigma 0.312), wt_dl_mv=3.8303..4.0643(sigma 0.0782), wt_node_mv=10.238..11.483(sigma 0.362); row write_trip, met on the schematic: 9.130415 mV (at most 100) at fs_hot temp=0.0 vdd=1.26 sample 4; 10 values from 8.0803 to 9.1304 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/rsnm_fs_hot_temp0_vdd1.14` | rsnm fs_hot temp=0.0 vdd=1.14 mismatch: snm_coupled_lobe1_mv=210.69..241.02(sigma 11.4), snm_coupled_lobe2_mv=225.64..262.36(sigma 10.8), snm_coupled_mv=210.69..240.39(sigma 10.3), snm_normal_lobe1_mv=184.29..214.38(sigma 11.4), snm_normal_lobe2_mv=198.05..232.22(sigma 11.1), snm_normal_mv=184.29..213.32(sigma 9.28), snm_ratio=1.118..1.1944(sigma 0.0236); rsnm fs_hot temp=0.0 vdd=1.14: snm_coupled_lobe1_mv=233.83, snm_coupled_lobe2_mv=233.83, snm_coupled_mv=233.83, snm_normal_lobe1_mv=210.42, snm_normal_lobe2_mv=210.42, snm_normal_mv=210.42, snm_ratio=1.1112; row rsnm_coupled, met: 197.4402 mV (at least 50) at fs_hot temp=0.0 vdd=1.14, 3sigma of 10 samples; 2 values from 197.44 to 259.15; row margin_ratio, missed: 1.111211 x (at least 1.2) at fs_hot temp=0.0 vdd=1.14 |
+| `signoff sim signoff/eggtwin.toml rsnm --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/rsnm_fs_hot_temp0_vdd1.26` | rsnm fs_hot temp=0.0 vdd=1.26 mismatch: snm_coupled_lobe1_mv=244.02..274.9(sigma 11.3), snm_coupled_lobe2_mv=258.22..294.25(sigma 10.5), snm_coupled_mv=244.02..272.45(sigma 9.91), snm_normal_lobe1_mv=205.29..236.09(sigma 11.5), snm_normal_lobe2_mv=219.1..253.49(sigma 11.1), snm_normal_mv=205.29..234.23(sigma 9.45), snm_ratio=1.1563..1.2251(sigma 0.0215); rsnm fs_hot temp=0.0 vdd=1.26: snm_coupled_lobe1_mv=266.82, snm_coupled_lobe2_mv=266.82, snm_coupled_mv=266.82, snm_normal_lobe1_mv=231.45, snm_normal_lobe2_mv=231.45, snm_normal_mv=231.45, snm_ratio=1.1528; row rsnm_coupled, met: 231.2513 mV (at least 50) at fs_hot temp=0.0 vdd=1.26, 3sigma of 10 samples; 2 values from 231.25 to 290.71; row margin_ratio, missed: 1.152821 x (at least 1.2) at fs_hot temp=0.0 vdd=1.26 |
+| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.14 --samples 10 -j 3 --out build/crossings/retention_fs_hot_temp0_vdd1.14` | retention fs_hot temp=0.0 vdd=1.14 mismatch: vr=1.14, qa=1.1401..1.1402(sigma 4.18e-05), qb=-0.00021244..0.00023983(sigma 0.000151), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.14 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml retention --corner fs_hot --at temp=0 --at vdd=1.26 --samples 10 -j 3 --out build/crossings/retention_fs_hot_temp0_vdd1.26` | retention fs_hot temp=0.0 vdd=1.26 mismatch: vr=1.26, qa=1.26..1.26(sigma 2.3e-06), qb=-9.5314e-05..2.8874e-05(sigma 4.25e-05), vmin=0.7, read_ok=1; row retention_0v7, met on the schematic: 1 pass (at least 1) at fs_hot temp=0.0 vdd=1.26 sample 1; 10 values from 1 to 1 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.62 --samples 0 -j 3 --out build/crossings/access_normal_fs_hot_temp0_vddn1.62` | access_normal fs_hot temp=0.0 vddn=1.62: edge6_t_access_ns=2.0234, edge6_read_ok=1, edge6_split_mv=191.67, edge8_t_access_ns=2.0337, edge8_read_ok=1, edge8_split_mv=194.73, t_access_ns=2.0337, read_ok=1, split_mv=191.67; row split_at_sae_normal, met on the schematic: 191.67 mV (at least 100, at most 250) at fs_hot temp=0.0 vddn=1.62 |
+| `signoff sim signoff/eggtwin.toml access_normal --corner fs_hot --at temp=0 --at vddn=1.98 --samples 0 -j 3 --out build/crossings/access_normal_fs_hot_temp0_vddn1.98` | access_normal fs_hot temp=0.0 vddn=1.98: edge6_t_access_ns=1.3627, edge6_read_ok=1, edge6_split_mv=213, edge8_t_access_ns=1.3692, edge8_read_ok=1, edge8_split_mv=214.19, t_access_ns=1.3692, read_ok=1, split_mv=213; row split_at_sae_normal, met on the schematic: 213 mV (at least 100, at most 250) at fs_hot temp=0.0 vddn=1.98 |
+| `signoff sim signoff/eggtwin.toml rsnm_normal --corner fs_hot --at temp=0 --samples 10 -j 3 --out build/crossings/rsnm_normal_fs_hot_temp0` | rsnm_normal fs_hot temp=0.0 mismatch: snm_normal_hi_lobe1_mv=245.18..290.1(sigma 14.5), snm_normal_hi_lobe2_mv=264.1..302.54(sigma 11.8), snm_normal_hi_mv=245.18..286.15(sigma 11.6), snm_normal_lo_lobe1_mv=247.16..284.42(sigma 12.8), snm_normal_lo_lobe2_mv=263.07..299.54(sigma 11.3), snm_normal_lo_mv=247.16..278.73(sigma 10.2); row rsnm_normal, met: 233.3353 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 233.34 to 302.86; row rsnm_normal_low, met: 235.3125 mV (at least 50) at fs_hot temp=0.0, 3sigma of 10 samples; 2 values from 235.31 to 296.63 |

@@ -697,6 +697,30 @@ netlist/eggtwin_core.spice).
   pJ at tt), the step control at trtol=1 (the ringing gone): 2.445 pJ at
   ff_hot, 1.953 pJ at tt (commit c3b23c1 with the energy deck at trtol=1).
   Unmet at ff_hot; listed in signoff/pending with its best figure.
+- Where the charge of a read goes (one read's waves at ff_hot, 1.26 V and
+  tt, 1.2 V: the energy decks of CI on commit bf5b78a run again with the
+  amplifier's nodes, the data lines and the timing nodes saved; schematic
+  slices 1 to 3, extracted column 0): the slices draw 697 fC a read at
+  ff_hot against 555 fC at tt. Of the difference, 110 fC flows from 30 to
+  100 ns after CLK rises, while SAE is held high to the end of the high
+  phase: the resolved latch with its tail on leaks through its off devices
+  (the low side's low-threshold PMOS, the high side's NMOS), about 0.4 uA an
+  amplifier at ff, 70 C; the leakage that the bench subtracts is taken with
+  the clock stopped and SAE low, so this current counts as read energy, as
+  it should at 5 MHz. The data line that the cell pulls falls from 1.12 V at
+  SAE (split 170 mV) to 0.37 V (0.29 V at tt): the amplifier's kick (the
+  other line falls 0.15 V) and the cell until its segment falls, 0.4 ns
+  after SAE (0.7 ns at tt); precharge then restores both the lines and the
+  amplifier's nodes (356 fC of the slices' charge at both corners).
+- Attempt 4: a faster wordline cut (the segment drivers' pull-down on WSELB
+  0.42 to 1.0 um, WSELB's pull-up on CHN 2 to 4 um): 2.462 pJ at ff_hot and
+  1.974 pJ at tt (ngspice on copies of those run folders with the two
+  sheets changed): the array's share fell by 0.03 pJ and the decoder's rose
+  by 0.05 pJ (wider gates on every WSELB); not kept. Left to build: SAE as a
+  pulse that ends once the outputs are set (Q's keeper holds them), which
+  would remove the held leakage (about 0.14 pJ at ff_hot), and PREB
+  switched for the read word group only (twelve of the sixteen columns'
+  precharge gates toggle for nothing in a read, about 0.09 pJ at ff_hot).
 
 ## CI over its core-time budget again (design review R12)
 - Seen: CI on a clean clone of commit c091c78 took 205.5 core-minutes
