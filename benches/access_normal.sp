@@ -9,7 +9,10 @@
 * correctly (read_ok), and gives the least data-line split of the four
 * slices at SAE over both reads (split_mv), as in access. Inputs from kit
 * flip-flops launched at CLK rise; each Q loaded by a kit flip-flop's D and
-* 10 fF.
+* 10 fF. No CI row runs this deck: rw_normal (and func_tt's normal half at
+* tt) ends with these reads, and row split_at_sae_normal takes the split
+* from there; scripts/crossings.py runs it at the corner crossings, outside
+* CI.
 .param vdd=1.2 vddn=1.8
 .include macro.spice
 .include stim/access_normal.spice

@@ -99,33 +99,37 @@ def alternating(words, last=None):
 
 
 def func_tt():
-    """16 words in normal mode at vddn (every row, every word group, data and its
-    complement), then 16 in coupling mode at vdd (every pair twice, every group
-    four times, each pair's two words with complementary data). One of each
-    pair's two coupling-mode words lies where a row of the pair was written in
-    normal mode; it is written with the complement of that row's word, so that
-    it flips the cells written in normal mode as well as their partners (which
-    start at the same bit, so that the pair enters coupling mode holding one
-    value). In each mode the reads alternate between the two words of data,
-    so that every read changes every output."""
-    rows = list(range(16))
-    normal = [word(r, r % 4, False) for r in rows]
-    ndata = [0b0101 if r % 2 == 0 else 0b1010 for r in rows]
-    ndata = [d ^ (0b1111 if r % 4 >= 2 else 0) for d, r in zip(ndata, rows)]
-    held = {(r, r % 4): d for r, d in zip(rows, ndata)}
+    """Normal mode at vddn, then coupling mode at vdd, 20 MHz. The normal-mode
+    half is rw_normal's sequence, cycle for cycle (its 16 words, data and
+    order, and the timed reads of address 60), so that a run of rw_normal at
+    tt would repeat it. Coupling mode: 16 words, every pair twice, every
+    group four times, each pair's two words complementary. One of each
+    pair's two coupling-mode words lies where a row of the pair was written
+    in normal mode (rw_normal writes the two rows of a pair in different
+    word groups); it is written with the complement of that row's last word,
+    so that it flips the cells written in normal mode as well as their
+    partners (which start at the same bit, so that the pair enters coupling
+    mode holding one value). The coupling-mode reads alternate between the
+    two words of data, the first the complement of the last normal-mode
+    read, so that every read changes every output."""
+    normal = rw_normal()[0]
+    held = {}
+    for acc in normal.accesses:
+        if acc.we:
+            held[(acc.addr >> 2, acc.addr & 3)] = acc.data
     coupled, cdata = [], []
     for p in range(8):
         groups = (p % 4, (p + 2) % 4)
-        over = [c for c in groups if (2 * p, c) in held or (2 * p + 1, c) in held]
+        over = [(r, c) for c in groups for r in (2 * p, 2 * p + 1) if (r, c) in held]
         if len(over) != 1:
-            raise StimulusError(f"pair {p}: {len(over)} of its words lie on normal-mode words")
-        d = 0b1111 ^ held.get((2 * p, over[0]), held.get((2 * p + 1, over[0])))
+            raise StimulusError(f"pair {p}: {len(over)} rows of its words lie on normal-mode words")
+        d = 0b1111 ^ held[over[0]]
         for c in groups:
             coupled.append(word(p, c, True))
-            cdata.append(d if c == over[0] else d ^ 0b1111)
-    nreads = alternating(zip(normal, ndata))
-    creads = alternating(zip(coupled, cdata), nreads[-1][1])
-    return [Segment("vddn", 0, writes(normal, ndata) + reads(nreads), 50.0, lead=1),
+            cdata.append(d if c == over[0][1] else d ^ 0b1111)
+    last = [a.data for a in normal.accesses if a.ce and not a.we][-1]
+    creads = alternating(zip(coupled, cdata), last)
+    return [Segment("vddn", 0, normal.accesses, normal.period, lead=1),
             Segment("vdd", 1, writes(coupled, cdata) + reads(creads), 50.0, trail=0)]
 
 
@@ -160,16 +164,30 @@ def rw_coupled():
 
 
 def rw_normal():
-    """Normal mode at vddn, 20 MHz: 16 words, one in every row, rows 2k and
-    2k+1 in word group k % 4 (every group four times) with opposite data, so
-    that a write that also reached the previous row changes a word that is
-    read. Every word is read at the end, in an order in which the reads
-    alternate 0110 and 1001 (every read changes every output)."""
-    addresses = [word(r, (r // 2) % 4, False) for r in range(16)]
-    datas = [0b0110 if r % 2 == 0 else 0b1001 for r in range(16)]
-    datas = [d ^ (0b1111 if r % 4 >= 2 else 0) for d, r in zip(datas, range(16))]
-    return [Segment("vddn", 0, writes(addresses, datas) + reads(alternating(zip(addresses, datas))), 50.0,
-                    lead=1, trail=0)]
+    """Normal mode at vddn, 20 MHz: 16 words, one in every row, written in row
+    order, odd rows 1111 and even rows 0000. Rows 2k+1 and 2k+2 (k = 0..6)
+    share a word group, so that a write that also reached the row written
+    before it changes a word that is read; rows 0 and 15 are in word group
+    0 (addresses 0 and 60, the drawn column's nearest and farthest rows);
+    every group four times. The two rows of a pair (2p, 2p+1) lie in
+    different word groups, so that func_tt, whose normal-mode half this is,
+    enters coupling mode with every pair holding one value. Every word is
+    read at the end, the reads alternating 0000 and 1111 (every read changes
+    every output); the last four accesses are access_normal's last four
+    (timed_reads): 0 read (0000), then 60, whose every Q rises (CLK edge
+    NORMAL_EDGES[0]); 60 written 0000 and read again, every Q falling
+    (NORMAL_EDGES[1]). Those two reads give the data-line split at SAE in
+    normal mode (row split_at_sae_normal): two cycles more than the 16
+    reads, for a falling read at 60 after a read of its complement."""
+    rows = range(16)
+    groups = [0 if r in (0, 15) else ((r - 1) // 2 + 1) % 4 for r in rows]
+    addresses = [word(r, g, False) for r, g in zip(rows, groups)]
+    datas = [0b1111 if r % 2 else 0b0000 for r in rows]
+    if (addresses[0], datas[0]) != (word(0, 0, False), 0) or (addresses[15], datas[15]) != (WORST_NORMAL, 0b1111):
+        raise StimulusError("rw_normal's first and last rows are not access_normal's near and worst words")
+    order = alternating(list(zip(addresses, datas))[1:15], 0b1111)
+    timed = timed_reads(WORST_NORMAL, word(0, 0, False))[2:]     # the two writes are among the 16
+    return [Segment("vddn", 0, writes(addresses, datas) + reads(order) + timed, 50.0, lead=1, trail=0)]
 
 
 #: The worst address of the drawn column (word group 0, column 0 = bit 0): pair
@@ -177,6 +195,12 @@ def rw_normal():
 #: In normal mode row 15, the last row.
 WORST_COUPLED = word(7, 0, True)
 WORST_NORMAL = word(15, 0, False)
+#: The CLK edges (counted from 1, the idle cycle first) of rw_normal's two
+#: timed reads (the same edges in func_tt, whose normal half is rw_normal's):
+#: one idle cycle, 16 writes, 15 reads, then 60 read (every Q rising) and,
+#: after a write, read again (every Q falling). tests/test_stimulus.py checks
+#: them against the .access files and the posts in signoff/eggtwin.toml.
+NORMAL_EDGES = (33, 35)
 #: The CLK edges (counted from 1, the two idle cycles first) of the access
 #: benches' timed reads: every Q rising, then every Q falling. The access
 #: benches keep two idle cycles before their accesses, so that the figures
@@ -368,10 +392,12 @@ def build(name, segments):
     for pin in PINS:
         step(pin, 0, "0")
     rail_now = first_rail
+    changes = []
     for number, seg in enumerate(segments):
         if number:
             # Mode change with the clock stopped low: CL first, then the rail (or
             # the rail first when it rises), each a ramp.
+            changes.append(t)
             t += GAP / 2
             step("VDD", t, level(rail_now, 1))
             step("CL", t, level(rail_now, pwl["CL"][-1][1] != "0"))
@@ -432,6 +458,14 @@ def build(name, segments):
     windows_text = " ".join(f"{key}={value:.3f}n" if key[0] == "t" else f"{key}={value}" for key, value in windows.items())
     lines.append(".param " + windows_text)
     lines.append(".csparam " + windows_text)
+    if changes:
+        # where each mode change begins: the end of the last cycle before it,
+        # the clock stopped low from there (a deck may change its step
+        # control there, benches/func_tt.sp)
+        changes_text = " ".join(f"t_change{k}={at:.3f}n" for k, at in enumerate(changes, 1))
+        lines.append("* the start of each mode change (the clock stopped low after the last cycle)")
+        lines.append(".param " + changes_text)
+        lines.append(".csparam " + changes_text)
     # initial data (see follow): every cell at the complement of the first bit
     # written to it; the BL-side node is Q in an even row, QB in an odd row
     lines.append("* initial data: every cell at the complement of the first bit written to it,")

@@ -2,7 +2,8 @@
 """Wordline segments, SAE, PREB and column select of the Eggtwin macro, cycle
 by cycle, from one transient of many accesses.
 
-    python3 scripts/segments.py WAVES ACCESS --vdd V [--vddn V] [--prefix NAME]
+    python3 scripts/segments.py WAVES ACCESS --vdd V [--vddn V] [--cl 0|1]
+                                [--prefix NAME]
 
 WAVES is an ngspice ``wrdata`` file, whitespace-separated, no header, every
 vector beside its own time scale (152 columns: time and value of each of 76
@@ -40,7 +41,10 @@ line's level at most once in its stretch, and not at all outside every
 stretch; a line whose stretch lies wholly inside the waves must hold a rise,
 and one whose stretch reaches outside the waves and holds none has no rise.
 Only cycles that lie wholly inside the waves are judged: those with a rise
-of their own and, but for the last line, a rise of the next line. A mode
+of their own and, but for the last line, a rise of the next line. With --cl
+0 (or 1) only the judged cycles of that mode count in the figures (normal
+mode, or coupling mode), so that a bench of both modes gives each mode's
+figures; every line still takes part in finding the CLK rises. A mode
 change (the rail moves) happens with the clock stopped low, so it lies in
 the tail of the cycle before it and every cycle has one rail.
 
@@ -76,7 +80,7 @@ columns that differ, or time that runs backwards; when an ACCESS line does
 not parse, names a rail not given on the command line, or does not rise
 after the line before it; when CLK rises more than once in a line's stretch,
 not at all in a stretch wholly inside the waves, or outside every stretch;
-when no cycle is judged; and when PREB and CSEL cross no level in the judged
+when no cycle is judged (of the mode that --cl names); and when PREB and CSEL cross no level in the judged
 cycles (the select check cannot be made).
 """
 
@@ -354,8 +358,9 @@ def stretch(rise, i):
     return lo, hi
 
 
-def judge(waves, cycles):
-    """Figures of the judged cycles, as a dict; see the module's text."""
+def judge(waves, cycles, cl=None):
+    """Figures of the judged cycles, as a dict; see the module's text. cl 0
+    or 1 judges the cycles of that mode alone."""
     rises = clock_rises(waves, cycles)
     last = len(cycles) - 1
     fig = {"cycles": 0, "reads": 0, "writes": 0, "bad_reads": 0,
@@ -372,6 +377,8 @@ def judge(waves, cycles):
                 continue            # the cycle runs past the end of the waves
         else:
             t1, closed = waves.end, True
+        if cl is not None and cyc.cl != cl:
+            continue
         level = LEVEL_FRAC * cyc.rail
         fig["cycles"] += 1
 
@@ -410,7 +417,8 @@ def judge(waves, cycles):
                              for q in QBITS for rising in (True, False))
             fig["bad_writes"] += bad
     if not fig["cycles"]:
-        raise SegmentError("no cycle lies wholly inside the waves "
+        mode = "" if cl is None else f" with cl = {cl}"
+        raise SegmentError(f"no cycle{mode} lies wholly inside the waves "
                            f"({waves.start * 1e9:g} to {waves.end * 1e9:g} ns)")
     if select_v == -math.inf:
         raise SegmentError("neither PREB nor any CSEL crosses 50% of the rail "
@@ -422,7 +430,7 @@ def judge(waves, cycles):
     return fig
 
 
-def judge_files(waves_path, access_path, rails):
+def judge_files(waves_path, access_path, rails, cl=None):
     """Figures from a WAVES and an ACCESS file; see judge()."""
     for name, volts in rails.items():
         if not (math.isfinite(volts) and volts > 0.0):
@@ -430,7 +438,7 @@ def judge_files(waves_path, access_path, rails):
                                f"not {volts}")
     waves = Waves.from_data(read_wrdata(waves_path), waves_path)
     cycles = read_access(access_path, rails)
-    return judge(waves, cycles)
+    return judge(waves, cycles, cl)
 
 
 #: Printed figures, in order, with their format.
@@ -458,6 +466,9 @@ def main(argv=None):
                         help="voltage of rail vdd, V")
     parser.add_argument("--vddn", type=float, default=None,
                         help="voltage of rail vddn, V")
+    parser.add_argument("--cl", type=int, choices=(0, 1), default=None,
+                        help="judge only the cycles of this mode (0 normal, "
+                             "1 coupling)")
     parser.add_argument("--prefix", default="seg",
                         help="figure names begin NAME_ (default seg)")
     try:
@@ -467,7 +478,7 @@ def main(argv=None):
         rails = {"vdd": args.vdd}
         if args.vddn is not None:
             rails["vddn"] = args.vddn
-        fig = judge_files(args.waves, args.access, rails)
+        fig = judge_files(args.waves, args.access, rails, args.cl)
         lines = []
         for name, form in FIGURES:
             value = fig[name]

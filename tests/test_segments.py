@@ -517,6 +517,34 @@ def test_lone_line_owns_all_time(tmp_path):
     assert fig["seg_cycles"] == 1
 
 
+@pytest.mark.parametrize("cl, cycles, reads, writes, bad_reads, bad_writes, mv", [
+    (None, 4, 2, 2, 1, 1, 300.0),
+    (0, 2, 1, 1, 1, 0, 300.0),        # the normal-mode read lacks SAE
+    (1, 2, 1, 1, 0, 1, 100.0),        # the coupling-mode write fires SAE
+])
+def test_cl_judges_one_mode(tmp_path, cl, cycles, reads, writes, bad_reads,
+                            bad_writes, mv):
+    """Normal mode at vddn, then coupling mode at vdd: a bad read and an
+    unaddressed 0.3 V glitch in the first, a bad write and a 0.1 V glitch
+    in the second. --cl counts the cycles of one mode alone, every CLK rise
+    still found from every line."""
+    bench = Bench().cycle(10, "write", 5, rail="vddn")
+    bench.cycle(110, "read", 5, rail="vddn", sae=False)
+    bench.cycle(210, "write", 13, cl=1, sae=True).cycle(310, "read", 13, cl=1)
+    bench.pulse("wl9_3", 124, 126, 0.3)
+    bench.pulse("wl9_3", 324, 326, 0.1)
+    options = () if cl is None else ("--cl", str(cl))
+    fig = figures(tmp_path, bench, *options, vddn=VDDN)
+    assert (fig["seg_cycles"], fig["seg_reads"], fig["seg_writes"]) == (cycles, reads, writes)
+    assert (fig["seg_bad_reads"], fig["seg_bad_writes"]) == (bad_reads, bad_writes)
+    assert fig["seg_unaddressed_max_mv"] == pytest.approx(mv, abs=1e-3)
+
+
+def test_cl_with_no_cycle_of_that_mode_fails(tmp_path):
+    bench = Bench().cycle(10, "read", 5).cycle(110, "write", 5)
+    fails(tmp_path, bench, "--cl", "1", words=["no cycle with cl = 1"])
+
+
 def test_prefix(tmp_path):
     fig = figures(tmp_path, Bench().cycle(10, "read", 5), "--prefix", "rw")
     assert set(fig) == {f"rw_{name}" for name, _ in seg.FIGURES}
@@ -647,7 +675,7 @@ def test_empty_access_fails(tmp_path):
 
 @pytest.mark.parametrize("options", [
     ["--prefix", "Bad-Name"], ["--vddn", "0"], ["--vdd", "-1.2"],
-    ["--vdd", "x"], ["--bogus"]])
+    ["--vdd", "x"], ["--bogus"], ["--cl", "2"], ["--cl", "x"]])
 def test_bad_options_fail(tmp_path, options):
     fails(tmp_path, Bench().cycle(10, "read", 5), *options)
 

@@ -106,6 +106,21 @@ def test_no_cell_starts_at_its_first_write_and_reads_expect_the_array(name):
 
 
 @pytest.mark.parametrize("name", NAMES)
+def test_every_write_flips_every_cell_it_reaches(name):
+    """Not only a cell's first write: a write over a word written before (the
+    falling timed reads' 0000 over 1111; func_tt's coupling-mode word that
+    lies on a normal-mode word, written with its complement) flips every
+    cell it reaches, in both rows of a coupled pair."""
+    now = initial_cells(name)
+    for rail, cl, ce, we, addr, data in cycles(name):
+        if ce and we:
+            for b, cells in enumerate(reached(cl, we, addr)):
+                for cell in cells:
+                    assert now[cell] != data >> b & 1, f"{name}: write of {data:04b} to {addr} leaves cell {cell}"
+                    now[cell] = data >> b & 1
+
+
+@pytest.mark.parametrize("name", NAMES)
 def test_every_read_changes_every_output(name):
     words = [data for _, data, _ in run_array(name)]
     for before, after in zip(words, words[1:]):
@@ -148,7 +163,8 @@ def words(name, coupling):
 
 def test_func_tt_covers_every_row_pair_and_group():
     normal, coupled = words("func_tt", 0), words("func_tt", 1)
-    assert len([a for a in normal if a.we]) == 16 and len([a for a in coupled if a.we]) == 16
+    assert len({a.addr for a in normal if a.we}) == 16 and len([a for a in coupled if a.we]) == 16
+    assert {a.addr for a in normal if a.we} == {a.addr for a in normal if not a.we}
     assert {a.addr >> 2 for a in normal} == set(range(16))
     assert {a.addr & 3 for a in normal} == set(range(4))
     assert {a.addr >> 3 for a in coupled} == set(range(8))
@@ -185,10 +201,80 @@ def test_rw_coupled_drives_a2_both_ways():
 
 
 def test_rw_normal_writes_every_row_neighbours_in_one_group_opposite():
-    writes = [a for a in words("rw_normal", 0) if a.we]
-    assert {a.addr >> 2 for a in writes} == set(range(16))
+    """16 words written in row order, one a row, every word group four times;
+    rows 2k+1 and 2k+2 in one group with opposite data (a write that also
+    reached the row before it would change a word that is read); the two
+    rows of a pair in different groups (func_tt enters coupling mode with
+    every pair holding one value); rows 0 and 15 in group 0, the drawn
+    column's near and worst words of access_normal."""
+    writes = [a for a in words("rw_normal", 0) if a.we][:16]
+    assert [a.addr >> 2 for a in writes] == list(range(16))
+    assert sorted(a.addr & 3 for a in writes) == sorted(list(range(4)) * 4)
+    for odd, even in zip(writes[1:15:2], writes[2:15:2]):
+        assert odd.addr & 3 == even.addr & 3 and odd.data ^ even.data == 0b1111
     for even, odd in zip(writes[::2], writes[1::2]):
-        assert even.addr & 3 == odd.addr & 3 and even.data ^ odd.data == 0b1111
+        assert even.addr & 3 != odd.addr & 3
+    assert (writes[0].addr, writes[15].addr) == (0, stimulus.WORST_NORMAL)
+
+
+def test_func_tt_normal_half_is_rw_normal():
+    """func_tt's normal-mode cycles are rw_normal's, at the same times, and
+    both decks run them with the same step control, so a run of rw_normal at
+    tt would repeat func_tt."""
+    rw, ft = cycles("rw_normal"), cycles("func_tt")
+    assert ft[:len(rw)] == rw
+    assert [line.split()[0] for line in (STIM / "func_tt.access").read_text().splitlines()[:2 + len(rw)]] == \
+           [line.split()[0] for line in (STIM / "rw_normal.access").read_text().splitlines()[:2 + len(rw)]]
+    assert not ft[len(rw)][2] and ft[len(rw) + 1][1] == 1     # one idle cycle, then coupling mode
+    options = [[line for line in (ROOT / "benches" / deck).read_text().splitlines() if line.startswith(".options")]
+               for deck in ("rw_normal.sp", "func_tt.sp")]
+    assert options[0] == options[1] and ".options trtol=1" in options[0]
+    # func_tt leaves trtol=1 only where its mode change begins, after the
+    # normal half's last cycle (the clock stopped low)
+    deck = (ROOT / "benches" / "func_tt.sp").read_text()
+    control = deck[deck.index(".control"):].splitlines()
+    assert control[1:6] == ["stop when time > $&t_change1", "run", "option trtol=7", "delete all", "resume"]
+    change = float(re.search(r"(?m)^\.csparam t_change1=([\d.]+)n$", (STIM / "func_tt.spice").read_text()).group(1))
+    rises = [float(line.split()[0]) for line in (STIM / "func_tt.access").read_text().splitlines() if line[0] != "#"]
+    normal_end = rises[len(rw)] + 50.0                    # the idle cycle after rw_normal's sequence
+    assert change == normal_end and rises[len(rw) + 1] > change
+
+
+def config():
+    return tomllib.loads((ROOT / "signoff" / "eggtwin.toml").read_text())
+
+
+def test_rw_normal_rows_hold_tt_on_func_tt():
+    """Every row on rw_normal runs at the four corners other than tt, with a
+    reason that names func_tt's normal half, and a row on func_tt's figure
+    of the same check holds tt with the same bounds (the word rows: every
+    read, by the count of reads in each bench's .expect)."""
+    specs = config()["spec"]
+    on_func_tt = {r["figure"]: r for r in specs if r["figure"].startswith("func_tt.") and r.get("corners") == ["tt"]}
+    reads = {name: len([l for l in (STIM / f"{name}.expect").read_text().splitlines() if l and l[0] != "#"])
+             for name in ("rw_normal", "func_tt")}
+    rows = [r for r in specs if r["figure"].startswith("rw_normal.")]
+    assert {r["figure"] for r in rows} >= {"rw_normal.words_ok", "rw_normal.split_mv",
+                                           "rw_normal.seg_unaddressed_worst_share", "rw_normal.seg_bad_reads",
+                                           "rw_normal.seg_bad_writes"}
+    for row in rows:
+        assert row["corners"] == ["ss_cold", "ff_hot", "sf_cold", "fs_hot"], row["name"]
+        assert "func_tt's normal half" in row["reason"], row["name"]
+        figure = row["figure"].split(".", 1)[1]
+        twin = on_func_tt["func_tt." + (figure.replace("seg_", "seg_normal_", 1) if figure.startswith("seg_")
+                                        else figure)]
+        assert twin["name"] in row["reason"], row["name"]
+        if figure == "words_ok":
+            assert (row["min"], twin["min"]) == (reads["rw_normal"], reads["func_tt"])
+        else:
+            assert (row.get("min"), row.get("max")) == (twin.get("min"), twin.get("max")), row["name"]
+
+
+def test_no_row_runs_access_normal():
+    """access_normal's split is taken from rw_normal and func_tt; the bench
+    stays for scripts/crossings.py, outside CI."""
+    assert not [r for r in config()["spec"] if r["figure"].startswith("access_normal.")]
+    assert "access_normal" in [b["name"] for b in config()["bench"]]
 
 
 def access_post(bench):
@@ -199,11 +285,13 @@ def access_post(bench):
            [args[k + 1] for k, a in enumerate(args) if a == "--expect"]
 
 
-@pytest.mark.parametrize("name, worst, cl", [("access", 56, 1), ("access_normal", 60, 0)])
+@pytest.mark.parametrize("name, worst, cl", [("access", 56, 1), ("access_normal", 60, 0), ("rw_normal", 60, 0),
+                                             ("func_tt", 60, 0)])
 def test_access_times_both_polarities_at_the_worst_address_of_the_drawn_column(name, worst, cl):
     lines = cycles(name)
     edges, expects = access_post(name)
-    assert tuple(edges) == stimulus.ACCESS_EDGES and expects == ["1111", "0000"]
+    timed = stimulus.ACCESS_EDGES if name.startswith("access") else stimulus.NORMAL_EDGES
+    assert tuple(edges) == timed and expects == ["1111", "0000"]
     assert worst & 3 == 0                                # word group 0: column 0 is bit 0
     assert worst == (stimulus.WORST_COUPLED if cl else stimulus.WORST_NORMAL)
     assert (worst >> 3 if cl else worst >> 2) == (7 if cl else 15)
@@ -213,6 +301,8 @@ def test_access_times_both_polarities_at_the_worst_address_of_the_drawn_column(n
         assert (c_l, ce, we, addr, f"{data:04b}") == (cl, 1, 0, worst, word)
         before = lines[max(k for k in reads if k < edge - 1)]
         assert before[5] ^ data == 0b1111                # the read before holds the complement
+        assert before[4] & 3 == 0                        # through the drawn column too
+    assert lines[edges[1] - 2][2:] == (1, 1, worst, 0)   # 0000 written over 1111 just before the falling read
 
 
 def test_energy_reads_alternate_through_the_drawn_column():
