@@ -43,8 +43,12 @@
 //   t_sae    = t_clk_wlen + t_segment + t_chain
 //   split    = V * (1 - exp(-r * t_open / V)),  r = I_cell / C_dl
 //     (the cell current I_cell discharges the bitline, mux leg and data line
-//     C_dl for t_open, from the moment the cell conducts, timed from its own
-//     segment's rise, to SAE; the data line saturates at the rail)
+//     C_dl for t_open before SAE; the data line saturates at the rail. r is
+//     timed where the split passes through the range in which SAE fires;
+//     t_open is the time that this discharge takes to reach the least split
+//     of the four slices at SAE in the block bench's read path, whose
+//     addressed segment rises as the macro's does: the split at SAE is the
+//     read path's at the bench's three rails, and the law carries it between)
 //   read ok  <=> split >= sa_need and t_sae < CLK high time
 //   write ok <=> t_clk_wlen + t_segment + t_write < CLK high time
 // Over the rail, each of t_clk_wlen, t_segment, t_chain, t_open, r and
@@ -70,10 +74,11 @@
 //   t_clk_wlen_ns    path   CLK at half rail to WLEN at half rail (eggtwin_ctrl)
 //   t_segment_ns     path   WLEN to the dummy segment's far end WLD (eggtwin_wlsel, eggtwin_wldrv)
 //   t_chain_ns       path   WLD to SAE (eggtwin_delay, the ctrl's SAE gate, four amplifiers' load)
-//   t_open_ns        path and cell: the addressed segment WL14_0 at half rail
-//                    to SAE (path), less the cell's lag from its own
-//                    segment's half rail to its conduction (cell)
-//   rate_v_per_ns    cell   I_cell / C_dl: the drawn column's data-line discharge, pair 7
+//   t_open_ns        path and cell: the time for which the discharge at rate_v_per_ns
+//                    runs to give the read path's least split at SAE (four
+//                    slices, word group 0's columns, the drawn one in slice 0)
+//   rate_v_per_ns    cell   I_cell / C_dl: the drawn column's data-line discharge, pair 7,
+//                    timed between splits of 50 and 150 mV
 //   t_write_ns       cell   the pair's segments at half rail to the pair's flip, the
 //                    slower of writing 0 and 1 through the drawn column's write driver
 //   t_sa_ns          sense  SAE at half rail to the last output at half rail, at the model's split

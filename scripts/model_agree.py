@@ -5,16 +5,22 @@
 
 MODEL_LOG is the output of the model bench benches/model/model_tb.sv (lines
 ``name = value``: access_ns, split_mv, read_ok); SPICE_LOG that of
-scripts/access.py on the macro's reads (t_access_ns, read_ok). Prints
+scripts/access.py on the macro's reads with --split (t_access_ns, read_ok,
+split_mv). Prints
 
     access_ns = the model's access (ns, the worse of its two reads)
     spice_access_ns = the transistors' (ns, the worse of theirs)
     access_err_pct = |model - spice| / spice * 100
     split_mv = the model's data-line split at SAE (mV)
+    spice_split_mv = the transistors' (mV, the least over the four slices
+                     and the two reads, at SAE's half rail)
+    split_err_pct = |model - spice| / spice * 100, of the splits
 
 It is an error (``error: ...`` on stderr, exit non-zero, no figure) when a
-file is missing, when a figure is missing or not a number, or when either
-side read a word wrong (read_ok not 1): a failed read has no access time.
+file is missing, when a figure is missing or not a number, when either
+side read a word wrong (read_ok not 1): a failed read has no access time,
+or when the transistors' split is not positive (SAE did not rise, or the
+data lines lie on the wrong side): there is nothing to hold the model to.
 """
 
 import math
@@ -49,11 +55,13 @@ def need(figs, name, path):
     return figs[name]
 
 
-def err_pct(model_ns, spice_ns):
-    """|model - spice| / spice * 100."""
-    if not (model_ns > 0 and spice_ns > 0):
-        raise AgreeError(f"access times must be positive: model {model_ns}, spice {spice_ns}")
-    return abs(model_ns - spice_ns) / spice_ns * 100.0
+def err_pct(model, spice, what="access times"):
+    """|model - spice| / spice * 100: the transistors' figure must be
+    positive, the model's not negative (a model's nil split is 100 % off)."""
+    if not (model >= 0 and spice > 0):
+        raise AgreeError(f"{what}: the transistors' must be positive and the model's not negative: "
+                         f"model {model}, spice {spice}")
+    return abs(model - spice) / spice * 100.0
 
 
 def agree(model_path, spice_path):
@@ -63,8 +71,10 @@ def agree(model_path, spice_path):
     if need(spice, "read_ok", spice_path) != 1:
         raise AgreeError(f"{spice_path}: the transistors read a word wrong")
     m, s = need(model, "access_ns", model_path), need(spice, "t_access_ns", spice_path)
+    m_split, s_split = need(model, "split_mv", model_path), need(spice, "split_mv", spice_path)
     return {"access_ns": m, "spice_access_ns": s, "access_err_pct": err_pct(m, s),
-            "split_mv": need(model, "split_mv", model_path)}
+            "split_mv": m_split, "spice_split_mv": s_split,
+            "split_err_pct": err_pct(m_split, s_split, "splits at SAE")}
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ Inputs are the files that the decks write (ngspice wrdata: time or sweep,
 then value, for every vector; volts, seconds, amperes):
 
     path.txt     v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae)    (blocks.sp)
+                 v(dl0) v(dlb0) v(dl1) v(dlb1) v(dl2) v(dlb2) v(dl3) v(dlb3)
     cell.txt     v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
     sense.txt    v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
     standby.txt  "name = value" lines: ip iwa iwd0 iwdn ico isl vq vqb
@@ -20,19 +21,31 @@ the section's supply at that moment):
   WLD, t_chain WLD to SAE, t_window WL14_0 to SAE, each from the first rising
   crossing through half rail after that CLK edge and before the next one.
   Where WL14_0 does not rise within the cycle, t_window is SAE less the
-  cycle's end (negative: no split at SAE).
+  cycle's end (negative: no split at SAE). The split at SAE, split_sae, is
+  the least of the four slices' data-line splits DL - DLB (pair 7 holds 1:
+  DLB falls) at SAE's rising crossing of half rail (scripts/access.py's
+  split_at_sae, the measure of the macro's reads).
 * cell: three blocks (CELL_BLOCKS, one a rail). The read: from the segment's
   rising crossing of half rail to the moments t1, t2 at which the data-line
   split v(cdl) - v(cdlb) (pair 7 holds 1: DLB falls) first reaches
   SPLIT_MARKS (s1, s2). With the model's law
   split = V (1 - exp(-r (t - lag) / V)), the two marks give the discharge
-  rate r (V/ns) and the lag (ns) from the segment's half rail until the cell
-  conducts as the law has it (the law's start). The cell's open time before
-  SAE at that rail is t_open = t_window - lag: the path's window, timed from
-  the cell's own wordline's conduction; where the cell conducts only at or
-  after SAE (t_open at most T_OPEN_FLOOR_NS, a negative window too), t_open
-  is held at T_OPEN_FLOOR_NS: no split at SAE, a figure and a note, not an
-  error. The writes: 0, then 1, with both
+  rate r (V/ns), the cell's current over the data line's capacitance where
+  the split passes through the range that the amplifier sees at SAE
+  (the lag is not used: see t_open).
+* t_open, the time for which the law's discharge at rate r runs before SAE
+  at that rail, is the time that it takes to reach the path section's
+  split at SAE: t_open = -(V / r) ln(1 - split_sae / V); so the model's
+  split at SAE is the path section's at each of the three rails, with the
+  addressed segment rising as in the macro. Where the split at SAE is nil
+  or negative, or t_open comes out at most T_OPEN_FLOOR_NS (the segment
+  rises at or after SAE), t_open is held at T_OPEN_FLOOR_NS: no split at
+  SAE, a figure and a note, not an error. The cell section's own segment
+  rises from an ideal select edge with one cell on it, far faster than the
+  macro's, so its cell conducts earlier against the segment's half rail:
+  a window timed from the cell section's start of conduction (t_window
+  less its lag) gave 2.3 times the macro's split at SAE at ss_cold.
+* The writes (cell section): 0, then 1, with both
   segments of the pair raised for WRITE_WL_NS; the write time is from the
   segment's rising crossing of half rail to the crossing of the pair's
   BL-side node Q14 and BLB-side node QB14 (the cell flips); t_write is the
@@ -95,6 +108,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wrdata  # noqa: E402  (the shared reader beside this script)
+import access  # noqa: E402  (the macro's split at SAE, the same measure)
 
 #: The rails of the path and cell sections, as shares of vdd.
 RAILS = (1.0, 0.85, 0.70)
@@ -104,8 +118,16 @@ CELL_BLOCKS = (0.0, 100e-9, 200e-9)
 CELL_READ, CELL_WRITE0, CELL_WRITE1 = 0.0, 36e-9, 63e-9
 #: How long the segments stay up in a write (ns, from the rise).
 WRITE_WL_NS = 20.0
-#: The splits (V) at which the cell section's discharge is timed.
-SPLIT_MARKS = (0.1, 0.3)
+#: The splits (V) at which the cell section's discharge rate is timed:
+#: about the split at which SAE fires (145 to 169 mV least over the slices
+#: at ss_cold, 1.14 and 0.97 V, where the transistor rows hold it between
+#: 100 and 250 mV), below it and at it, so that the rate is the one with
+#: which the data lines approach the amplifier's decision. At (0.1, 0.3) V
+#: the rate was that of the steeper part of the discharge above SAE's
+#: split (0.49 V/ns against 0.28 V/ns at ss_cold, 1.14 V).
+SPLIT_MARKS = (0.05, 0.15)
+#: The data-line word of the path section's reads (Q3..Q0): pair 7 holds 1.
+PATH_WORD = "1111"
 #: Sense section: the reads' splits (V) and words, every 25 ns from 25 ns.
 SENSE_SPLITS = (0.5,) + tuple(s for s in (0.02, 0.04, 0.06, 0.08, 0.1, 0.15, 0.25, 0.5) for _ in (0, 1))
 SENSE_WORDS = (0,) + tuple(b for _ in range(8) for b in (1, 0))
@@ -171,10 +193,13 @@ def crossing(t, v, level, rising, after, name="signal", before=None):
                      f"after {after * 1e9:.4g} ns" + ("" if before is None else f" and before {before * 1e9:.4g} ns"))
 
 
-def path_times(t, vdd_v, clk, wlen, wld, wl, sae):
-    """[(rail V, {stage: ns}) or (rail V, None)] of the three reads: the
-    second, third and fourth rising CLK edges, each crossing before the next
-    edge; None when the read does not take place."""
+def path_times(t, vdd_v, clk, wlen, wld, wl, sae, *lines):
+    """[(rail V, {stage: ns, "split_sae": V}) or (rail V, None)] of the three
+    reads: the second, third and fourth rising CLK edges, each crossing
+    before the next edge; None when the read does not take place. lines:
+    DL0, DLB0, ... DL3, DLB3."""
+    if len(lines) != 8:
+        raise ParamError(f"path: {len(lines)} data-line vectors, not the four slices' DL and DLB")
     edges = []
     after = t[0]
     for _ in range(len(RAILS) + 1):
@@ -209,7 +234,15 @@ def path_times(t, vdd_v, clk, wlen, wld, wl, sae):
             # figure (no split at SAE), not a fault of the measurement
             if name != "t_window" and not value > 0:
                 raise ParamError(f"path: {name} is {value * 1e9:.4g} ns at {2 * half:.4g} V: the stages are out of order")
-        out.append((2 * half, {name: value * 1e9 for name, value in times.items()}))
+        figs = {name: value * 1e9 for name, value in times.items()}
+        try:
+            figs["split_sae"] = access.split_at_sae(t, sae, list(lines[0::2]), list(lines[1::2]), edge,
+                                                    nxt if nxt is not None else float(t[-1]), 2 * half, PATH_WORD)
+        except access.AccessError as exc:
+            raise ParamError(f"path: {exc}") from None
+        if figs["split_sae"] is None:
+            raise ParamError(f"path: SAE does not rise through half rail at {2 * half:.4g} V")
+        out.append((2 * half, figs))
     return out
 
 
@@ -284,6 +317,16 @@ def carry(rails, values):
     if any(v is None or not v > 0 for v in values):
         raise ParamError(f"a figure over the rail is missing or not positive: {values}")
     return tuple(values)
+
+
+def open_time(rail, rate, split):
+    """t_open (ns): how long the law's discharge at rate (V/ns) takes to
+    reach split (V) at rail (V); None where the split is nil or negative."""
+    if not split > 0:
+        return None
+    if not split < rail:
+        raise ParamError(f"path: a split of {split:.4g} V at SAE at a rail of {rail:.4g} V")
+    return -rail / rate * math.log(1.0 - split / rail)
 
 
 def split_at_sae_mv(vdd, rate, t_open_ns):
@@ -425,7 +468,7 @@ def params(vdd, path_file, cell_file, sense_file, standby_file, hold_files):
     """Every parameter of the model, by name."""
     if not (math.isfinite(vdd) and vdd > 0):
         raise ParamError(f"--vdd must be a positive voltage, not {vdd}")
-    t, vecs = read(path_file, 6)
+    t, vecs = read(path_file, 14)
     path = path_times(t, *vecs)
     t, vecs = read(cell_file, 6)
     cell = cell_blocks(t, *vecs)
@@ -445,14 +488,18 @@ def params(vdd, path_file, cell_file, sense_file, standby_file, hold_files):
     stages = {name: [None if p is None else p[name] for _, p in path]
               for name in ("t_clk_wlen", "t_segment", "t_chain", "t_window")}
     stages["rate"] = [c[1] for c in cell]
-    lag = [c[2] for c in cell]
-    stages["t_open"] = [None if w is None or g is None else w - g for w, g in zip(stages["t_window"], lag)]
-    for k, value in enumerate(stages["t_open"]):
-        if value is not None and not value > T_OPEN_FLOOR_NS:
-            # the cell starts to conduct after SAE: no split at SAE
-            print(f"note: the cell starts to conduct {-value:.4g} ns after SAE at {rails[k]:.4g} V: "
+    split_sae = [None if p is None else p["split_sae"] for _, p in path]
+    stages["t_open"] = [None] * 3
+    for k, (rail, rate, split) in enumerate(zip(rails, stages["rate"], split_sae)):
+        if rate is None or split is None:
+            continue
+        value = open_time(rail, rate, split)
+        if value is None or not value > T_OPEN_FLOOR_NS:
+            # the segment rises at or after SAE: no split at SAE
+            print(f"note: split at SAE {split * 1e3:.4g} mV at {rail:.4g} V: "
                   f"t_open held at {T_OPEN_FLOOR_NS} ns (no split at SAE)", file=sys.stderr)
-            stages["t_open"][k] = T_OPEN_FLOOR_NS
+            value = T_OPEN_FLOOR_NS
+        stages["t_open"][k] = value
     if read_fail[2]:
         for name in stages:
             stages[name][2] = None
@@ -471,7 +518,7 @@ def params(vdd, path_file, cell_file, sense_file, standby_file, hold_files):
         values = carry(rails, stages[name])
         for k in range(3):
             out[rail_name(name, k)] = values[k]
-    out["t_window_ns"], out["t_lag_ns"] = stages["t_window"][0], lag[0]
+    out["t_window_ns"], out["path_split_mv"] = stages["t_window"][0], split_sae[0] * 1e3
     split = split_at_sae_mv(vdd, out["rate_v_per_ns"], out["t_open_ns"]) / 1e3
     t, vecs = read(sense_file, 5)
     out["sa_need_mv"], out["t_sa_ns"], out["t_out_ns"] = sense_figures(sense_reads(t, vecs[0], vecs[1:], vdd), split)
@@ -511,7 +558,7 @@ def main(argv=None):
         with open(args.out, "w", encoding="ascii") as handle:
             handle.write("# eggtwin_model parameters: written by scripts/model_params.py\n")
             handle.write("\n".join(lines) + "\n")
-    for name in NAMES + ("t_window_ns", "t_lag_ns"):
+    for name in NAMES + ("t_window_ns", "path_split_mv"):
         print(f"{name} = {values[name]:.6g}")
     split = split_at_sae_mv(args.vdd, values["rate_v_per_ns"], values["t_open_ns"])
     print(f"model_split_mv = {split:.2f}")

@@ -34,12 +34,16 @@ T = np.linspace(0, 300e-9, 30001)
 EDGES = (40e-9, 90e-9, 200e-9)
 
 
-def path_waves(stage=(2.7e-9, 0.8e-9, 1.1e-9), wl_before_wld=0.05e-9, slow=(1.0, 2.0, 8.0), low_sae=True):
-    """Three reads at vdd, 0.85 vdd, 0.7 vdd; each stage time scaled by slow."""
+def path_waves(stage=(2.7e-9, 0.8e-9, 1.1e-9), wl_before_wld=0.05e-9, slow=(1.0, 2.0, 8.0), low_sae=True,
+               rates=(0.15, 0.06, 0.01)):
+    """Three reads at vdd, 0.85 vdd, 0.7 vdd; each stage time scaled by slow.
+    The data lines: DLB of slice b falls linearly at rates[k] * (1 - 0.1 b)
+    V/ns from the segment's rise (slice 3 the slowest), DL stays at the rail."""
     rails = (VDD, 0.85 * VDD, 0.7 * VDD)
     vdd = np.where(T < 75e-9, rails[0], np.where(T < 180e-9, rails[1], rails[2]))
     clk = np.zeros_like(T)
     wlen, wld, wl, sae = (np.zeros_like(T) for _ in range(4))
+    dlb = [vdd.copy() for _ in range(4)]
     bounds = (10e-9, 25e-9), (40e-9, 70e-9), (90e-9, 175e-9), (200e-9, 1.0)
     for rise, fall in bounds:
         clk += np.where((T > rise) & (T < fall), 1.0, 0.0)
@@ -55,7 +59,14 @@ def path_waves(stage=(2.7e-9, 0.8e-9, 1.1e-9), wl_before_wld=0.05e-9, slow=(1.0,
         wl += np.where(win & (T >= t2 - wl_before_wld * m), vdd, 0.0)
         if k < 2 or low_sae:
             sae += np.where(win & (T >= t3), vdd, 0.0)
-    return [vdd, clk, wlen, wld, wl, sae]
+        t_wl = t2 - wl_before_wld * m
+        for b in range(4):
+            fall = np.clip((T - t_wl) * 1e9, 0.0, None) * rates[k] * (1 - 0.1 * b)
+            dlb[b] = np.where(win, vdd - np.minimum(fall, vdd), dlb[b])
+    lines = []
+    for b in range(4):
+        lines += [vdd.copy(), dlb[b]]
+    return [vdd, clk, wlen, wld, wl, sae] + lines
 
 
 def test_path_times_known_answer_three_rails():
@@ -66,6 +77,14 @@ def test_path_times_known_answer_three_rails():
         assert st["t_segment"] == pytest.approx(0.8 * m, abs=0.02)
         assert st["t_chain"] == pytest.approx(1.1 * m, abs=0.02)
         assert st["t_window"] == pytest.approx(1.15 * m, abs=0.03)
+    # the least split at SAE is slice 3's, 0.7 of slice 0's
+    for (rail, st), r in zip(out, (0.15, 0.06, 0.01)):
+        assert st["split_sae"] == pytest.approx(0.7 * r * st["t_window"], rel=0.03)
+
+
+def test_path_without_the_data_lines_fails():
+    with pytest.raises(mp.ParamError):
+        mp.path_times(T, *path_waves()[:6])
 
 
 def test_path_lowest_read_missing_is_marked():
@@ -158,6 +177,18 @@ def test_rate_and_lag_known_answer():
         assert g == pytest.approx(lag, abs=1e-6)
 
 
+def test_open_time_reaches_the_split():
+    # the law at rate r over t_open gives back the split
+    for rail, rate, split in ((1.14, 0.27, 0.146), (0.97, 0.075, 0.17)):
+        t_open = mp.open_time(rail, rate, split)
+        assert mp.split_at_sae_mv(rail, rate, t_open) == pytest.approx(split * 1e3, rel=1e-9)
+    # no split (the segment rises after SAE): no open time
+    assert mp.open_time(1.14, 0.27, 0.0) is None
+    assert mp.open_time(1.14, 0.27, -0.002) is None
+    with pytest.raises(mp.ParamError):
+        mp.open_time(1.14, 0.27, 1.2)
+
+
 def test_rate_and_lag_swapped_times_fail():
     with pytest.raises(mp.ParamError):
         mp.rate_and_lag(1.2, 0.8, 0.4)
@@ -246,18 +277,29 @@ def test_agree_known_answer_both_orders(tmp_path):
     assert model_agree.err_pct(10.0, 8.0) == pytest.approx(25.0)
     assert model_agree.err_pct(8.0, 10.0) == pytest.approx(20.0)
     m, s = tmp_path / "m", tmp_path / "s"
-    m.write_text("access_ns = 9.0\nsplit_mv = 700\nread_ok = 1\n")
-    s.write_text("t_access_ns = 10.0\nread_ok = 1\n")
+    m.write_text("access_ns = 9.0\nsplit_mv = 180\nread_ok = 1\n")
+    s.write_text("t_access_ns = 10.0\nread_ok = 1\nsplit_mv = 150\n")
     out = model_agree.agree(str(m), str(s))
     assert out["access_err_pct"] == pytest.approx(10.0)
     assert out["spice_access_ns"] == pytest.approx(10.0)
+    assert out["split_mv"] == pytest.approx(180.0)
+    assert out["spice_split_mv"] == pytest.approx(150.0)
+    assert out["split_err_pct"] == pytest.approx(20.0)
+    # a nil split of the model's is 100 % off
+    m.write_text("access_ns = 9.0\nsplit_mv = 0\nread_ok = 1\n")
+    assert model_agree.agree(str(m), str(s))["split_err_pct"] == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("model_text, spice_text", [
-    ("access_ns = 9.0\nsplit_mv = 700\nread_ok = 0\n", "t_access_ns = 10.0\nread_ok = 1\n"),
-    ("access_ns = 9.0\nsplit_mv = 700\nread_ok = 1\n", "read_ok = 0\n"),
-    ("access_ns = nine\nsplit_mv = 700\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\n"),
-    ("split_mv = 700\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\n"),
+    ("access_ns = 9.0\nsplit_mv = 700\nread_ok = 0\n", "t_access_ns = 10.0\nread_ok = 1\nsplit_mv = 150\n"),
+    ("access_ns = 9.0\nsplit_mv = 700\nread_ok = 1\n", "read_ok = 0\nsplit_mv = 150\n"),
+    ("access_ns = nine\nsplit_mv = 700\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\nsplit_mv = 150\n"),
+    ("split_mv = 700\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\nsplit_mv = 150\n"),
+    # the transistors' split missing (SAE did not rise), or on the wrong side
+    ("access_ns = 9.0\nsplit_mv = 700\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\n"),
+    ("access_ns = 9.0\nsplit_mv = 700\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\nsplit_mv = -3\n"),
+    # a negative split of the model's
+    ("access_ns = 9.0\nsplit_mv = -1\nread_ok = 1\n", "t_access_ns = 10.0\nread_ok = 1\nsplit_mv = 150\n"),
 ])
 def test_agree_bad_input_fails(tmp_path, model_text, spice_text):
     m, s = tmp_path / "m", tmp_path / "s"

@@ -16,9 +16,23 @@
 * replica bitline eggtwin_replica, eggtwin_delay and the ctrl's set NAND and
 * read-done latch, SAE loaded by the four sense amplifiers), and the
 * addressed segment WL14_0
-* (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four cells)
+* (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four columns' cells)
 * against WLD: the cell's read window runs
-* from WL14_0 to SAE. Coupling mode, address 56 (pair 7, word group 0), a
+* from WL14_0 to SAE. Word group 0's four columns hang on the group's
+* segments as in eggtwin_core, one a slice: column 0 the drawn one
+* (eggtwin_colio, extracted: its cells, precharge, mux leg, write driver and
+* amplifier), columns 1 to 3 eggtwin_col with slices 1 to 3's drivers and
+* amplifiers, each slice's data lines loaded as in the macro; pair 7 holds 1
+* (BL-side nodes high) in all four. The least of the four slices' data-line
+* splits at SAE is read here, with the addressed segment rising as it rises
+* in the macro (from the word-group select through the segment driver,
+* loaded by four columns' cells). The cell section's segment, from an ideal
+* select edge with one column's cell on it, rises about twice as fast above
+* half rail (at ss_cold, 1.14 V: 1.03 V 0.4 ns after half rail, where the
+* macro's WL14_0 is at 0.81 V), so its cell conducts about 0.3 ns earlier
+* against that half rail than the macro's does: a window timed from it gave
+* 2.3 times the macro's split at SAE (339.6 against 146.5 mV).
+* Coupling mode, address 56 (pair 7, word group 0), a
 * read after an idle cycle at vdd (CLK rises at 40 ns, falls at 70 ns), then
 * at 0.85 vdd (90 to 175 ns) and 0.7 vdd (from 200 ns to the end, 450 ns):
 * the lower rails' reads get the longer high phases that they need (CLK to
@@ -27,7 +41,7 @@
 * eggtwin_core (netlist/eggtwin_core.spice), with its estimated wire loads.
 * CLK and CE follow the rail (0.2 ns edges) through 50 ohm and 1 kohm; CL
 * and A5 to A3 are tied to the rail, the other inputs to ground, through
-* 1 kohm. The cells' data do not matter here.
+* 1 kohm. Only pair 7 of the four columns is given its data.
 * Prints the times (s) of the crossings through half the rail in each read.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -101,22 +115,35 @@ XRW0 RDQB DSELB RWL VDD 0 eggtwin_wldrv
 XRW1 RDQB DSELB RWL VDD 0 eggtwin_wldrv
 XRPL RWL CLI PREB RBL VDD 0 eggtwin_replica
 XDLY RBL CHN VDD 0 eggtwin_delay
-* the addressed segment's four cells (word group 0, row 14; the drawn column's
-* cell is column 0's), the four amplifiers on SAE and PREB (column 0's the
-* schematic one here: the drawn amplifier's inputs load SAE alike), and the
-* sixteen columns' precharge on PREB
-XR14C0 RB0 RBB0 WL14_0 CLI RQ0 RQB0 RX0 VDD 0 eggtwin_bitcell
-XR14C1 RB1 RBB1 WL14_0 CLI RQ1 RQB1 RX1 VDD 0 eggtwin_bitcell
-XR14C2 RB2 RBB2 WL14_0 CLI RQ2 RQB2 RX2 VDD 0 eggtwin_bitcell
-XR14C3 RB3 RBB3 WL14_0 CLI RQ3 RQB3 RX3 VDD 0 eggtwin_bitcell
-XSA0 DL0 DLB0 SAE PREB Q0 VDD 0 eggtwin_sense
+* word group 0's four columns on the group's sixteen segments, one a slice,
+* as in eggtwin_core: column 0 the drawn one (slice 0, with the slice's
+* write driver and amplifier), columns 1 to 3 eggtwin_col (estimated
+* bitline loads) with slices 1 to 3's write drivers and amplifiers; each
+* slice's data lines also carry the mux legs of its three columns in the
+* other word groups (not selected) and the estimated 5 fF of wire; the other
+* twelve columns' precharge on PREB
+XPIO WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL0 DLB0 RD0 WEN SAE Q0 VDD VDD 0 eggtwin_colio
+XPC1 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL1 DLB1 VDD 0 eggtwin_col
+XPC2 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL2 DLB2 VDD 0 eggtwin_col
+XPC3 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL3 DLB3 VDD 0 eggtwin_col
+XWD1 DL1 DLB1 RD1 WEN VDD 0 eggtwin_wdrv
+XWD2 DL2 DLB2 RD2 WEN VDD 0 eggtwin_wdrv
+XWD3 DL3 DLB3 RD3 WEN VDD 0 eggtwin_wdrv
+XPM01 VDD VDD DL0 DLB0 0 VDD VDD 0 eggtwin_muxleg
+XPM02 VDD VDD DL0 DLB0 0 VDD VDD 0 eggtwin_muxleg
+XPM03 VDD VDD DL0 DLB0 0 VDD VDD 0 eggtwin_muxleg
+XPM11 VDD VDD DL1 DLB1 0 VDD VDD 0 eggtwin_muxleg
+XPM12 VDD VDD DL1 DLB1 0 VDD VDD 0 eggtwin_muxleg
+XPM13 VDD VDD DL1 DLB1 0 VDD VDD 0 eggtwin_muxleg
+XPM21 VDD VDD DL2 DLB2 0 VDD VDD 0 eggtwin_muxleg
+XPM22 VDD VDD DL2 DLB2 0 VDD VDD 0 eggtwin_muxleg
+XPM23 VDD VDD DL2 DLB2 0 VDD VDD 0 eggtwin_muxleg
+XPM31 VDD VDD DL3 DLB3 0 VDD VDD 0 eggtwin_muxleg
+XPM32 VDD VDD DL3 DLB3 0 VDD VDD 0 eggtwin_muxleg
+XPM33 VDD VDD DL3 DLB3 0 VDD VDD 0 eggtwin_muxleg
 XSA1 DL1 DLB1 SAE PREB Q1 VDD 0 eggtwin_sense
 XSA2 DL2 DLB2 SAE PREB Q2 VDD 0 eggtwin_sense
 XSA3 DL3 DLB3 SAE PREB Q3 VDD 0 eggtwin_sense
-XP0 RB0 RBB0 PREB VDD eggtwin_precharge
-XP1 RB1 RBB1 PREB VDD eggtwin_precharge
-XP2 RB2 RBB2 PREB VDD eggtwin_precharge
-XP3 RB3 RBB3 PREB VDD eggtwin_precharge
 XP4 RB4 RBB4 PREB VDD eggtwin_precharge
 XP5 RB5 RBB5 PREB VDD eggtwin_precharge
 XP6 RB6 RBB6 PREB VDD eggtwin_precharge
@@ -148,16 +175,23 @@ CWCSEL0 CSEL0 0 5f
 CWCSELB0 CSELB0 0 5f
 CWDL0 DL0 0 5f
 CWDLB0 DLB0 0 5f
-CWDL1 DL1 0 5f
-CWDLB1 DLB1 0 5f
-CWDL2 DL2 0 5f
-CWDLB2 DLB2 0 5f
-CWDL3 DL3 0 5f
-CWDLB3 DLB3 0 5f
+* slices 1 to 3 (schematic amplifier and driver) also carry the drawn
+* slice's own data-line wiring, 15.16 fF a line, as in eggtwin_core
+CWDL1 DL1 0 20.16f
+CWDLB1 DLB1 0 20.16f
+CWDL2 DL2 0 20.16f
+CWDLB2 DLB2 0 20.16f
+CWDL3 DL3 0 20.16f
+CWDLB3 DLB3 0 20.16f
 CWPREB PREB 0 10f
 CWSAE SAE 0 5f
 CWWEN WEN 0 5f
 CWCLI CLI 0 20f
+* pair 7 of the four columns holds 1, as in the cell section
+.ic v(xpio.q14)={vdd} v(xpio.qb14)=0 v(xpio.q15)=0 v(xpio.qb15)={vdd}
+.ic v(xpc1.q14)={vdd} v(xpc1.qb14)=0 v(xpc1.q15)=0 v(xpc1.qb15)={vdd}
+.ic v(xpc2.q14)={vdd} v(xpc2.qb14)=0 v(xpc2.q15)=0 v(xpc2.qb15)={vdd}
+.ic v(xpc3.q14)={vdd} v(xpc3.qb14)=0 v(xpc3.q15)=0 v(xpc3.qb15)={vdd}
 
 * Section cell: the drawn column (extracted) in coupling mode, pair 7 holding
 * 1 (BL-side nodes high), read through its mux leg onto data lines loaded as
@@ -173,9 +207,11 @@ CWCLI CLI 0 20f
 * S+37 ns for 20 ns; the write of 1 the same from S+62 ns with D high (D
 * rises at S+60 ns) and the segments up from S+64 ns. The data-line split
 * against time after the segment's rise at the three rails gives the rate at
-* which the cell discharges the data line and the moment it starts to
-* conduct; the pair's BL-side node Q14 against the segments' rise gives the
-* write time.
+* which the cell discharges the data line (where the split passes 50 and
+* 150 mV); when the cell starts to conduct is read in the path section,
+* whose segment rises as the macro's (this one, from an ideal select edge
+* with one cell on it, rises about twice as fast above half rail); the
+* pair's BL-side node Q14 against the segments' rise gives the write time.
 VSC VC 0 PWL(0 0 2n {vdd} 92n {vdd} 94n {0.85*vdd} 192n {0.85*vdd} 194n {0.7*vdd})
 VPV CPV 0 PWL(0 0 5n 0 5.2n 1 32n 1 32.2n 0 35n 0 35.2n 1 59n 1 59.2n 0 62n 0 62.2n 1 86n 1 86.2n 0 105n 0 105.2n 1 132n 1 132.2n 0 135n 0 135.2n 1 159n 1 159.2n 0 162n 0 162.2n 1 186n 1 186.2n 0 205n 0 205.2n 1 232n 1 232.2n 0 235n 0 235.2n 1 259n 1 259.2n 0 262n 0 262.2n 1 286n 1 286.2n 0)
 BPC CPREB 0 V=v(cpv)*v(vc)
@@ -250,14 +286,23 @@ XNQ3 0 NQ3 0 0 VN VN NQL3 sky130_fd_sc_hd__dfxtp_1
 CNQ3 NQ3 0 10f
 
 * only the vectors that the extractor reads
-.save v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
+.save v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(dl0) v(dlb0) v(dl1) v(dlb1) v(dl2) v(dlb2) v(dl3) v(dlb3) v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 + v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
+* Step control: trtol=1, as the macro's decks (benches/access.sp,
+* benches/model/macro.sp), so that the path section's split at SAE is read
+* on the steps that the macro's is. At ngspice's default (trtol 7) the steps
+* grew to 0.17 ns across SAE's rise at ff_hot, 1.26 V, where the split grows
+* by about 0.9 V/ns, and the split at SAE read 132.1 mV against 169.3 mV at
+* trtol=1 (the macro's: 170.0 mV). At trtol=1 blocks.sp took 2 min 24 s at
+* ss_cold and 2 min 45 s at ff_hot, against 1 min 51 s at ss_cold at the
+* default.
+.options trtol=1
 .control
 * steps of at most 0.2 ns: with the default 0.5 ns the amplifiers' decisions
 * at small splits came out wrong at sf_cold (no output moved in a read); 0.2
 * ns reads as 0.05 ns does there
 tran 0.5n 450n 0 0.2n
-wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
+wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(dl0) v(dlb0) v(dl1) v(dlb1) v(dl2) v(dlb2) v(dl3) v(dlb3)
 wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
 .endc

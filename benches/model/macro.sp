@@ -6,6 +6,10 @@
 * benches/stimulus.py), the corner's rail vdd. The macro with its bench
 * surroundings (benches/bench_io.spice: launch flip-flops, 50 ohm CLK, Q
 * loads); the launch flip-flops' kit cell is taken from the kit's library.
+* Saved beside CLK and Q: SAE and the four slices' data lines, whose split at
+* SAE's half rail (scripts/access.py --split, the least of the four slices
+* and of the two reads) is the figure that the model's split at SAE is held
+* to (split_err_pct).
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include kitcells.spice
@@ -15,7 +19,8 @@
 .include $ROOT/benches/bench_io.spice
 .include $ROOT/benches/stim/model.spice
 XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0 SRSTB eggtwin_bench_io
-.save v(clk) v(q0) v(q1) v(q2) v(q3)
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xb.xdut.sae) v(xb.xdut.dl0) v(xb.xdut.dlb0) v(xb.xdut.dl1) v(xb.xdut.dlb1)
++ v(xb.xdut.dl2) v(xb.xdut.dlb2) v(xb.xdut.dl3) v(xb.xdut.dlb3)
 * uic: the transient starts from the .ic values with every other node at 0 V,
 * as the rails are at t = 0 (they ramp up in the first 4 ns), with no operating
 * point: that point, with the rails at 0 V, took about 50 s of gmin stepping
@@ -37,5 +42,6 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 .control
 run
 wrdata macro_access.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+wrdata macro_split.txt v(xb.xdut.sae) v(xb.xdut.dl0) v(xb.xdut.dlb0) v(xb.xdut.dl1) v(xb.xdut.dlb1) v(xb.xdut.dl2) v(xb.xdut.dlb2) v(xb.xdut.dl3) v(xb.xdut.dlb3)
 .endc
 .end

@@ -15,13 +15,14 @@ benches/model/ with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT put in, and:
 2. writes the model's parameters from the block benches
    (scripts/model_params.py, params.txt);
 3. runs the model in Icarus on the access reads (model_tb.sv, at vdd);
-4. with --macro, times the transistors' reads (scripts/access.py, edges 5
-   and 7 of stim/model.spice) and prints the agreement
-   (scripts/model_agree.py).
+4. with --macro, times the transistors' reads and takes their least
+   data-line split at SAE (scripts/access.py, edges 5 and 7 of
+   stim/model.spice) and prints the agreement (scripts/model_agree.py).
 
 Prints the model's access_ns, split_mv, read_ok, read_failures,
 rail_check, sa_need_mv, read_rail_v, write_rail_v, hold_rail_v, hold_mv and
-standby_ua and, with --macro, spice_access_ns and access_err_pct. Exits non-zero when a
+standby_ua and, with --macro, spice_access_ns, access_err_pct,
+spice_split_mv and split_err_pct. Exits non-zero when a
 simulation, a measurement or the model fails.
 """
 
@@ -151,9 +152,10 @@ def main(argv):
     lines = [f"{name} = {model[name]}" for name in ("access_ns",) + shown if name in model]
     lines.append(f"sa_need_mv = {params['sa_need_mv']}")
     if macro:
-        finish(jobs["macro.sp"], "macro.sp", out, ["macro_access.txt"])
+        finish(jobs["macro.sp"], "macro.sp", out, ["macro_access.txt", "macro_split.txt"])
         spice = run([py, ROOT / "scripts" / "access.py", "macro_access.txt", "--vdd", str(vdd),
-                     "--edge", "5", "--expect", "1111", "--edge", "7", "--expect", "0000"], out)
+                     "--edge", "5", "--expect", "1111", "--edge", "7", "--expect", "0000",
+                     "--split", "macro_split.txt"], out)
         (out / "spice_access.log").write_text(spice)
         lines = run([py, ROOT / "scripts" / "model_agree.py", "model.log", "spice_access.log"], out).splitlines() + \
             [line for line in lines if not line.startswith("access_ns") and not line.startswith("split_mv")]
