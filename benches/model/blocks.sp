@@ -245,15 +245,24 @@ CCWL15 CWL15 0 1.3f
 * drawn column's own; 40 fF for the others, about a data line with its mux
 * legs). Reads every 25 ns: PREB high at +0, the split applied at +0.5 ns
 * (the data line of the side that the word reads drops by the split), SAE
-* at +3 ns and held high, as the read-done latch holds it, until +20 ns;
-* PREB low and the split removed at +21 ns.
+* at +3 ns, held high for 7 ns (the outputs are at their rails within 3 ns
+* of it at every corner, then held by the amplifiers' keepers, as after the
+* read-done latch lets SAE fall in the macro) and low for 18 ns before the
+* next read; PREB low and the split removed at +21 ns. SAE's low time lets
+* the latch reset as in the macro, where SAE is low about 30 ns between
+* reads of 60 ns cycles: the latch's internal nodes recharge through its
+* 0.42 um reset devices, about 9 ns at sf_cold in the drawn amplifier.
+* With SAE held high to +20 ns (8 ns low) the drawn amplifier's ON2 came
+* back only to 0.98 V at sf_cold, 1.14 V, by the next SAE, and its reads of
+* 1 failed up to 150 mV of split (sa_need_mv 250 at sf_cold in CI on commit
+* 6a9bd7a), where the macro's drawn slice reads 1 on 163 mV.
 * Read 1 primes the outputs at 0 (split 500 mV); then the splits 20, 40, 60,
 * 80, 100, 150, 250 and 500 mV, each read as 1 and then as 0.
 VSN VN 0 PWL(0 0 2n {vdd})
 VNPB SNPB 0 PWL(0 0 25n 0 25.2n {vdd} 46n {vdd} 46.2n 0 50n 0 50.2n {vdd} 71n {vdd} 71.2n 0 75n 0 75.2n {vdd} 96n {vdd} 96.2n 0 100n 0 100.2n {vdd} 121n {vdd} 121.2n 0 125n 0 125.2n {vdd} 146n {vdd} 146.2n 0 150n 0 150.2n {vdd} 171n {vdd} 171.2n 0 175n 0 175.2n {vdd} 196n {vdd} 196.2n 0 200n 0 200.2n {vdd} 221n {vdd} 221.2n 0 225n 0 225.2n {vdd} 246n {vdd} 246.2n 0 250n 0 250.2n {vdd} 271n {vdd} 271.2n 0 275n 0 275.2n {vdd} 296n {vdd} 296.2n 0 300n 0 300.2n {vdd} 321n {vdd} 321.2n 0 325n 0 325.2n {vdd} 346n {vdd} 346.2n 0 350n 0 350.2n {vdd} 371n {vdd} 371.2n 0 375n 0 375.2n {vdd} 396n {vdd} 396.2n 0 400n 0 400.2n {vdd} 421n {vdd} 421.2n 0 425n 0 425.2n {vdd} 446n {vdd} 446.2n 0)
 RNPB SNPB NPREB 50
 * SAE input: low at the inverter's input raises SAE
-VNS SNS 0 PWL(0 0 2n {vdd} 28n {vdd} 28.2n 0 45n 0 45.2n {vdd} 53n {vdd} 53.2n 0 70n 0 70.2n {vdd} 78n {vdd} 78.2n 0 95n 0 95.2n {vdd} 103n {vdd} 103.2n 0 120n 0 120.2n {vdd} 128n {vdd} 128.2n 0 145n 0 145.2n {vdd} 153n {vdd} 153.2n 0 170n 0 170.2n {vdd} 178n {vdd} 178.2n 0 195n 0 195.2n {vdd} 203n {vdd} 203.2n 0 220n 0 220.2n {vdd} 228n {vdd} 228.2n 0 245n 0 245.2n {vdd} 253n {vdd} 253.2n 0 270n 0 270.2n {vdd} 278n {vdd} 278.2n 0 295n 0 295.2n {vdd} 303n {vdd} 303.2n 0 320n 0 320.2n {vdd} 328n {vdd} 328.2n 0 345n 0 345.2n {vdd} 353n {vdd} 353.2n 0 370n 0 370.2n {vdd} 378n {vdd} 378.2n 0 395n 0 395.2n {vdd} 403n {vdd} 403.2n 0 420n 0 420.2n {vdd} 428n {vdd} 428.2n 0 445n 0 445.2n {vdd})
+VNS SNS 0 PWL(0 0 2n {vdd} 28n {vdd} 28.2n 0 35n 0 35.2n {vdd} 53n {vdd} 53.2n 0 60n 0 60.2n {vdd} 78n {vdd} 78.2n 0 85n 0 85.2n {vdd} 103n {vdd} 103.2n 0 110n 0 110.2n {vdd} 128n {vdd} 128.2n 0 135n 0 135.2n {vdd} 153n {vdd} 153.2n 0 160n 0 160.2n {vdd} 178n {vdd} 178.2n 0 185n 0 185.2n {vdd} 203n {vdd} 203.2n 0 210n 0 210.2n {vdd} 228n {vdd} 228.2n 0 235n 0 235.2n {vdd} 253n {vdd} 253.2n 0 260n 0 260.2n {vdd} 278n {vdd} 278.2n 0 285n 0 285.2n {vdd} 303n {vdd} 303.2n 0 310n 0 310.2n {vdd} 328n {vdd} 328.2n 0 335n 0 335.2n {vdd} 353n {vdd} 353.2n 0 360n 0 360.2n {vdd} 378n {vdd} 378.2n 0 385n 0 385.2n {vdd} 403n {vdd} 403.2n 0 410n 0 410.2n {vdd} 428n {vdd} 428.2n 0 435n 0 435.2n {vdd})
 XNSI SNS 0 0 VN VN NSAE sky130_fd_sc_hd__inv_4
 CNSAE NSAE 0 5f
 VNDL SNDL 0 PWL(0 {vdd} 25.5n {vdd} 25.7n {vdd-0.5} 46n {vdd-0.5} 46.2n {vdd} 50.5n {vdd} 50.7n {vdd-0.0} 71n {vdd-0.0} 71.2n {vdd} 75.5n {vdd} 75.7n {vdd-0.02} 96n {vdd-0.02} 96.2n {vdd} 100.5n {vdd} 100.7n {vdd-0.0} 121n {vdd-0.0} 121.2n {vdd} 125.5n {vdd} 125.7n {vdd-0.04} 146n {vdd-0.04} 146.2n {vdd} 150.5n {vdd} 150.7n {vdd-0.0} 171n {vdd-0.0} 171.2n {vdd} 175.5n {vdd} 175.7n {vdd-0.06} 196n {vdd-0.06} 196.2n {vdd} 200.5n {vdd} 200.7n {vdd-0.0} 221n {vdd-0.0} 221.2n {vdd} 225.5n {vdd} 225.7n {vdd-0.08} 246n {vdd-0.08} 246.2n {vdd} 250.5n {vdd} 250.7n {vdd-0.0} 271n {vdd-0.0} 271.2n {vdd} 275.5n {vdd} 275.7n {vdd-0.1} 296n {vdd-0.1} 296.2n {vdd} 300.5n {vdd} 300.7n {vdd-0.0} 321n {vdd-0.0} 321.2n {vdd} 325.5n {vdd} 325.7n {vdd-0.15} 346n {vdd-0.15} 346.2n {vdd} 350.5n {vdd} 350.7n {vdd-0.0} 371n {vdd-0.0} 371.2n {vdd} 375.5n {vdd} 375.7n {vdd-0.25} 396n {vdd-0.25} 396.2n {vdd} 400.5n {vdd} 400.7n {vdd-0.0} 421n {vdd-0.0} 421.2n {vdd} 425.5n {vdd} 425.7n {vdd-0.5} 446n {vdd-0.5} 446.2n {vdd})
