@@ -16,9 +16,23 @@
 * replica bitline eggtwin_replica, eggtwin_delay and the ctrl's set NAND and
 * read-done latch, SAE loaded by the four sense amplifiers), and the
 * addressed segment WL14_0
-* (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four cells)
+* (eggtwin_predec, eggtwin_wlsel, eggtwin_wldrv with its four columns' cells)
 * against WLD: the cell's read window runs
-* from WL14_0 to SAE. Coupling mode, address 56 (pair 7, word group 0), a
+* from WL14_0 to SAE. Word group 0's four columns hang on the group's
+* segments as in eggtwin_core, one a slice: column 0 the drawn one
+* (eggtwin_colio, extracted: its cells, precharge, mux leg, write driver and
+* amplifier), columns 1 to 3 eggtwin_col with slices 1 to 3's drivers and
+* amplifiers, each slice's data lines loaded as in the macro; pair 7 holds 1
+* (BL-side nodes high) in all four. The least of the four slices' data-line
+* splits at SAE is read here, with the addressed segment rising as it rises
+* in the macro (from the word-group select through the segment driver,
+* loaded by four columns' cells). The cell section's segment, from an ideal
+* select edge with one column's cell on it, rises about twice as fast above
+* half rail (at ss_cold, 1.14 V: 1.03 V 0.4 ns after half rail, where the
+* macro's WL14_0 is at 0.81 V), so its cell conducts about 0.3 ns earlier
+* against that half rail than the macro's does: a window timed from it gave
+* 2.3 times the macro's split at SAE (339.6 against 146.5 mV).
+* Coupling mode, address 56 (pair 7, word group 0), a
 * read after an idle cycle at vdd (CLK rises at 40 ns, falls at 70 ns), then
 * at 0.85 vdd (90 to 175 ns) and 0.7 vdd (from 200 ns to the end, 450 ns):
 * the lower rails' reads get the longer high phases that they need (CLK to
@@ -27,7 +41,7 @@
 * eggtwin_core (netlist/eggtwin_core.spice), with its estimated wire loads.
 * CLK and CE follow the rail (0.2 ns edges) through 50 ohm and 1 kohm; CL
 * and A5 to A3 are tied to the rail, the other inputs to ground, through
-* 1 kohm. The cells' data do not matter here.
+* 1 kohm. Only pair 7 of the four columns is given its data.
 * Prints the times (s) of the crossings through half the rail in each read.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -101,22 +115,35 @@ XRW0 RDQB DSELB RWL VDD 0 eggtwin_wldrv
 XRW1 RDQB DSELB RWL VDD 0 eggtwin_wldrv
 XRPL RWL CLI PREB RBL VDD 0 eggtwin_replica
 XDLY RBL CHN VDD 0 eggtwin_delay
-* the addressed segment's four cells (word group 0, row 14; the drawn column's
-* cell is column 0's), the four amplifiers on SAE and PREB (column 0's the
-* schematic one here: the drawn amplifier's inputs load SAE alike), and the
-* sixteen columns' precharge on PREB
-XR14C0 RB0 RBB0 WL14_0 CLI RQ0 RQB0 RX0 VDD 0 eggtwin_bitcell
-XR14C1 RB1 RBB1 WL14_0 CLI RQ1 RQB1 RX1 VDD 0 eggtwin_bitcell
-XR14C2 RB2 RBB2 WL14_0 CLI RQ2 RQB2 RX2 VDD 0 eggtwin_bitcell
-XR14C3 RB3 RBB3 WL14_0 CLI RQ3 RQB3 RX3 VDD 0 eggtwin_bitcell
-XSA0 DL0 DLB0 SAE PREB Q0 VDD 0 eggtwin_sense
+* word group 0's four columns on the group's sixteen segments, one a slice,
+* as in eggtwin_core: column 0 the drawn one (slice 0, with the slice's
+* write driver and amplifier), columns 1 to 3 eggtwin_col (estimated
+* bitline loads) with slices 1 to 3's write drivers and amplifiers; each
+* slice's data lines also carry the mux legs of its three columns in the
+* other word groups (not selected) and the estimated 5 fF of wire; the other
+* twelve columns' precharge on PREB
+XPIO WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL0 DLB0 RD0 WEN SAE Q0 VDD VDD 0 eggtwin_colio
+XPC1 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL1 DLB1 VDD 0 eggtwin_col
+XPC2 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL2 DLB2 VDD 0 eggtwin_col
+XPC3 WL0_0 WL1_0 WL2_0 WL3_0 WL4_0 WL5_0 WL6_0 WL7_0 WL8_0 WL9_0 WL10_0 WL11_0 WL12_0 WL13_0 WL14_0 WL15_0 CLI PREB CSEL0 CSELB0 DL3 DLB3 VDD 0 eggtwin_col
+XWD1 DL1 DLB1 RD1 WEN VDD 0 eggtwin_wdrv
+XWD2 DL2 DLB2 RD2 WEN VDD 0 eggtwin_wdrv
+XWD3 DL3 DLB3 RD3 WEN VDD 0 eggtwin_wdrv
+XPM01 VDD VDD DL0 DLB0 0 VDD VDD 0 eggtwin_muxleg
+XPM02 VDD VDD DL0 DLB0 0 VDD VDD 0 eggtwin_muxleg
+XPM03 VDD VDD DL0 DLB0 0 VDD VDD 0 eggtwin_muxleg
+XPM11 VDD VDD DL1 DLB1 0 VDD VDD 0 eggtwin_muxleg
+XPM12 VDD VDD DL1 DLB1 0 VDD VDD 0 eggtwin_muxleg
+XPM13 VDD VDD DL1 DLB1 0 VDD VDD 0 eggtwin_muxleg
+XPM21 VDD VDD DL2 DLB2 0 VDD VDD 0 eggtwin_muxleg
+XPM22 VDD VDD DL2 DLB2 0 VDD VDD 0 eggtwin_muxleg
+XPM23 VDD VDD DL2 DLB2 0 VDD VDD 0 eggtwin_muxleg
+XPM31 VDD VDD DL3 DLB3 0 VDD VDD 0 eggtwin_muxleg
+XPM32 VDD VDD DL3 DLB3 0 VDD VDD 0 eggtwin_muxleg
+XPM33 VDD VDD DL3 DLB3 0 VDD VDD 0 eggtwin_muxleg
 XSA1 DL1 DLB1 SAE PREB Q1 VDD 0 eggtwin_sense
 XSA2 DL2 DLB2 SAE PREB Q2 VDD 0 eggtwin_sense
 XSA3 DL3 DLB3 SAE PREB Q3 VDD 0 eggtwin_sense
-XP0 RB0 RBB0 PREB VDD eggtwin_precharge
-XP1 RB1 RBB1 PREB VDD eggtwin_precharge
-XP2 RB2 RBB2 PREB VDD eggtwin_precharge
-XP3 RB3 RBB3 PREB VDD eggtwin_precharge
 XP4 RB4 RBB4 PREB VDD eggtwin_precharge
 XP5 RB5 RBB5 PREB VDD eggtwin_precharge
 XP6 RB6 RBB6 PREB VDD eggtwin_precharge
@@ -148,16 +175,23 @@ CWCSEL0 CSEL0 0 5f
 CWCSELB0 CSELB0 0 5f
 CWDL0 DL0 0 5f
 CWDLB0 DLB0 0 5f
-CWDL1 DL1 0 5f
-CWDLB1 DLB1 0 5f
-CWDL2 DL2 0 5f
-CWDLB2 DLB2 0 5f
-CWDL3 DL3 0 5f
-CWDLB3 DLB3 0 5f
+* slices 1 to 3 (schematic amplifier and driver) also carry the drawn
+* slice's own data-line wiring, 15.16 fF a line, as in eggtwin_core
+CWDL1 DL1 0 20.16f
+CWDLB1 DLB1 0 20.16f
+CWDL2 DL2 0 20.16f
+CWDLB2 DLB2 0 20.16f
+CWDL3 DL3 0 20.16f
+CWDLB3 DLB3 0 20.16f
 CWPREB PREB 0 10f
 CWSAE SAE 0 5f
 CWWEN WEN 0 5f
 CWCLI CLI 0 20f
+* pair 7 of the four columns holds 1, as in the cell section
+.ic v(xpio.q14)={vdd} v(xpio.qb14)=0 v(xpio.q15)=0 v(xpio.qb15)={vdd}
+.ic v(xpc1.q14)={vdd} v(xpc1.qb14)=0 v(xpc1.q15)=0 v(xpc1.qb15)={vdd}
+.ic v(xpc2.q14)={vdd} v(xpc2.qb14)=0 v(xpc2.q15)=0 v(xpc2.qb15)={vdd}
+.ic v(xpc3.q14)={vdd} v(xpc3.qb14)=0 v(xpc3.q15)=0 v(xpc3.qb15)={vdd}
 
 * Section cell: the drawn column (extracted) in coupling mode, pair 7 holding
 * 1 (BL-side nodes high), read through its mux leg onto data lines loaded as
@@ -173,9 +207,11 @@ CWCLI CLI 0 20f
 * S+37 ns for 20 ns; the write of 1 the same from S+62 ns with D high (D
 * rises at S+60 ns) and the segments up from S+64 ns. The data-line split
 * against time after the segment's rise at the three rails gives the rate at
-* which the cell discharges the data line and the moment it starts to
-* conduct; the pair's BL-side node Q14 against the segments' rise gives the
-* write time.
+* which the cell discharges the data line (where the split passes 50 and
+* 150 mV); when the cell starts to conduct is read in the path section,
+* whose segment rises as the macro's (this one, from an ideal select edge
+* with one cell on it, rises about twice as fast above half rail); the
+* pair's BL-side node Q14 against the segments' rise gives the write time.
 VSC VC 0 PWL(0 0 2n {vdd} 92n {vdd} 94n {0.85*vdd} 192n {0.85*vdd} 194n {0.7*vdd})
 VPV CPV 0 PWL(0 0 5n 0 5.2n 1 32n 1 32.2n 0 35n 0 35.2n 1 59n 1 59.2n 0 62n 0 62.2n 1 86n 1 86.2n 0 105n 0 105.2n 1 132n 1 132.2n 0 135n 0 135.2n 1 159n 1 159.2n 0 162n 0 162.2n 1 186n 1 186.2n 0 205n 0 205.2n 1 232n 1 232.2n 0 235n 0 235.2n 1 259n 1 259.2n 0 262n 0 262.2n 1 286n 1 286.2n 0)
 BPC CPREB 0 V=v(cpv)*v(vc)
@@ -209,15 +245,24 @@ CCWL15 CWL15 0 1.3f
 * drawn column's own; 40 fF for the others, about a data line with its mux
 * legs). Reads every 25 ns: PREB high at +0, the split applied at +0.5 ns
 * (the data line of the side that the word reads drops by the split), SAE
-* at +3 ns and held high, as the read-done latch holds it, until +20 ns;
-* PREB low and the split removed at +21 ns.
+* at +3 ns, held high for 7 ns (the outputs are at their rails within 3 ns
+* of it at every corner, then held by the amplifiers' keepers, as after the
+* read-done latch lets SAE fall in the macro) and low for 18 ns before the
+* next read; PREB low and the split removed at +21 ns. SAE's low time lets
+* the latch reset as in the macro, where SAE is low about 30 ns between
+* reads of 60 ns cycles: the latch's internal nodes recharge through its
+* 0.42 um reset devices, about 9 ns at sf_cold in the drawn amplifier.
+* With SAE held high to +20 ns (8 ns low) the drawn amplifier's ON2 came
+* back only to 0.98 V at sf_cold, 1.14 V, by the next SAE, and its reads of
+* 1 failed up to 150 mV of split (sa_need_mv 250 at sf_cold in CI on commit
+* 6a9bd7a), where the macro's drawn slice reads 1 on 163 mV.
 * Read 1 primes the outputs at 0 (split 500 mV); then the splits 20, 40, 60,
 * 80, 100, 150, 250 and 500 mV, each read as 1 and then as 0.
 VSN VN 0 PWL(0 0 2n {vdd})
 VNPB SNPB 0 PWL(0 0 25n 0 25.2n {vdd} 46n {vdd} 46.2n 0 50n 0 50.2n {vdd} 71n {vdd} 71.2n 0 75n 0 75.2n {vdd} 96n {vdd} 96.2n 0 100n 0 100.2n {vdd} 121n {vdd} 121.2n 0 125n 0 125.2n {vdd} 146n {vdd} 146.2n 0 150n 0 150.2n {vdd} 171n {vdd} 171.2n 0 175n 0 175.2n {vdd} 196n {vdd} 196.2n 0 200n 0 200.2n {vdd} 221n {vdd} 221.2n 0 225n 0 225.2n {vdd} 246n {vdd} 246.2n 0 250n 0 250.2n {vdd} 271n {vdd} 271.2n 0 275n 0 275.2n {vdd} 296n {vdd} 296.2n 0 300n 0 300.2n {vdd} 321n {vdd} 321.2n 0 325n 0 325.2n {vdd} 346n {vdd} 346.2n 0 350n 0 350.2n {vdd} 371n {vdd} 371.2n 0 375n 0 375.2n {vdd} 396n {vdd} 396.2n 0 400n 0 400.2n {vdd} 421n {vdd} 421.2n 0 425n 0 425.2n {vdd} 446n {vdd} 446.2n 0)
 RNPB SNPB NPREB 50
 * SAE input: low at the inverter's input raises SAE
-VNS SNS 0 PWL(0 0 2n {vdd} 28n {vdd} 28.2n 0 45n 0 45.2n {vdd} 53n {vdd} 53.2n 0 70n 0 70.2n {vdd} 78n {vdd} 78.2n 0 95n 0 95.2n {vdd} 103n {vdd} 103.2n 0 120n 0 120.2n {vdd} 128n {vdd} 128.2n 0 145n 0 145.2n {vdd} 153n {vdd} 153.2n 0 170n 0 170.2n {vdd} 178n {vdd} 178.2n 0 195n 0 195.2n {vdd} 203n {vdd} 203.2n 0 220n 0 220.2n {vdd} 228n {vdd} 228.2n 0 245n 0 245.2n {vdd} 253n {vdd} 253.2n 0 270n 0 270.2n {vdd} 278n {vdd} 278.2n 0 295n 0 295.2n {vdd} 303n {vdd} 303.2n 0 320n 0 320.2n {vdd} 328n {vdd} 328.2n 0 345n 0 345.2n {vdd} 353n {vdd} 353.2n 0 370n 0 370.2n {vdd} 378n {vdd} 378.2n 0 395n 0 395.2n {vdd} 403n {vdd} 403.2n 0 420n 0 420.2n {vdd} 428n {vdd} 428.2n 0 445n 0 445.2n {vdd})
+VNS SNS 0 PWL(0 0 2n {vdd} 28n {vdd} 28.2n 0 35n 0 35.2n {vdd} 53n {vdd} 53.2n 0 60n 0 60.2n {vdd} 78n {vdd} 78.2n 0 85n 0 85.2n {vdd} 103n {vdd} 103.2n 0 110n 0 110.2n {vdd} 128n {vdd} 128.2n 0 135n 0 135.2n {vdd} 153n {vdd} 153.2n 0 160n 0 160.2n {vdd} 178n {vdd} 178.2n 0 185n 0 185.2n {vdd} 203n {vdd} 203.2n 0 210n 0 210.2n {vdd} 228n {vdd} 228.2n 0 235n 0 235.2n {vdd} 253n {vdd} 253.2n 0 260n 0 260.2n {vdd} 278n {vdd} 278.2n 0 285n 0 285.2n {vdd} 303n {vdd} 303.2n 0 310n 0 310.2n {vdd} 328n {vdd} 328.2n 0 335n 0 335.2n {vdd} 353n {vdd} 353.2n 0 360n 0 360.2n {vdd} 378n {vdd} 378.2n 0 385n 0 385.2n {vdd} 403n {vdd} 403.2n 0 410n 0 410.2n {vdd} 428n {vdd} 428.2n 0 435n 0 435.2n {vdd})
 XNSI SNS 0 0 VN VN NSAE sky130_fd_sc_hd__inv_4
 CNSAE NSAE 0 5f
 VNDL SNDL 0 PWL(0 {vdd} 25.5n {vdd} 25.7n {vdd-0.5} 46n {vdd-0.5} 46.2n {vdd} 50.5n {vdd} 50.7n {vdd-0.0} 71n {vdd-0.0} 71.2n {vdd} 75.5n {vdd} 75.7n {vdd-0.02} 96n {vdd-0.02} 96.2n {vdd} 100.5n {vdd} 100.7n {vdd-0.0} 121n {vdd-0.0} 121.2n {vdd} 125.5n {vdd} 125.7n {vdd-0.04} 146n {vdd-0.04} 146.2n {vdd} 150.5n {vdd} 150.7n {vdd-0.0} 171n {vdd-0.0} 171.2n {vdd} 175.5n {vdd} 175.7n {vdd-0.06} 196n {vdd-0.06} 196.2n {vdd} 200.5n {vdd} 200.7n {vdd-0.0} 221n {vdd-0.0} 221.2n {vdd} 225.5n {vdd} 225.7n {vdd-0.08} 246n {vdd-0.08} 246.2n {vdd} 250.5n {vdd} 250.7n {vdd-0.0} 271n {vdd-0.0} 271.2n {vdd} 275.5n {vdd} 275.7n {vdd-0.1} 296n {vdd-0.1} 296.2n {vdd} 300.5n {vdd} 300.7n {vdd-0.0} 321n {vdd-0.0} 321.2n {vdd} 325.5n {vdd} 325.7n {vdd-0.15} 346n {vdd-0.15} 346.2n {vdd} 350.5n {vdd} 350.7n {vdd-0.0} 371n {vdd-0.0} 371.2n {vdd} 375.5n {vdd} 375.7n {vdd-0.25} 396n {vdd-0.25} 396.2n {vdd} 400.5n {vdd} 400.7n {vdd-0.0} 421n {vdd-0.0} 421.2n {vdd} 425.5n {vdd} 425.7n {vdd-0.5} 446n {vdd-0.5} 446.2n {vdd})
@@ -250,14 +295,23 @@ XNQ3 0 NQ3 0 0 VN VN NQL3 sky130_fd_sc_hd__dfxtp_1
 CNQ3 NQ3 0 10f
 
 * only the vectors that the extractor reads
-.save v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
+.save v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(dl0) v(dlb0) v(dl1) v(dlb1) v(dl2) v(dlb2) v(dl3) v(dlb3) v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 + v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
+* Step control: trtol=1, as the macro's decks (benches/access.sp,
+* benches/model/macro.sp), so that the path section's split at SAE is read
+* on the steps that the macro's is. At ngspice's default (trtol 7) the steps
+* grew to 0.17 ns across SAE's rise at ff_hot, 1.26 V, where the split grows
+* by about 0.9 V/ns, and the split at SAE read 132.1 mV against 169.3 mV at
+* trtol=1 (the macro's: 170.0 mV). At trtol=1 blocks.sp took 2 min 24 s at
+* ss_cold and 2 min 45 s at ff_hot, against 1 min 51 s at ss_cold at the
+* default.
+.options trtol=1
 .control
 * steps of at most 0.2 ns: with the default 0.5 ns the amplifiers' decisions
 * at small splits came out wrong at sf_cold (no output moved in a read); 0.2
 * ns reads as 0.05 ns does there
 tran 0.5n 450n 0 0.2n
-wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae)
+wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(dl0) v(dlb0) v(dl1) v(dlb1) v(dl2) v(dlb2) v(dl3) v(dlb3)
 wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)
 .endc
