@@ -740,3 +740,44 @@ netlist/eggtwin_core.spice).
   (a correct read needs it) and at four more corners (read_energy_all), one
   more planted fault. The README gives the measured figure of the last CI;
   unmet, listed in signoff/pending.
+
+## The model's split at SAE from a faster wordline than the macro's
+- Seen: CI on a clean clone of commit 6a9bd7a, model_read split_mv 297.8
+  (tt), 339.6 (ss_cold), 193.1 (ff_hot), 580.2 (sf_cold), 218.0 (fs_hot) mV;
+  on the same reads the macro's least split at SAE (benches/model/macro.sp
+  with SAE and the data lines saved) is 164.2, 146.5, 170.0, 160.4, 156.1 mV.
+- Cause: the window from WL14_0 to SAE agreed (1.261 ns on the block bench,
+  1.242 ns in the macro at ss_cold), but the law's start came from the cell
+  section, whose segment rose from an ideal select edge with one cell on it:
+  above half rail about twice as fast as the macro's (1.03 V against 0.81 V
+  0.4 ns after half rail), so its cell conducted about 0.3 ns earlier (the
+  cell section's own split at the window's end 391 mV at ss_cold, 918 mV at
+  sf_cold). The fit marks at 0.1 and 0.3 V also timed the steeper part of
+  the discharge, above the split at SAE, and at ff_hot the default step
+  control read the block bench's split at SAE as 132 mV against 169 mV at
+  trtol=1.
+- Fix: the block bench's read path carries word group 0's four columns as
+  eggtwin_core does and reads the least split of the four slices at SAE;
+  the model's t_open is the time that the cell section's discharge rate
+  (timed between 50 and 150 mV) takes to reach that split; blocks.sp runs
+  at trtol=1. New project row model_split_agree (at most 15 %): 0.19 to
+  1.31 % at the five corners (`signoff sim signoff/eggtwin.toml model
+  --corner C` on commit daa49fa). With the old rule put back on a scratch
+  copy, 329.75 mV against 146.48 mV at ss_cold, 125.1 %: the row fails.
+
+## The model's sense bench gave its amplifiers too short a reset
+- Seen: sa_need_mv 250 at sf_cold (CI on commit 6a9bd7a): the drawn
+  amplifier's reads of 1 failed up to a 150 mV split in the model's sense
+  section, where sa_offset needs 16 mV and the macro's drawn slice reads 1
+  on 163 mV. The inflated 580 mV split above hid it; with the model's split
+  at the read path's 162 mV, the model failed its reads at sf_cold.
+- Cause: the sense section held SAE high to +20 ns of each 25 ns read,
+  leaving it low 8 ns; the drawn latch recharges through its 0.42 um reset
+  devices in about 9 ns at sf_cold, so at the next SAE ON2 stood at 0.98 V
+  against ON1's 1.16 V, a head start for a 0. In the macro SAE is low about
+  30 ns between reads.
+- Fix: SAE high 7 ns and low 18 ns a read, the outputs judged at +20 ns
+  (held by their keepers); sa_need_mv 20 at every corner (was 40 at ss_cold,
+  250 at sf_cold). The macro's own reset time (about 9 ns at sf_cold through
+  the 0.42 um devices) bounds how short the low phase of SAE may become in a
+  faster clock.
