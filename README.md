@@ -131,8 +131,14 @@ The rows took 1425 s, the planted faults 404 s. rw_normal at trtol=1 adds
 about 20 core-minutes (525 s a run at sf_cold against about 250 s).
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
-in `docs/crossings.md`, with the command of every run, run on the tree of
-commit 128b170 (this design; outside CI). The layout:
+in `docs/crossings.md`, with the command of every run (`make crossings` on
+the tree of commit 696e0f3, whose circuits are this design's; outside CI,
+extracted view): every row that those benches judge is met at every crossing
+(split at SAE 153.8 to 173.9 mV in coupling mode, 181.1 to 213.0 mV in
+normal mode; sa_offset at most 19.6 mV; write_trip at most 9.6 mV;
+access at most 7.89 ns; every retention sample kept) except margin_ratio,
+whose row the specification states at tt, 1.2 V: 1.111 at fs, 0 C,
+1.14 V, 1.153 at fs, 0 C, 1.26 V and 1.183 at ss, 70 C, 1.14 V. The layout:
 `docs/img/eggtwin_colio.png` and `docs/img/eggtwin_bitcell.png`
 (`docs/img/plot_layout.py`).
 
