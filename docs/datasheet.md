@@ -72,41 +72,42 @@ A figure holds at these conditions unless its line names others:
 
 ## Main figures
 
-Run V: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
-`signoff run signoff/column.toml`) on a clean clone of commit 6a9bd7a;
-column SIGNOFF PASS, eggtwin SIGNOFF FAIL on rw_normal at sf_cold (14 of 16
-words on ngspice's default step control; the deck runs at trtol=1 since) and
-with read_energy_all open. Each figure is the worst over the corners and
+Run X: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
+`signoff run signoff/column.toml`) on a clean clone of commit 3d5e462;
+column SIGNOFF PASS, eggtwin SIGNOFF OPEN with read_energy_all open (the
+benches that did not change since run V, on commit 6a9bd7a, gave run V's
+figures again). Each figure is the worst over the corners and
 samples of its row; every corner and sample is in [results.md](results.md).
 
 | figure (row) | condition | value | limit | view | run |
 |---|---|---|---|---|---|
-| words written and read back, both modes (func_tt) | tt, 16 words at 1.8 V normal and 16 at 1.2 V coupling | 32 | at least 32 | extracted | V |
-| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | V |
-| the same at ff_hot's own vdd (rw_coupled_own_vdd, project row) | ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | V |
-| words written and read back, normal mode (rw_normal, project row) | every corner, vddn, 20 MHz | 16 of 16 but 14 at sf_cold (default step control) | at least 16 | extracted | V |
-| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 12.47 ns | at most 20 ns | extracted | V |
-| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct, 48.1 ns | a correct read | extracted | V |
-| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | V |
-| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | V |
-| normal-mode read margin, mean - 3 sigma, 20 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 99.0 / 124.3 mV | at least 50 mV | extracted bitcell | V |
-| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | V |
-| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008) | at most 1 uA (stretch 0.3 uA) | extracted | V |
-| read energy per access (read_energy_pj) | tt, 1.2 V | 1.975 pJ | at most 2 pJ | extracted | V |
-| read energy at the corner's rail (read_energy_all, project row) | ss_cold, sf_cold, fs_hot, ff_hot | 1.770, 1.719, 2.229, 2.476 pJ | at most 2 pJ | extracted | V (unmet at fs_hot and ff_hot) |
-| split that the amplifier needs, mean + 3 sigma, 20 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 17.8 mV | at most 50 mV | extracted | V |
-| data-line split at SAE, least of both polarities and four slices (split_at_sae_coupled / _normal, project rows) | every corner | 147.0 to 163.8 mV (1.14 V) / 184.2 to 207.3 mV (vddn) | 100 to 250 mV | extracted | V |
-| bitline level against two pull-ups, 20 samples (write_trip, project row) | every corner; most at fs_hot | 11.0 mV | at most 100 mV | extracted | V |
-| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot | 0.0123 / 0.0155 | at most 0.1 | extracted | V |
-| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | V |
-| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 1.5 mV | at most 114 mV | extracted | V |
-| model's access time against the transistors, both at trtol=1 (model_access_agree, project row) | every corner; most at tt | 6.43 % (3.15 to 6.43 %) | at most 15 % | model against extracted | V |
-| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 193.1 mV (ff_hot); 0.940 V, 0.936 V, 0.483 V (sf_cold); 0.024 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | V |
-| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | V |
-| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | V |
-| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | V |
-| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | V |
-| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | V |
+| words written and read back, both modes (func_tt; func_tt_every_read, project row) | tt, 16 words at 1.8 V normal (rw_normal's sequence, 17 reads) and 16 at 1.2 V coupling | 33 of 33 reads | at least 32 (project row: all 33) | extracted | X |
+| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | X |
+| the same at ff_hot's own vdd (rw_coupled_own_vdd, project row) | ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | X |
+| words written and read back, normal mode (rw_normal, project row) | ss_cold, ff_hot, sf_cold, fs_hot at vddn, 20 MHz (tt: func_tt's normal half) | 17 of 17 reads (16 words, address 60 twice) | all 17 | extracted | X |
+| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 12.47 ns | at most 20 ns | extracted | X |
+| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct, 48.1 ns | a correct read | extracted | X |
+| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | X |
+| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | X |
+| normal-mode read margin, mean - 3 sigma, 20 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 99.0 / 124.3 mV | at least 50 mV | extracted bitcell | X |
+| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | X |
+| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008) | at most 1 uA (stretch 0.3 uA) | extracted | X |
+| read energy per access (read_energy_pj) | tt, 1.2 V | 1.975 pJ | at most 2 pJ | extracted | X |
+| read energy at the corner's rail (read_energy_all, project row) | ss_cold, sf_cold, fs_hot, ff_hot | 1.770, 1.719, 2.229, 2.476 pJ | at most 2 pJ | extracted | X (unmet at fs_hot and ff_hot) |
+| split that the amplifier needs, mean + 3 sigma, 20 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 17.8 mV | at most 50 mV | extracted | X |
+| data-line split at SAE, least of both polarities and four slices (split_at_sae_coupled / _normal, project rows) | every corner | 147.0 to 163.8 mV (1.14 V, bench access) / 175.8 to 199.5 mV (vddn, rw_normal's timed reads; 193.3 mV at tt on func_tt's) | 100 to 250 mV | extracted | X |
+| bitline level against two pull-ups, 20 samples (write_trip, project row) | every corner; most at fs_hot | 11.0 mV | at most 100 mV | extracted | X |
+| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot / tt | 0.0123 / 0.0171 | at most 0.1 | extracted | X |
+| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | X |
+| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 1.5 mV | at most 114 mV | extracted | X |
+| model's access time against the transistors, both at trtol=1 (model_access_agree) | every corner; most at sf_cold | 4.54 % (2.89 to 4.54 %) | at most 15 % | model against extracted | X |
+| model's split at SAE against the transistors' (model_split_agree, project row) | every corner; most at ss_cold | 1.31 % (0.19 to 1.31 %; 144.6 against 146.5 mV at ss_cold) | at most 15 % | model against extracted | X |
+| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 144.6 mV (ss_cold); 0.940 V, 0.935 V, 0.483 V (sf_cold); 0.024 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | X |
+| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | X |
+| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | X |
+| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | X |
+| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | X |
+| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | X |
 
 ## Timing
 
@@ -331,6 +332,13 @@ clean clone of commit c091c78, the bench `model`:
 | ff, 1.26 V, 70 C | 3.441 | 3.454 | 0.39 % | 436.2 | 0.563 / 0.537 | 0.325 | 0.0233 |
 | sf, 1.14 V, 0 C | 12.960 | 13.695 | 5.36 % | 846.7 | 0.948 / 0.936 | 0.483 | 0.0023 |
 | fs, 1.14 V, 70 C | 6.160 | 6.560 | 6.09 % | 333.9 | 0.734 / 0.759 | 0.221 | 0.0128 |
+
+That table is the design before the replica bitline. On this design (run
+X, both sides at trtol=1), the model's access time lies 2.89 to 4.54 % from
+the transistors' and its split at SAE 0.19 to 1.31 % from theirs (row
+model_split_agree): 163.2 / 164.2 mV (tt), 144.6 / 146.5 (ss), 169.3 /
+170.0 (ff), 162.1 / 160.4 (sf), 156.4 / 156.1 mV (fs), model / transistors;
+its read path carries word group 0's four columns as the macro does.
 
 The limit on the difference is 15 % at every corner (row
 model_access_agree). The access bench itself (trtol=1, row access_ns) reads

@@ -781,3 +781,29 @@ netlist/eggtwin_core.spice).
   250 at sf_cold). The macro's own reset time (about 9 ns at sf_cold through
   the 0.42 um devices) bounds how short the low phase of SAE may become in a
   faster clock.
+
+## CI over its budget: duplicated runs folded (design review R12, attempt 3)
+- Seen: CI on a clean clone of commit bf5b78a took 2063 s on 8 cores and
+  223 core-minutes (budget 25 minutes and 120 core-minutes).
+- Cause: a ngspice profile of rw_coupled (1.2 us of it at tt, `.options
+  acct`) shows the transient itself as the cost, about 5 Newton iterations
+  a time point and 8 ms of device evaluation an iteration over some 3600
+  kit transistors; the start-up is under 10 s a run under the kit's
+  ngspice initialisation, which the sign-off already sets. Looser
+  tolerances bought little (reltol 2e-3: -17 % on the access deck, access
+  moved 0.17 ns; abstol, vntol: -2 to -4 %) and were not taken. So runs
+  that repeat another run's simulation were removed instead.
+- Attempt 3: rw_normal carries access_normal's two timed reads of address
+  60 (split_at_sae_normal now reads rw_normal's split; no CI row runs
+  access_normal), func_tt's normal half is rw_normal's sequence cycle for
+  cycle, so rw_normal runs at the four other corners and its rows have
+  twins on func_tt at tt; the normal-mode words are now 0000 and 1111 (so
+  that every read changes every output with the timed reads among them;
+  coupling mode keeps 0101 and 1010). CI on commit 6cd56b1 (run W): 2380 s
+  and 223.8 core-minutes, the saving eaten by the model's read path at
+  trtol=1 (model and model_read 26.7 and 13.3 core-minutes, were 19.2 and
+  8.1) and by the planted fault select_nmos_minimum, which ran five
+  model_read runs (23.2 core-minutes, 771 s of faults). That fault now
+  fails access_ns (one run; the reads come out wrong): CI on commit
+  3d5e462 (run X) 1669 s and 199.8 core-minutes. Still over both budgets;
+  listed in signoff/pending with this figure.
