@@ -6,6 +6,7 @@
 #   make stim      rewrites the benches' generated stimulus (benches/stim/)
 #   make review    the design-review runs made outside the sign-off (DR1, DR8)
 #   make layout    draws the critical column and the bitcell (build/layout/*.gds)
+#                  and extracts the kit cells of the control block (build/extracted/)
 
 PDK    ?= sky130A
 XSCHEM ?= xschem
@@ -24,6 +25,9 @@ NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 all: netlist
 
 netlist: $(NETLISTS)
+
+# the control block's netlist carries its register (xschem descends into it)
+build/xschem/eggtwin_ctrl.spice: xschem/eggtwin_reg.sch xschem/eggtwin_reg.sym
 
 # xschem reports a missing symbol only as a comment in the netlist: refuse it.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
@@ -59,7 +63,20 @@ review: netlist
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := build/layout/eggtwin_colio.gds build/layout/eggtwin_bitcell.gds
 
-layout: $(LAYOUTS)
+# The kit's standard cells that the control block uses, extracted from the
+# kit's drawn layouts with capacitance only (signoff extract, the extraction
+# that the sign-off simulates): the control block's schematic in
+# signoff/eggtwin.toml lists them beside its own netlist.
+KIT_CELLS := a21o_1 and2_1 and3_1 buf_4 buf_8 clkbuf_4 dfrtp_1 dfxtp_1 dlclkp_1 inv_1 inv_2 \
+             inv_4 nand2_1 nand2_2 nand3_1 nand4_1 nor2_1 or2_1 xor2_1
+KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+
+layout: $(LAYOUTS) $(KIT_NETLISTS)
+
+$(KIT_NETLISTS) &: signoff/eggtwin.toml
+	@rm -f $(KIT_NETLISTS)
+	signoff extract signoff/eggtwin.toml $(KIT_CELLS:%=sky130_fd_sc_hd__%)
+	@for f in $(KIT_NETLISTS); do test -s $$f || { echo "$$f not written" >&2; exit 1; }; done
 
 $(LAYOUTS) &: layout/eggtwin_colio.tcl
 	@mkdir -p build/layout
@@ -109,7 +126,7 @@ docs/img/%_sheet.png: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "$@ not written" >&2; exit 1; }
 
 clean:
-	rm -rf build/xschem build/review build/layout build/plots build/mode_change build/standby_ngspice
+	rm -rf build/xschem build/extracted build/review build/layout build/plots build/mode_change build/standby_ngspice
 
 # The March C- controller (rtl/eggtwin_bist.sv): its Icarus benches around the
 # model (build/logic/) and the kit's stock OpenROAD flow (build/flow/), as the

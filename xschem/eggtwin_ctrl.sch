@@ -48,65 +48,92 @@ C {iopin.sym} 0 1360 0 0 {name=p34 lab=VSS}
 C {sky130_stdcells/clkbuf_4.sym} 350 40 0 0 {name=XCK VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 310 40 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 390 40 0 1 {name=l2 sig_type=std_logic lab=CKI}
-T {clock buffer: fourteen flip-flops, the latch and the phase gates} 510 10 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 1390 40 0 0 {name=XRCE VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1300 30 0 0 {name=l3 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 1300 50 0 0 {name=l4 sig_type=std_logic lab=CE}
-C {lab_pin.sym} 1480 30 0 1 {name=l5 sig_type=std_logic lab=RCE}
-T {input registers at CLK rise: nothing downstream sees the pins during an access
-register CE: a kit flip-flop, the same kind as the launch flip-flops} 1550 10 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 2450 40 0 0 {name=XRWE VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2360 30 0 0 {name=l6 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 2360 50 0 0 {name=l7 sig_type=std_logic lab=WE}
-C {lab_pin.sym} 2540 30 0 1 {name=l8 sig_type=std_logic lab=RWE}
+T {clock buffer CKI: eight registers (CE, WE, six address) and their clock-pair
+inverter, the replica register, the latch and the phase gates. 4x: a 2x
+saved 11 fJ a read and cost 0.8 ns of access at ss, 0 C, 1.14 V} 510 10 0 0 0.25 0.25 {}
+C {xschem/eggtwin_reg.sym} 1390 40 0 0 {name=XRCE}
+C {lab_pin.sym} 1270 40 0 0 {name=l200 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1270 60 0 0 {name=l201 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 1270 80 0 0 {name=l202 sig_type=std_logic lab=CE}
+C {lab_pin.sym} 1510 40 0 1 {name=l203 sig_type=std_logic lab=RCE}
+C {lab_pin.sym} 1510 100 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1510 120 0 1 {name=l205 sig_type=std_logic lab=VSS}
+T {input registers at CLK rise: nothing downstream sees the pins during an access.
+CE, WE and the address: eggtwin_reg on the clock pair CKI, CKB (no clock
+inverters of their own); the data: kit flip-flops on the write clock CKD} 1550 10 0 0 0.25 0.25 {}
+C {xschem/eggtwin_reg.sym} 2450 40 0 0 {name=XRWE}
+C {lab_pin.sym} 2330 40 0 0 {name=l206 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2330 60 0 0 {name=l207 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 2330 80 0 0 {name=l208 sig_type=std_logic lab=WE}
+C {lab_pin.sym} 2570 40 0 1 {name=l209 sig_type=std_logic lab=RWE}
+C {lab_pin.sym} 2570 100 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2570 120 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {register WE} 2610 10 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 3450 40 0 0 {name=XRA0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3360 30 0 0 {name=l9 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 3360 50 0 0 {name=l10 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 3540 30 0 1 {name=l11 sig_type=std_logic lab=RA0}
+C {xschem/eggtwin_reg.sym} 3450 40 0 0 {name=XRA0}
+C {lab_pin.sym} 3330 40 0 0 {name=l212 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3330 60 0 0 {name=l213 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 3330 80 0 0 {name=l214 sig_type=std_logic lab=A0}
+C {lab_pin.sym} 3570 40 0 1 {name=l215 sig_type=std_logic lab=RA0}
+C {lab_pin.sym} 3570 100 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3570 120 0 1 {name=l217 sig_type=std_logic lab=VSS}
 T {register A0} 3610 10 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 350 160 0 0 {name=XRA1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 150 0 0 {name=l12 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 440 150 0 1 {name=l14 sig_type=std_logic lab=RA1}
+C {xschem/eggtwin_reg.sym} 350 160 0 0 {name=XRA1}
+C {lab_pin.sym} 230 160 0 0 {name=l218 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 230 180 0 0 {name=l219 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 230 200 0 0 {name=l220 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 470 160 0 1 {name=l221 sig_type=std_logic lab=RA1}
+C {lab_pin.sym} 470 220 0 1 {name=l222 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 470 240 0 1 {name=l223 sig_type=std_logic lab=VSS}
 T {register A1} 510 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 1390 160 0 0 {name=XRA2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1300 150 0 0 {name=l15 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 1300 170 0 0 {name=l16 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1480 150 0 1 {name=l17 sig_type=std_logic lab=RA2}
+C {xschem/eggtwin_reg.sym} 1390 160 0 0 {name=XRA2}
+C {lab_pin.sym} 1270 160 0 0 {name=l224 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1270 180 0 0 {name=l225 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 1270 200 0 0 {name=l226 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 1510 160 0 1 {name=l227 sig_type=std_logic lab=RA2}
+C {lab_pin.sym} 1510 220 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1510 240 0 1 {name=l229 sig_type=std_logic lab=VSS}
 T {register A2} 1550 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 2450 160 0 0 {name=XRA3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2360 150 0 0 {name=l18 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 2360 170 0 0 {name=l19 sig_type=std_logic lab=A3}
-C {lab_pin.sym} 2540 150 0 1 {name=l20 sig_type=std_logic lab=RA3}
+C {xschem/eggtwin_reg.sym} 2450 160 0 0 {name=XRA3}
+C {lab_pin.sym} 2330 160 0 0 {name=l230 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2330 180 0 0 {name=l231 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 2330 200 0 0 {name=l232 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 2570 160 0 1 {name=l233 sig_type=std_logic lab=RA3}
+C {lab_pin.sym} 2570 220 0 1 {name=l234 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2570 240 0 1 {name=l235 sig_type=std_logic lab=VSS}
 T {register A3} 2610 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 3450 160 0 0 {name=XRA4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3360 150 0 0 {name=l21 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 3360 170 0 0 {name=l22 sig_type=std_logic lab=A4}
-C {lab_pin.sym} 3540 150 0 1 {name=l23 sig_type=std_logic lab=RA4}
+C {xschem/eggtwin_reg.sym} 3450 160 0 0 {name=XRA4}
+C {lab_pin.sym} 3330 160 0 0 {name=l236 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3330 180 0 0 {name=l237 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 3330 200 0 0 {name=l238 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 3570 160 0 1 {name=l239 sig_type=std_logic lab=RA4}
+C {lab_pin.sym} 3570 220 0 1 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3570 240 0 1 {name=l241 sig_type=std_logic lab=VSS}
 T {register A4} 3610 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfxtp_1.sym} 350 260 0 0 {name=XRA5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 250 0 0 {name=l24 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 260 270 0 0 {name=l25 sig_type=std_logic lab=A5}
-C {lab_pin.sym} 440 250 0 1 {name=l26 sig_type=std_logic lab=RA5}
+C {xschem/eggtwin_reg.sym} 350 260 0 0 {name=XRA5}
+C {lab_pin.sym} 230 260 0 0 {name=l242 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 230 280 0 0 {name=l243 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 230 300 0 0 {name=l244 sig_type=std_logic lab=A5}
+C {lab_pin.sym} 470 260 0 1 {name=l245 sig_type=std_logic lab=RA5}
+C {lab_pin.sym} 470 320 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 470 340 0 1 {name=l247 sig_type=std_logic lab=VSS}
 T {register A5} 510 230 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 1390 260 0 0 {name=XRD0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1300 250 0 0 {name=l27 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 1300 250 0 0 {name=l27 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 1300 270 0 0 {name=l28 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 1480 250 0 1 {name=l29 sig_type=std_logic lab=RD0}
-T {register D0} 1550 230 0 0 0.25 0.25 {}
+T {register D0, on the write clock CKD} 1550 230 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 2450 260 0 0 {name=XRD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2360 250 0 0 {name=l30 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 2360 250 0 0 {name=l30 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 2360 270 0 0 {name=l31 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 2540 250 0 1 {name=l32 sig_type=std_logic lab=RD1}
 T {register D1} 2610 230 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 3450 260 0 0 {name=XRD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3360 250 0 0 {name=l33 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 3360 250 0 0 {name=l33 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 3360 270 0 0 {name=l34 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3540 250 0 1 {name=l35 sig_type=std_logic lab=RD2}
 T {register D2} 3610 230 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 350 360 0 0 {name=XRD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 350 0 0 {name=l36 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 260 350 0 0 {name=l36 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 260 370 0 0 {name=l37 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 440 350 0 1 {name=l38 sig_type=std_logic lab=RD3}
 T {register D3} 510 330 0 0 0.25 0.25 {}
@@ -115,8 +142,7 @@ C {lab_pin.sym} 1300 340 0 0 {name=l39 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 1300 360 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 380 0 0 {name=l100 sig_type=std_logic lab=TRB}
 C {lab_pin.sym} 1480 340 0 1 {name=l41 sig_type=std_logic lab=TQ}
-T {decode-ready replica. A register of the same family as the address
-registers takes a 1 at every CLK rise, so its output TQ makes the slower
+T {decode-ready replica. A kit register (it needs a reset) takes a 1 at every CLK rise, so its output TQ makes the slower
 (rising) clock-to-Q edge in every cycle, and is cleared while CLK is low.
 A toggle register made the rising edge in one cycle and the falling edge
 in the next (0.8 ns apart at ss, 0 C, 1.14 V): which cycles got the early
@@ -125,10 +151,11 @@ the predecoder's address inverter; a NOR2 and a NAND3 follow, the
 decoder's own gate kinds, so that DRDY rises after RWLB has settled; WLEN
 then adds two gates and the word select one more before any segment rises.
 replica register: D high, reset while CLK is low} 1550 330 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_1.sym} 2450 360 0 0 {name=XTI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 2450 360 0 0 {name=XTI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2410 360 0 0 {name=l42 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 2490 360 0 1 {name=l43 sig_type=std_logic lab=CKB}
-T {CLK low phase} 2610 330 0 0 0.25 0.25 {}
+T {CKB: the CLK low phase (the replica's reset) and the eight registers'
+clock complement, sixteen minimum gates: 2x} 2610 330 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 3450 360 0 0 {name=XTR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 3390 340 0 0 {name=l44 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 3390 380 0 0 {name=l45 sig_type=std_logic lab=CKB}
@@ -145,7 +172,11 @@ T {the address register's load on the replica register: a 4x and a 2x
 inverter (about 10 um of gate, with the XOR input 11 um), as A5's register
 drives the predecoder's inverter and two NOR2s (10.7 um). Without it, and
 with a buf_1 in the XOR's place, the replica's clock-to-Q led RA5's by
-0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB} 510 1650 0 0 0.25 0.25 {}
+0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB.
+The address registers are eggtwin_reg now, faster than the kit's: at ss,
+0 C, 1.14 V (the access bench's reads) RA5 rises 4.5 ns after CLK and TQ 5.7 ns, so
+DRDY keeps more than its margin; removing load here would buy back access
+and energy, not tried} 510 1650 0 0 0.25 0.25 {}
 C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 290 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -190,7 +221,7 @@ T {RDQB = !(CE and !WE), low in a read: the replica row's select (its two
 segment drivers' RWLB input), so the replica bitline discharges in reads
 alone and SAE fires in no write. 2x: two segment-driver inputs (4.8 um of
 gate); it settles about 4 ns before WLEN rises at ss, 0 C, 1.14 V} 2610 765 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 330 1000 0 0 {name=MSP1 L=0.18 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 330 1000 0 0 {name=MSP1 L=0.18 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 310 1000 0 0 {name=l72 sig_type=std_logic lab=CHN}
 C {lab_pin.sym} 350 970 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 350 1000 0 1 {name=l74 sig_type=std_logic lab=VDD}
@@ -219,7 +250,9 @@ and is the last gate between the replica and the amplifiers, so it is wide
 and standard-threshold: 32/0.18 um gives 0.26 ns CHN to SAE at ss, 0 C,
 1.14 V, where the kit's high-threshold 8x NAND gave 0.8 ns, a delay that the
 cell does not track; 0.18 um long, as the segment drivers' PMOS, since it
-is off in standby with the full rail across it (0.6 nA at ff, 70 C, 1.26 V).
+is off in standby with the full rail across it (0.6 nA at ff, 70 C, 1.26 V);
+four fingers, so that SAE carries two of the five diffusions (one finger's
+drain cost 8 fJ more a read at tt, 1.2 V, kit cells extracted).
 MSP2 (RDB) only holds SAE up: high-threshold, 1 um. MSN1, MSN2 reset SAE
 after CLK falls: 2 um} 510 890 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1390 990 0 0 {name=XRL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -258,6 +291,23 @@ C {sky130_stdcells/buf_8.sym} 3450 1250 0 0 {name=XPB3 VGND=VSS VNB=VSS VPB=VDD 
 C {lab_pin.sym} 3410 1250 0 0 {name=l94 sig_type=std_logic lab=PBI}
 C {lab_pin.sym} 3490 1250 0 1 {name=l95 sig_type=std_logic lab=PREB}
 T {PREB driver: 16 precharges and 4 data-line precharges (42 um of PMOS gate)} 3610 1150 0 0 0.25 0.25 {}
+C {sky130_stdcells/and2_1.sym} 350 1550 0 0 {name=XGW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 290 1530 0 0 {name=l105 sig_type=std_logic lab=CE}
+C {lab_pin.sym} 290 1570 0 0 {name=l106 sig_type=std_logic lab=WE}
+C {lab_pin.sym} 410 1550 0 1 {name=l107 sig_type=std_logic lab=WCE}
+T {write cycle ahead: CE and WE at the pins, which settle before CLK rises
+(the registers' setup)} 510 1500 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlclkp_1.sym} 1390 1550 0 0 {name=XGD VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1300 1540 0 0 {name=l108 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1300 1560 0 0 {name=l109 sig_type=std_logic lab=WCE}
+C {lab_pin.sym} 1480 1540 0 1 {name=l110 sig_type=std_logic lab=CKD}
+T {write clock CKD: the kit's clock gate (a latch open while CLK is low, and
+an AND) passes CLK rise only in a write cycle, so the four data registers
+hold in reads and idle cycles: their clocking and their outputs' swing
+(RD drives the write drivers) were 0.15 pJ of each read with the kit
+cells extracted (tt, 1.2 V, every D bit toggling). Fed from CLK itself,
+not CKI, so that CKD rises no later than CKI and the data registers'
+hold against inputs launched at CLK rise is no worse than the others'} 1550 1480 0 0 0.25 0.25 {}
 C {sky130_stdcells/buf_4.sym} 350 1430 0 0 {name=XCL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 310 1430 0 0 {name=l96 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 390 1430 0 1 {name=l97 sig_type=std_logic lab=CLI}

@@ -34,11 +34,16 @@
 * 2.3 times the macro's split at SAE (339.6 against 146.5 mV).
 * Coupling mode, address 56 (pair 7, word group 0), a
 * read after an idle cycle at vdd (CLK rises at 40 ns, falls at 70 ns), then
-* at 0.85 vdd (90 to 175 ns) and 0.7 vdd (from 200 ns to the end, 450 ns):
+* at 0.85 vdd (120 to 210 ns) and 0.7 vdd (from 260 ns to the end, 500 ns):
 * the lower rails' reads get the longer high phases that they need (CLK to
-* WLEN about 40 ns at ss_cold, 0.97 V). The rail steps at 75 and 180 ns,
-* with CLK low. Each block is loaded by its next stage as in
-* eggtwin_core (netlist/eggtwin_core.spice), with its estimated wire loads.
+* WLEN about 40 ns at ss_cold, 0.97 V). The rail steps at 95 and 235 ns,
+* with CLK low, 25 ns after CLK falls: the control's precharge gates
+* (the kit's, high-threshold PMOS in series) take PREB down about 7 ns after
+* CLK falls at ss_cold, 1.14 V, and a read's SAE is reset only once PREB has
+* recharged the replica line; with the steps 5 ns after CLK fell, SAE stayed
+* high at 0.97 V and the next read did not take place (kit cells extracted).
+* Each block is loaded by its next stage as in eggtwin_core
+* (netlist/eggtwin_core.spice), with its estimated wire loads.
 * CLK and CE follow the rail (0.2 ns edges) through 50 ohm and 1 kohm; CL
 * and A5 to A3 are tied to the rail, the other inputs to ground, through
 * 1 kohm. Only pair 7 of the four columns is given its data.
@@ -47,8 +52,8 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/netlist/eggtwin_col.spice
 .include $ROOT/netlist/eggtwin_replica.spice
-VS VDD 0 PWL(0 0 4n {vdd} 75n {vdd} 77n {0.85*vdd} 180n {0.85*vdd} 182n {0.7*vdd})
-VCLKV CLKV 0 PWL(0 0 10n 0 10.2n 1 25n 1 25.2n 0 40n 0 40.2n 1 70n 1 70.2n 0 90n 0 90.2n 1 175n 1 175.2n 0 200n 0 200.2n 1)
+VS VDD 0 PWL(0 0 4n {vdd} 95n {vdd} 97n {0.85*vdd} 235n {0.85*vdd} 237n {0.7*vdd})
+VCLKV CLKV 0 PWL(0 0 10n 0 10.2n 1 25n 1 25.2n 0 40n 0 40.2n 1 70n 1 70.2n 0 120n 0 120.2n 1 210n 1 210.2n 0 260n 0 260.2n 1)
 BCLK SCLK 0 V=v(clkv)*v(vdd)
 RCLK SCLK CLK 50
 * CE high after the idle cycle's edge: the edges at 40, 90 and 200 ns read 56
@@ -310,7 +315,7 @@ CNQ3 NQ3 0 10f
 * steps of at most 0.2 ns: with the default 0.5 ns the amplifiers' decisions
 * at small splits came out wrong at sf_cold (no output moved in a read); 0.2
 * ns reads as 0.05 ns does there
-tran 0.5n 450n 0 0.2n
+tran 0.5n 500n 0 0.2n
 wrdata path.txt v(vdd) v(clk) v(wlen) v(wld) v(wl14_0) v(sae) v(dl0) v(dlb0) v(dl1) v(dlb1) v(dl2) v(dlb2) v(dl3) v(dlb3)
 wrdata cell.txt v(vc) v(cwl14) v(cdl) v(cdlb) v(xcio.q14) v(xcio.qb14)
 wrdata sense.txt v(nsae) v(nq0) v(nq1) v(nq2) v(nq3)

@@ -5,14 +5,14 @@
 * written 0000 and read (every Q falls, edge 7); 60 ns cycles (stim/model.spice,
 * benches/stimulus.py), the corner's rail vdd. The macro with its bench
 * surroundings (benches/bench_io.spice: launch flip-flops, 50 ohm CLK, Q
-* loads); the launch flip-flops' kit cell is taken from the kit's library.
+* loads); its kit cells, as every kit cell here, extracted from the kit's
+* drawn layouts (the bench's cell list in signoff/eggtwin.toml).
 * Saved beside CLK and Q: SAE and the four slices' data lines, whose split at
 * SAE's half rail (scripts/access.py --split, the least of the four slices
 * and of the two reads) is the figure that the model's split at SAE is held
 * to (split_err_pct).
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include kitcells.spice
 .include $ROOT/netlist/eggtwin_col.spice
 .include $ROOT/netlist/eggtwin_replica.spice
 .include $ROOT/netlist/eggtwin_core.spice

@@ -34,7 +34,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "benches" / "model"
-KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1",)
 HOLD_FILES = [f"hold{k}.txt" for k in range(1, 6)]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -62,23 +61,6 @@ def write_deck(name, out, header, netlist):
     text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
     text = text.replace("$ROOT", str(ROOT))
     (out / name).write_text(text)
-
-
-def kit_cells(out):
-    """The bench surroundings' kit cells that the cell netlist lacks, from the
-    kit's own library."""
-    lib = pathlib.Path(env("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    try:
-        text = lib.read_text()
-    except OSError as exc:
-        fail(f"cannot read the kit's cell library {lib}: {exc}")
-    parts = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M | re.I)
-        if not match:
-            fail(f"{cell} not in {lib}")
-        parts.append(match.group(0))
-    (out / "kitcells.spice").write_text("* kit cells of the bench surroundings\n" + "\n".join(parts) + "\n")
 
 
 def start(deck, out):
@@ -132,7 +114,6 @@ def main(argv):
         # after the blocks, beside the model: one macro deck's memory (about
         # 2.6 GB) at a time, not that and the blocks' (1.1 GB) together, so
         # that the sign-off's parallel runs fit in memory
-        kit_cells(out)
         write_deck("macro.sp", out, header, netlist)
         jobs["macro.sp"] = start("macro.sp", out)
     py = sys.executable

@@ -807,3 +807,59 @@ netlist/eggtwin_core.spice).
   fails access_ns (one run; the reads come out wrong): CI on commit
   3d5e462 (run X) 1669 s and 199.8 core-minutes. Still over both budgets;
   listed in signoff/pending with this figure.
+
+## Read energy over 2 pJ once the kit's cells carry their junctions and wiring (design review R17)
+- Seen: the control block and the benches' launch and load flip-flops are
+  the kit's standard cells, which every macro bench took from the kit's
+  SPICE netlists: no junction areas, no wiring. With the kit cells' drawn
+  layouts extracted (capacitance only; signoff/eggtwin.toml lists each kit
+  cell that the benches use, and the control's schematic carries the same
+  extractions) the energy bench read 2.273 pJ at tt, 1.2 V (control 0.901,
+  array 0.213, decoder 0.474, slices 0.685 pJ), against 1.975 pJ with the
+  kit's SPICE: `signoff sim signoff/eggtwin.toml energy --corner tt` on the
+  tree of commit 2774421 with that configuration.
+- Cause: the control clocked all thirteen input registers and its clock
+  buffer every cycle, reads included, and the four data registers followed
+  D (every D bit toggles in the bench's reads) into the write drivers. A
+  kit dfxtp_1 draws about 18 fJ a cycle inside itself for its two clock
+  inverters (ngspice on the extracted cell at tt, 1.2 V, D held), and that
+  charge is what the extraction raised.
+- Attempts (the energy bench at tt, 1.2 V, kit cells extracted; ngspice on
+  copies of the run folder with the control's sheet changed, except where
+  a signoff command is named):
+  1. the data registers on a write clock CKD (the kit's clock gate
+     dlclkp_1 from CLK, enabled by CE and WE at the pins): 2.121 pJ
+     (control 0.768, slices 0.666). With a 2x clock buffer 2.110 and the
+     SAE pull-up MSP1 in four fingers 2.102 pJ (`signoff sim`: 2.1022 pJ;
+     the 2x buffer cost 0.8 ns of access at ss_cold, 17.32 against
+     16.56 ns, and was dropped again). Each block's share at that step
+     (the control's gates on supplies of their own): the eight other
+     registers 0.214, PREB's gates 0.183, the decode-ready replica 0.119,
+     the read-done latch and SAE 0.085, WLEN 0.051, the clock buffer 0.048,
+     the gated data registers 0.036 pJ.
+  2. smaller moves, each alone on that step: PREB's driver buf_4 (2.069),
+     MSP1 20 um wide (2.074, mostly the chain's share), no dummy load on the
+     replica register (2.074), and PREB split by word group with the
+     buf_4 as well (2.035, emulated: the twelve columns of the other word
+     groups held precharged): none enough, and PREB by word group needs a
+     second PREB pin on the drawn column.
+  3. the eight registers that clock in every read (CE, WE, A5 to A0) as
+     eggtwin_reg, a static master-slave register on the clock pair CKI,
+     CKB with no clock inverters of its own (CKB from the replica's
+     existing inverter, now 2x): 1.931 pJ on the copy; as committed (4x
+     clock buffer, MSP1 in four fingers, PREB's buf_8) 1.9228 pJ (control
+     0.591, array 0.214, decoder 0.471, slices 0.647), every word read
+     right: `signoff sim signoff/eggtwin.toml energy --corner tt --at
+     vdd=1.2`.
+- Kept: the row read_energy_pj met at tt, 1.2 V. Checked on the same tree
+  with `signoff sim`: access at ss_cold 16.45 ns (1.0 V: 66.1 ns), split at
+  SAE 145.2 mV; rw_coupled at sf_cold 16 of 16; rw_normal at ss_cold 17 of
+  17. The new register is faster than the kit's (at ss_cold RA5 rises
+  4.5 ns after CLK, the kit replica register's TQ 5.7 ns), so the decode-
+  ready replica keeps more than its margin.
+- The model's block bench stepped its rail 5 ns after CLK fell; with the
+  kit cells extracted the control's precharge gates (high-threshold PMOS in
+  series) take PREB down about 7 ns after CLK falls at ss_cold, 1.14 V, so
+  SAE stayed set at 0.97 V and the next read never came (`signoff sim
+  signoff/eggtwin.toml model --corner ss_cold`: "the reads at vdd and 0.85
+  vdd must take place"). The path section now steps 25 ns after CLK falls.
