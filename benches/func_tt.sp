@@ -39,23 +39,18 @@ XB SVDD SCLK SCE SWE SCL SA5 SA4 SA3 SA2 SA1 SA0 SD3 SD2 SD1 SD0 CLK Q3 Q2 Q1 Q0
 * a run and moves no figure (access_normal at tt: 1.9356 ns either way).
 * Device bypass, as rw_normal and the access decks.
 .options bypass=1
-* Step control: trtol=1 through the normal-mode half, as rw_normal, whose
-* sequence this half repeats at tt (at ngspice's default, 7, rw_normal read
-* 14 of 16 words at sf_cold: docs/failures.md, "A read resolved wrong on too
+* Step control: trtol=1 through both halves, as rw_normal and rw_coupled,
+* whose sequences they repeat (at ngspice's default, 7, rw_normal read 14 of
+* 16 words at sf_cold: docs/failures.md, "A read resolved wrong on too
 * coarse a time step"; the split at SAE is an access deck's figure, taken at
-* trtol=1 there). The run stops where the mode change begins (t_change1,
-* benches/stimulus.py: the clock stopped low after the normal half's idle
-* cycle), sets trtol back to ngspice's default, 7, and resumes: the mode
-* change and the coupling-mode half run on the step control that func_tt
-* always had there.
+* trtol=1 there). The coupling half at trtol=7 took steps of 0.5 to 0.8 ns
+* across SAE, where the data lines split by 0 to 7 mV at SAE's half rail,
+* and 4 of its 16 reads came out wrong (docs/failures.md, "A coupling-mode
+* half read on too coarse a time step").
 .options trtol=1
 .tran 10n {tstop} uic
 .control
-stop when time > $&t_change1
 run
-option trtol=7
-delete all
-resume
 wrdata words.txt v(clk) v(q0) v(q1) v(q2) v(q3)
 wrdata split.txt v(xb.xdut.sae) v(xb.xdut.dl0) v(xb.xdut.dlb0) v(xb.xdut.dl1) v(xb.xdut.dlb1) v(xb.xdut.dl2) v(xb.xdut.dlb2) v(xb.xdut.dl3) v(xb.xdut.dlb3)
 wrdata segments.txt v(clk) v(xb.xdut.preb) v(xb.xdut.sae) v(xb.xdut.wen) v(xb.xdut.csel0) v(xb.xdut.csel1) v(xb.xdut.csel2) v(xb.xdut.csel3) v(q0) v(q1) v(q2) v(q3) v(xb.xdut.wl0_0) v(xb.xdut.wl0_1) v(xb.xdut.wl0_2) v(xb.xdut.wl0_3) v(xb.xdut.wl1_0) v(xb.xdut.wl1_1) v(xb.xdut.wl1_2) v(xb.xdut.wl1_3) v(xb.xdut.wl2_0) v(xb.xdut.wl2_1) v(xb.xdut.wl2_2) v(xb.xdut.wl2_3) v(xb.xdut.wl3_0) v(xb.xdut.wl3_1) v(xb.xdut.wl3_2) v(xb.xdut.wl3_3) v(xb.xdut.wl4_0) v(xb.xdut.wl4_1) v(xb.xdut.wl4_2) v(xb.xdut.wl4_3) v(xb.xdut.wl5_0) v(xb.xdut.wl5_1) v(xb.xdut.wl5_2) v(xb.xdut.wl5_3) v(xb.xdut.wl6_0) v(xb.xdut.wl6_1) v(xb.xdut.wl6_2) v(xb.xdut.wl6_3) v(xb.xdut.wl7_0) v(xb.xdut.wl7_1) v(xb.xdut.wl7_2) v(xb.xdut.wl7_3) v(xb.xdut.wl8_0) v(xb.xdut.wl8_1) v(xb.xdut.wl8_2) v(xb.xdut.wl8_3) v(xb.xdut.wl9_0) v(xb.xdut.wl9_1) v(xb.xdut.wl9_2) v(xb.xdut.wl9_3) v(xb.xdut.wl10_0) v(xb.xdut.wl10_1) v(xb.xdut.wl10_2) v(xb.xdut.wl10_3) v(xb.xdut.wl11_0) v(xb.xdut.wl11_1) v(xb.xdut.wl11_2) v(xb.xdut.wl11_3) v(xb.xdut.wl12_0) v(xb.xdut.wl12_1) v(xb.xdut.wl12_2) v(xb.xdut.wl12_3) v(xb.xdut.wl13_0) v(xb.xdut.wl13_1) v(xb.xdut.wl13_2) v(xb.xdut.wl13_3) v(xb.xdut.wl14_0) v(xb.xdut.wl14_1) v(xb.xdut.wl14_2) v(xb.xdut.wl14_3) v(xb.xdut.wl15_0) v(xb.xdut.wl15_1) v(xb.xdut.wl15_2) v(xb.xdut.wl15_3)

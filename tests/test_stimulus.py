@@ -229,11 +229,13 @@ def test_func_tt_normal_half_is_rw_normal():
     options = [[line for line in (ROOT / "benches" / deck).read_text().splitlines() if line.startswith(".options")]
                for deck in ("rw_normal.sp", "func_tt.sp")]
     assert options[0] == options[1] and ".options trtol=1" in options[0]
-    # func_tt leaves trtol=1 only where its mode change begins, after the
-    # normal half's last cycle (the clock stopped low)
+    # func_tt keeps trtol=1 through both halves: no step option in its
+    # control section, which runs the transient once
     deck = (ROOT / "benches" / "func_tt.sp").read_text()
     control = deck[deck.index(".control"):].splitlines()
-    assert control[1:6] == ["stop when time > $&t_change1", "run", "option trtol=7", "delete all", "resume"]
+    assert control[1] == "run" and not any("trtol" in line or line == "resume" for line in control)
+    # the mode change begins after the normal half's last cycle (the clock
+    # stopped low)
     change = float(re.search(r"(?m)^\.csparam t_change1=([\d.]+)n$", (STIM / "func_tt.spice").read_text()).group(1))
     rises = [float(line.split()[0]) for line in (STIM / "func_tt.access").read_text().splitlines() if line[0] != "#"]
     normal_end = rises[len(rw)] + 50.0                    # the idle cycle after rw_normal's sequence

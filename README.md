@@ -74,10 +74,14 @@ are linked by CL as the array's are.
 
 Views: "extracted" means the macro simulated with the drawn column
 eggtwin_colio and the drawn bitcell from their extracted netlists (C only;
-every column's cells are the drawn bitcell's) and the other blocks from their
-schematics with estimated wire loads; "schematic" means the drawn cells'
-schematics; "model" the real-number model with parameters from the block
-benches. Run X: CI (`.ci/run`) on a clean clone of commit 3d5e462, read from
+every column's cells are the drawn bitcell's), the kit's standard cells (the
+control block's gates and registers, the benches' launch and load flip-flops
+and drivers) from the kit's drawn layouts, extracted with capacitance only,
+and the other blocks from their schematics with estimated wire loads (in
+signoff/column.toml, whose benches drive the drawn column through kit
+buffers, those buffers come from the kit's SPICE netlists); "schematic"
+means the drawn cells' schematics; "model" the real-number model with
+parameters from the block benches, which run on the same cells. Run X: CI (`.ci/run`) on a clean clone of commit 3d5e462, read from
 its run folders (`build/signoff/*/spec/`); docs/results.md is generated from
 it. signoff's own table says "met on the schematic" for every row of this
 kind-models configuration, whatever netlists a row simulated. Run X ended

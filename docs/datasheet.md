@@ -66,7 +66,7 @@ A figure holds at these conditions unless its line names others:
 | clock | 5 MHz in coupling mode, 20 MHz in normal mode, 50 % duty, 0.2 ns edges, CLK through 50 ohm |
 | inputs | CE, WE, A, D from kit flip-flops (sky130_fd_sc_hd__dfrtp_1) launched at the CLK rise before, through 1 kohm, 0.2 ns edges |
 | outputs | each Q loaded by a kit flip-flop's D (sky130_fd_sc_hd__dfxtp_1) and 10 fF |
-| view "extracted" | the macro with the drawn column eggtwin_colio and the drawn bitcell from their extracted netlists (capacitance only; every other column's cells are the drawn bitcell's), the other blocks from their schematics with estimated wire loads |
+| view "extracted" | the macro with the drawn column eggtwin_colio and the drawn bitcell from their extracted netlists (capacitance only; every other column's cells are the drawn bitcell's), the kit's standard cells (the control block's gates and registers, the launch and load flip-flops above) from the kit's drawn layouts extracted with capacitance only, the other blocks from their schematics with estimated wire loads; the drawn column's own bench column_rw (signoff/column.toml) drives it through kit buffers taken from the kit's SPICE netlists |
 | view "schematic" | the drawn cells' schematics in place of their extracted netlists |
 | view "model" | the real-number model (model/eggtwin.sv) with parameters from the block benches |
 

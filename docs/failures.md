@@ -863,3 +863,15 @@ netlist/eggtwin_core.spice).
   SAE stayed set at 0.97 V and the next read never came (`signoff sim
   signoff/eggtwin.toml model --corner ss_cold`: "the reads at vdd and 0.85
   vdd must take place"). The path section now steps 25 ns after CLK falls.
+
+## A coupling-mode half read on too coarse a time step
+- Seen: CI on a clean clone of commit ed412fb: func_tt 29 of 33 reads at tt
+  (normal half 17 of 17; coupling half 12 of 16: addresses 0, 11, 25 and 43
+  read with slices 1 to 3 wrong, slice 0 right).
+- Cause: the coupling half ran at ngspice's default step control (trtol=7,
+  kept there to save CI time). Its steps across SAE were 0.5 to 0.8 ns, and
+  the data lines read 0 to 7 mV apart at SAE's half rail in every read of
+  that half (the split is taken at trtol=1 in the access and read-back
+  decks, about 150 mV): the amplifiers resolved on numerical noise, and
+  the faster control moved the steps enough for four reads to fall wrong.
+- Fix: func_tt at trtol=1 through both halves, as rw_normal and rw_coupled.
