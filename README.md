@@ -81,14 +81,13 @@ and the other blocks from their schematics with estimated wire loads (in
 signoff/column.toml, whose benches drive the drawn column through kit
 buffers, those buffers come from the kit's SPICE netlists); "schematic"
 means the drawn cells' schematics; "model" the real-number model with
-parameters from the block benches, which run on the same cells. Run X: CI (`.ci/run`) on a clean clone of commit 3d5e462, read from
-its run folders (`build/signoff/*/spec/`); docs/results.md is generated from
-it. signoff's own table says "met on the schematic" for every row of this
-kind-models configuration, whatever netlists a row simulated. Run X ended
-with eggtwin SIGNOFF OPEN (read_energy_all open, signoff/pending) and column
-SIGNOFF PASS; the commits after it change documents only. Run W, CI on the
-clean clone of commit 6cd56b1 (the same circuits and benches, the planted
-fault select_nmos_minimum then aimed at the model), gave the same figures.
+parameters from the block benches, which run on the same cells. Run AB: CI
+(`.ci/run`) on a clean clone of commit 3aee1b6, read from its run folders
+(`build/signoff/*/spec/`); docs/results.md is generated from it. signoff's
+own table says "met on the schematic" for every row of this kind-models
+configuration, whatever netlists a row simulated. Run AB ended with eggtwin
+SIGNOFF OPEN (read_energy_all open, signoff/pending) and column SIGNOFF
+PASS; the commits after it change documents only.
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
@@ -96,22 +95,22 @@ fault select_nmos_minimum then aimed at the model), gave the same figures.
 | rw_coupled: coupling mode, 1.14 V, 5 MHz, words of 16 | at least 16 | 16 at every corner | every corner | extracted |
 | rw_coupled_own_vdd (project row): ff_hot 1.26 V (tt 1.2 V: func_tt's coupling half) | at least 16 | 16 | ff_hot | extracted |
 | rw_normal (project row): normal mode at vddn, 20 MHz, 16 words and the timed reads of address 60 (17 reads, every output changing) | all 17 reads | 17 of 17 at ss_cold, ff_hot, sf_cold, fs_hot; tt is func_tt's normal half (17 of 17) | every corner | extracted |
-| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 12.47 ns (Q falling 12.28 ns); was 13.46 ns | ss_cold, 1.14 V | extracted |
-| read_1v0 (stretch) | a correct read | correct (48.1 ns) | ss_cold, 1.0 V | extracted |
+| access_ns: CLK to last Q, both polarities, pair 7 of the drawn column | at most 20 ns | 16.45 ns (Q falling 16.26 ns) | ss_cold, 1.14 V | extracted |
+| read_1v0 (stretch) | a correct read | correct (66.1 ns) | ss_cold, 1.0 V | extracted |
 | rsnm_coupled: coupled pair, mean - 3 sigma, 50 samples | at least 50 mV | 141.4 mV | sf_cold, the worst | extracted bitcell |
 | margin_ratio | at least 1.2 | 1.229 | tt, 1.2 V | extracted bitcell |
 | rsnm_normal / rsnm_normal_low (project rows): normal-mode read SNM at vddn 1.98 / 1.62 V, 20 samples | at least 50 mV | 99.0 mV / 124.3 mV | ff_hot, the worst | extracted bitcell |
 | retention_0v7: pair held at 0.7 V, 20 samples | every sample | every sample at every corner | every corner | extracted, with mismatch |
-| standby_ua / standby_300na (stretch), standby_settled (project row) | at most 1 / 0.3 uA; 2 % | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008); largest block's change over the tail 0.11 % | ff_hot, 1.26 V, 70 C | extracted |
-| read_energy_pj | at most 2 pJ | 1.975 pJ (array 0.211, decoder 0.482, control 0.611, slices 0.671) | tt, 1.2 V | extracted |
-| read_energy_all (project row): at the corner's rail | at most 2 pJ | 1.770 (ss_cold), 1.719 (sf_cold), 2.229 (fs_hot), 2.476 pJ (ff_hot): unmet at fs_hot and ff_hot | every corner | extracted |
+| standby_ua / standby_300na (stretch), standby_settled (project row) | at most 1 / 0.3 uA; 2 % | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0017, slices 0.0008); largest block's change over the tail 0.12 % | ff_hot, 1.26 V, 70 C | extracted |
+| read_energy_pj: the mean of eight reads alternating between two words (56 and 0; every Q, A[5:3] and D bit toggling) | at most 2 pJ | 1.923 pJ (array 0.214, decoder 0.471, control 0.591, slices 0.647) | tt, 1.2 V | extracted |
+| read_energy_all (project row): the same at the corner's rail | at most 2 pJ | 1.789 (ss_cold), 1.720 (sf_cold), 2.217 (fs_hot), 2.441 pJ (ff_hot): unmet at fs_hot and ff_hot | every corner | extracted |
 | sa_offset (project row): split that the amplifier needs, mean + 3 sigma, 20 samples | at most 50 mV | 17.8 mV | ff_hot, the worst | extracted |
-| split_at_sae_coupled / _normal (project rows): least over both polarities and the four slices | 100 to 250 mV | coupled 147.0 (ss_cold) to 163.8 mV (bench access); normal 175.8 (fs_hot) to 199.5 mV (ff_hot) on rw_normal's timed reads, 193.3 mV at tt on func_tt's (were 271.0 to 1045.4 mV) | every corner | extracted |
+| split_at_sae_coupled / _normal (project rows): least over both polarities and the four slices | 100 to 250 mV | coupled 145.2 (ss_cold) to 161.7 mV (ff_hot; bench access); normal 175.5 (fs_hot) to 199.3 mV (ff_hot) on rw_normal's timed reads, 192.9 mV at tt on func_tt's | every corner | extracted |
 | write_trip (project row): bitline against two pull-ups, 20 samples | at most 100 mV | 11.0 mV | fs_hot, the worst | extracted |
-| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.0123 (coupling, fs_hot) and 0.0171 (normal, tt on func_tt's normal half; 0.0167 at fs_hot on rw_normal) of the rail; no bad read or write; highest segment at a PREB or CSEL change 1.5 mV (fs_hot, bound 114) | every corner | extracted |
-| model_access_agree: the model's access time against the transistors (both at trtol=1) | at most 15 % | 2.89 to 4.54 % (sf_cold the most) | every corner | model against extracted |
-| model_split_agree (project row): the model's split at SAE against the transistors' on the same reads | at most 15 % | 0.19 to 1.31 % (ss_cold the most: 144.6 against 146.5 mV) | every corner | model against extracted |
-| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 144.6 mV (ss_cold), 0.940 V, 0.935 V, 0.483 V (sf_cold), 0.024 uA (ff_hot) | every corner | model |
+| segments, pulses, select (project rows) | as in signoff/eggtwin.toml | highest unaddressed segment 0.0109 (coupling, fs_hot) and 0.0171 (normal, tt on func_tt's normal half; 0.0168 at fs_hot on rw_normal) of the rail; no bad read or write; highest segment at a PREB or CSEL change 2.0 mV (fs_hot, bound 114) | every corner | extracted |
+| model_access_agree: the model's access time against the transistors (both at trtol=1) | at most 15 % | 1.86 to 4.19 % (ss_cold the most: 17.12 against 16.44 ns) | every corner | model against extracted |
+| model_split_agree (project row): the model's split at SAE against the transistors' on the same reads | at most 15 % | 0.20 to 1.11 % (ss_cold the most: 143.1 against 144.7 mV) | every corner | model against extracted |
+| model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua (project rows) | 100 mV, 1.14 V, 1.14 V, 0.7 V, 1 uA | 143.1 mV (ss_cold), 0.969 V, 0.966 V, 0.483 V (sf_cold), 0.024 uA (ff_hot) | every corner | model |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | Icarus, around the model |
 | flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 50 ns, 0, 0, 0 | 50 ns, +4.21 ns, +0.19 ns, 0 | slow and fast, 5 % derate | stock OpenROAD flow, sky130hd |
 | column_rw (column.toml) | at least 4 | 4 at every corner | every corner | extracted |
@@ -119,29 +118,32 @@ fault select_nmos_minimum then aimed at the model), gave the same figures.
 | cell_area | reported | 22.02 um2; column 2351.8 um2 | | drawn layout |
 | planted faults | each caught | odd_row_mirrored, replica_undischarged and select_nmos_minimum (access_ns), halved_pulldown (rsnm_normal), march_count_short; odd_row_unturned_layout (column) | | |
 
-Access at ss_cold, 1.14 V (runs V and X): 12.47 ns against 13.46 ns before the
-replica; the aim of 10 ns is not reached. CLK to WLEN stays about 7.6 ns
-(the kit's registers and the high-threshold predecoder, with the
-decode-ready replica's margin); a 16x clock buffer, a drawn WLEN inverter
-and wider segment pull-ups were worth 0.8 to 1.1 ns on a read-path deck but
-cost read energy, which has no margin left at tt.
+Access at ss_cold, 1.14 V (run AB): 16.45 ns, with the kit's cells
+simulated from their extracted layouts; the aim of 10 ns is not reached.
+CLK to WLEN is about 11.5 ns of it: the kit's high-threshold gates of the
+decode-ready replica and the predecoder, with their junctions and wiring,
+and the replica's kit register, whose output rises 1.2 ns after the address
+registers' (eggtwin_reg) at that corner. Removing the replica's dummy load
+would buy some of that back and 29 fJ a read (its timing margin not
+checked, so not done); a 2x clock buffer would save 11 fJ a read and cost
+0.8 ns (docs/failures.md, "Read energy over 2 pJ once the
+kit's cells carry their junctions and wiring").
 
-CI's cost: run X took 1669 s on 8 cores (`time bash .ci/run`, `CI=true`,
-an empty HOME, nothing else running) and 199.8 core-minutes (the machine's
+CI's cost: run AB took 1992 s on 8 cores (`time bash .ci/run`, `CI=true`,
+an empty HOME, nothing else running) and 233.5 core-minutes (the machine's
 CPU time over the run, from /proc/stat): over the 25 minutes on 8 cores and
 the 120 core-minutes asked (signoff/pending: ci_time); on two cores about
-100 minutes, within CI's 2 hours, not tried. The rows took 1500 s, the
-planted faults 152 s. Against CI on commit bf5b78a (2063 s, 223 core-minutes):
-rw_normal runs at four corners and carries access_normal's reads (func_tt's
-normal half is its sequence at tt), and the planted fault
-select_nmos_minimum runs one access deck instead of five model runs; the
-model's read path at trtol=1 (design review R11, model_split_agree) added
-about 13 core-minutes.
+two hours, at CI's limit, not tried. The rows took 1741 s (func_tt alone
+1176 s, both halves at trtol=1), the planted faults 214 s. The kit's cells
+from their extracted layouts add devices' junctions and many small
+capacitors to every macro deck.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run (`make crossings` on
 the tree of commit 696e0f3, whose circuits are this design's; outside CI,
-extracted view): every row that those benches judge is met at every crossing
+extracted view, with the kit's cells then taken from the kit's SPICE
+netlists and the control block before its registers changed; not run again
+on this design): every row that those benches judge is met at every crossing
 (split at SAE 153.8 to 173.9 mV in coupling mode, 181.1 to 213.0 mV in
 normal mode; sa_offset at most 19.6 mV; write_trip at most 9.6 mV;
 access at most 7.89 ns; every retention sample kept) except margin_ratio,

@@ -40,7 +40,9 @@ Macro (`eggtwin_core`, transistor level):
 | Q[3:0] | out | read data, valid t_access after CLK rise, held until the next read resolves |
 
 CE, WE, A and D are captured by edge-triggered registers at CLK rise; nothing
-behind them sees the pins during an access. A write leaves Q unchanged.
+behind them sees the pins during an access. The D registers are clocked only
+in a write cycle (CE and WE high at the pins before the rise): in reads and
+idle cycles they hold the last written word. A write leaves Q unchanged.
 
 March C- controller (`eggtwin_bist`, synthesised, on the macro's rail, in
 front of the macro):
@@ -72,42 +74,41 @@ A figure holds at these conditions unless its line names others:
 
 ## Main figures
 
-Run X: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
-`signoff run signoff/column.toml`) on a clean clone of commit 3d5e462;
-column SIGNOFF PASS, eggtwin SIGNOFF OPEN with read_energy_all open (the
-benches that did not change since run V, on commit 6a9bd7a, gave run V's
-figures again). Each figure is the worst over the corners and
+Run AB: `.ci/run` (`make test`, then `signoff run signoff/eggtwin.toml` and
+`signoff run signoff/column.toml`) on a clean clone of commit 3aee1b6;
+column SIGNOFF PASS, eggtwin SIGNOFF OPEN with read_energy_all open. Each
+figure is the worst over the corners and
 samples of its row; every corner and sample is in [results.md](results.md).
 
 | figure (row) | condition | value | limit | view | run |
 |---|---|---|---|---|---|
-| words written and read back, both modes (func_tt; func_tt_every_read, project row) | tt, 16 words at 1.8 V normal (rw_normal's sequence, 17 reads) and 16 at 1.2 V coupling | 33 of 33 reads | at least 32 (project row: all 33) | extracted | X |
-| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | X |
-| the same at ff_hot's own vdd (rw_coupled_own_vdd, project row) | ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | X |
-| words written and read back, normal mode (rw_normal, project row) | ss_cold, ff_hot, sf_cold, fs_hot at vddn, 20 MHz (tt: func_tt's normal half) | 17 of 17 reads (16 words, address 60 twice) | all 17 | extracted | X |
-| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 12.47 ns | at most 20 ns | extracted | X |
-| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct, 48.1 ns | a correct read | extracted | X |
-| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | X |
-| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | X |
-| normal-mode read margin, mean - 3 sigma, 20 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 99.0 / 124.3 mV | at least 50 mV | extracted bitcell | X |
-| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | X |
-| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0016, slices 0.0008) | at most 1 uA (stretch 0.3 uA) | extracted | X |
-| read energy per access (read_energy_pj) | tt, 1.2 V | 1.975 pJ | at most 2 pJ | extracted | X |
-| read energy at the corner's rail (read_energy_all, project row) | ss_cold, sf_cold, fs_hot, ff_hot | 1.770, 1.719, 2.229, 2.476 pJ | at most 2 pJ | extracted | X (unmet at fs_hot and ff_hot) |
-| split that the amplifier needs, mean + 3 sigma, 20 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 17.8 mV | at most 50 mV | extracted | X |
-| data-line split at SAE, least of both polarities and four slices (split_at_sae_coupled / _normal, project rows) | every corner | 147.0 to 163.8 mV (1.14 V, bench access) / 175.8 to 199.5 mV (vddn, rw_normal's timed reads; 193.3 mV at tt on func_tt's) | 100 to 250 mV | extracted | X |
-| bitline level against two pull-ups, 20 samples (write_trip, project row) | every corner; most at fs_hot | 11.0 mV | at most 100 mV | extracted | X |
-| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot / tt | 0.0123 / 0.0171 | at most 0.1 | extracted | X |
-| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | X |
-| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 1.5 mV | at most 114 mV | extracted | X |
-| model's access time against the transistors, both at trtol=1 (model_access_agree) | every corner; most at sf_cold | 4.54 % (2.89 to 4.54 %) | at most 15 % | model against extracted | X |
-| model's split at SAE against the transistors' (model_split_agree, project row) | every corner; most at ss_cold | 1.31 % (0.19 to 1.31 %; 144.6 against 146.5 mV at ss_cold) | at most 15 % | model against extracted | X |
-| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 144.6 mV (ss_cold); 0.940 V, 0.935 V, 0.483 V (sf_cold); 0.024 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | X |
-| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | X |
-| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | X |
-| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | X |
-| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | X |
-| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | X |
+| words written and read back, both modes (func_tt; func_tt_every_read, project row) | tt, 16 words at 1.8 V normal (rw_normal's sequence, 17 reads) and 16 at 1.2 V coupling | 33 of 33 reads | at least 32 (project row: all 33) | extracted | AB |
+| words written and read back, coupling mode (rw_coupled) | every corner, 1.14 V, 5 MHz | 16 of 16 | at least 16 | extracted | AB |
+| the same at ff_hot's own vdd (rw_coupled_own_vdd, project row) | ff_hot 1.26 V | 16 of 16 | at least 16 | extracted | AB |
+| words written and read back, normal mode (rw_normal, project row) | ss_cold, ff_hot, sf_cold, fs_hot at vddn, 20 MHz (tt: func_tt's normal half) | 17 of 17 reads (16 words, address 60 twice) | all 17 | extracted | AB |
+| read access, CLK to last Q, both polarities, pair 7 of the drawn column (access_ns) | ss_cold, 1.14 V | 16.45 ns | at most 20 ns | extracted | AB |
+| read at 1.0 V (read_1v0, stretch) | ss_cold, 1.0 V | correct, 66.1 ns | a correct read | extracted | AB |
+| coupled pair's read margin, mean - 3 sigma, 50 samples (rsnm_coupled) | every corner, 1.14 V; least at sf_cold | 141.4 mV | at least 50 mV | extracted bitcell | AB |
+| coupled over normal-mode read margin (margin_ratio) | tt, 1.2 V | 1.229 | at least 1.2 | extracted bitcell | AB |
+| normal-mode read margin, mean - 3 sigma, 20 samples (rsnm_normal / rsnm_normal_low, project rows) | every corner at 1.98 / 1.62 V; least at ff_hot | 99.0 / 124.3 mV | at least 50 mV | extracted bitcell | AB |
+| data retention, pair held at 0.7 V, 20 samples (retention_0v7) | every corner | every sample kept and read back | every sample | extracted, with mismatch | AB |
+| standby current, clock stopped, coupling mode, controller excluded (standby_ua; standby_300na stretch) | ff_hot, 1.26 V, 70 C | 0.0150 uA (array 0.0093, decoder 0.0033, control 0.0017, slices 0.0008) | at most 1 uA (stretch 0.3 uA) | extracted | AB |
+| read energy per access (read_energy_pj) | tt, 1.2 V, 5 MHz, coupling mode; the mean of eight reads alternating between two words (56 and 0), every Q, A[5:3] and D bit toggling | 1.923 pJ | at most 2 pJ | extracted | AB |
+| read energy at the corner's rail (read_energy_all, project row) | ss_cold, sf_cold, fs_hot, ff_hot, the same sequence | 1.789, 1.720, 2.217, 2.441 pJ | at most 2 pJ | extracted | AB (unmet at fs_hot and ff_hot) |
+| split that the amplifier needs, mean + 3 sigma, 20 samples (sa_offset, project row) | every corner, 1.14 V; most at ff_hot | 17.8 mV | at most 50 mV | extracted | AB |
+| data-line split at SAE, least of both polarities and four slices (split_at_sae_coupled / _normal, project rows) | every corner | 145.2 to 161.7 mV (1.14 V, bench access) / 175.5 to 199.3 mV (vddn, rw_normal's timed reads; 192.9 mV at tt on func_tt's) | 100 to 250 mV | extracted | AB |
+| bitline level against two pull-ups, 20 samples (write_trip, project row) | every corner; most at fs_hot | 11.0 mV | at most 100 mV | extracted | AB |
+| highest unaddressed wordline segment, share of the rail (segments_isolated_coupled / _normal, project rows) | every corner; most at fs_hot / tt | 0.0109 / 0.0171 | at most 0.1 | extracted | AB |
+| wordline pulses missing or extra, reads and writes (pulses_*, project rows) | every corner, both modes | 0 | 0 | extracted | AB |
+| highest segment at a PREB or CSEL change (select_quiet_coupled, project row) | every corner; most at fs_hot | 2.0 mV | at most 114 mV | extracted | AB |
+| model's access time against the transistors, both at trtol=1 (model_access_agree) | every corner; most at ss_cold | 4.19 % (1.86 to 4.19 %) | at most 15 % | model against extracted | AB |
+| model's split at SAE against the transistors' (model_split_agree, project row) | every corner; most at ss_cold | 1.11 % (0.20 to 1.11 %; 143.1 against 144.7 mV at ss_cold) | at most 15 % | model against extracted | AB |
+| model's split at SAE; lowest read, write and hold rails; standby (model_split_at_sae, model_read_rail, model_write_rail, model_hold_rail, model_standby_ua, project rows) | every corner; worst shown | 143.1 mV (ss_cold); 0.969 V, 0.966 V, 0.483 V (sf_cold); 0.024 uA (ff_hot) | 100 mV; 1.14 V; 1.14 V; 0.7 V; 1 uA | model | AB |
+| March C- controller's bench and reset test (logic_bench, logic_reset) | RTL around the model | 0 failures, 0 unknown outputs | 0, 0 | Icarus, around the model | AB |
+| controller through the stock OpenROAD flow (flow_period, flow_setup_slack, flow_hold_slack, flow_violations) | slow and fast libraries, 5 % derate | 50 ns, +4.21 ns, +0.19 ns, 0 | 50 ns, 0, 0, 0 | stock OpenROAD flow, sky130hd | AB |
+| drawn column's words written and read back (column_rw, column.toml) | every corner, 1.14 V | 4 of 4 | at least 4 | extracted | AB |
+| drawn bitcell's coupled read margin, nominal (bitcell_rsnm, column.toml) | every corner, 1.14 V; least at sf_cold | 171.7 mV | at least 50 mV | extracted | AB |
+| bitcell area (cell_area) | | 22.02 um2 | reported | drawn layout | AB |
 
 ## Timing
 
@@ -121,9 +122,9 @@ the bitlines, data lines and sense amplifiers precharge.
 
 | figure | condition | value | view, run |
 |---|---|---|---|
-| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column, design before the replica bitline | ss, 0 C, 1.14 V, coupling mode | 13.46 ns (Q rising; Q falling 13.25 ns); limit 20 ns | extracted column and bitcell, other blocks schematic, trtol=1; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit b7350fe (the design of c091c78) |
-| read access as above, this design (replica bitline) | ss, 0 C, 1.14 V and 1.0 V | 12.47 ns (Q falling 12.28 ns) at 1.14 V, split at SAE 147.0 / 147.1 mV; 48.09 ns at 1.0 V, split 150.7 / 149.0 mV | extracted, trtol=1; run V (bench access) |
-| the same, against the rail, design before the replica bitline (the curve below) | ss, 0 C | 53.38 ns at 1.0 V (Q falling 51.84 ns), 24.09 ns at 1.07 V, 13.46 ns at 1.14 V, 9.29 ns at 1.2 V, 6.90 ns at 1.26 V; every read correct | run A; `docs/img/access_vs_vdd.png` |
+| read access, CLK at 50 % to the last Q within 10 % of its rail, worst of both polarities, pair 7 of the drawn column, design before the replica bitline | ss, 0 C, 1.14 V, coupling mode | 13.46 ns (Q rising; Q falling 13.25 ns); limit 20 ns | extracted column and bitcell, other blocks schematic, the kit's cells from the kit's SPICE netlists (no junction areas or wiring), trtol=1; run A: `python3 scripts/plots.py run access_ss_cold` (`signoff sim signoff/eggtwin.toml access --corner ss_cold --samples 0 --at vdd=1.0,1.07,1.14,1.2,1.26 -j 2`) on the tree of commit b7350fe (the design of c091c78) |
+| read access as above, this design (replica bitline) | ss, 0 C, 1.14 V and 1.0 V | 16.45 ns (Q falling 16.26 ns) at 1.14 V, split at SAE 145.4 / 145.2 mV; 66.08 ns at 1.0 V, split 144.7 / 142.8 mV | extracted, the kit's cells from their extracted layouts, trtol=1; run AB (bench access) |
+| the same, against the rail, design before the replica bitline (the curve below) | ss, 0 C | 53.38 ns at 1.0 V (Q falling 51.84 ns), 24.09 ns at 1.07 V, 13.46 ns at 1.14 V, 9.29 ns at 1.2 V, 6.90 ns at 1.26 V; every read correct | run A (the kit's cells from the kit's SPICE netlists); `docs/img/access_vs_vdd.png` |
 | read access at each corner's rail, Q rising then falling, the worse | every corner, coupling mode | see "Real-number model" below (the model bench's transistor side) | extracted column |
 | setup and hold of CE, WE, A, D to CLK rise | every corner | not characterised; the controller launches them at CLK fall (half a cycle of setup and of hold) | |
 
@@ -179,9 +180,12 @@ microsecond (slope) say how far the figure still is from settled, and the
 project row standby_settled holds the largest block's change to 2 % of the
 total at ff, 70 C.
 
-Settled, at every corner (view: extracted; run D: `signoff sim
-signoff/eggtwin.toml standby --corner C -j 1`, one corner a run, on the tree
-of commit b33ef03, this design):
+Settled, at every corner (view: extracted, with the kit's cells then taken
+from the kit's SPICE netlists and the control block before its present
+registers; run D: `signoff sim signoff/eggtwin.toml standby --corner C -j
+1`, one corner a run, on the tree of commit b33ef03; on this design, run
+AB at ff_hot gave 0.0150 uA: array 0.0093, decoder 0.0033, control 0.0017,
+slices 0.0008 uA, "Main figures"). Run D:
 
 | corner | macro | array | decoder and timing chain | control | slices | largest change, share of the macro |
 |---|---|---|---|---|---|---|
@@ -318,38 +322,27 @@ three rails (vdd, 0.85 vdd, 0.7 vdd). Data are lost below the rail at which
 the coupled pair's hold margin falls to zero; the standby current is the
 blocks' leakage counted as the macro holds them. The parameters come from
 benches/model/ (blocks.sp, hold.sp, standby.sp), simulated at each corner
-through the sign-off's own netlists, and scripts/model_params.py; the
-transistor side is the macro's access read (benches/model/macro.sp, drawn
-column extracted, C only; at ngspice's default step control, under which
-the access bench read 13.53 against 12.72 ns at ss_cold: docs/failures.md,
-"Timing benches on too coarse a time step"). Run C: CI (`.ci/run`) on a
-clean clone of commit c091c78, the bench `model`:
+through the sign-off's own netlists (the kit's cells from their extracted
+layouts, as in the macro), and scripts/model_params.py; the transistor side
+is the macro's access read (benches/model/macro.sp, drawn column extracted,
+C only), both at trtol=1. Run AB: CI (`.ci/run`) on a clean clone of
+commit 3aee1b6, the bench `model`:
 
-| corner | model access (ns) | transistors (ns) | difference | model split at SAE (mV) | model's lowest read / write rail at 5 MHz (V) | hold rail (V) | model standby (uA) |
+| corner | model access (ns) | transistors (ns) | difference | model / transistors' split at SAE (mV) | model's lowest read / write rail at 5 MHz (V) | hold rail (V) | model standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 5.804 | 6.175 | 6.01 % | 466.0 | 0.808 / 0.792 | 0.369 | 0.0024 |
-| ss, 1.14 V, 0 C | 13.464 | 14.710 | 8.47 % | 534.7 | 0.936 / 0.926 | 0.475 | 0.0022 |
-| ff, 1.26 V, 70 C | 3.441 | 3.454 | 0.39 % | 436.2 | 0.563 / 0.537 | 0.325 | 0.0233 |
-| sf, 1.14 V, 0 C | 12.960 | 13.695 | 5.36 % | 846.7 | 0.948 / 0.936 | 0.483 | 0.0023 |
-| fs, 1.14 V, 70 C | 6.160 | 6.560 | 6.09 % | 333.9 | 0.734 / 0.759 | 0.221 | 0.0128 |
-
-That table is the design before the replica bitline. On this design (run
-X, both sides at trtol=1), the model's access time lies 2.89 to 4.54 % from
-the transistors' and its split at SAE 0.19 to 1.31 % from theirs (row
-model_split_agree): 163.2 / 164.2 mV (tt), 144.6 / 146.5 (ss), 169.3 /
-170.0 (ff), 162.1 / 160.4 (sf), 156.4 / 156.1 mV (fs), model / transistors;
-its read path carries word group 0's four columns as the macro does.
+| tt, 1.2 V, 27 C | 6.740 | 6.538 | 3.09 % | 160.9 / 162.3 | 0.827 / 0.823 | 0.369 | 0.0025 |
+| ss, 1.14 V, 0 C | 17.124 | 16.435 | 4.19 % | 143.1 / 144.7 | 0.963 / 0.960 | 0.475 | 0.0023 |
+| ff, 1.26 V, 70 C | 3.866 | 3.767 | 2.62 % | 166.7 / 167.3 | 0.581 / 0.576 | 0.325 | 0.0244 |
+| sf, 1.14 V, 0 C | 15.702 | 15.196 | 3.33 % | 152.2 / 152.5 | 0.969 / 0.966 | 0.483 | 0.0023 |
+| fs, 1.14 V, 70 C | 7.255 | 7.123 | 1.86 % | 153.9 / 154.7 | 0.763 / 0.782 | 0.221 | 0.0132 |
 
 The limit on the difference is 15 % at every corner (row
 model_access_agree). The access bench itself (trtol=1, row access_ns) reads
-13.46 ns at ss_cold. The model's standby at ff (0.0233 uA) lies above the
-macro's own bench (0.0197 uA, row standby_ua, extracted column): the block
-bench counts each block's leakage in isolation. The model's sense section
-takes its amplifier's need from the block bench: 20 to 40 mV, but 250 mV at
-sf, 0 C, where the drawn amplifier in that section reads 1 only from a large
-split (the section gives it 4 ns of precharge; the offset bench, row
-sa_offset, finds at most 23.0 mV with mismatch): the model's lowest read
-rail at sf is on the safe side. Below its block benches' lowest rail the
+16.45 ns at ss_cold (run AB). The model's standby at ff (0.0244 uA) lies
+above the macro's own bench (0.0150 uA, row standby_ua): the block bench
+counts each block's leakage in isolation. The model's sense section takes
+its amplifier's need from the block bench (20 mV at every corner in run AB; the
+offset bench, row sa_offset, finds at most 17.8 mV with mismatch). Below its block benches' lowest rail the
 model carries the nearest pair's law, and in normal mode it uses the
 coupling-mode figures carried up the rail: its normal-mode timing is not
 compared with the transistors.
@@ -367,7 +360,7 @@ compared with the transistors.
 Every row of the sign-off at every corner and point, with its limit, view,
 status and run, is in [results.md](results.md), generated by
 `scripts/datasheet.py` from the sign-off's values of the run that it names
-(today CI on a clean clone of commit c091c78; its header gives the command).
+(today run AB, CI on a clean clone of commit 3aee1b6; its header gives the command).
 The datasheet repeats none of it: the main figures above are read from the
 same run.
 

@@ -808,7 +808,7 @@ netlist/eggtwin_core.spice).
   3d5e462 (run X) 1669 s and 199.8 core-minutes. Still over both budgets;
   listed in signoff/pending with this figure.
 
-## Read energy over 2 pJ once the kit's cells carry their junctions and wiring (design review R17)
+## Read energy over 2 pJ once the kit's cells carry their junctions and wiring
 - Seen: the control block and the benches' launch and load flip-flops are
   the kit's standard cells, which every macro bench took from the kit's
   SPICE netlists: no junction areas, no wiring. With the kit cells' drawn

@@ -104,13 +104,15 @@ of commit 3d5e462 (column SIGNOFF PASS, eggtwin SIGNOFF OPEN with
 read_energy_all open; the figures of the unchanged benches equal run V's),
 whose per-corner table is docs/results.md; run W, CI on commit 6cd56b1,
 differs from run X only in where one planted fault is aimed. `signoff sim` runs are single benches
-at one corner, from the project root. R17 (a dynamic write margin) belongs
-to the stage that draws the periphery.
+at one corner, from the project root. Run AB is CI on a clean clone of
+commit 3aee1b6, the first with the kit's standard cells simulated from
+their extracted layouts. R17 (a dynamic write margin) belongs to the stage
+that draws the periphery.
 
 | repair | what changed | run | result |
 |---|---|---|---|
 | R9 the sense amplifier not timed by the cell | a replica bitline (netlist/eggtwin_replica.spice: sixteen of the array's cells on a line, eight of them wired to hold 0, linked by CL as the array's pairs) raised by a replica row of two segment drivers selected in reads (RDQB) and timed by the dummy word select; the chain (xschem/eggtwin_delay.sch) a detector at about VDD - \|Vtp\| and a buffer; the SAE set NAND of the control drawn from devices (32/0.18 um standard-threshold PMOS); the wordline cut at the chain's output (CHN into each word select); split rows capped at 250 mV; planted fault replica_undischarged (the replica's cells wired to the other value) on access_ns. Three attempts: docs/failures.md, "Sense timing: a chain that did not follow the cell" | run V: access and access_normal at every corner, the fault's run | least split at SAE, both polarities and all four slices: coupling 147.0 (ss_cold) to 163.8 mV, normal 184.2 (fs_hot) to 207.3 mV (were 271.0 to 1045.4 mV); 150.7 / 149.0 mV at ss_cold, 1.0 V; the read-path deck gave 128 to 169 mV at the four crossings at 1.14 V; replica_undischarged caught (access_ns has no value) |
-| access (CLK to WLEN) | not shortened: a 16x clock buffer, a drawn WLEN inverter and 3 um segment pull-ups gave 0.8 to 1.1 ns at ss_cold on the read-path deck but cost read energy, which had no margin left (docs/failures.md, "Read energy at the hot fast corner"); the decode-ready replica keeps a 1.5 ns margin over the predecoder's select edge at ss_cold | run V, access at ss_cold | 12.47 ns at ss_cold, 1.14 V (was 13.46 ns; aim 10 ns not reached): CLK to WLEN about 7.6 ns, WLEN to the segment 1.6 ns, segment to SAE about 1.2 ns, SAE to Q about 1.8 ns (read-path deck, ss_cold) |
+| access (CLK to WLEN) | not shortened: a 16x clock buffer, a drawn WLEN inverter and 3 um segment pull-ups gave 0.8 to 1.1 ns at ss_cold on the read-path deck but cost read energy, which had no margin left (docs/failures.md, "Read energy at the hot fast corner"); the decode-ready replica keeps a 1.5 ns margin over the predecoder's select edge at ss_cold | run AB, access at ss_cold | 16.45 ns at ss_cold, 1.14 V with the kit's cells extracted (aim 10 ns not reached): CLK to WLEN about 11.5 ns (a copy of the access deck with the control's nodes saved) |
 | R10 read energy | the cut at the chain's output (the bitlines stop at about 0.4 V below the rail instead of 0 V at tt); project row read_energy_all (at most 2 pJ at ss_cold, ff_hot, sf_cold, fs_hot at their rails; tt is read_energy_pj); the energy deck at trtol=1 | run V, energy at every corner | read_energy_pj 1.975 pJ at tt (limit 2); read_energy_all 1.770 (ss_cold), 1.719 (sf_cold), 2.229 (fs_hot), 2.476 pJ (ff_hot): unmet at the hot corners, listed in signoff/pending; the aim of 1.2 pJ at tt is not reached |
 | R11 the model's agreement at the access bench's step control | the transistor deck of the model bench (benches/model/macro.sp) at trtol=1, one idle cycle, ending at the last read's CLK fall | `signoff sim signoff/eggtwin.toml model --corner ss_cold` before and after (commits 3dd42f5, 766549a); run V | access_err_pct at ss_cold 8.47 % to 0.91 % on the design before the replica (transistors 14.71 to 13.343 ns, model 13.464 ns); run V: 3.15 to 6.43 % at the five corners (ss_cold 3.15 %: model 12.862 ns, transistors 12.469 ns); the model's split at SAE followed the transistors' only after its read path carried word group 0's four columns and its t_open came from the read path's split (docs/failures.md, "The model's split at SAE from a faster wordline than the macro's"): project row model_split_agree (at most 15 %), run X 0.19 to 1.31 % (the model of run V read 13.6 to 262 % over: 339.6 against 146.5 mV at ss_cold); access_err_pct 2.89 to 4.54 % |
 | R12 CI cost | samples sized to their figures (sa_offset, rsnm_normal, write_trip 20 a corner; sa_offset's bisection stops at a 1 mV bracket), idle cycles cut, timing decks end at the last read's CLK fall, device bypass in the read-back and access decks, rw_coupled_own_vdd at ff_hot alone; planted faults still caught (odd_row_mirrored on the new access deck, halved_pulldown at 20 samples, write_one_only on rw_normal with `--schematic`: 0 of 16) | run V (`time bash .ci/run`, /proc/stat) | 1849 s on 8 cores and 199.8 core-minutes: over both budgets (25 minutes, 120 core-minutes); signoff/pending ci_time, attempts in docs/failures.md; third attempt: rw_normal carries access_normal's timed reads (no CI row runs access_normal), func_tt's normal half is rw_normal's sequence so rw_normal runs at four corners, the planted fault select_nmos_minimum aimed at access_ns (one run) instead of the model (five); run W (commit 6cd56b1) 2380 s and 223.8 core-minutes, the saving eaten by the model's read path at trtol=1 (model and model_read 26.7 and 13.3 core-minutes, were 19.2 and 8.1) and func_tt's normal half at trtol=1 (824 s, was 533); run X: see README |
@@ -118,3 +120,4 @@ to the stage that draws the periphery.
 | R14 datasheet | docs/datasheet.md carries pins, conditions, main figures with their run and view, curves, timing and what is not verified; the per-corner table is docs/results.md, written whole by scripts/datasheet.py (its header gives the command and runs) | `make test` (tests/test_datasheet.py); results.md regenerated from run V | datasheet 22 KB (was 161 KB) |
 | R15 wire loads of the schematic columns | CWBL/CWBLB 16.7/17.2 fF to 2.34/2.34 fF, the drawn column's extracted BL/BLB (15.86/15.87 fF) less sixteen cells' own (8 x (0.874 + 0.817) = 13.53 fF); slices 1 to 3 carry the drawn slice's data-line wiring (5 + 15.16 fF) | `signoff run signoff/column.toml -j 2` (commit 412f79a) and `signoff sim signoff/eggtwin.toml access --corner tt` (commit 4118a07) | the least split came from the drawn slice again (schematic slices 690 against the drawn 421 mV before the data-line load was added) |
 | R16 balance of the drawn column | layout/eggtwin_colio.tcl: array on the amplifier's axis, rows A and B mirrored, mirror-image nets on shared tracks, equal drops, PREB dropped on both sides, DL's stubs matched, a VDDA and a VSS strap alike on each side | `signoff run signoff/column.toml -j 2` (SIGNOFF PASS) and the access bench at tt, commit 4118a07 | DL/DLB 15.156/15.161 fF (were 13.97/16.02), to VSS 3.242/3.272 (were 1.81/2.97); BL/BLB 15.864/15.865 fF (were 16.67/17.49); drawn slice 424.7/420.6 mV reading 1111/0000 at tt, 1.14 V (were 372.1/424.2) with the chain of that time; run V: least split over the four slices 147.0 / 147.1 mV for the two polarities at ss_cold (the drawn slice and the schematic ones alike) |
+| read energy with the kit's cells extracted | kit cells from their extracted layouts in every macro and model bench; data registers on a gated write clock; CE, WE, address in eggtwin_reg | run AB | 2.273 to 1.923 pJ at tt, 1.2 V |
