@@ -155,7 +155,7 @@ C {sky130_stdcells/inv_2.sym} 2450 360 0 0 {name=XTI VGND=VSS VNB=VSS VPB=VDD VP
 C {lab_pin.sym} 2410 360 0 0 {name=l42 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 2490 360 0 1 {name=l43 sig_type=std_logic lab=CKB}
 T {CKB: the CLK low phase (the replica's reset) and the eight registers'
-clock complement, sixteen minimum gates: 2x} 2610 330 0 0 0.25 0.25 {}
+clock complement, 32 minimum gates (four a register): 2x} 2610 330 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 3450 360 0 0 {name=XTR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 3390 340 0 0 {name=l44 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 3390 380 0 0 {name=l45 sig_type=std_logic lab=CKB}
@@ -173,10 +173,10 @@ inverter (about 10 um of gate, with the XOR input 11 um), as A5's register
 drives the predecoder's inverter and two NOR2s (10.7 um). Without it, and
 with a buf_1 in the XOR's place, the replica's clock-to-Q led RA5's by
 0.95 ns at ss, 0 C, 1.14 V and WLEN reached a segment with its RWLB.
-The address registers are eggtwin_reg now, faster than the kit's: at ss,
-0 C, 1.14 V (the access bench's reads) RA5 rises 4.5 ns after CLK and TQ 5.7 ns, so
-DRDY keeps more than its margin; removing load here would buy back access
-and energy, not tried} 510 1650 0 0 0.25 0.25 {}
+The address registers (eggtwin_reg) are faster than the kit's: at ss,
+0 C, 1.14 V (the access bench's reads) RA5 rises 4.5 ns after CLK and TQ
+5.7 ns, so DRDY keeps more than its margin. Without this load a read drew
+29 fJ less at tt, 1.2 V; the timing margin without it was not checked} 510 1650 0 0 0.25 0.25 {}
 C {sky130_stdcells/xor2_1.sym} 350 610 0 0 {name=XTX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 290 590 0 0 {name=l47 sig_type=std_logic lab=TQ}
 C {lab_pin.sym} 290 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -306,8 +306,11 @@ an AND) passes CLK rise only in a write cycle, so the four data registers
 hold in reads and idle cycles: their clocking and their outputs' swing
 (RD drives the write drivers) were 0.15 pJ of each read with the kit
 cells extracted (tt, 1.2 V, every D bit toggling). Fed from CLK itself,
-not CKI, so that CKD rises no later than CKI and the data registers'
-hold against inputs launched at CLK rise is no worse than the others'} 1550 1480 0 0 0.25 0.25 {}
+not from CKI, whose buffer would add to the gate's delay: CKD rises 1.15 ns
+after CLK at ss, 0 C, 1.14 V, CKI 1.00 ns (the control block alone in
+ngspice), so the data registers' hold against inputs launched at CLK rise
+is 0.15 ns shorter than the others'; a kit flip-flop's output moves about
+4 ns after its clock there (dfxtp_1 into 15 fF, ngspice)} 1550 1480 0 0 0.25 0.25 {}
 C {sky130_stdcells/buf_4.sym} 350 1430 0 0 {name=XCL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 310 1430 0 0 {name=l96 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 390 1430 0 1 {name=l97 sig_type=std_logic lab=CLI}

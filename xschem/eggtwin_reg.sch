@@ -10,10 +10,10 @@ Master (DB through MN2/MP2 to M) open while CK is low, held by the clocked
 inverter MP4/MP5/MN4/MN5 while CK is high; slave (MB through MN6/MP6 to S)
 open while CK is high, held by MP8/MP9/MN8/MN9 while CK is low; Q = S.
 Against the kit's dfxtp_1 it has no clock inverters of its own, whose
-charge every cycle was most of the control block's read energy: its clock
-pins carry eight minimum gates. In the control block's eight registers it
-took 0.17 pJ off each read of the energy bench (tt, 1.2 V, the kit cells
-extracted). PMOS high-threshold, as the kit's cells: little standby current.} 0 -330 0 0 0.3 0.3 {}
+charge every cycle was the largest share of the control block's read
+energy: its clock pins carry eight minimum gates. In the control block's
+eight registers it took 0.17 pJ off each read of the energy bench (tt,
+1.2 V, the kit cells extracted). PMOS high-threshold, as the kit's cells: little standby current.} 0 -330 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=CK}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=CKB}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=D}
@@ -124,5 +124,7 @@ T {Sizes: minimum (0.42 um) throughout, the slave inverter's PMOS 0.64 um and
 the output inverter 0.65 / 1.0 um, as the kit's dfxtp_1, whose Q drives an
 address line of the same load (the predecoder's inputs).
 Hold: the master closes when CKB falls, one inverter after CK; inputs
-launched at CLK rise (the benches' flip-flops) or at CLK fall (the March C-
-controller) change later than that at every corner.} 0 420 0 0 0.25 0.25 {}
+launched at CLK rise by kit flip-flops change later than that (the read-back
+benches write and read right at every corner). Inputs that change at CLK
+fall (the March C- controller's) cross the falling edge, when both pass
+gates are open until CKB rises: not simulated on transistors.} 0 420 0 0 0.25 0.25 {}
