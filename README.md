@@ -87,7 +87,8 @@ parameters from the block benches, which run on the same cells. Run AB: CI
 own table says "met on the schematic" for every row of this kind-models
 configuration, whatever netlists a row simulated. Run AB ended with eggtwin
 SIGNOFF OPEN (read_energy_all open, signoff/pending) and column SIGNOFF
-PASS; the commits after it change documents only.
+PASS; the commits after it change documents and the comments of two sheets
+(their netlists unchanged).
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
