@@ -66,17 +66,20 @@ LAYOUTS := build/layout/eggtwin_colio.gds build/layout/eggtwin_bitcell.gds
 # The kit's standard cells that the control block uses, extracted from the
 # kit's drawn layouts with capacitance only (signoff extract, the extraction
 # that the sign-off simulates): the control block's schematic in
-# signoff/eggtwin.toml lists them beside its own netlist.
-KIT_CELLS := a21o_1 and2_1 and3_1 buf_4 buf_8 clkbuf_4 dfrtp_1 dfxtp_1 dlclkp_1 inv_1 inv_2 \
-             inv_4 nand2_1 nand2_2 nand3_1 nand4_1 nor2_1 or2_1 xor2_1
-KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+# signoff/eggtwin.toml lists them beside its own netlist. The cells are read
+# from that netlist, so that a cell added to the sheet is extracted too.
+KIT_CELLS := build/extracted/kit_cells.txt
 
-layout: $(LAYOUTS) $(KIT_NETLISTS)
+layout: $(LAYOUTS) $(KIT_CELLS)
 
-$(KIT_NETLISTS) &: signoff/eggtwin.toml
-	@rm -f $(KIT_NETLISTS)
-	signoff extract signoff/eggtwin.toml $(KIT_CELLS:%=sky130_fd_sc_hd__%)
-	@for f in $(KIT_NETLISTS); do test -s $$f || { echo "$$f not written" >&2; exit 1; }; done
+$(KIT_CELLS): build/xschem/eggtwin_ctrl.spice signoff/eggtwin.toml
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/sky130_fd_sc_hd__*.spice
+	cells=$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u); \
+	test -n "$$cells" || { echo "$<: no kit cell" >&2; exit 1; }; \
+	signoff extract signoff/eggtwin.toml $$cells || exit 1; \
+	for c in $$cells; do test -s $(@D)/$$c.spice || { echo "$(@D)/$$c.spice not written" >&2; exit 1; }; done; \
+	printf '%s\n' $$cells > $@
 
 $(LAYOUTS) &: layout/eggtwin_colio.tcl
 	@mkdir -p build/layout

@@ -56,7 +56,7 @@ VS VDD 0 PWL(0 0 4n {vdd} 95n {vdd} 97n {0.85*vdd} 235n {0.85*vdd} 237n {0.7*vdd
 VCLKV CLKV 0 PWL(0 0 10n 0 10.2n 1 25n 1 25.2n 0 40n 0 40.2n 1 70n 1 70.2n 0 120n 0 120.2n 1 210n 1 210.2n 0 260n 0 260.2n 1)
 BCLK SCLK 0 V=v(clkv)*v(vdd)
 RCLK SCLK CLK 50
-* CE high after the idle cycle's edge: the edges at 40, 90 and 200 ns read 56
+* CE high after the idle cycle's edge: the edges at 40, 120 and 260 ns read 56
 VCEV CEV 0 PWL(0 0 25n 0 25.2n 1)
 BCE SCE 0 V=v(cev)*v(vdd)
 RCE SCE CE 1k
