@@ -137,7 +137,9 @@ the 120 core-minutes asked (signoff/pending: ci_time); on two cores about
 two hours, at CI's limit, not tried. The rows took 1741 s (func_tt alone
 1176 s, both halves at trtol=1), the planted faults 214 s. The kit's cells
 from their extracted layouts add devices' junctions and many small
-capacitors to every macro deck.
+capacitors to every macro deck. Run AC, the same CI on commit 761aa89
+(the control's kit cells read from its netlist by `make layout`), gave every
+figure of run AB again, in 2172 s and 254.8 core-minutes.
 
 The crossings (ss and sf at 70 C, ff and fs at 0 C, both modes' rails) are
 in `docs/crossings.md`, with the command of every run (`make crossings` on
